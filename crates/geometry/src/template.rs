@@ -1,0 +1,355 @@
+use crate::rules::Rules;
+use crate::source;
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct File {
+    grid: f64,
+    row_height: f64,
+    boundary: String,
+    site: SiteRow,
+    tracks: BTreeMap<String, TrackRow>,
+    rails: RailRow,
+    pins: PinRow,
+    virtual_supply: VirtualRow,
+    bands: BTreeMap<String, BandRow>,
+    devices: DeviceRow,
+    tap: TapRow,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct SiteRow {
+    name: String,
+    width: f64,
+    height: f64,
+    symmetry: String,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TrackRow {
+    direction: String,
+    pitch: f64,
+    offset: f64,
+    #[serde(default)]
+    count: Option<i64>,
+    #[serde(default)]
+    signal: Option<[i64; 2]>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RailRow {
+    layers: Vec<String>,
+    width: f64,
+    ground: f64,
+    power: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PinRow {
+    layer: String,
+    minimum_tracks: i64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct VirtualRow {
+    layer: String,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct BandRow {
+    bottom: f64,
+    top: f64,
+    overhang: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DeviceRow {
+    nmos_bottom: f64,
+    nmos_top: f64,
+    pmos_bottom: f64,
+    pmos_top: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TapRow {
+    ptap_bottom: f64,
+    ntap_island_bottom: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Tracks {
+    pub pitch: i64,
+    pub offset: i64,
+}
+
+impl Tracks {
+    pub fn position(&self, index: i64) -> i64 {
+        self.offset + index * self.pitch
+    }
+
+    pub fn is_on(&self, value: i64) -> bool {
+        (value - self.offset).rem_euclid(self.pitch) == 0
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Band {
+    pub bottom: i64,
+    pub top: i64,
+    pub overhang: i64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Template {
+    pub path: PathBuf,
+    pub grid: i64,
+    pub row_height: i64,
+    pub site_name: String,
+    pub site_width: i64,
+    pub site_symmetry: String,
+    pub horizontal: Tracks,
+    pub horizontal_count: i64,
+    pub signal_tracks: [i64; 2],
+    pub vertical: Tracks,
+    pub rail_width: i64,
+    pub ground: i64,
+    pub power: i64,
+    pub pin_minimum_tracks: i64,
+    pub nwell: Band,
+    pub hvi: Band,
+    pub hvntm: Band,
+    pub nsdm: Band,
+    pub psdm: Band,
+    pub nmos_bottom: i64,
+    pub nmos_top: i64,
+    pub pmos_bottom: i64,
+    pub pmos_top: i64,
+    pub ptap_bottom: i64,
+    pub ntap_island_bottom: i64,
+}
+
+struct Reader<'a> {
+    path: &'a Path,
+    text: &'a str,
+    grid: i64,
+}
+
+impl Reader<'_> {
+    /// Line of `key` inside `[section]`, for messages.
+    fn line(&self, section: &str, key: &str) -> usize {
+        let mut inside = section.is_empty();
+        for (index, line) in self.text.lines().enumerate() {
+            let trimmed = line.trim();
+            if trimmed.starts_with('[') {
+                inside = trimmed.trim_matches(|c| c == '[' || c == ']') == section;
+                continue;
+            }
+            if inside && trimmed.split('=').next().map(str::trim) == Some(key) {
+                return index + 1;
+            }
+        }
+        0
+    }
+
+    fn fail(&self, section: &str, key: &str, message: String) -> String {
+        format!("{}:{}: {message}", self.path.display(), self.line(section, key))
+    }
+
+    fn length(&self, section: &str, key: &str, value: f64) -> Result<i64, String> {
+        let nm = source::nanometres(value).ok_or_else(|| self.fail(section, key, format!("{key} = {value} is not a whole nm")))?;
+        if nm.rem_euclid(self.grid) != 0 {
+            return Err(self.fail(section, key, format!("{key} = {value} is off the {} um grid", self.grid as f64 / 1000.0)));
+        }
+        Ok(nm)
+    }
+
+    fn band(&self, bands: &BTreeMap<String, BandRow>, name: &str) -> Result<Band, String> {
+        let section = format!("bands.{name}");
+        let row = bands.get(name).ok_or_else(|| format!("{}: no [bands.{name}]", self.path.display()))?;
+        let band = Band {
+            bottom: self.length(&section, "bottom", row.bottom)?,
+            top: self.length(&section, "top", row.top)?,
+            overhang: self.length(&section, "overhang", row.overhang)?,
+        };
+        if band.top <= band.bottom {
+            return Err(self.fail(&section, "top", format!("{name} top is not above its bottom")));
+        }
+        Ok(band)
+    }
+}
+
+impl Template {
+    pub fn load(path: &Path) -> Result<Template, String> {
+        let text = source::read(path)?;
+        Template::parse(path, &text)
+    }
+
+    pub fn parse(path: &Path, text: &str) -> Result<Template, String> {
+        let file: File = toml::from_str(text).map_err(|error| source::parse_error(path, text, error))?;
+        let mut reader = Reader { path, text, grid: 1 };
+        let grid = reader.length("", "grid", file.grid)?;
+        if grid <= 0 {
+            return Err(reader.fail("", "grid", "grid must be positive".into()));
+        }
+        reader.grid = grid;
+        let reader = reader;
+
+        let row_height = reader.length("", "row_height", file.row_height)?;
+        let site_width = reader.length("site", "width", file.site.width)?;
+        let site_height = reader.length("site", "height", file.site.height)?;
+        if site_height != row_height {
+            return Err(reader.fail("site", "height", format!("site height {} um differs from the row height {} um", file.site.height, file.row_height)));
+        }
+        if site_width <= 0 {
+            return Err(reader.fail("site", "width", "site width must be positive".into()));
+        }
+        if file.boundary != "prBoundary" {
+            return Err(reader.fail("", "boundary", format!("boundary layer '{}' is not prBoundary", file.boundary)));
+        }
+
+        let track = |name: &str, direction: &str| -> Result<(Tracks, &TrackRow), String> {
+            let section = format!("tracks.{name}");
+            let row = file.tracks.get(name).ok_or_else(|| format!("{}: no [tracks.{name}]", path.display()))?;
+            if row.direction != direction {
+                return Err(reader.fail(&section, "direction", format!("{name} tracks must be {direction}")));
+            }
+            let tracks = Tracks {
+                pitch: reader.length(&section, "pitch", row.pitch)?,
+                offset: reader.length(&section, "offset", row.offset)?,
+            };
+            if tracks.pitch <= 0 {
+                return Err(reader.fail(&section, "pitch", "pitch must be positive".into()));
+            }
+            Ok((tracks, row))
+        };
+        let (horizontal, met1) = track("met1", "horizontal")?;
+        let (vertical, _) = track("met2", "vertical")?;
+        let horizontal_count = met1.count.ok_or_else(|| reader.fail("tracks.met1", "count", "met1 tracks need a count".into()))?;
+        if horizontal_count < 1 || horizontal.position(horizontal_count - 1) > row_height {
+            return Err(reader.fail("tracks.met1", "count", format!("{horizontal_count} tracks do not fit in the row")));
+        }
+        let signal_tracks = met1.signal.ok_or_else(|| reader.fail("tracks.met1", "signal", "met1 tracks need a signal range".into()))?;
+        if signal_tracks[0] > signal_tracks[1] || signal_tracks[0] < 0 || signal_tracks[1] >= horizontal_count {
+            return Err(reader.fail("tracks.met1", "signal", format!("signal tracks {signal_tracks:?} lie outside 0 to {}", horizontal_count - 1)));
+        }
+
+        if file.rails.layers != ["met1", "li1"] {
+            return Err(reader.fail("rails", "layers", "rails must be met1 and li1".into()));
+        }
+        let rail_width = reader.length("rails", "width", file.rails.width)?;
+        let ground = reader.length("rails", "ground", file.rails.ground)?;
+        let power = reader.length("rails", "power", file.rails.power)?;
+        if ground != 0 || power != row_height {
+            return Err(reader.fail("rails", "power", "rails must lie on the bottom and top edges of the row".into()));
+        }
+        if file.pins.layer != "met1" || file.virtual_supply.layer != "met2" {
+            return Err(reader.fail("pins", "layer", "pins are on met1 and the virtual supply on met2".into()));
+        }
+        if file.pins.minimum_tracks < 1 {
+            return Err(reader.fail("pins", "minimum_tracks", "a pin must cover at least one track".into()));
+        }
+
+        let nwell = reader.band(&file.bands, "nwell")?;
+        let hvi = reader.band(&file.bands, "hvi")?;
+        let hvntm = reader.band(&file.bands, "hvntm")?;
+        let nsdm = reader.band(&file.bands, "nsdm")?;
+        let psdm = reader.band(&file.bands, "psdm")?;
+        if hvi.overhang != nwell.overhang || hvntm.overhang != nwell.overhang {
+            return Err(reader.fail("bands.hvntm", "overhang", "nwell, hvi and hvntm must overhang the cell sides equally".into()));
+        }
+        if nsdm.overhang != 0 || psdm.overhang != 0 {
+            return Err(reader.fail("bands.nsdm", "overhang", "implant edges must lie on the cell sides".into()));
+        }
+        if nsdm.top != nwell.bottom || psdm.bottom != nwell.bottom {
+            return Err(reader.fail("bands.psdm", "bottom", "nsdm and psdm must meet at the nwell edge".into()));
+        }
+        if nsdm.bottom != ground || psdm.top != row_height || hvi.bottom != ground || hvntm.bottom != ground {
+            return Err(reader.fail("bands.nsdm", "bottom", "implant and marker bands must start at the rails".into()));
+        }
+
+        let section = "devices";
+        let nmos_bottom = reader.length(section, "nmos_bottom", file.devices.nmos_bottom)?;
+        let nmos_top = reader.length(section, "nmos_top", file.devices.nmos_top)?;
+        let pmos_bottom = reader.length(section, "pmos_bottom", file.devices.pmos_bottom)?;
+        let pmos_top = reader.length(section, "pmos_top", file.devices.pmos_top)?;
+        if !(ground < nmos_bottom && nmos_bottom < nmos_top && nmos_top < nwell.bottom) {
+            return Err(reader.fail(section, "nmos_top", "NMOS band must lie between VGND and the nwell edge".into()));
+        }
+        if !(nwell.bottom < pmos_bottom && pmos_bottom < pmos_top && pmos_top < power) {
+            return Err(reader.fail(section, "pmos_top", "PMOS band must lie between the nwell edge and VPWR".into()));
+        }
+        let ptap_bottom = reader.length("tap", "ptap_bottom", file.tap.ptap_bottom)?;
+        let ntap_island_bottom = reader.length("tap", "ntap_island_bottom", file.tap.ntap_island_bottom)?;
+        if ntap_island_bottom <= psdm.bottom || ntap_island_bottom >= psdm.top {
+            return Err(reader.fail("tap", "ntap_island_bottom", "the n-tap island must lie in the psdm band".into()));
+        }
+
+        Ok(Template {
+            path: path.to_path_buf(),
+            grid,
+            row_height,
+            site_name: file.site.name,
+            site_width,
+            site_symmetry: file.site.symmetry,
+            horizontal,
+            horizontal_count,
+            signal_tracks,
+            vertical,
+            rail_width,
+            ground,
+            power,
+            pin_minimum_tracks: file.pins.minimum_tracks,
+            nwell,
+            hvi,
+            hvntm,
+            nsdm,
+            psdm,
+            nmos_bottom,
+            nmos_top,
+            pmos_bottom,
+            pmos_top,
+            ptap_bottom,
+            ntap_island_bottom,
+        })
+    }
+
+    /// The vertical budget of a logic cell against the relaxed rules.
+    pub fn check_budget(&self, rules: &Rules) -> Result<(), String> {
+        let checks = [
+            ("hvntm.3", self.hvntm.top - self.nmos_top, "hvntm enclosure of the NMOS band"),
+            ("difftap.9", self.nwell.bottom - self.nmos_top, "NMOS band to nwell"),
+            ("difftap.17", self.pmos_bottom - self.nwell.bottom, "nwell enclosure of the PMOS band"),
+        ];
+        for (rule, value, what) in checks {
+            let wanted = rules.drawing(rule)?;
+            if value < wanted {
+                return Err(format!(
+                    "{}: {what} is {} um, under the relaxed {rule} of {} um",
+                    self.path.display(),
+                    value as f64 / 1000.0,
+                    wanted as f64 / 1000.0
+                ));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn track_y(&self, index: i64) -> i64 {
+        self.horizontal.position(index)
+    }
+
+    pub fn track_x(&self, index: i64) -> i64 {
+        self.vertical.position(index)
+    }
+}
