@@ -1,4 +1,5 @@
 pub mod cell;
+pub mod checks;
 pub mod gds;
 pub mod generators;
 pub mod layer;

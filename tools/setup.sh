@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# Installs what the build and the tests need, and stops on a tool that no package provides.
+set -euo pipefail
+
+export RUSTUP_HOME="${RUSTUP_HOME:-/root/.rustup}"
+
+packages=()
+command -v make >/dev/null || packages+=(make)
+command -v cc >/dev/null || packages+=(gcc libc6-dev)
+command -v git >/dev/null || packages+=(git)
+command -v python3 >/dev/null || packages+=(python3)
+command -v taskset >/dev/null || packages+=(util-linux)
+if [ ${#packages[@]} -gt 0 ]; then
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${packages[@]}"
+fi
+
+missing=()
+for tool in cargo signoff magic netgen klayout ngspice; do
+    command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "setup: not on PATH: ${missing[*]} (these come with the chip machine, not from a package)" >&2
+    exit 1
+fi
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
+    echo "setup: PDK_ROOT does not hold sky130A" >&2
+    exit 1
+fi
+cargo --version >/dev/null

@@ -1,0 +1,49 @@
+# aon33 and perimetercheck
+
+aon33 is a library of 3.3 V standard cells for always-on power-management logic on SKY130, drawn
+with the thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`.
+Every rule that allows it is drawn at a relaxed value above the kit minimum, and connections take a
+second cut wherever there is room. perimetercheck is the QA kit that audits cell libraries for
+those properties (not built yet).
+
+## Commands
+
+On a fresh machine of the project's kind, these two commands do all set-up:
+
+| command | what it does |
+|---|---|
+| `bash tools/setup.sh && make` | installs missing packages, builds the geometry core and writes every cell view to `build/` |
+| `bash tools/setup.sh && make test` | the same, then the Rust tests and the whole `signoff run signoff/aon33.toml` |
+
+`make lef-update` copies rebuilt abstracts into `lef/` after a change that moves them. CI runs
+`.ci/run`, which prints `signoff/pending` and then runs `make test`.
+
+## Tools
+
+The project needs the machine's `signoff` command, with Magic, Netgen, KLayout and ngspice, the
+SKY130 kit under `PDK_ROOT`, and a Rust toolchain. `signoff` is the project's sign-off. Only its last
+line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `tech/template.toml` | row, site, tracks, rails, well, implant and marker bands |
+| `tech/rules.toml` | kit rules with their minimum, relaxed drawing value and source deck |
+| `crates/geometry` | shapes, layers, GDS and LEF writers, one generator module a cell |
+| `cells/` | schematics, written apart from the layout |
+| `verilog/` | functional models |
+| `lef/` | committed abstracts, held to the rebuilt ones by `signoff` |
+| `signoff/` | sign-off configuration, limits and the pending list |
+| `doc/` | design review table and measurements |
+
+## Cells
+
+| cell | function | size, um | NMOS / PMOS, um |
+|---|---|---|---|
+| `aon33__inv_1` | Y = !A | 1.92 x 4.07 | 0.75 / 1.5 |
+| `aon33__buf_2` | X = A | 4.32 x 4.07 | 0.75 / 1.5, then 2 x 0.75 / 2 x 1.5 |
+| `aon33__tap_1` | n-tap to VPWR, p-tap to VGND | 1.44 x 4.07 | |
+
+All gates are 0.5 um long.
