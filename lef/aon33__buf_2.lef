@@ -13,7 +13,7 @@ MACRO aon33__buf_2 ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0.575 1.485 0.865 2.955 ; 
+                RECT 0.575 1.115 0.865 2.955 ; 
         END 
     END A 
     PIN VGND 
@@ -62,8 +62,8 @@ MACRO aon33__buf_2 ;
         LAYER li1 ;
             RECT 0 -0.24 4.32 0.24 ; 
             RECT 0 3.83 4.32 4.31 ; 
-            RECT 0.445 1.66 0.99 2.03 ; 
-            RECT 2.47 1.66 3.765 2.03 ; 
+            RECT 0.445 1.46 0.99 2.03 ; 
+            RECT 2.47 1.46 3.765 2.03 ; 
             RECT 0.635 0 1.005 1.195 ; 
             RECT 2.125 0 2.495 1.195 ; 
             RECT 3.745 0 4.115 1.195 ; 
@@ -71,8 +71,8 @@ MACRO aon33__buf_2 ;
             RECT 2.125 2.38 2.495 4.07 ; 
             RECT 3.745 2.38 4.115 4.07 ; 
             RECT 1.445 0.65 1.815 3.625 ; 
-            RECT 1.445 1.66 3.765 2.03 ; 
-            RECT 2.935 0.65 3.305 1.455 ; 
+            RECT 1.445 1.46 3.765 2.03 ; 
+            RECT 2.935 0.65 3.305 1.255 ; 
             RECT 2.935 2.235 3.305 3.625 ; 
     END 
 END aon33__buf_2 

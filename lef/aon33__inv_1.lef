@@ -13,7 +13,7 @@ MACRO aon33__inv_1 ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0.575 1.485 0.865 2.955 ; 
+                RECT 0.575 1.115 0.865 2.955 ; 
         END 
     END A 
     PIN VGND 
@@ -62,10 +62,10 @@ MACRO aon33__inv_1 ;
         LAYER li1 ;
             RECT 0 -0.24 1.92 0.24 ; 
             RECT 0 3.83 1.92 4.31 ; 
-            RECT 0.445 1.66 0.99 2.03 ; 
+            RECT 0.445 1.46 0.99 2.03 ; 
             RECT 0.205 0 0.575 1.195 ; 
             RECT 0.205 2.38 0.575 4.07 ; 
-            RECT 1.015 0.65 1.385 1.455 ; 
+            RECT 1.015 0.65 1.385 1.255 ; 
             RECT 1.015 2.235 1.385 3.625 ; 
     END 
 END aon33__inv_1 

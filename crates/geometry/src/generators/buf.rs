@@ -55,34 +55,36 @@ pub fn buf(technology: &Technology, name: &str, first: (i64, i64), second: (i64,
     let centre = template.track_x(input_track);
     let input_pad = gate_contact(technology, &mut cell, &values, centre - reach, centre + reach);
     let second_pad = gate_contact(technology, &mut cell, &values, nmos_second.gates[0].left, nmos_second.gates[1].right);
-    let rail_top = template.ground + template.rail_width / 2;
-    let rail_bottom = template.power - template.rail_width / 2;
-    let n = values.diff_enclosure;
+    let row = GateRow::new(technology, &values);
 
     // sources to the rails
     for (stack, index) in [(&nmos_first, 0), (&nmos_second, 0), (&nmos_second, 2)] {
-        let column = contact_column(&mut cell, &values, stack.column_left(&values, index), stack.diffusion.bottom + n, stack.diffusion.top - n);
+        let (low, high) = column_bounds(technology, &values, stack, false);
+        let column = contact_column(&mut cell, &values, stack.column_left(&values, index), low, high);
         cell.add(Layer::Li1, Rect::new(column.left, template.ground, column.right, column.top));
     }
     for (stack, index) in [(&pmos_first, 0), (&pmos_second, 0), (&pmos_second, 2)] {
-        let column = contact_column(&mut cell, &values, stack.column_left(&values, index), stack.diffusion.bottom + n, stack.diffusion.top - n);
+        let (low, high) = column_bounds(technology, &values, stack, false);
+        let column = contact_column(&mut cell, &values, stack.column_left(&values, index), low, high);
         cell.add(Layer::Li1, Rect::new(column.left, column.bottom, column.right, template.power));
     }
 
     // inner node: both first-stage drains and the second-stage gates, all on li1
-    let low = (nmos_first.diffusion.bottom + n).max(rail_top + values.li_space);
-    let nmos_inner = contact_column(&mut cell, &values, nmos_first.column_left(&values, 1), low, nmos_first.diffusion.top - n);
-    let high = (pmos_first.diffusion.top - n).min(rail_bottom - values.li_space);
-    let pmos_inner = contact_column(&mut cell, &values, pmos_first.column_left(&values, 1), pmos_first.diffusion.bottom + n, high);
+    let (low, high) = column_bounds(technology, &values, &nmos_first, true);
+    let nmos_inner = contact_column(&mut cell, &values, nmos_first.column_left(&values, 1), low, high);
+    let (low, high) = column_bounds(technology, &values, &pmos_first, true);
+    let pmos_inner = contact_column(&mut cell, &values, pmos_first.column_left(&values, 1), low, high);
     cell.add(Layer::Li1, nmos_inner.union(&pmos_inner));
     cell.add(Layer::Li1, Rect::new(nmos_inner.left, second_pad.bottom, second_pad.right, second_pad.top));
 
     // output drains
-    let column = contact_column(&mut cell, &values, nmos_second.column_left(&values, 1), low, nmos_second.diffusion.top - n);
-    let nmos_drain = Rect::new(column.left, column.bottom, column.right, second_pad.bottom - values.li_space);
+    let (low, high) = column_bounds(technology, &values, &nmos_second, true);
+    let column = contact_column(&mut cell, &values, nmos_second.column_left(&values, 1), low, high);
+    let nmos_drain = Rect::new(column.left, column.bottom, column.right, row.nmos_limit(&values));
     cell.add(Layer::Li1, nmos_drain);
-    let column = contact_column(&mut cell, &values, pmos_second.column_left(&values, 1), pmos_second.diffusion.bottom + n, high);
-    let pmos_drain = Rect::new(column.left, second_pad.top + values.li_space, column.right, column.top);
+    let (low, high) = column_bounds(technology, &values, &pmos_second, true);
+    let column = contact_column(&mut cell, &values, pmos_second.column_left(&values, 1), low, high);
+    let pmos_drain = Rect::new(column.left, row.pmos_limit(&values), column.right, column.top);
     cell.add(Layer::Li1, pmos_drain);
 
     // pins
@@ -90,7 +92,7 @@ pub fn buf(technology: &Technology, name: &str, first: (i64, i64), second: (i64,
     let (bottom, top) = bar_span(technology, &values, first_track, last_track);
     pin_bar(technology, &mut cell, &values, "X", Direction::Output, output_track, bottom, top, &[nmos_drain, pmos_drain]);
     let middle = (first_track + last_track) / 2;
-    let (bottom, top) = bar_span(technology, &values, middle - 1, middle + 2);
+    let (bottom, top) = bar_span(technology, &values, middle - 2, middle + 2);
     pin_bar(technology, &mut cell, &values, "A", Direction::Input, input_track, bottom, top, &[input_pad]);
     cell
 }

@@ -24,24 +24,24 @@ pub fn inv(technology: &Technology, name: &str, nmos_width: i64, pmos_width: i64
     let centre = template.track_x(input_track);
     let reach = values.cut + values.cut_space / 2 + values.grid;
     let pad = gate_contact(technology, &mut cell, &values, centre - reach, centre + reach);
-    let rail_top = template.ground + template.rail_width / 2;
-    let rail_bottom = template.power - template.rail_width / 2;
+    let row = GateRow::new(technology, &values);
 
     // sources to the rails
-    let n = values.diff_enclosure;
-    let source = contact_column(&mut cell, &values, nmos.column_left(&values, 0), nmos.diffusion.bottom + n, nmos.diffusion.top - n);
+    let (low, high) = column_bounds(technology, &values, &nmos, false);
+    let source = contact_column(&mut cell, &values, nmos.column_left(&values, 0), low, high);
     cell.add(Layer::Li1, Rect::new(source.left, template.ground, source.right, source.top));
-    let source = contact_column(&mut cell, &values, pmos.column_left(&values, 0), pmos.diffusion.bottom + n, pmos.diffusion.top - n);
+    let (low, high) = column_bounds(technology, &values, &pmos, false);
+    let source = contact_column(&mut cell, &values, pmos.column_left(&values, 0), low, high);
     cell.add(Layer::Li1, Rect::new(source.left, source.bottom, source.right, template.power));
 
     // drains, clear of the rails and the gate contact
-    let low = (nmos.diffusion.bottom + n).max(rail_top + values.li_space);
-    let column = contact_column(&mut cell, &values, nmos.column_left(&values, 1), low, nmos.diffusion.top - n);
-    let nmos_drain = Rect::new(column.left, column.bottom, column.right, pad.bottom - values.li_space);
+    let (low, high) = column_bounds(technology, &values, &nmos, true);
+    let column = contact_column(&mut cell, &values, nmos.column_left(&values, 1), low, high);
+    let nmos_drain = Rect::new(column.left, column.bottom, column.right, row.nmos_limit(&values));
     cell.add(Layer::Li1, nmos_drain);
-    let high = (pmos.diffusion.top - n).min(rail_bottom - values.li_space);
-    let column = contact_column(&mut cell, &values, pmos.column_left(&values, 1), pmos.diffusion.bottom + n, high);
-    let pmos_drain = Rect::new(column.left, pad.top + values.li_space, column.right, column.top);
+    let (low, high) = column_bounds(technology, &values, &pmos, true);
+    let column = contact_column(&mut cell, &values, pmos.column_left(&values, 1), low, high);
+    let pmos_drain = Rect::new(column.left, row.pmos_limit(&values), column.right, column.top);
     cell.add(Layer::Li1, pmos_drain);
 
     // pins
@@ -49,7 +49,7 @@ pub fn inv(technology: &Technology, name: &str, nmos_width: i64, pmos_width: i64
     let (bottom, top) = bar_span(technology, &values, first, last);
     pin_bar(technology, &mut cell, &values, "Y", Direction::Output, output_track, bottom, top, &[nmos_drain, pmos_drain]);
     let middle = (first + last) / 2;
-    let (bottom, top) = bar_span(technology, &values, middle - 1, middle + 2);
+    let (bottom, top) = bar_span(technology, &values, middle - 2, middle + 2);
     pin_bar(technology, &mut cell, &values, "A", Direction::Input, input_track, bottom, top, &[pad]);
     cell
 }

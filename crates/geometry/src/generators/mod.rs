@@ -254,15 +254,42 @@ pub fn contact_column(cell: &mut Cell, values: &Values, left: i64, low: i64, hig
     )
 }
 
-/// Poly pad with a row of licons between the device bands, its npc, and the li1 over the cuts.
+/// The row of gate contacts between the device bands: the y of its licons, and the li1 over them.
+/// The li1 is tall enough for two mcons in height, so an input pin lands with two cuts.
+pub struct GateRow {
+    pub cut_bottom: i64,
+    pub li_bottom: i64,
+    pub li_top: i64,
+}
+
+impl GateRow {
+    pub fn new(technology: &Technology, values: &Values) -> GateRow {
+        let template = &technology.template;
+        let low = template.nmos_top + values.poly_cut_to_diff;
+        let high = template.pmos_bottom - values.poly_cut_to_diff;
+        let ys = cut_positions(low, high, values.cut, values.cut_space, values.grid);
+        assert_eq!(ys.len(), 1, "the gate contact row holds one cut in height");
+        let cut_bottom = ys[0];
+        let li_top = cut_bottom + values.cut + values.li_enclosure_opposite;
+        let li_bottom = (cut_bottom - values.li_enclosure_opposite).min(li_top - 2 * values.mcon - values.mcon_space);
+        GateRow { cut_bottom, li_bottom, li_top }
+    }
+
+    /// Highest point of NMOS li1 and lowest point of PMOS li1 that keep the li1 spacing to this row.
+    pub fn nmos_limit(&self, values: &Values) -> i64 {
+        self.li_bottom - values.li_space
+    }
+
+    pub fn pmos_limit(&self, values: &Values) -> i64 {
+        self.li_top + values.li_space
+    }
+}
+
+/// Poly pad with a row of licons between `left` and `right`, its npc, and the li1 over the cuts.
 /// Returns the li1 rectangle.
 pub fn gate_contact(technology: &Technology, cell: &mut Cell, values: &Values, left: i64, right: i64) -> Rect {
-    let template = &technology.template;
-    let low = template.nmos_top + values.poly_cut_to_diff;
-    let high = template.pmos_bottom - values.poly_cut_to_diff;
-    let ys = cut_positions(low, high, values.cut, values.cut_space, values.grid);
-    assert_eq!(ys.len(), 1, "the gate contact row holds one cut in height");
-    let y = ys[0];
+    let row = GateRow::new(technology, values);
+    let y = row.cut_bottom;
     let xs = cut_positions(left, right, values.cut, values.cut_space, values.grid);
     assert!(xs.len() >= 2, "{}: gate contact between {left} and {right} holds {} cuts", cell.name, xs.len());
     let cuts: Vec<Rect> = xs.iter().map(|&x| Rect::new(x, y, x + values.cut, y + values.cut)).collect();
@@ -270,9 +297,23 @@ pub fn gate_contact(technology: &Technology, cell: &mut Cell, values: &Values, l
     cell.add_all(Layer::Licon1, cuts);
     cell.add(Layer::Poly, span.grow(values.poly_enclosure, values.poly_enclosure_opposite));
     cell.add(Layer::Npc, span.grow(values.npc_enclosure, values.npc_enclosure));
-    let li = span.grow(0, values.li_enclosure_opposite);
+    let li = Rect::new(span.left, row.li_bottom, span.right, row.li_top);
     cell.add(Layer::Li1, li);
     li
+}
+
+/// Bounds of the cut column of a source or drain: inside the diffusion, clear of the gate row and,
+/// for a drain, clear of the rail.
+pub fn column_bounds(technology: &Technology, values: &Values, stack: &Stack, drain: bool) -> (i64, i64) {
+    let template = &technology.template;
+    let row = GateRow::new(technology, values);
+    let inside = (stack.diffusion.bottom + values.diff_enclosure, stack.diffusion.top - values.diff_enclosure);
+    match (stack.polarity, drain) {
+        (Polarity::N, false) => (inside.0, inside.1.min(row.nmos_limit(values))),
+        (Polarity::N, true) => (inside.0.max(template.ground + template.rail_width / 2 + values.li_space), inside.1.min(row.nmos_limit(values))),
+        (Polarity::P, false) => (inside.0.max(row.pmos_limit(values)), inside.1),
+        (Polarity::P, true) => (inside.0.max(row.pmos_limit(values)), inside.1.min(template.power - template.rail_width / 2 - values.li_space)),
+    }
 }
 
 /// A met1 pin bar on met2 track `track`, between two y values, with mcons wherever it crosses the given li1 shapes.
