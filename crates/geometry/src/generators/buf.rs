@@ -55,18 +55,10 @@ pub fn buf(technology: &Technology, name: &str, first: (i64, i64), second: (i64,
     let centre = template.track_x(input_track);
     let input_pad = gate_contact(technology, &mut cell, &values, centre - reach, centre + reach);
     let second_pad = gate_contact(technology, &mut cell, &values, nmos_second.gates[0].left, nmos_second.gates[1].right);
-    let row = GateRow::new(technology, &values);
 
     // sources to the rails
-    for (stack, index) in [(&nmos_first, 0), (&nmos_second, 0), (&nmos_second, 2)] {
-        let (low, high) = column_bounds(technology, &values, stack, false);
-        let column = contact_column(&mut cell, &values, stack.column_left(&values, index), low, high);
-        cell.add(Layer::Li1, Rect::new(column.left, template.ground, column.right, column.top));
-    }
-    for (stack, index) in [(&pmos_first, 0), (&pmos_second, 0), (&pmos_second, 2)] {
-        let (low, high) = column_bounds(technology, &values, stack, false);
-        let column = contact_column(&mut cell, &values, stack.column_left(&values, index), low, high);
-        cell.add(Layer::Li1, Rect::new(column.left, column.bottom, column.right, template.power));
+    for (stack, index) in [(&nmos_first, 0), (&nmos_second, 0), (&nmos_second, 2), (&pmos_first, 0), (&pmos_second, 0), (&pmos_second, 2)] {
+        source_to_rail(technology, &mut cell, &values, stack, index);
     }
 
     // inner node: both first-stage drains and the second-stage gates, all on li1
@@ -78,14 +70,8 @@ pub fn buf(technology: &Technology, name: &str, first: (i64, i64), second: (i64,
     cell.add(Layer::Li1, Rect::new(nmos_inner.left, second_pad.bottom, second_pad.right, second_pad.top));
 
     // output drains
-    let (low, high) = column_bounds(technology, &values, &nmos_second, true);
-    let column = contact_column(&mut cell, &values, nmos_second.column_left(&values, 1), low, high);
-    let nmos_drain = Rect::new(column.left, column.bottom, column.right, row.nmos_limit(&values));
-    cell.add(Layer::Li1, nmos_drain);
-    let (low, high) = column_bounds(technology, &values, &pmos_second, true);
-    let column = contact_column(&mut cell, &values, pmos_second.column_left(&values, 1), low, high);
-    let pmos_drain = Rect::new(column.left, row.pmos_limit(&values), column.right, column.top);
-    cell.add(Layer::Li1, pmos_drain);
+    let nmos_drain = drain_strip(technology, &mut cell, &values, &nmos_second, 1);
+    let pmos_drain = drain_strip(technology, &mut cell, &values, &pmos_second, 1);
 
     // pins
     let (first_track, last_track) = (template.signal_tracks[0], template.signal_tracks[1]);

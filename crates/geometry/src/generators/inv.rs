@@ -24,25 +24,12 @@ pub fn inv(technology: &Technology, name: &str, nmos_width: i64, pmos_width: i64
     let centre = template.track_x(input_track);
     let reach = values.cut + values.cut_space / 2 + values.grid;
     let pad = gate_contact(technology, &mut cell, &values, centre - reach, centre + reach);
-    let row = GateRow::new(technology, &values);
 
-    // sources to the rails
-    let (low, high) = column_bounds(technology, &values, &nmos, false);
-    let source = contact_column(&mut cell, &values, nmos.column_left(&values, 0), low, high);
-    cell.add(Layer::Li1, Rect::new(source.left, template.ground, source.right, source.top));
-    let (low, high) = column_bounds(technology, &values, &pmos, false);
-    let source = contact_column(&mut cell, &values, pmos.column_left(&values, 0), low, high);
-    cell.add(Layer::Li1, Rect::new(source.left, source.bottom, source.right, template.power));
-
-    // drains, clear of the rails and the gate contact
-    let (low, high) = column_bounds(technology, &values, &nmos, true);
-    let column = contact_column(&mut cell, &values, nmos.column_left(&values, 1), low, high);
-    let nmos_drain = Rect::new(column.left, column.bottom, column.right, row.nmos_limit(&values));
-    cell.add(Layer::Li1, nmos_drain);
-    let (low, high) = column_bounds(technology, &values, &pmos, true);
-    let column = contact_column(&mut cell, &values, pmos.column_left(&values, 1), low, high);
-    let pmos_drain = Rect::new(column.left, row.pmos_limit(&values), column.right, column.top);
-    cell.add(Layer::Li1, pmos_drain);
+    // sources to the rails, drains clear of the rails and the gate row
+    source_to_rail(technology, &mut cell, &values, &nmos, 0);
+    source_to_rail(technology, &mut cell, &values, &pmos, 0);
+    let nmos_drain = drain_strip(technology, &mut cell, &values, &nmos, 1);
+    let pmos_drain = drain_strip(technology, &mut cell, &values, &pmos, 1);
 
     // pins
     let (first, last) = (template.signal_tracks[0], template.signal_tracks[1]);

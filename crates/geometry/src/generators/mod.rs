@@ -316,6 +316,31 @@ pub fn column_bounds(technology: &Technology, values: &Values, stack: &Stack, dr
     }
 }
 
+/// A source column tied to its rail by li1.
+pub fn source_to_rail(technology: &Technology, cell: &mut Cell, values: &Values, stack: &Stack, index: usize) {
+    let template = &technology.template;
+    let (low, high) = column_bounds(technology, values, stack, false);
+    let column = contact_column(cell, values, stack.column_left(values, index), low, high);
+    let strap = match stack.polarity {
+        Polarity::N => Rect::new(column.left, template.ground, column.right, column.top),
+        Polarity::P => Rect::new(column.left, column.bottom, column.right, template.power),
+    };
+    cell.add(Layer::Li1, strap);
+}
+
+/// A drain column whose li1 reaches as far towards the gate row as spacing allows, for an output pin to land on.
+pub fn drain_strip(technology: &Technology, cell: &mut Cell, values: &Values, stack: &Stack, index: usize) -> Rect {
+    let row = GateRow::new(technology, values);
+    let (low, high) = column_bounds(technology, values, stack, true);
+    let column = contact_column(cell, values, stack.column_left(values, index), low, high);
+    let strip = match stack.polarity {
+        Polarity::N => Rect::new(column.left, column.bottom, column.right, row.nmos_limit(values)),
+        Polarity::P => Rect::new(column.left, row.pmos_limit(values), column.right, column.top),
+    };
+    cell.add(Layer::Li1, strip);
+    strip
+}
+
 /// A met1 pin bar on met2 track `track`, between two y values, with mcons wherever it crosses the given li1 shapes.
 pub fn pin_bar(technology: &Technology, cell: &mut Cell, values: &Values, name: &str, direction: Direction, track: i64, bottom: i64, top: i64, li: &[Rect]) {
     let x = technology.template.track_x(track);
