@@ -78,7 +78,8 @@ pub struct Finding {
     pub uncovered: Rect,
 }
 
-/// Every thick-oxide NMOS diffusion (diff inside hvi and outside nwell) must lie inside hvntm grown back by `enclosure`.
+/// Every thick-oxide NMOS diffusion must lie inside hvntm grown back by `enclosure`. Diffusion that touches hvi and
+/// is not wholly inside nwell counts, so that a shape straddling the nwell or hvi edge is judged rather than passed over.
 /// A cell with such diffusion and no hvntm at all cannot be judged, so it is an error.
 pub fn hvntm_enclosure(shapes: &[(Layer, Rect)], enclosure: i64) -> Result<Vec<Finding>, String> {
     let on = |wanted: Layer| shapes.iter().filter(move |(layer, _)| *layer == wanted).map(|(_, rect)| *rect).collect::<Vec<_>>();
@@ -87,7 +88,7 @@ pub fn hvntm_enclosure(shapes: &[(Layer, Rect)], enclosure: i64) -> Result<Vec<F
     let hvntm = on(Layer::Hvntm);
     let nmos: Vec<Rect> = on(Layer::Diff)
         .into_iter()
-        .filter(|diff| uncovered(*diff, &hvi).is_empty() && nwell.iter().all(|well| well.intersection(diff).is_none()))
+        .filter(|diff| hvi.iter().any(|marker| marker.intersection(diff).is_some()) && !uncovered(*diff, &nwell).is_empty())
         .collect();
     if !nmos.is_empty() && hvntm.is_empty() {
         return Err("thick-oxide NMOS diffusion but no hvntm layer".into());

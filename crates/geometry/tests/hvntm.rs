@@ -64,3 +64,14 @@ fn missing_or_garbled_gds_fails() {
     let garbled = common::root().join("tests/cases/readers/garbled.gds");
     assert!(read_gds(&garbled).unwrap_err().contains("garbled.gds"));
 }
+
+#[test]
+fn diffusion_straddling_the_nwell_edge_is_judged() {
+    let technology = common::technology();
+    let enclosure = technology.rule("hvntm.3");
+    let nwell_bottom = technology.template.nwell.bottom;
+    let mut shapes = inverter_with_hvntm_margin(enclosure);
+    shapes.push((Layer::Diff, Rect::new(600, nwell_bottom - 200, 1000, nwell_bottom + 200)));
+    let findings = hvntm_enclosure(&shapes, enclosure).unwrap();
+    assert!(findings.iter().any(|finding| finding.diffusion.top == nwell_bottom + 200), "{findings:?}");
+}
