@@ -7,8 +7,8 @@ The time of ``signoff run signoff/aon33.toml`` was measured on the first slice o
 Measured run
 ------------
 
-Command: ``time taskset -c 0,1 signoff run signoff/aon33.toml``, on an eight-core machine with the
-run pinned to cores 0 and 1, views built by ``make views`` beforehand. Verdict SIGNOFF OPEN
+Command: ``time taskset -c 0,1 signoff run signoff/aon33.toml`` at commit 183d83f, on an eight-core
+machine with the run pinned to cores 0 and 1, views built by ``make views`` beforehand. Verdict SIGNOFF OPEN
 (routed, liberty and arcs stand in ``signoff/pending``).
 
 .. list-table::
@@ -19,10 +19,10 @@ run pinned to cores 0 and 1, views built by ``make views`` beforehand. Verdict S
      - time, s
    * - drc
      - 3
-     - 11
+     - 12
    * - abutment
      - 1
-     - 14
+     - 16
    * - lvs
      - 6
      - 4
@@ -37,24 +37,24 @@ run pinned to cores 0 and 1, views built by ``make views`` beforehand. Verdict S
      - 4
    * - logic
      - 7
-     - 15
+     - 16
    * - rebuilt
      - 4
      - 1
    * - whole run, wall clock
      -
-     - 16.0
+     - 18.0
    * - whole run, CPU (user)
      -
-     - 27.6
+     - 30.6
 
 The checks run side by side, so the wall clock is less than the sum of the rows.
 
 Extrapolation to the plan
 -------------------------
 
-The plan holds sixteen cells. The measured run spends about 9 s of CPU for each cell, so the
-checks measured here come to about 150 s of CPU, or about 75 s of wall clock on two cores, for
+The plan holds sixteen cells. The measured run spends about 10 s of CPU for each cell, so the
+checks measured here come to about 165 s of CPU, or about 85 s of wall clock on two cores, for
 sixteen cells. Abutment is bounded by signoff at 500 junctions and grows by less.
 
 Three checks did not run in this slice, so their share is not measured: liberty and arcs, which
