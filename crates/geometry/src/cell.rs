@@ -82,10 +82,6 @@ impl Cell {
         self.shapes.iter().filter(move |(shape_layer, _)| *shape_layer == layer).map(|(_, rect)| rect)
     }
 
-    pub fn pin(&self, name: &str) -> Option<&Pin> {
-        self.pins.iter().find(|pin| pin.name == name)
-    }
-
     pub fn add_pin(&mut self, name: &str, direction: Direction, use_: Use, layer: Layer, rect: Rect) {
         self.add(layer, rect);
         match self.pins.iter_mut().find(|pin| pin.name == name) {

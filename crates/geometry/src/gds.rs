@@ -1,5 +1,4 @@
 use crate::cell::Cell;
-use crate::layer::Layer;
 use crate::shape::Rect;
 use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use std::path::Path;
@@ -69,9 +68,3 @@ pub fn write(path: &Path, cells: &[Cell]) -> Result<(), String> {
     library(name, cells).save(path).map_err(|error| format!("{}: {error:?}", path.display()))
 }
 
-pub fn layers_present(cell: &Cell) -> Vec<Layer> {
-    let mut layers: Vec<Layer> = cell.shapes.iter().map(|(layer, _)| *layer).collect();
-    layers.sort();
-    layers.dedup();
-    layers
-}

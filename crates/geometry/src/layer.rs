@@ -106,10 +106,6 @@ impl Layer {
             _ => None,
         }
     }
-
-    pub fn is_routing(self) -> bool {
-        matches!(self, Layer::Li1 | Layer::Met1 | Layer::Met2)
-    }
 }
 
 /// The substrate has no drawn layer, so its label and pin go on the kit's pwell purposes.

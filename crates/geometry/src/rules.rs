@@ -157,8 +157,4 @@ impl Rules {
             .max()
             .ok_or_else(|| format!("{}: no rule named {name}", self.path.display()))
     }
-
-    pub fn named<'a>(&'a self, name: &'a str) -> impl Iterator<Item = &'a Rule> + 'a {
-        self.rows.iter().filter(move |rule| rule.name == name)
-    }
 }

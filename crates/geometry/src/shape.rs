@@ -53,23 +53,6 @@ impl Rect {
         let top = self.top.min(other.top);
         (left < right && bottom < top).then(|| Rect::new(left, bottom, right, top))
     }
-
-    pub fn contains(&self, other: &Rect) -> bool {
-        self.left <= other.left && self.bottom <= other.bottom && self.right >= other.right && self.top >= other.top
-    }
-
-    /// Smallest distance from `inner` to the edge of `self` on each side: left, bottom, right, top.
-    pub fn margins(&self, inner: &Rect) -> [i64; 4] {
-        [inner.left - self.left, inner.bottom - self.bottom, self.right - inner.right, self.top - inner.top]
-    }
-
-    pub fn mirror_x(&self, axis: i64) -> Rect {
-        Rect::new(2 * axis - self.right, self.bottom, 2 * axis - self.left, self.top)
-    }
-
-    pub fn translate(&self, x: i64, y: i64) -> Rect {
-        Rect::new(self.left + x, self.bottom + y, self.right + x, self.top + y)
-    }
 }
 
 /// Cuts of `size` at `spacing` that fit in `[low, high]`, centred, as their low edges.

@@ -52,7 +52,6 @@ pub struct Values {
     pub implant_enclosure: i64,
     pub ndiff_to_ptap: i64,
     pub diff_to_tap: i64,
-    pub hvntm_to_ptap: i64,
     pub nwell_tap_enclosure: i64,
 }
 
@@ -90,7 +89,6 @@ impl Values {
             implant_enclosure: rule("nsd.5a").max(rule("psd.5a")),
             ndiff_to_ptap: rule("difftap.15b"),
             diff_to_tap: rule("difftap.3"),
-            hvntm_to_ptap: technology.template.ptap_bottom,
             nwell_tap_enclosure: rule("difftap.19"),
         }
     }
@@ -166,7 +164,6 @@ impl Stack {
     pub fn column_centre(&self, values: &Values, index: usize) -> i64 {
         self.column_left(values, index) + values.cut / 2
     }
-
 }
 
 /// An NMOS and a PMOS stack under common gates: both diffusions, and each gate as one poly line from end cap to end cap.
