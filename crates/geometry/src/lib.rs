@@ -30,9 +30,4 @@ impl Technology {
         template.check_budget(&rules)?;
         Ok(Technology { rules, template })
     }
-
-    /// Drawing value of a rule in nm.
-    pub fn rule(&self, name: &str) -> i64 {
-        self.rules.drawing(name).unwrap_or_else(|error| panic!("{error}"))
-    }
 }

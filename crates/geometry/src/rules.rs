@@ -148,13 +148,22 @@ impl Rules {
         Ok(Rules { path: path.to_path_buf(), rows })
     }
 
-    /// Drawing value in nm: the largest relaxed value of the rows of that name.
-    pub fn drawing(&self, name: &str) -> Result<i64, String> {
+    /// The row that sets the drawing value of a rule: the largest relaxed value of the rows of that name.
+    pub fn drawing_rule(&self, name: &str) -> Result<&Rule, String> {
         self.rows
             .iter()
             .filter(|rule| rule.name == name)
-            .map(|rule| rule.relaxed)
-            .max()
+            .max_by_key(|rule| rule.relaxed)
             .ok_or_else(|| format!("{}: no rule named {name}", self.path.display()))
+    }
+
+    /// Drawing value in nm.
+    pub fn drawing(&self, name: &str) -> Result<i64, String> {
+        self.drawing_rule(name).map(|rule| rule.relaxed)
+    }
+
+    /// File and line of a row, for messages.
+    pub fn at(&self, rule: &Rule) -> String {
+        format!("{}:{}", self.path.display(), rule.line)
     }
 }

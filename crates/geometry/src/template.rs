@@ -1,4 +1,5 @@
 use crate::rules::Rules;
+use crate::shape::snap_up;
 use crate::source;
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -113,6 +114,7 @@ pub struct Band {
 #[derive(Clone, Debug)]
 pub struct Template {
     pub path: PathBuf,
+    text: String,
     pub grid: i64,
     pub row_height: i64,
     pub site_name: String,
@@ -139,6 +141,43 @@ pub struct Template {
     pub ntap_island_bottom: i64,
 }
 
+// fixed by the specification
+const ROW_HEIGHT: i64 = 4070;
+const SITE_WIDTH: i64 = 480;
+const MET1_PITCH: i64 = 370;
+const MINIMUM_PIN_TRACKS: i64 = 3;
+
+// Magic regrows hvntm around every thick-oxide NMOS and bridges pieces closer than 0.7 um, so the NMOS of two
+// mirrored rows must stay 1.10 um apart (own finding A)
+const MIRRORED_NMOS_SPACING: i64 = 1100;
+
+/// Line of `key` inside `[section]`, or of the section header where the key is missing.
+fn key_line(text: &str, section: &str, key: &str) -> Option<usize> {
+    let mut inside = section.is_empty();
+    let mut header = None;
+    for (index, line) in text.lines().enumerate() {
+        let trimmed = line.trim();
+        if trimmed.starts_with('[') {
+            inside = trimmed.trim_matches(|c| c == '[' || c == ']') == section;
+            if inside {
+                header = Some(index + 1);
+            }
+            continue;
+        }
+        if inside && trimmed.split('=').next().map(str::trim) == Some(key) {
+            return Some(index + 1);
+        }
+    }
+    header
+}
+
+fn located(path: &Path, text: &str, section: &str, key: &str) -> String {
+    match key_line(text, section, key) {
+        Some(line) => format!("{}:{line}", path.display()),
+        None => format!("{}: no [{section}]", path.display()),
+    }
+}
+
 struct Reader<'a> {
     path: &'a Path,
     text: &'a str,
@@ -146,30 +185,23 @@ struct Reader<'a> {
 }
 
 impl Reader<'_> {
-    /// Line of `key` inside `[section]`, for messages.
-    fn line(&self, section: &str, key: &str) -> usize {
-        let mut inside = section.is_empty();
-        for (index, line) in self.text.lines().enumerate() {
-            let trimmed = line.trim();
-            if trimmed.starts_with('[') {
-                inside = trimmed.trim_matches(|c| c == '[' || c == ']') == section;
-                continue;
-            }
-            if inside && trimmed.split('=').next().map(str::trim) == Some(key) {
-                return index + 1;
-            }
-        }
-        0
-    }
-
     fn fail(&self, section: &str, key: &str, message: String) -> String {
-        format!("{}:{}: {message}", self.path.display(), self.line(section, key))
+        format!("{}: {message}", located(self.path, self.text, section, key))
     }
 
     fn length(&self, section: &str, key: &str, value: f64) -> Result<i64, String> {
         let nm = source::nanometres(value).ok_or_else(|| self.fail(section, key, format!("{key} = {value} is not a whole nm")))?;
         if nm.rem_euclid(self.grid) != 0 {
             return Err(self.fail(section, key, format!("{key} = {value} is off the {} um grid", self.grid as f64 / 1000.0)));
+        }
+        Ok(nm)
+    }
+
+    /// A value that the specification fixes.
+    fn fixed(&self, section: &str, key: &str, value: f64, wanted: i64) -> Result<i64, String> {
+        let nm = self.length(section, key, value)?;
+        if nm != wanted {
+            return Err(self.fail(section, key, format!("{key} = {value}, but the specification fixes it at {} um", um(wanted))));
         }
         Ok(nm)
     }
@@ -189,6 +221,10 @@ impl Reader<'_> {
     }
 }
 
+fn um(nm: i64) -> f64 {
+    nm as f64 / 1000.0
+}
+
 impl Template {
     pub fn load(path: &Path) -> Result<Template, String> {
         let text = source::read(path)?;
@@ -205,19 +241,18 @@ impl Template {
         reader.grid = grid;
         let reader = reader;
 
-        let row_height = reader.length("", "row_height", file.row_height)?;
-        let site_width = reader.length("site", "width", file.site.width)?;
+        // row and site
+        let row_height = reader.fixed("", "row_height", file.row_height, ROW_HEIGHT)?;
+        let site_width = reader.fixed("site", "width", file.site.width, SITE_WIDTH)?;
         let site_height = reader.length("site", "height", file.site.height)?;
         if site_height != row_height {
             return Err(reader.fail("site", "height", format!("site height {} um differs from the row height {} um", file.site.height, file.row_height)));
-        }
-        if site_width <= 0 {
-            return Err(reader.fail("site", "width", "site width must be positive".into()));
         }
         if file.boundary != "prBoundary" {
             return Err(reader.fail("", "boundary", format!("boundary layer '{}' is not prBoundary", file.boundary)));
         }
 
+        // tracks
         let track = |name: &str, direction: &str| -> Result<(Tracks, &TrackRow), String> {
             let section = format!("tracks.{name}");
             let row = file.tracks.get(name).ok_or_else(|| format!("{}: no [tracks.{name}]", path.display()))?;
@@ -228,67 +263,103 @@ impl Template {
                 pitch: reader.length(&section, "pitch", row.pitch)?,
                 offset: reader.length(&section, "offset", row.offset)?,
             };
-            if tracks.pitch <= 0 {
-                return Err(reader.fail(&section, "pitch", "pitch must be positive".into()));
-            }
             Ok((tracks, row))
         };
         let (horizontal, met1) = track("met1", "horizontal")?;
         let (vertical, _) = track("met2", "vertical")?;
+        if horizontal.pitch != MET1_PITCH {
+            return Err(reader.fail("tracks.met1", "pitch", format!("met1 pitch {} um, but the specification fixes it at {} um", um(horizontal.pitch), um(MET1_PITCH))));
+        }
+        if 2 * horizontal.offset != horizontal.pitch {
+            return Err(reader.fail("tracks.met1", "offset", "met1 tracks must start half a pitch above VGND, so that a mirrored row keeps them".into()));
+        }
         let horizontal_count = met1.count.ok_or_else(|| reader.fail("tracks.met1", "count", "met1 tracks need a count".into()))?;
-        if horizontal_count < 1 || horizontal.position(horizontal_count - 1) > row_height {
-            return Err(reader.fail("tracks.met1", "count", format!("{horizontal_count} tracks do not fit in the row")));
+        if horizontal_count * horizontal.pitch != row_height {
+            return Err(reader.fail("tracks.met1", "count", format!("{horizontal_count} tracks at the pitch do not fill the row")));
         }
         let signal_tracks = met1.signal.ok_or_else(|| reader.fail("tracks.met1", "signal", "met1 tracks need a signal range".into()))?;
         if signal_tracks[0] > signal_tracks[1] || signal_tracks[0] < 0 || signal_tracks[1] >= horizontal_count {
             return Err(reader.fail("tracks.met1", "signal", format!("signal tracks {signal_tracks:?} lie outside 0 to {}", horizontal_count - 1)));
         }
+        if vertical.pitch != site_width {
+            return Err(reader.fail("tracks.met2", "pitch", "met2 pitch must equal the site width".into()));
+        }
+        if 2 * vertical.offset != site_width {
+            return Err(reader.fail("tracks.met2", "offset", "met2 tracks must lie on the site centres".into()));
+        }
 
+        // rails and pins
         if file.rails.layers != ["met1", "li1"] {
             return Err(reader.fail("rails", "layers", "rails must be met1 and li1".into()));
         }
         let rail_width = reader.length("rails", "width", file.rails.width)?;
         let ground = reader.length("rails", "ground", file.rails.ground)?;
         let power = reader.length("rails", "power", file.rails.power)?;
-        if ground != 0 || power != row_height {
-            return Err(reader.fail("rails", "power", "rails must lie on the bottom and top edges of the row".into()));
+        if ground != 0 {
+            return Err(reader.fail("rails", "ground", "VGND must lie on the bottom edge of the row".into()));
         }
-        if file.pins.layer != "met1" || file.virtual_supply.layer != "met2" {
-            return Err(reader.fail("pins", "layer", "pins are on met1 and the virtual supply on met2".into()));
+        if power != row_height {
+            return Err(reader.fail("rails", "power", "VPWR must lie on the top edge of the row".into()));
         }
-        if file.pins.minimum_tracks < 1 {
-            return Err(reader.fail("pins", "minimum_tracks", "a pin must cover at least one track".into()));
+        if file.pins.layer != "met1" {
+            return Err(reader.fail("pins", "layer", "pins are on met1".into()));
+        }
+        if file.virtual_supply.layer != "met2" {
+            return Err(reader.fail("virtual_supply", "layer", "the virtual supply is on met2".into()));
+        }
+        if file.pins.minimum_tracks < MINIMUM_PIN_TRACKS {
+            return Err(reader.fail("pins", "minimum_tracks", format!("the specification has pins cover at least {MINIMUM_PIN_TRACKS} met1 tracks")));
         }
 
+        // bands
         let nwell = reader.band(&file.bands, "nwell")?;
         let hvi = reader.band(&file.bands, "hvi")?;
         let hvntm = reader.band(&file.bands, "hvntm")?;
         let nsdm = reader.band(&file.bands, "nsdm")?;
         let psdm = reader.band(&file.bands, "psdm")?;
-        if hvi.overhang != nwell.overhang || hvntm.overhang != nwell.overhang {
-            return Err(reader.fail("bands.hvntm", "overhang", "nwell, hvi and hvntm must overhang the cell sides equally".into()));
+        for (name, band) in [("hvi", hvi), ("hvntm", hvntm)] {
+            if band.overhang != nwell.overhang {
+                return Err(reader.fail(&format!("bands.{name}"), "overhang", "nwell, hvi and hvntm must overhang the cell sides equally".into()));
+            }
         }
-        if nsdm.overhang != 0 || psdm.overhang != 0 {
-            return Err(reader.fail("bands.nsdm", "overhang", "implant edges must lie on the cell sides".into()));
+        for (name, band) in [("nsdm", nsdm), ("psdm", psdm)] {
+            if band.overhang != 0 {
+                return Err(reader.fail(&format!("bands.{name}"), "overhang", "implant edges must lie on the cell sides".into()));
+            }
         }
-        if nsdm.top != nwell.bottom || psdm.bottom != nwell.bottom {
-            return Err(reader.fail("bands.psdm", "bottom", "nsdm and psdm must meet at the nwell edge".into()));
+        if nsdm.top != nwell.bottom {
+            return Err(reader.fail("bands.nsdm", "top", "nsdm must meet psdm at the nwell edge".into()));
         }
-        if nsdm.bottom != ground || psdm.top != row_height || hvi.bottom != ground || hvntm.bottom != ground {
-            return Err(reader.fail("bands.nsdm", "bottom", "implant and marker bands must start at the rails".into()));
+        if psdm.bottom != nwell.bottom {
+            return Err(reader.fail("bands.psdm", "bottom", "psdm must meet nsdm at the nwell edge".into()));
+        }
+        for (name, edge, rail, key) in [("nsdm", nsdm.bottom, ground, "bottom"), ("hvi", hvi.bottom, ground, "bottom"), ("hvntm", hvntm.bottom, ground, "bottom"), ("psdm", psdm.top, power, "top")] {
+            if edge != rail {
+                return Err(reader.fail(&format!("bands.{name}"), key, format!("the {name} band must end on the rail")));
+            }
         }
 
+        // device bands
         let section = "devices";
         let nmos_bottom = reader.length(section, "nmos_bottom", file.devices.nmos_bottom)?;
         let nmos_top = reader.length(section, "nmos_top", file.devices.nmos_top)?;
         let pmos_bottom = reader.length(section, "pmos_bottom", file.devices.pmos_bottom)?;
         let pmos_top = reader.length(section, "pmos_top", file.devices.pmos_top)?;
-        if !(ground < nmos_bottom && nmos_bottom < nmos_top && nmos_top < nwell.bottom) {
+        if 2 * (nmos_bottom - ground) < MIRRORED_NMOS_SPACING {
+            return Err(reader.fail(
+                section,
+                "nmos_bottom",
+                format!("NMOS must start {} um above VGND, so that the regrown hvntm of mirrored rows stays apart", um(MIRRORED_NMOS_SPACING / 2)),
+            ));
+        }
+        if !(nmos_bottom < nmos_top && nmos_top < nwell.bottom) {
             return Err(reader.fail(section, "nmos_top", "NMOS band must lie between VGND and the nwell edge".into()));
         }
         if !(nwell.bottom < pmos_bottom && pmos_bottom < pmos_top && pmos_top < power) {
             return Err(reader.fail(section, "pmos_top", "PMOS band must lie between the nwell edge and VPWR".into()));
         }
+
+        // tap
         let ptap_bottom = reader.length("tap", "ptap_bottom", file.tap.ptap_bottom)?;
         let ntap_island_bottom = reader.length("tap", "ntap_island_bottom", file.tap.ntap_island_bottom)?;
         if ntap_island_bottom <= psdm.bottom || ntap_island_bottom >= psdm.top {
@@ -297,6 +368,7 @@ impl Template {
 
         Ok(Template {
             path: path.to_path_buf(),
+            text: text.to_string(),
             grid,
             row_height,
             site_name: file.site.name,
@@ -324,23 +396,46 @@ impl Template {
         })
     }
 
-    /// The vertical budget of a logic cell against the relaxed rules.
+    /// File and line of a key, for messages.
+    pub fn at(&self, section: &str, key: &str) -> String {
+        located(&self.path, &self.text, section, key)
+    }
+
+    /// The vertical budget of a logic cell and of the tap cell against the relaxed rules.
     pub fn check_budget(&self, rules: &Rules) -> Result<(), String> {
+        let poly_end = |rules: &Rules| -> Result<(i64, String), String> {
+            let endcap = rules.drawing_rule("poly.8")?;
+            let spacing = rules.drawing_rule("poly.2")?;
+            let value = endcap.relaxed + snap_up((spacing.relaxed + 1) / 2, self.grid);
+            Ok((value, format!("{} and half of {}", rules.at(endcap), rules.at(spacing))))
+        };
         let checks = [
-            ("hvntm.3", self.hvntm.top - self.nmos_top, "hvntm enclosure of the NMOS band"),
-            ("difftap.9", self.nwell.bottom - self.nmos_top, "NMOS band to nwell"),
-            ("difftap.17", self.pmos_bottom - self.nwell.bottom, "nwell enclosure of the PMOS band"),
+            ("nmos_top", self.hvntm.top - self.nmos_top, "hvntm.3", "hvntm enclosure of the NMOS band"),
+            ("nmos_top", self.nwell.bottom - self.nmos_top, "difftap.9", "NMOS band to nwell"),
+            ("pmos_bottom", self.pmos_bottom - self.nwell.bottom, "difftap.17", "nwell enclosure of the PMOS band"),
+            ("ptap_bottom", self.ptap_bottom - self.ground, "hvntm.3", "p-tap to the hvntm of the mirrored row"),
         ];
-        for (rule, value, what) in checks {
-            let wanted = rules.drawing(rule)?;
-            if value < wanted {
+        for (key, value, name, what) in checks {
+            let rule = rules.drawing_rule(name)?;
+            if value < rule.relaxed {
+                let section = if key == "ptap_bottom" { "tap" } else { "devices" };
                 return Err(format!(
-                    "{}: {what} is {} um, under the relaxed {rule} of {} um",
-                    self.path.display(),
-                    value as f64 / 1000.0,
-                    wanted as f64 / 1000.0
+                    "{}: {what} is {} um, under the relaxed {name} of {} um ({})",
+                    self.at(section, key),
+                    um(value),
+                    um(rule.relaxed),
+                    rules.at(rule)
                 ));
             }
+        }
+        let (wanted, source) = poly_end(rules)?;
+        if self.power - self.pmos_top < wanted {
+            return Err(format!(
+                "{}: PMOS band to VPWR is {} um, under the poly end cap and half the poly spacing, {} um ({source})",
+                self.at("devices", "pmos_top"),
+                um(self.power - self.pmos_top),
+                um(wanted)
+            ));
         }
         Ok(())
     }

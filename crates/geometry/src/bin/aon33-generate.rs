@@ -17,7 +17,7 @@ fn main() -> ExitCode {
 
 fn run(technology_directory: &std::path::Path, build: &std::path::Path) -> Result<(), String> {
     let technology = Technology::load(technology_directory)?;
-    let cells = generators::library(&technology);
+    let cells = generators::library(&technology)?;
     for folder in ["gds", "lef"] {
         std::fs::create_dir_all(build.join(folder)).map_err(|error| format!("{}: {error}", build.join(folder).display()))?;
     }

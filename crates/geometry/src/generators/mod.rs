@@ -12,12 +12,13 @@ pub use inv::inv;
 pub use tap::tap;
 
 /// Every cell of the library, by name.
-pub fn library(technology: &Technology) -> Vec<Cell> {
-    vec![
-        inv(technology, "aon33__inv_1", 750, 1500),
-        buf(technology, "aon33__buf_2", (750, 1500), (750, 1500)),
-        tap(technology, "aon33__tap_1"),
-    ]
+pub fn library(technology: &Technology) -> Result<Vec<Cell>, String> {
+    let values = Values::new(technology)?;
+    Ok(vec![
+        inv(technology, &values, "aon33__inv_1", 750, 1500),
+        buf(technology, &values, "aon33__buf_2", (750, 1500), (750, 1500)),
+        tap(technology, &values, "aon33__tap_1"),
+    ])
 }
 
 /// Drawing values that the generators share, in nm, all taken from the rules table.
@@ -28,6 +29,7 @@ pub struct Values {
     pub diff_extension: i64,
     pub endcap: i64,
     pub poly_space: i64,
+    pub npc_space: i64,
     pub cut: i64,
     pub cut_space: i64,
     pub cut_to_gate: i64,
@@ -53,44 +55,48 @@ pub struct Values {
     pub ndiff_to_ptap: i64,
     pub diff_to_tap: i64,
     pub nwell_tap_enclosure: i64,
+    pub tap_width: i64,
 }
 
 impl Values {
-    pub fn new(technology: &Technology) -> Values {
-        let rule = |name: &str| technology.rule(name);
-        Values {
+    /// Fails with the file and the rule name where the rules table lacks a rule.
+    pub fn new(technology: &Technology) -> Result<Values, String> {
+        let rule = |name: &str| technology.rules.drawing(name);
+        Ok(Values {
             grid: technology.template.grid,
-            gate_length: rule("poly.13"),
-            diff_space: rule("difftap.15a"),
-            diff_extension: rule("poly.7"),
-            endcap: rule("poly.8"),
-            poly_space: rule("poly.2"),
-            cut: rule("licon.1"),
-            cut_space: rule("licon.2"),
-            cut_to_gate: rule("licon.11"),
-            diff_enclosure: rule("licon.5a"),
-            diff_enclosure_opposite: rule("licon.5c"),
-            tap_enclosure_opposite: rule("licon.7"),
-            poly_enclosure: rule("licon.8"),
-            poly_enclosure_opposite: rule("licon.8a"),
-            poly_cut_to_diff: rule("licon.14").max(rule("licon.9")),
-            npc_enclosure: rule("licon.15"),
-            li_width: rule("li.1"),
-            li_space: rule("li.3"),
-            li_enclosure_opposite: rule("li.5"),
-            mcon: rule("ct.1"),
-            mcon_space: rule("ct.2"),
-            met1_enclosure: rule("m1.4"),
-            met1_enclosure_opposite: rule("m1.5"),
-            met1_space: rule("m1.2"),
-            via: rule("via.1a"),
-            via_enclosure: rule("via.4a"),
-            via_enclosure_opposite: rule("via.5a"),
-            implant_enclosure: rule("nsd.5a").max(rule("psd.5a")),
-            ndiff_to_ptap: rule("difftap.15b"),
-            diff_to_tap: rule("difftap.3"),
-            nwell_tap_enclosure: rule("difftap.19"),
-        }
+            gate_length: rule("poly.13")?,
+            diff_space: rule("difftap.15a")?,
+            diff_extension: rule("poly.7")?,
+            endcap: rule("poly.8")?,
+            poly_space: rule("poly.2")?,
+            npc_space: rule("npc.2")?,
+            cut: rule("licon.1")?,
+            cut_space: rule("licon.2")?,
+            cut_to_gate: rule("licon.11")?,
+            diff_enclosure: rule("licon.5a")?,
+            diff_enclosure_opposite: rule("licon.5c")?,
+            tap_enclosure_opposite: rule("licon.7")?,
+            poly_enclosure: rule("licon.8")?,
+            poly_enclosure_opposite: rule("licon.8a")?,
+            poly_cut_to_diff: rule("licon.14")?.max(rule("licon.9")?),
+            npc_enclosure: rule("licon.15")?,
+            li_width: rule("li.1")?,
+            li_space: rule("li.3")?,
+            li_enclosure_opposite: rule("li.5")?,
+            mcon: rule("ct.1")?,
+            mcon_space: rule("ct.2")?,
+            met1_enclosure: rule("m1.4")?,
+            met1_enclosure_opposite: rule("m1.5")?,
+            met1_space: rule("m1.2")?,
+            via: rule("via.1a")?,
+            via_enclosure: rule("via.4a")?,
+            via_enclosure_opposite: rule("via.5a")?,
+            implant_enclosure: rule("nsd.5a")?.max(rule("psd.5a")?),
+            ndiff_to_ptap: rule("difftap.15b")?,
+            diff_to_tap: rule("difftap.3")?,
+            nwell_tap_enclosure: rule("difftap.19")?,
+            tap_width: rule("difftap.1")?,
+        })
     }
 
     /// Source or drain region at the end of a diffusion, which holds a cut column.
@@ -106,6 +112,11 @@ impl Values {
     /// Half the diffusion spacing, kept from each cell side so that any two cells abut.
     pub fn side_margin(&self) -> i64 {
         snap_up((self.diff_space + 1) / 2, self.grid)
+    }
+
+    /// Half the met1 that a via landing on a pin bar needs along the bar.
+    pub fn via_reach(&self) -> i64 {
+        self.via / 2 + self.via_enclosure_opposite
     }
 
     pub fn pin_width(&self) -> i64 {
@@ -340,7 +351,17 @@ pub fn drain_strip(technology: &Technology, cell: &mut Cell, values: &Values, st
 
 /// A met1 pin bar on met2 track `track`, between two y values, with mcons wherever it crosses the given li1 shapes.
 pub fn pin_bar(technology: &Technology, cell: &mut Cell, values: &Values, name: &str, direction: Direction, track: i64, bottom: i64, top: i64, li: &[Rect]) {
-    let x = technology.template.track_x(track);
+    let template = &technology.template;
+    let reach = values.via_reach();
+    let covered = (0..template.horizontal_count).map(|index| template.track_y(index)).filter(|&y| y - reach >= bottom && y + reach <= top).count();
+    assert!(
+        covered as i64 >= template.pin_minimum_tracks,
+        "{}: pin {name} covers {covered} met1 tracks, fewer than the template's minimum_tracks of {}",
+        cell.name,
+        template.pin_minimum_tracks
+    );
+
+    let x = template.track_x(track);
     let width = values.pin_width();
     let bar = Rect::new(x - width / 2, bottom, x - width / 2 + width, top);
     cell.add_pin(name, direction, Use::Signal, Layer::Met1, bar);
@@ -358,7 +379,7 @@ pub fn pin_bar(technology: &Technology, cell: &mut Cell, values: &Values, name: 
 
 /// y range of a pin bar covering met1 tracks `first` to `last`, with room for a via at each end track.
 pub fn bar_span(technology: &Technology, values: &Values, first: i64, last: i64) -> (i64, i64) {
-    let reach = values.via / 2 + values.via_enclosure_opposite;
+    let reach = values.via_reach();
     let template = &technology.template;
     let low = template.ground + template.rail_width / 2 + values.met1_space;
     let high = template.power - template.rail_width / 2 - values.met1_space;

@@ -4,15 +4,14 @@ use super::*;
 /// The cell draws no hvntm. Its p-tap sits in the gap that the neighbours' hvntm overhangs leave, which is
 /// wider than the relaxed hvntm spacing, whereas a band cut around the tap would leave pieces under the
 /// relaxed hvntm width.
-pub fn tap(technology: &Technology, name: &str) -> Cell {
-    let values = Values::new(technology);
+pub fn tap(technology: &Technology, values: &Values, name: &str) -> Cell {
     let template = &technology.template;
     let margin = values.side_margin();
     let clearance = template.ptap_bottom;
     let inset = (template.hvntm.overhang + clearance).max(values.ndiff_to_ptap - margin);
-    let ptap_width = (values.cut + 2 * values.tap_enclosure_opposite).max(technology.rule("difftap.1"));
+    let ptap_width = (values.cut + 2 * values.tap_enclosure_opposite).max(values.tap_width);
     let sites = (2 * inset + ptap_width + template.site_width - 1) / template.site_width;
-    let mut cell = frame(technology, &values, name, sites, Class::WellTap);
+    let mut cell = frame(technology, values, name, sites, Class::WellTap);
     let width = cell.width;
 
     // p-tap with two cuts in height
@@ -22,7 +21,7 @@ pub fn tap(technology: &Technology, name: &str) -> Cell {
     let island_top = ptap.top + values.implant_enclosure;
     cell.add(Layer::Psdm, Rect::new(0, template.nsdm.bottom, width, island_top));
     cell.add(Layer::Nsdm, Rect::new(0, island_top, width, template.nsdm.top));
-    let cuts = cut_array(&values, ptap.grow(-values.tap_enclosure_opposite, -values.diff_enclosure), values.cut, values.cut_space);
+    let cuts = cut_array(values, ptap.grow(-values.tap_enclosure_opposite, -values.diff_enclosure), values.cut, values.cut_space);
     let span = cuts.iter().skip(1).fold(cuts[0], |span, cut| span.union(cut));
     cell.add_all(Layer::Licon1, cuts);
     cell.add(Layer::Li1, Rect::new(span.left - values.li_enclosure_opposite, template.ground, span.right + values.li_enclosure_opposite, span.top));
@@ -38,7 +37,7 @@ pub fn tap(technology: &Technology, name: &str) -> Cell {
     cell.add(Layer::Tap, ntap);
     cell.add(Layer::Psdm, Rect::new(0, template.psdm.bottom, width, template.ntap_island_bottom));
     cell.add(Layer::Nsdm, Rect::new(0, template.ntap_island_bottom, width, template.psdm.top));
-    let cuts = cut_array(&values, ntap.grow(-values.tap_enclosure_opposite, -values.diff_enclosure), values.cut, values.cut_space);
+    let cuts = cut_array(values, ntap.grow(-values.tap_enclosure_opposite, -values.diff_enclosure), values.cut, values.cut_space);
     let span = cuts.iter().skip(1).fold(cuts[0], |span, cut| span.union(cut));
     cell.add_all(Layer::Licon1, cuts);
     cell.add(Layer::Li1, Rect::new(span.left, span.bottom - values.li_enclosure_opposite, span.right, template.power));

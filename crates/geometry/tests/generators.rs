@@ -1,0 +1,75 @@
+mod common;
+
+use geometry::{generators, Layer, Rules, Technology, Template};
+use std::path::Path;
+
+fn technology_with(rules: &str, template: &str) -> Result<Technology, String> {
+    let rules = Rules::parse(Path::new("tech/rules.toml"), rules)?;
+    let template = Template::parse(Path::new("tech/template.toml"), template)?;
+    template.check_budget(&rules)?;
+    Ok(Technology { rules, template })
+}
+
+fn read(name: &str) -> String {
+    std::fs::read_to_string(common::root().join("tech").join(name)).unwrap()
+}
+
+/// The rules text with every row of one rule taken out.
+fn without_rule(text: &str, name: &str) -> String {
+    text.split("[[rule]]")
+        .enumerate()
+        .filter(|(index, row)| *index == 0 || !row.contains(&format!("name = \"{name}\"\n")))
+        .map(|(_, row)| row)
+        .collect::<Vec<_>>()
+        .join("[[rule]]")
+}
+
+#[test]
+fn a_missing_rule_fails_with_its_name_and_file() {
+    let rules = read("rules.toml");
+    let template = read("template.toml");
+    let technology = common::technology();
+    let mut names: Vec<&str> = technology.rules.rows.iter().map(|rule| rule.name.as_str()).collect();
+    names.dedup();
+    let mut refused = 0;
+    for name in names {
+        let result = technology_with(&without_rule(&rules, name), &template).and_then(|technology| generators::library(&technology));
+        if let Err(error) = result {
+            assert_eq!(error, format!("tech/rules.toml: no rule named {name}"));
+            refused += 1;
+        }
+    }
+    // rules that the generators and the budget read, at the least the gate length
+    assert!(refused > 20, "only {refused} rules are needed");
+    let error = technology_with(&without_rule(&rules, "poly.13"), &template).and_then(|technology| generators::library(&technology)).unwrap_err();
+    assert_eq!(error, "tech/rules.toml: no rule named poly.13");
+}
+
+#[test]
+fn pins_cover_the_template_minimum_of_tracks() {
+    let technology = common::technology();
+    let template = &technology.template;
+    let cells = generators::library(&technology).unwrap();
+
+    // the fewest tracks on which a via lands inside any signal pin
+    let values = generators::Values::new(&technology).unwrap();
+    let reach = values.via_reach();
+    let mut fewest = i64::MAX;
+    for cell in &cells {
+        for pin in cell.pins.iter().filter(|pin| pin.name != "VGND" && pin.name != "VPWR") {
+            for (layer, bar) in &pin.shapes {
+                assert_eq!(*layer, Layer::Met1);
+                let covered = (0..template.horizontal_count).map(|index| template.track_y(index)).filter(|&y| y - reach >= bar.bottom && y + reach <= bar.top).count();
+                fewest = fewest.min(covered as i64);
+            }
+        }
+    }
+    assert!(fewest >= template.pin_minimum_tracks);
+
+    // a template that asks for one track more than the shortest pin has
+    let text = read("template.toml").replace(&format!("minimum_tracks = {}", template.pin_minimum_tracks), &format!("minimum_tracks = {}", fewest + 1));
+    let stricter = technology_with(&read("rules.toml"), &text).unwrap();
+    let panic = std::panic::catch_unwind(|| generators::library(&stricter)).unwrap_err();
+    let message = panic.downcast_ref::<String>().unwrap();
+    assert!(message.contains(&format!("covers {fewest} met1 tracks")), "{message}");
+}
