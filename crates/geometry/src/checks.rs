@@ -1,30 +1,60 @@
 //! Checks that the project makes on its own layouts, beside the sign-off decks.
 
-use crate::layer::{Layer, ALL};
+use crate::layer::{Layer, ALL, PWELL_LABEL, PWELL_PIN};
 use crate::shape::Rect;
 use gds21::{GdsElement, GdsLibrary};
 use std::path::Path;
 
-/// Drawn rectangles of every structure of a GDS file, by structure name.
+/// Drawn rectangles of every structure of a GDS file, by structure name. Pin shapes and labels on the kit's pin and
+/// label purposes are passed over. Any other layer or element fails, so that nothing is dropped unread.
 pub fn read_gds(path: &Path) -> Result<Vec<(String, Vec<(Layer, Rect)>)>, String> {
     let library = GdsLibrary::open(path).map_err(|error| format!("{}: cannot read GDS: {error:?}", path.display()))?;
     let scale = library.units.db_unit() / 1e-9;
     if (scale - 1.0).abs() > 1e-9 {
         return Err(format!("{}: database unit is not 1 nm", path.display()));
     }
+    let pins: Vec<(i16, i16)> = ALL.iter().filter_map(|layer| layer.pin()).chain([PWELL_PIN]).collect();
+    let labels: Vec<(i16, i16)> = ALL.iter().filter_map(|layer| layer.label()).chain([PWELL_LABEL]).collect();
     let mut structures = Vec::new();
     for structure in &library.structs {
+        let fail = |message: String| format!("{}: {}: {message}", path.display(), structure.name);
         let mut shapes = Vec::new();
         for element in &structure.elems {
-            let GdsElement::GdsBoundary(boundary) = element else { continue };
-            let Some(layer) = ALL.iter().copied().find(|layer| layer.drawing() == (boundary.layer, boundary.datatype)) else { continue };
-            let rect = rectangle(&boundary.xy.iter().map(|point| (point.x as i64, point.y as i64)).collect::<Vec<_>>())
-                .ok_or_else(|| format!("{}: {}: a {} boundary that is not a rectangle", path.display(), structure.name, layer.name()))?;
-            shapes.push((layer, rect));
+            match element {
+                GdsElement::GdsBoundary(boundary) => {
+                    let purpose = (boundary.layer, boundary.datatype);
+                    if pins.contains(&purpose) {
+                        continue;
+                    }
+                    let layer = ALL
+                        .iter()
+                        .copied()
+                        .find(|layer| layer.drawing() == purpose)
+                        .ok_or_else(|| fail(format!("boundary on {}/{}, which is no layer or pin purpose of the kit's that the project draws", purpose.0, purpose.1)))?;
+                    let points: Vec<(i64, i64)> = boundary.xy.iter().map(|point| (point.x as i64, point.y as i64)).collect();
+                    let rect = rectangle(&points).ok_or_else(|| fail(format!("a {} boundary that is not a rectangle", layer.name())))?;
+                    shapes.push((layer, rect));
+                }
+                GdsElement::GdsTextElem(text) if labels.contains(&(text.layer, text.texttype)) => {}
+                GdsElement::GdsTextElem(text) => return Err(fail(format!("label {} on {}/{}, which is no label purpose of the kit's", text.string, text.layer, text.texttype))),
+                other => return Err(fail(format!("{}, which the reader does not flatten or judge", element_kind(other)))),
+            }
         }
         structures.push((structure.name.clone(), shapes));
     }
     Ok(structures)
+}
+
+fn element_kind(element: &GdsElement) -> &'static str {
+    match element {
+        GdsElement::GdsBoundary(_) => "a boundary",
+        GdsElement::GdsPath(_) => "a path",
+        GdsElement::GdsStructRef(_) => "a structure reference",
+        GdsElement::GdsArrayRef(_) => "an array reference",
+        GdsElement::GdsTextElem(_) => "a text",
+        GdsElement::GdsNode(_) => "a node",
+        GdsElement::GdsBox(_) => "a box",
+    }
 }
 
 fn rectangle(points: &[(i64, i64)]) -> Option<Rect> {
@@ -74,29 +104,30 @@ pub fn uncovered(target: Rect, covers: &[Rect]) -> Vec<Rect> {
 
 #[derive(Debug, PartialEq, Eq)]
 pub struct Finding {
+    pub layer: Layer,
     pub diffusion: Rect,
     pub uncovered: Rect,
 }
 
-/// Every thick-oxide NMOS diffusion must lie inside hvntm grown back by `enclosure`. Diffusion that touches hvi and
-/// is not wholly inside nwell counts, so that a shape straddling the nwell or hvi edge is judged rather than passed over.
-/// A cell with such diffusion and no hvntm at all cannot be judged, so it is an error.
+/// Every NMOS diffusion, which is every diffusion not wholly inside nwell, must lie inside hvi, the thick-oxide
+/// marker, and inside hvntm grown back by `enclosure`. A shape that straddles the nwell edge is judged as NMOS rather
+/// than passed over. A cell with NMOS diffusion and no hvntm at all cannot be judged, so it is an error.
 pub fn hvntm_enclosure(shapes: &[(Layer, Rect)], enclosure: i64) -> Result<Vec<Finding>, String> {
     let on = |wanted: Layer| shapes.iter().filter(move |(layer, _)| *layer == wanted).map(|(_, rect)| *rect).collect::<Vec<_>>();
     let hvi = on(Layer::Hvi);
     let nwell = on(Layer::Nwell);
     let hvntm = on(Layer::Hvntm);
-    let nmos: Vec<Rect> = on(Layer::Diff)
-        .into_iter()
-        .filter(|diff| hvi.iter().any(|marker| marker.intersection(diff).is_some()) && !uncovered(*diff, &nwell).is_empty())
-        .collect();
+    let nmos: Vec<Rect> = on(Layer::Diff).into_iter().filter(|diff| !uncovered(*diff, &nwell).is_empty()).collect();
     if !nmos.is_empty() && hvntm.is_empty() {
-        return Err("thick-oxide NMOS diffusion but no hvntm layer".into());
+        return Err("NMOS diffusion but no hvntm layer".into());
     }
     let mut findings = Vec::new();
     for diffusion in nmos {
+        for piece in uncovered(diffusion, &hvi) {
+            findings.push(Finding { layer: Layer::Hvi, diffusion, uncovered: piece });
+        }
         for piece in uncovered(diffusion.grow(enclosure, enclosure), &hvntm) {
-            findings.push(Finding { diffusion, uncovered: piece });
+            findings.push(Finding { layer: Layer::Hvntm, diffusion, uncovered: piece });
         }
     }
     Ok(findings)
