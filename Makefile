@@ -2,7 +2,13 @@ CARGO ?= cargo
 CELLS := aon33__inv_1 aon33__buf_2 aon33__tap_1
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views lef-update test unit signoff pending clean
+# rustup looks for its toolchains under HOME, so a new user with an empty HOME takes the rustup home that
+# stands beside the installed cargo proxies
+ifeq ($(wildcard $(RUSTUP_HOME)/toolchains/* $(HOME)/.rustup/toolchains/*),)
+export RUSTUP_HOME := $(abspath $(dir $(realpath $(shell command -v rustup)))../../.rustup)
+endif
+
+.PHONY: all views lef-update toolchain test unit scripts signoff pending clean
 
 all: views
 
@@ -15,10 +21,16 @@ $(GDS) &: tech/rules.toml tech/template.toml $(shell find crates -name '*.rs' -o
 lef-update: views
 	cp build/lef/*.lef lef/
 
-test: unit signoff
+toolchain:
+	@$(CARGO) --version
+
+test: unit scripts signoff
 
 unit:
 	$(CARGO) test --release --workspace
+
+scripts:
+	bash tests/scripts.sh
 
 signoff: views
 	signoff run signoff/aon33.toml

@@ -2,8 +2,6 @@
 # Installs what the build and the tests need, and stops on a tool that no package provides.
 set -euo pipefail
 
-export RUSTUP_HOME="${RUSTUP_HOME:-/root/.rustup}"
-
 packages=()
 command -v make >/dev/null || packages+=(make)
 command -v cc >/dev/null || packages+=(gcc libc6-dev)
@@ -16,15 +14,22 @@ if [ ${#packages[@]} -gt 0 ]; then
 fi
 
 missing=()
-for tool in cargo signoff magic netgen klayout ngspice; do
+for tool in cargo rustup signoff magic netgen klayout ngspice; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
     echo "setup: not on PATH: ${missing[*]} (these come with the chip machine, not from a package)" >&2
     exit 1
 fi
-if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
-    echo "setup: PDK_ROOT does not hold sky130A" >&2
+
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "setup: PDK_ROOT is not set; it must name the folder that holds sky130A" >&2
     exit 1
 fi
-cargo --version >/dev/null
+if [ ! -d "$PDK_ROOT/sky130A" ]; then
+    echo "setup: PDK_ROOT is $PDK_ROOT, which holds no sky130A" >&2
+    exit 1
+fi
+
+# the Makefile finds the toolchain where HOME holds none
+make --no-print-directory -C "$(dirname "$0")/.." toolchain >/dev/null

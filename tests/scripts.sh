@@ -1,0 +1,60 @@
+#!/usr/bin/env bash
+# usage: tests/scripts.sh
+# Tests of the set-up script, the CI test count and the review study runner. Each case runs a script on a
+# planted input from tests/cases/scripts and checks its exit status and the words of its message.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+cases=tests/cases/scripts
+work=$(mktemp -d -t scripts.XXXXXX)
+trap 'rm -rf "$work"' EXIT
+export TMPDIR=$work
+passed=0
+failed=0
+
+# check NAME pass|fail PATTERN COMMAND...
+check() {
+    local name=$1 expected=$2 pattern=$3
+    shift 3
+    local output status
+    output=$("$@" 2>&1)
+    status=$?
+    if { [ "$expected" = pass ] && [ $status -ne 0 ]; } || { [ "$expected" = fail ] && [ $status -eq 0 ]; }; then
+        echo "FAIL $name: exit status $status"
+    elif ! grep -q -E -e "$pattern" <<<"$output"; then
+        echo "FAIL $name: no line matches '$pattern'"
+    else
+        echo "ok   $name"
+        passed=$((passed + 1))
+        return
+    fi
+    sed 's/^/     /' <<<"$output"
+    failed=$((failed + 1))
+}
+
+# set-up script: a missing or wrong kit root is named
+check setup_pdk_root_unset fail '^setup: PDK_ROOT is not set' env -u PDK_ROOT bash tools/setup.sh
+mkdir -p "$work/nokit"
+check setup_pdk_root_without_sky130a fail "^setup: PDK_ROOT is $work/nokit, which holds no sky130A" env PDK_ROOT="$work/nokit" bash tools/setup.sh
+
+# CI test count
+count=$cases/count
+check count_sums_every_result pass '^tests: 23 passed, 0 failed$' bash tools/count_tests.sh $count/passing.log
+check count_empty_log fail 'no test result in the log' bash tools/count_tests.sh $count/empty.log
+check count_no_test_ran fail 'no test ran' bash tools/count_tests.sh $count/none_ran.log
+check count_garbled_result fail 'garbled.log:2: unreadable test result' bash tools/count_tests.sh $count/garbled.log
+check count_garbled_script_line fail 'garbled_scripts.log:3: unreadable script count' bash tools/count_tests.sh $count/garbled_scripts.log
+check count_ignored_test fail '1 tests ignored' bash tools/count_tests.sh $count/ignored.log
+check count_failed_test fail '^tests: 22 passed, 1 failed$' bash tools/count_tests.sh $count/failed.log
+check count_missing_log fail 'cannot read' bash tools/count_tests.sh $count/absent.log
+
+# review study runner, on decks that load no models
+study=studies/review/run.sh
+check study_divider pass '^tt divider 1k/2k vb_V 2\.2 i_mA 1\.1$' bash $study $cases/divider.sp tt
+check study_misspelt_result fail 'no result row' bash $study $cases/misspelt_result.sp tt
+check study_invalid_vector fail 'Error: RHS "-1000\*i\(vq\)" invalid' bash $study $cases/invalid_vector.sp tt
+check study_missing_figure fail 'figure i_mA has no value' bash $study $cases/missing_figure.sp tt
+check study_missing_deck fail '^run.sh: cannot read tests/cases/scripts/absent.sp' bash $study $cases/absent.sp tt
+
+echo "scripts: $passed passed, $failed failed"
+[ $failed -eq 0 ] && [ $passed -gt 0 ]

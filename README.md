@@ -13,10 +13,12 @@ On a fresh machine of the project's kind, these two commands do all set-up:
 | command | what it does |
 |---|---|
 | `bash tools/setup.sh && make` | installs missing packages, builds the geometry core and writes every cell view to `build/` |
-| `bash tools/setup.sh && make test` | the same, then the Rust tests and the whole `signoff run signoff/aon33.toml` |
+| `bash tools/setup.sh && make test` | the same, then the Rust tests, the script tests and the whole `signoff run signoff/aon33.toml` |
 
-`make lef-update` copies rebuilt abstracts into `lef/` after a change that moves them. CI runs
-`.ci/run`, which prints `signoff/pending` and then runs `make test`.
+Both work with an empty HOME, because the Makefile then takes the rustup toolchains that stand beside
+the installed cargo. `make lef-update` copies rebuilt abstracts into `lef/` after a change that moves
+them. CI runs `.ci/run`, which prints `signoff/pending`, runs the test command above with an empty HOME
+and closes on one count of the Rust and script tests.
 
 ## Tools
 
@@ -36,6 +38,11 @@ line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | `verilog/` | functional models |
 | `lef/` | committed abstracts, held to the rebuilt ones by `signoff` |
 | `signoff/` | sign-off configuration, limits and the pending list |
+| `tests/` | script tests (`tests/scripts.sh`) and the planted inputs of every test (`tests/cases/`) |
+| `studies/` | ngspice decks of the design studies and their runner |
+| `reports/` | short reports written from study runs |
+| `tools/` | set-up script and the CI test count |
+| `.ci/` | the CI script |
 | `doc/` | design review table and measurements |
 
 ## Cells
