@@ -1,7 +1,7 @@
 Design review
 =============
 
-aon33 is a 3.3 V library of always-on cells drawn with the thick-oxide devices. The thirteen findings of the plan's first review were fixed in the plan before design work started. A second review filed four cases against the plan, and all four hold. Cases 1 and 3 were checked with single-device ngspice runs (``reports/review_cases.md``). Cases 2 and 4 were judged by reasoning, because their parts are not built yet.
+aon33 is a 3.3 V library of always-on cells drawn with the thick-oxide devices. The thirteen findings of the plan's first review were fixed in the plan before design work started. A second review filed four cases against the plan, and all four hold. Cases 1 and 3 were checked with single-device ngspice runs (``reports/review_cases.md``). Cases 2 and 4 were judged by reasoning, because their parts are not built yet. The parts of the plan that changed after the first cells were built were reviewed again (findings 14 to 18), and so was the staged header once it became a pair of row cells (findings 19 to 22). The plan was fixed for each of these findings, and none of them is covered yet, because the parts they concern are not built.
 
 The first slice of release 1 contains the template, the rules table, the geometry core and the cells ``aon33__inv_1``, ``aon33__buf_2`` and ``aon33__tap_1``. Every row whose covering test belongs to a part that is not built yet stands in ``signoff/pending`` until that part is built.
 
@@ -20,18 +20,18 @@ First review
    * - 1
      - Headers sized for a 5% drop at 2 mA need about 130 um of PMOS in 85 fingers. The middle of that band is about 34 um from an n-tap, past the 15 um of LU.3, and no tap spacing fits it.
      - high
-     - Each header drives its own 2 pF and 0.25 mA share at no more than 3% drop at ss. Taps are placed at most 25 um apart and no row cell is wider than 23 um.
-     - ``signoff`` drc of both headers placed between taps, and ``signoff`` routed on the wake controller. Headers are release 2 and the block release 3, and both stand in ``signoff/pending`` until then.
+     - Each header drives its own 2 pF and 0.25 mA share at no more than 3% drop at ss. Taps are placed as in the kit's platform (``tapcell -distance 14``), 28 um apart in a row with rows staggered by 14 um, and no row cell is wider than 26.5 um (finding 15).
+     - ``signoff`` drc of the header cells placed between taps, and ``signoff`` routed on the wake controller. Headers are release 2 and the block release 3, and both stand in ``signoff/pending`` until then.
    * - 2
      - A chain of ordinary buffers turns all four groups of the staged header on within about 0.6 ns, so the peak at ff is about 9.5 times I_max.
      - high
-     - Each stage is a long-channel delay element, and the stage delays are part of the sizing search at ff, which is checked at every other corner.
-     - Wake testbench rows for peak inrush and wake time over bound. Release 2, in ``signoff/pending`` until then.
+     - Each stage is an explicit delay element whose current comes from a long-channel PMOS, so that it tracks the switches. The stage delays are part of the sizing search at ff, which is checked at the other corners and at the skewed points. Targets for the wake ratio are stated.
+     - Wake testbench rows for peak inrush and wake time over bound. Release 2, in ``signoff/pending`` until then (``plan:study:header_wake``).
    * - 3
      - Q_tot was integrated over the wake-time window, so the wake time can never fall below Q_tot / I_max while the peak stays under I_max. A wake time taken at 50% passes and the planted fault is never caught.
      - high
-     - Q_tot is integrated to a 95% crossing found by its own measure and compared with the hand calculation C x 0.95 x VDD plus the gate charge of the chain. The planted fault changes only the wake-time threshold.
-     - ``[[fault]]`` wake below bound, and a unit test of the bound with the wake time on either side of it. Release 2, in ``signoff/pending`` until then.
+     - Q_tot is integrated to a 95% crossing found by its own measure. It must agree within 10% with the hand figure C x 0.95 x VDD plus the charge that the load resistor draws over the same window (the integral of VVPWR / R) plus the switches' gate charge (finding 20). The planted fault changes only the wake-time threshold.
+     - ``[[fault]]`` wake below bound, and a unit test of the bound with the wake time on either side of it. Release 2, in ``signoff/pending`` until then (``plan:fault:wake_below_bound``, ``plan:study:header_qtot_check``).
    * - 4
      - No hvntm was drawn, although every thick-oxide NMOS needs it at 0.185 enclosure. Magic ignores hvntm when it reads GDS and the KLayout deck checks it only where it is drawn, so the flow passes without it.
      - high
@@ -108,13 +108,90 @@ Second review
    * - 3
      - The chain speed is set by long-channel NMOS and the charge of VVPWR by the PMOS switches, and no skewed corner is run. The kit's ``sf`` corner at 3.60 V and -40 C moves the NMOS to PMOS current ratio 1.40 times from tt, against 1.22 at ff, so DONE can come early there.
      - high
-     - The wake testbench also runs the kit's ``sf`` and ``fs`` corners at 3.00 V, 100 C and 3.60 V, -40 C. DONE order and the 1 mA limit must hold there, and the sizing search is checked at them.
-     - Wake testbench at seven corner points. Release 2, in ``signoff/pending`` until then (``review:case3``).
+     - The wake testbench also runs the kit's ``sf`` and ``fs`` sections at 3.00 V, 100 C and 3.60 V, -40 C. DONE order and the 1 mA limit must hold there, and the sizing search is checked at them.
+     - Wake testbench at the three corners and at the four skewed points, which are the project's own study and not ``signoff`` corners (finding 17). Release 2, in ``signoff/pending`` until then (``review:case3``).
    * - 4
      - ``minimum_edges`` reports only pairs at the kit minimum or below it, so a li1 spacing of 0.175 against a relaxed 0.205 passes, and nothing else in the flow catches it.
      - medium
      - For aon33 every pair below the rule's relaxed value is a finding. hd and hdll keep the count at exactly the kit minimum.
      - Planted li1 spacing of 0.200 in ``tests/cases/``, which must be reported, beside one at 0.205, which must not. QA kit, release 1, not built yet, in ``signoff/pending`` (``review:case4``).
+
+Review of the changed parts
+---------------------------
+
+After the first cells were built, the plan changed in five places. NMOS diffusion starts 0.55 above VGND, the tap cell is three sites wide with no hvntm, the routed block is made by OpenROAD-flow-scripts on a platform of the project, both headers have 19 switch fingers of 1.53 um for the 0.25 mA steady drop, and the wake testbench adds the kit's ``sf`` and ``fs`` sections. These parts were reviewed again, and the plan was fixed as below. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The floorplan step of the flow removes instances that have no logic output. A small block whose header had SLEEP as its only signal pin lost the header, and Yosys with ``opt_clean -purge`` drops it too. ``signoff`` routed then fails, because the block no longer uses every row cell.
+     - high
+     - Synthesis is skipped for the hand-written netlist (``SYNTH_NETLIST_FILES``), and every instance is marked dont-touch before floorplan. The headers join the block netlist when they are built.
+     - The project's check that the routed database holds every instance of the netlist, and ``signoff`` routed. Release 3, not built yet, in ``signoff/pending`` (``plan:block:placement_check``, ``aon33:routed``).
+   * - 15
+     - The staged header does not fit 23 um. The 19 switch fingers take 15.7 um of diffusion, and eight delay-element pull-ups and the DONE driver on separate nets add at least 7.6 um with their breaks, 26.6 um with the edges. Their gate pads cannot sit under the switch fingers (0.135 to the switch poly against 0.255 relaxed).
+     - high
+     - Taps are placed as in the kit's platform (``tapcell -distance 14``), 28 um apart in a row with rows staggered by 14 um, so a row cell may be 26.5 um wide. The staged header's floorplan is budgeted before drawing, and the chain moves into a companion cell if it does not fit. The schematic pre-study showed that it does not, so the staged header is ``aon33__header_staged4`` with ``aon33__header_chain4`` beside it in the same row.
+     - ``signoff`` drc of the header cells placed between taps. Release 2, not built yet, in ``signoff/pending`` (``plan:cell:aon33__header_staged4``, ``plan:cell:aon33__header_chain4``).
+   * - 16
+     - A wake time over bound of at most 1.5 at tt cannot be met. I_max is held at ff, and the tt current is 0.69 times the ff current (158.8 against 228.9 uA/um), so even a flat current gives 1.44 at tt.
+     - medium
+     - The 1.5 target is a stretch row at ff, where the sizing is done. At least 1.0 holds at every corner, and the ratio at the other corners is reported.
+     - Spec rows of the wake testbench. Release 2, not built yet, in ``signoff/pending`` (``plan:study:header_wake``).
+   * - 17
+     - A ``signoff`` configuration with only the skewed corners is refused, because it needs a typical and a slow corner. Adding the four skewed points to the library's corners judges every cell there, which needs Liberty at seven corners and about 20 more minutes of CI.
+     - medium
+     - The four skewed points are the project's own study on the extracted headers, about eight ngspice sessions. Its limits are stated, and a miss fails CI.
+     - The skewed-point wake study, with a planted case of DONE before VVPWR reaches 95%. Release 2, not built yet, in ``signoff/pending`` (``plan:study:header_wake_skewed``).
+   * - 18
+     - ``signoff`` drc does not see an empty site or a missing tap. A one-site gap is DRC-clean because the 0.265 well overhangs overlap, and Magic's latch-up rule judges a 15 um reach, not a tap pitch.
+     - low
+     - The project's check on the routed database reports uncovered sites and the tap pitch of every row.
+     - That check, with a planted one-site gap and a planted missing tap. Release 3, not built yet, in ``signoff/pending`` (``plan:block:placement_check``).
+
+Review of the staged header
+---------------------------
+
+The staged header became a pair of row cells after a schematic pre-study showed that the switches, the delay elements and the DONE delay do not fit one cell. It was then reviewed on a schematic bench in which the chain's current-starved elements drive the four switch groups at ff, tt, ss and the skewed sections. On that bench the peak stayed under 1 mA at ff (0.955 mA), ``fs`` (0.935 mA) and ``sf`` (0.815 mA), and the planted 50% wake-time fault was caught at ff. These are schematic figures, not results of the built cells. The plan was fixed as below, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The DONE delay was to be at least 0.3 ns at ``sf``, but the gap from the last gate to VVPWR at 95% is largest at ss (1.83 ns with real gate edges, against 1.43 ns at ``sf``, 3.00 V, 100 C). A 0.3 ns element sized at ``sf`` gives 0.49 to 0.82 ns at ss, so DONE rises about 1 ns early.
+     - high
+     - The DONE delay is sized at ss and at the skewed sections at 3.00 V, 100 C, with margin.
+     - Rows for DONE after VVPWR reaches 95% at every corner and skewed point, with a planted early DONE. Release 2, not built yet, in ``signoff/pending`` (``plan:study:header_wake`` for the three corners, ``plan:study:header_wake_skewed`` for the skewed points and the planted case).
+   * - 20
+     - The hand figure for Q_tot left out the load resistor's charge, so it was 1.26 times low at ff and 1.91 times low at ss. The check would fail a good design or need a tolerance too loose to catch a factor of 2. With the resistor's share the two agree within 1%.
+     - medium
+     - The hand figure is C x 0.95 x VDD plus the integral of VVPWR / R plus the switches' gate charge, and Q_tot must agree with it within 10%.
+     - The Q_tot cross-check of the wake study. Release 2, not built yet, in ``signoff/pending`` (``plan:study:header_qtot_check``).
+   * - 21
+     - A current-starved element draws 2.7 to 7.8 uA of bias in every state, against 70 pA of leakage for all 19 switches at ss. If the bias is simply switched off, the gates float. At ``fs``, 3.00 V, 100 C a gate settled at 1.78 V and VVPWR dropped 8.3%.
+     - high
+     - Bias flows only from the fall of SLEEP to the rise of DONE, and after DONE each gate is held at its rail by a full-strength device. The chain has supply current rows, awake and asleep.
+     - Supply current rows of the chain at every corner, and the steady drop with the chain in place. Release 2, not built yet, in ``signoff/pending`` (``plan:study:header_chain_current``).
+   * - 22
+     - The routed block still wired SLEEP into ``header_staged4`` and took DONE from the last header.
+     - low
+     - SLEEP drives ``header_chain4``, whose G0 to G3 drive ``header_staged4``, and its DONE goes to ``sync3_1``.
+     - ``signoff`` routed on the wake controller. Release 3, not built yet, in ``signoff/pending`` (``aon33:routed``, ``plan:block:wake_ctrl``).
+
+A quick re-wake, a glitch on SLEEP and a sleep request during a wake were not modelled, because the chain's topology is not drawn yet. They belong to the testbench of ``aon33__header_chain4``.
 
 Own findings
 ------------

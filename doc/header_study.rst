@@ -1,9 +1,31 @@
 Header wake-up study
 ====================
 
-The header cells switch VPWR onto a virtual supply VVPWR that feeds a gated domain. ``aon33__header_single`` is one PMOS switch with its gate on SLEEP. ``aon33__header_staged4`` splits the same width into four groups that are turned on in sequence by a chain of delay elements from SLEEP, to keep the inrush current under a limit I_max, and asserts DONE after the last group. The study measures wake time, inrush and steady drop on the extracted netlists, and holds the staged wake time to its lower bound Q_tot / I_max from the sequential-activation reactivation paper (section 3).
+The header cells switch VPWR onto a virtual supply VVPWR that feeds a gated domain. ``aon33__header_single`` is one PMOS switch with its gate on SLEEP. The staged header splits the same width into four groups that are turned on in sequence, to keep the inrush current under a limit I_max. Its switches and its delay chain do not fit one cell between taps, so it is a pair of row cells, and ``aon33__header_chain4`` is placed beside ``aon33__header_staged4`` in the same row.
 
-The headers and this study are not built yet. They belong to release 2 and stand in ``signoff/pending`` until then.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Outputs
+     - Contents
+   * - ``aon33__header_single``
+     - SLEEP
+     - VVPWR
+     - one PMOS switch from VPWR to VVPWR
+   * - ``aon33__header_staged4``
+     - G0 to G3
+     - VVPWR
+     - four PMOS switch groups from VPWR to VVPWR, 34 sites (16.32 um)
+   * - ``aon33__header_chain4``
+     - SLEEP
+     - G0 to G3, DONE
+     - the delay chain that turns the groups on in sequence after SLEEP falls, and DONE = !SLEEP, asserted after the last group
+
+Every cell also has VGND, VNB, VPB and VPWR. The study measures wake time, inrush and steady drop on the extracted netlists, and holds the staged wake time to its lower bound Q_tot / I_max from the sequential-activation reactivation paper (section 3).
+
+The three cells and this study belong to release 2. They are not built yet and stand in ``signoff/pending`` until then (the ``plan:cell:`` rows of the three cells, ``plan:fault:wake_below_bound`` and the ``plan:study:header_`` rows).
 
 Figures
 -------
@@ -14,32 +36,46 @@ Figures
    * - Figure
      - Corner
      - Target
-   * - Steady drop across the header, 0.25 mA source on VVPWR, VPWR at 3.00 V
+   * - Steady drop across the header, 0.25 mA source on VVPWR, VPWR at 3.00 V, with the chain in place for the staged header
      - ss, 100 C
      - at most 90 mV (3% of VDD)
    * - Peak inrush, staged
-     - ff, and sf and fs at both extremes
+     - ff, and ``sf`` and ``fs`` at both skewed points
      - at most 1 mA
-   * - Wake time over bound, staged
-     - tt
+   * - Wake time over bound, staged (stretch target)
+     - ff
      - at most 1.5
    * - Wake time over bound, staged
-     - every corner point
+     - every corner
      - at least 1.0
    * - DONE after VVPWR reaches 95% of VDD
-     - every corner point, both wakes
+     - every corner and skewed point, both wakes
      - always
+   * - Supply current of ``aon33__header_chain4``, awake and asleep
+     - every corner
+     - leakage only
 
-A staged wake time below its bound fails, because it can only come from a wrong measurement.
+The 1.5 target is set at ff, where I_max is held and the sizing is done. At tt the switches give about 0.69 times the ff current, so the ratio there is at least 1.44 even with a flat current. The ratio at the other corners is reported. A staged wake time below its bound fails, because it can only come from a wrong measurement.
 
 Sizing
 ------
 
-Both headers have the same total PMOS width, 19 fingers of ``sky130_fd_pr__pfet_g5v0d10v5`` at W = 1.53 um and L = 0.5 um (29.07 um). The fingers fill the PMOS band. With the device alone at ss, 3.00 V and 100 C the drop at 0.25 mA is 86.7 mV, and 18 fingers give 91.6 mV (``studies/review/run.sh studies/review/steady_drop.sp ss``). That leaves about 13 ohm for the met2 straps and doubled via stacks. If the extracted drop exceeds 90 mV, the headers go to 20 fingers (82.2 mV for the device alone). Each header must still fit the 23 um between taps.
+Both headers have the same total PMOS width, 19 fingers of ``sky130_fd_pr__pfet_g5v0d10v5`` at W = 1.53 um and L = 0.5 um (29.07 um). The fingers fill the PMOS band. With the device alone at ss, 3.00 V and 100 C the drop at 0.25 mA is 86.7 mV, and 18 fingers give 91.6 mV (``studies/review/run.sh studies/review/steady_drop.sp ss``). That leaves about 13 ohm for the met2 straps and doubled via stacks. If the extracted drop exceeds 90 mV, the headers go to 20 fingers (82.2 mV for the device alone).
+
+Taps stand 28 um apart in a row, so every header cell must fit within 26.5 um. ``aon33__header_staged4`` takes 16.32 um with its four gate pins. The delay elements, the DONE delay and their gate pads would need about 10 um more in the PMOS band, which is why they form a cell of their own.
 
 The single header's peak sets the reference for the staged one. At ff, 3.60 V and -40 C the switch gives 226 uA/um saturated (``studies/review/run.sh studies/review/on_current.sp ff``), about 6.6 mA for 29.07 um. I_max is 1 mA at ff.
 
-Each stage of the staged header is a long-channel inverter pair that drives its group's gate, and a buffer chain is not used because it turns every group on within about 0.6 ns. The pull-downs are ``sky130_fd_pr__nfet_g5v0d10v5`` devices with a channel of several um (the single-device runs used L = 4 um) and are placed in the free NMOS band under the switch fingers. Group widths and stage delays come from the optimal sizing algorithm of the reactivation paper (section 4.2). A table of PMOS width for unit current against drain voltage is characterised once, and each group's width and the delay before it are chosen so that the current stays near I_max as VVPWR rises. The search runs at ff and is checked at every other corner point.
+Group widths and stage delays come from the optimal sizing algorithm of the reactivation paper (section 4.2). A table of PMOS width for unit current against drain voltage is characterised once, and each group's width and the delay before it are chosen so that the current stays near I_max as VVPWR rises. The search runs at ff and is checked at the other corners and at the skewed points. The plan's schematic pre-study with ideal gate ramps (1 ns edges) gives a starting point. It turned on groups of 2, 1, 4 and 12 fingers at 0, 3.26, 10.47 and 12.67 ns at ff, with a peak of 0.974 mA and a wake time of 1.44 times the bound, against 6.31 mA for all 19 fingers at once. These are schematic figures of the plan, not results of this study, and the search is repeated on the extracted cells.
+
+Delay chain
+-----------
+
+A chain of ordinary buffers turns all four groups on within about 0.6 ns, far too fast to hold 1 mA, so each stage of ``aon33__header_chain4`` is an explicit delay element. The stage delays must track the PMOS switches. In the plan's pre-study the ff delays held fixed at ss let the later groups turn on at a lower VVPWR, and the peak reached 1.22 mA. A delay set by an NMOS pull-down tracks the wrong device, because the kit's ``sf`` section runs the NMOS fast while the switches are slow. Each element is therefore a current-starved inverter whose current comes from a long-channel PMOS. On the plan's schematics such an element gives about 2.9 ns, against at most 1.1 ns for a long-channel NMOS inverter at ff (L = 8 um, 8.6 um wide) and about 0.05 ns for a minimum inverter.
+
+A current-starved element draws 2.7 to 7.8 uA of bias, against 70 pA of leakage for all 19 switches at ss, so the bias is enabled only from the fall of SLEEP to the rise of DONE. After DONE each gate G0 to G3 is held at its rail by a full-strength device. A gate left to leakage settled at 1.78 V at ``fs``, 3.00 V, 100 C on the schematic bench, and VVPWR dropped 8.3%.
+
+DONE needs a delay of its own after the last group, because VVPWR reaches 95% only after the last group's gate has fallen. On the schematic bench with real gate edges that gap is 1.83 ns at ss, against 0.29 ns at ``sf``, 3.60 V, -40 C. A DONE delay sized at ``sf`` would therefore let DONE rise early at ss. The DONE delay is sized at ss and at the skewed sections at 3.00 V, 100 C, with margin.
 
 Testbench
 ---------
@@ -62,14 +98,16 @@ The steady drop is a separate operating point with SLEEP low and a 0.25 mA curre
    * - Bound
      - Q_tot / I_max
    * - Hand check of Q_tot
-     - C x 0.95 x VDD plus the chain's gate charge
+     - C x 0.95 x VDD plus the integral of VVPWR / R over the same window plus the switches' gate charge, within 10%
 
-The planted fault ``wake below bound`` takes the wake time at the 50% crossing of VVPWR instead of 95%, and the bound check must fail it.
+The resistor's charge is part of the hand figure because it is not small. Without it the hand figure is 1.26 times low at ff and 1.91 times low at ss, so the check would either fail a good design or need a tolerance too loose to catch a factor of 2.
+
+The planted fault ``wake below bound`` takes the wake time at the 50% crossing of VVPWR instead of 95%, and the bound check must fail it. The study at the skewed points carries a planted case in which DONE rises before VVPWR reaches 95%, and the DONE order check must fail it.
 
 Corners
 -------
 
-DONE comes from the delay chain and does not sense VVPWR, so its order depends on how the long-channel NMOS tracks the PMOS switch. The plan's three corners do not bound that ratio, so the wake testbench also runs the kit's skewed corners at both supply and temperature extremes.
+DONE comes from the delay chain and does not sense VVPWR, so its order depends on how the chain tracks the switches. The three corners of the library do not bound the ratio of NMOS to PMOS current, so the wake testbench also runs the kit's skewed sections at both supply and temperature extremes.
 
 .. list-table::
    :header-rows: 1
@@ -94,15 +132,20 @@ DONE comes from the delay chain and does not sense VVPWR, so its order depends o
      - 3.60
      - -40
      - low
-   * - ``sf_100C_3v00``, ``fs_100C_3v00``
-     - sf, fs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Skewed section
+     - VDD, V
+     - Temperature, C
+   * - ``sf``, ``fs``
      - 3.00
      - 100
-     - high
-   * - ``sf_n40C_3v60``, ``fs_n40C_3v60``
-     - sf, fs
+   * - ``sf``, ``fs``
      - 3.60
      - -40
-     - low
 
-For these two devices the kit section ``sf`` gives a fast NMOS and a slow PMOS, and ``fs`` the reverse, so the sections are run by name. The ratio of NMOS to PMOS on-current, normalised to tt, reaches 1.40 at ``sf`` 3.60 V -40 C against 1.22 at ff (saturated switch, ``studies/review/run.sh studies/review/on_current.sp sf``), so ``sf_n40C_3v60`` is the corner at which DONE is most likely to come early.
+The four skewed points are a study of the project on the extracted headers, about eight ngspice sessions, and not corners of the ``signoff`` configuration. A configuration with only the skewed corners is refused, because it needs a typical and a slow corner. Adding them to the library's corners would judge every cell there and need Liberty at seven corners. DONE order and the 1 mA limit must hold at the four points, the sizing search is checked at them, and a miss fails CI. The study states its limits beside its results.
+
+For these two devices the kit section ``sf`` gives a fast NMOS and a slow PMOS, and ``fs`` the reverse, so the sections are run by name. The ratio of NMOS to PMOS on-current, normalised to tt, reaches 1.40 at ``sf``, 3.60 V, -40 C against 1.22 at ff (saturated switch, ``studies/review/run.sh studies/review/on_current.sp sf``), so that point lies outside the three corners.
