@@ -39,14 +39,14 @@ check setup_pdk_root_without_sky130a fail "^setup: PDK_ROOT is $work/nokit, whic
 
 # CI test count
 count=$cases/count
-check count_sums_every_result pass '^tests: 23 passed, 0 failed$' bash tools/count_tests.sh $count/passing.log
-check count_empty_log fail 'no test result in the log' bash tools/count_tests.sh $count/empty.log
-check count_no_test_ran fail 'no test ran' bash tools/count_tests.sh $count/none_ran.log
-check count_garbled_result fail 'garbled.log:2: unreadable test result' bash tools/count_tests.sh $count/garbled.log
-check count_garbled_script_line fail 'garbled_scripts.log:3: unreadable script count' bash tools/count_tests.sh $count/garbled_scripts.log
-check count_ignored_test fail '1 tests ignored' bash tools/count_tests.sh $count/ignored.log
-check count_failed_test fail '^tests: 22 passed, 1 failed$' bash tools/count_tests.sh $count/failed.log
-check count_missing_log fail 'cannot read' bash tools/count_tests.sh $count/absent.log
+check count_sums_every_result pass '^tests: 23 passed, 0 failed$' bash tools/count_tests.sh $count/passing.txt
+check count_empty_log fail 'no test result in the log' bash tools/count_tests.sh $count/empty.txt
+check count_no_test_ran fail 'no test ran' bash tools/count_tests.sh $count/none_ran.txt
+check count_garbled_result fail 'garbled.txt:2: unreadable test result' bash tools/count_tests.sh $count/garbled.txt
+check count_garbled_script_line fail 'garbled_scripts.txt:3: unreadable script count' bash tools/count_tests.sh $count/garbled_scripts.txt
+check count_ignored_test fail '1 tests ignored' bash tools/count_tests.sh $count/ignored.txt
+check count_failed_test fail '^tests: 22 passed, 1 failed$' bash tools/count_tests.sh $count/failed.txt
+check count_missing_log fail 'cannot read' bash tools/count_tests.sh $count/absent.txt
 
 # review study runner, on decks that load no models
 study=studies/review/run.sh
