@@ -36,7 +36,7 @@ First review
      - No hvntm was drawn, although every thick-oxide NMOS needs it at 0.185 enclosure. Magic ignores hvntm when it reads GDS and the KLayout deck checks it only where it is drawn, so the flow passes without it.
      - high
      - hvntm is a template band from y = 0 to 1.665 in every logic cell. The tap cell draws none (own finding B), and its p-tap is placed at least 0.225 above VGND.
-     - Rust tests in the geometry crate: ``hvntm_encloses_thick_oxide_nmos`` on every generated cell, ``hvntm_one_grid_step_short_fails`` against the relaxed enclosure of 0.225 um, and ``missing_hvntm_layer_fails``. ``signoff`` drc. ``abutment`` on hvntm is part of the QA kit (release 1, not built yet, in ``signoff/pending``).
+     - Rust tests in the geometry crate: ``hvntm_encloses_thick_oxide_nmos`` on every generated cell, ``hvntm_one_grid_step_short_fails`` against the relaxed enclosure of 0.225 um, ``missing_hvntm_layer_fails`` and ``nmos_outside_hvi_fails``. ``signoff`` drc. ``abutment`` on hvntm is part of the QA kit (release 1, not built yet, in ``signoff/pending``).
    * - 5
      - Constraint tables at 7 x 7 with a 10-step bisection at three corners take about 32,000 transients, about 70 minutes on two cores, with 7 s of model loading in every ngspice session.
      - high
@@ -227,3 +227,58 @@ These came up while the first slice was drawn and signed off.
      - low
      - The site LEF is written as text by the geometry core, and the macros through lef21.
      - ``signoff`` lef, size items of every cell.
+
+Repairs of the first slice
+--------------------------
+
+The first slice was tried as a new user would try it, and its tests and scripts were given bad inputs. The faults below were found and repaired at their cause. Each test named in the last column fails on the code before the repair. The Rust tests are in ``crates/geometry/tests`` and the script tests in ``tests/scripts.sh``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The README's commands stop at the Makefile with an empty HOME, because rustup looks for its toolchains under HOME. ``tools/setup.sh`` and ``.ci/run`` set ``RUSTUP_HOME`` for themselves only, so CI hid the fault.
+     - high
+     - The Makefile takes the rustup home beside the installed cargo where HOME holds no toolchain, and ``tools/setup.sh`` asks the Makefile for the toolchain. ``.ci/run`` runs the README's test command as written, with an empty HOME and no toolchain variables.
+     - ``.ci/run`` on a clean clone.
+   * - R2
+     - CI closed on ``tests: 0 passed, 0 failed`` with exit 0 on a log with no test result.
+     - high
+     - ``tools/count_tests.sh`` adds up the cargo and script results and fails on a log with no result, on no test run, on an unreadable result line and on an ignored test.
+     - ``count_empty_log``, ``count_no_test_ran``, ``count_garbled_result``, ``count_garbled_script_line``, ``count_ignored_test``, ``count_failed_test`` and ``count_missing_log``.
+   * - R3
+     - The study runner passed with no output on a deck whose ``echo result`` was misspelt, and with a figure missing when ngspice reported an invalid vector.
+     - medium
+     - The runner fails on any ngspice error or warning, on a log with no result row and on a figure without a numeric value.
+     - ``study_misspelt_result``, ``study_invalid_vector``, ``study_missing_figure`` and ``study_missing_deck``, beside ``study_divider``, whose figures match the hand calculation of a 1k/2k divider at 3.3 V (2.2 V, 1.1 mA).
+   * - R4
+     - The template reader took values that break the template: a site 0.485 wide, met1 pitch and offset, met2 offset, ``nmos_bottom`` 0.545 and ``ptap_bottom`` 0.22. ``minimum_tracks`` was read and never used.
+     - medium
+     - The reader holds the row height, site width and met1 pitch to the specification, met1 tracks half a pitch from the rails, met2 tracks on the site centres, and NMOS 0.55 above VGND (finding A). The budget holds the p-tap to the relaxed hvntm.3 value and the PMOS band to the poly end cap and half the poly spacing below VPWR. The pin generator refuses a pin that covers fewer than ``minimum_tracks`` tracks.
+     - ``values_fixed_by_the_specification_one_step_off_fail``, ``tracks_one_step_off_fail``, ``pins_must_cover_three_tracks``, ``nmos_one_step_closer_to_vgnd_fails``, ``budget_one_step_past_each_relaxed_rule_fails`` and ``pins_cover_the_template_minimum_of_tracks``.
+   * - R5
+     - Deleting the difftap.9 line of the budget left every test green, because hvntm.3 sets the same NMOS limit.
+     - low
+     - The budget test moves the hvntm band out of the way and then the NMOS band one grid step past difftap.9.
+     - ``budget_one_step_past_each_relaxed_rule_fails``.
+   * - R6
+     - The hvntm check found NMOS only through hvi, so ``aon33__inv_1`` without hvi and hvntm passed. ``read_gds`` skipped layers and elements that it did not know.
+     - high
+     - Every diffusion not wholly inside nwell is NMOS, and must lie inside hvi as well as inside the grown hvntm. ``read_gds`` fails on a layer, purpose or element that the project does not draw.
+     - ``nmos_outside_hvi_fails`` and ``unknown_gds_layers_and_elements_fail``.
+   * - R7
+     - A missing ``count`` gave line 0, the hvntm.3 budget error named no line, a deleted rules row made the generator panic, and ``tools/setup.sh`` gave one message for an unset and a wrong ``PDK_ROOT``. The reader tests compared only the file name.
+     - low
+     - A missing key names its section's line, budget errors name the template line and the rules row, the generators return an error that names the rule and the file, and the set-up script names the path. Every reader test asserts the exact line.
+     - ``missing_template_key_names_its_section``, ``budget_error_names_both_files_and_lines``, ``a_missing_rule_fails_with_its_name_and_file``, ``setup_pdk_root_unset`` and ``setup_pdk_root_without_sky130a``.
+   * - R8
+     - Some tests restated the committed values: numbers copied from the rules table, edits of 1.44 to 1.44 and 0.205 to 0.205, and a hard-coded enclosure.
+     - low
+     - Each limit is derived from the rules table and the template and moved one grid step to each side. The rounding of relaxed values is held to a hand calculation, and an unknown deck is named ``nodeck``.
+     - ``relaxed_value_matches_hand_rounding``, ``relaxed_value_one_step_off_fails_in_both_directions`` and ``drawing_value_is_the_larger_of_two_decks_in_either_order``.
