@@ -267,9 +267,7 @@ impl Template {
         };
         let (horizontal, met1) = track("met1", "horizontal")?;
         let (vertical, _) = track("met2", "vertical")?;
-        if horizontal.pitch != MET1_PITCH {
-            return Err(reader.fail("tracks.met1", "pitch", format!("met1 pitch {} um, but the specification fixes it at {} um", um(horizontal.pitch), um(MET1_PITCH))));
-        }
+        reader.fixed("tracks.met1", "pitch", met1.pitch, MET1_PITCH)?;
         if 2 * horizontal.offset != horizontal.pitch {
             return Err(reader.fail("tracks.met1", "offset", "met1 tracks must start half a pitch above VGND, so that a mirrored row keeps them".into()));
         }
@@ -403,22 +401,15 @@ impl Template {
 
     /// The vertical budget of a logic cell and of the tap cell against the relaxed rules.
     pub fn check_budget(&self, rules: &Rules) -> Result<(), String> {
-        let poly_end = |rules: &Rules| -> Result<(i64, String), String> {
-            let endcap = rules.drawing_rule("poly.8")?;
-            let spacing = rules.drawing_rule("poly.2")?;
-            let value = endcap.relaxed + snap_up((spacing.relaxed + 1) / 2, self.grid);
-            Ok((value, format!("{} and half of {}", rules.at(endcap), rules.at(spacing))))
-        };
         let checks = [
-            ("nmos_top", self.hvntm.top - self.nmos_top, "hvntm.3", "hvntm enclosure of the NMOS band"),
-            ("nmos_top", self.nwell.bottom - self.nmos_top, "difftap.9", "NMOS band to nwell"),
-            ("pmos_bottom", self.pmos_bottom - self.nwell.bottom, "difftap.17", "nwell enclosure of the PMOS band"),
-            ("ptap_bottom", self.ptap_bottom - self.ground, "hvntm.3", "p-tap to the hvntm of the mirrored row"),
+            ("devices", "nmos_top", self.hvntm.top - self.nmos_top, "hvntm.3", "hvntm enclosure of the NMOS band"),
+            ("devices", "nmos_top", self.nwell.bottom - self.nmos_top, "difftap.9", "NMOS band to nwell"),
+            ("devices", "pmos_bottom", self.pmos_bottom - self.nwell.bottom, "difftap.17", "nwell enclosure of the PMOS band"),
+            ("tap", "ptap_bottom", self.ptap_bottom - self.ground, "hvntm.3", "p-tap to the hvntm of the mirrored row"),
         ];
-        for (key, value, name, what) in checks {
+        for (section, key, value, name, what) in checks {
             let rule = rules.drawing_rule(name)?;
             if value < rule.relaxed {
-                let section = if key == "ptap_bottom" { "tap" } else { "devices" };
                 return Err(format!(
                     "{}: {what} is {} um, under the relaxed {name} of {} um ({})",
                     self.at(section, key),
@@ -428,13 +419,19 @@ impl Template {
                 ));
             }
         }
-        let (wanted, source) = poly_end(rules)?;
+
+        // poly end cap and half the poly spacing to the gates of the mirrored row
+        let endcap = rules.drawing_rule("poly.8")?;
+        let spacing = rules.drawing_rule("poly.2")?;
+        let wanted = endcap.relaxed + snap_up((spacing.relaxed + 1) / 2, self.grid);
         if self.power - self.pmos_top < wanted {
             return Err(format!(
-                "{}: PMOS band to VPWR is {} um, under the poly end cap and half the poly spacing, {} um ({source})",
+                "{}: PMOS band to VPWR is {} um, under the poly end cap and half the poly spacing, {} um ({} and half of {})",
                 self.at("devices", "pmos_top"),
                 um(self.power - self.pmos_top),
-                um(wanted)
+                um(wanted),
+                rules.at(endcap),
+                rules.at(spacing)
             ));
         }
         Ok(())
