@@ -2,7 +2,7 @@
 
 Four cases were filed against the plan after its first review. Cases 1 and 3 were checked with single-device operating points on the kit's combined models. Cases 2 and 4 concern parts that are not built yet (the synchronisers and the QA kit), so they were judged by reasoning only and nothing was simulated for them.
 
-Every figure below comes from `studies/review/run.sh DECK CORNER`, run from the repository root with `PDK_ROOT` set. Each run is one ngspice batch session with one thread and seed 1, in its own folder under /tmp, on the kit's combined model library (`libs.tech/combined/sky130.lib.spice`, section CORNER). No extracted netlist, transient or wake bench was run.
+Every figure below comes from `studies/review/run.sh DECK CORNER`, run from the repository root with `PDK_ROOT` set. Each run is one ngspice batch session with one thread and seed 1, in its own temporary folder, on the kit's combined model library (`libs.tech/combined/sky130.lib.spice`, section CORNER). No extracted netlist, transient or wake bench was run. The runner fails on any ngspice error or warning and on a result row with a figure missing. Every figure below came out the same when all six sessions were run again with the runner of commit 95d3d81, which added those checks.
 
 ## Case 1: steady drop at 0.25 mA
 
