@@ -231,7 +231,7 @@ These came up while the first slice was drawn and signed off.
 Repairs of the first slice
 --------------------------
 
-The first slice was tried as a new user would try it, and its tests and scripts were given bad inputs. The faults below were found and repaired at their cause. Each test named in the last column fails on the code before the repair. The Rust tests are in ``crates/geometry/tests`` and the script tests in ``tests/scripts.sh``.
+The first slice was tried as a new user would try it, and its tests and scripts were given bad inputs. The faults below were found and repaired at their cause. The Rust tests are in ``crates/geometry/tests`` and the script tests in ``tests/scripts.sh``. The planted inputs of R2, R3 and R7's set-up cases were run through the scripts before the repair, which passed them or gave the one message for both. The Rust tests use the repaired interfaces and do not build on the code before the repair, so each fault of R4 to R7 was instead put back into a copy of the repaired code, one at a time, and the tests failed on every one.
 
 .. list-table::
    :header-rows: 1
