@@ -1,6 +1,11 @@
 CARGO ?= cargo
 CELLS := aon33__inv_1 aon33__buf_2 aon33__tap_1
+CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
 GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/aon33__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+RUST := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
 
 # rustup looks for its toolchains under HOME, so a new user with an empty HOME takes the rustup home that
 # stands beside the installed cargo proxies
@@ -8,18 +13,31 @@ ifeq ($(wildcard $(RUSTUP_HOME)/toolchains/* $(HOME)/.rustup/toolchains/*),)
 export RUSTUP_HOME := $(abspath $(dir $(realpath $(shell command -v rustup)))../../.rustup)
 endif
 
-.PHONY: all views lef-update toolchain test unit scripts signoff pending clean
+.PHONY: all views library lef-update library-update toolchain test unit scripts signoff pending clean
 
-all: views
+all: views library
 
 views: $(GDS)
 
-$(GDS) &: tech/rules.toml tech/template.toml $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
+$(GDS) &: tech/rules.toml tech/template.toml $(RUST)
 	$(CARGO) run --release --quiet --bin aon33-generate -- tech build
+
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice)
+	signoff extract signoff/aon33.toml --out build/extract
+
+library: $(LIBERTY) $(VERILOG)
+
+$(LIBERTY) $(VERILOG) &: $(EXTRACTED) tech/characterise.toml signoff/aon33.limits.toml $(RUST)
+	$(CARGO) run --release --quiet --bin aon33-characterise -- tech/characterise.toml build
 
 # the committed abstracts, after a change that moves them
 lef-update: views
 	cp build/lef/*.lef lef/
+
+# the committed Liberty and Verilog models, after a change that moves them
+library-update: library
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 toolchain:
 	@$(CARGO) --version
@@ -32,7 +50,7 @@ unit:
 scripts:
 	bash tests/scripts.sh
 
-signoff: views
+signoff: views library
 	signoff run signoff/aon33.toml
 
 pending:
