@@ -44,7 +44,8 @@ toolchain:
 
 test: unit scripts signoff
 
-unit:
+# the cross-checks of the characterisation read the extracted cells
+unit: library
 	$(CARGO) test --release --workspace
 
 scripts:

@@ -12,12 +12,12 @@ On a fresh machine of the project's kind, these two commands do all set-up:
 
 | command | what it does |
 |---|---|
-| `bash tools/setup.sh && make` | installs missing packages, builds the geometry core and writes every cell view to `build/` |
+| `bash tools/setup.sh && make` | installs missing packages, builds the geometry core, writes every cell view to `build/` and characterises the cells into Liberty and Verilog |
 | `bash tools/setup.sh && make test` | the same, then the Rust tests, the script tests and the whole `signoff run signoff/aon33.toml` |
 
 Both work with an empty HOME, because the Makefile then takes the rustup toolchains that stand beside
 the installed cargo. `make lef-update` copies rebuilt abstracts into `lef/` after a change that moves
-them. CI runs `.ci/run`, which prints `signoff/pending`, runs the test command above with an empty HOME
+them, and `make library-update` does the same for the Liberty in `lib/` and the Verilog models in `verilog/`. CI runs `.ci/run`, which prints `signoff/pending`, runs the test command above with an empty HOME
 and closes on one count of the Rust and script tests.
 
 ## Tools
@@ -34,9 +34,13 @@ line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | `tech/template.toml` | row, site, tracks, rails, well, implant and marker bands |
 | `tech/rules.toml` | kit rules with their minimum, relaxed drawing value and source deck |
 | `crates/geometry` | shapes, layers, GDS and LEF writers, one generator module a cell |
+| `crates/characterise` | characteriser: ngspice sessions on the extracted cells, Liberty and Verilog writers |
+| `tech/characterise.toml` | cell functions, table index and measurement settings of the characteriser |
 | `cells/` | schematics, written apart from the layout |
-| `verilog/` | functional models |
+| `verilog/` | functional models with `specify` delays from the typical Liberty, generated |
 | `lef/` | committed abstracts, held to the rebuilt ones by `signoff` |
+| `lib/` | committed Liberty at the three corners, generated and held to the rebuilt ones by `signoff` |
+| `benches/` | ngspice benches that `signoff` runs, such as the tap cell's stand-in for logic |
 | `signoff/` | sign-off configuration, limits and the pending list |
 | `tests/` | script tests (`tests/scripts.sh`) and the planted inputs of every test (`tests/cases/`) |
 | `studies/` | ngspice decks of the design studies and their runner |
