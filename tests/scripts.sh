@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # usage: tests/scripts.sh
-# Tests of the set-up script, the CI test count and the review study runner. Each case runs a script on a
-# planted input from tests/cases/scripts and checks its exit status and the words of its message.
+# Tests of the set-up script, the CI test count, the review study runner and the kit comparison. Each case
+# runs a script on a planted input from tests/cases/scripts, or a script's own unit tests, and checks its
+# exit status and the words of its message.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -55,6 +56,9 @@ check study_misspelt_result fail 'no result row' bash $study $cases/misspelt_res
 check study_invalid_vector fail 'Error: RHS "-1000\*i\(vq\)" invalid' bash $study $cases/invalid_vector.sp tt
 check study_missing_figure fail 'figure i_mA has no value' bash $study $cases/missing_figure.sp tt
 check study_missing_deck fail '^run.sh: cannot read tests/cases/scripts/absent.sp' bash $study $cases/absent.sp tt
+
+# kit comparison, whose unit tests build their Liberty text inside the test
+check compare_kit_unit_tests pass '^OK$' python3 -m unittest discover -s studies/characterise -p 'test_*.py'
 
 echo "scripts: $passed passed, $failed failed"
 [ $failed -eq 0 ] && [ $passed -gt 0 ]
