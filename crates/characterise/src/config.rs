@@ -60,6 +60,7 @@ struct File {
     library: String,
     corners: String,
     models: String,
+    spice_options: String,
     extracted: String,
     lef: String,
     pg_pin: BTreeMap<String, String>,
@@ -85,6 +86,8 @@ pub struct Config {
     pub library: String,
     pub corners: Vec<Corner>,
     pub models: PathBuf,
+    /// `.options` of every session
+    pub spice_options: String,
     /// supply pins with their Liberty pg_type
     pub pg_pins: BTreeMap<String, String>,
     pub power: Vec<String>,
@@ -152,6 +155,7 @@ impl Config {
             library: file.library,
             corners,
             models: PathBuf::from(expand(&file.models)?),
+            spice_options: file.spice_options,
             pg_pins: file.pg_pin,
             power,
             ground,

@@ -46,6 +46,9 @@ pub fn session(config: &Config, cell: &Cell, corner: &Corner, netlist: &str) -> 
     line(format!(".lib \"{}\" {}", config.models.display(), corner.process));
     line(format!(".include \"{netlist}\""));
     line(format!(".temp {}", corner.temp));
+    if !config.spice_options.is_empty() {
+        line(format!(".options {}", config.spice_options));
+    }
     line(format!("vsupply vpwr 0 {vdd}"));
     for input in &cell.inputs {
         line(format!("vin_{} {} 0 pulse(0 0 1e-9 1e-9 1e-9 1e-8 2e-8)", input.to_lowercase(), input.to_lowercase()));

@@ -38,6 +38,7 @@ fn config() -> Config {
         library: "aon33".into(),
         corners: vec![corner()],
         models: PathBuf::from("models.spice"),
+        spice_options: "gmin=1e-15".into(),
         pg_pins,
         power: vec!["VPB".into(), "VPWR".into()],
         ground: vec!["VGND".into(), "VNB".into()],
