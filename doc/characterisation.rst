@@ -83,3 +83,114 @@ Cells with no logic
 ``signoff`` runs the bench ``benches/aon33__tap_1.sp`` in place of the logic and arcs checks. The bench
 ramps VPWR from 0 to VDD and reports the current between the rails at rest (at most 1 pA) and the
 capacitance between them.
+
+Leakage and gmin
+----------------
+
+Every session sets ``gmin=1e-15``, and so does ``[spice]`` of the sign-off configuration. ngspice places
+gmin across every junction, and its default of 1e-12 S adds 1e-12 S x (3.3 V)^2 = 0.0109 nW for each
+reverse-biased drain junction. That is larger than the leakage of the off thick-oxide devices at 25 C, so
+at the default the leakage of ``aon33__inv_1`` with A high was almost all gmin current through the off PMOS
+drain. The figures below are operating points on the extracted cells at tt, 3.3 V, 25 C, printed by the
+cross-check test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and state
+     - gmin 1e-15 S (Liberty), nW
+     - gmin 1e-12 S, nW
+   * - ``aon33__inv_1`` when A
+     - 0.0000313
+     - 0.0109105
+   * - ``aon33__inv_1`` when !A
+     - 0.0118377
+     - 0.0227167
+   * - ``aon33__buf_2`` when A
+     - 0.0237067
+     - 0.0563439
+   * - ``aon33__buf_2`` when !A
+     - 0.0119006
+     - 0.0445371
+
+Cross-checks
+------------
+
+``signoff`` re-simulates every delay and transition table at sample points within 5%, but holds pin
+capacitance, leakage and energy only within a factor of 1.35. Each of these three is therefore compared
+once more, with a hand calculation or a second simulation, tightly enough that a factor of 2 or a swapped
+edge or state fails. The tests are ``crates/characterise/tests/cross_check.rs``. They read the committed
+typical Liberty, the schematics and the extracted netlists, and fail with a message that names
+``make library`` when an extracted netlist is missing.
+
+The pin capacitance of A is the gate area (W x L from the schematic, summed over the devices on A) times
+eps_ox / toxe, plus (cgso + cgdo) x W, plus the extracted wiring capacitors on A. The parameters are read
+from each device's bin in the kit's ``combined/continuous/models_fet.spice``, where toxe is 11.6 nm for
+``nfet_g5v0d10v5`` and 11.75 nm for ``pfet_g5v0d10v5``. The estimate leaves out the Miller doubling of the
+capacitance to the output.
+
+The leakage is compared with an operating point that the test writes and runs itself, with the
+characteriser's options, on the extracted netlists at tt, 3.3 V and 25 C. The other state must lie further
+from the Liberty value than the state named by ``when``.
+
+The energy is compared at input transition 0.02 ns and load 0.004 pF, where the load is comparable to the
+cell's own capacitance and the short-circuit current is small. Over one cycle, rise_power + fall_power +
+C_load x VDD^2 is the energy drawn from VPWR less leakage, and it is compared with (C_load + C_own) x VDD^2.
+C_own is the wiring on Y (counted twice to A, because A moves the other way), the drain junctions on Y from
+ad, pd and the bin's cj, cjsw and cjswg as charge over the full swing, and the gate-drain overlap counted
+twice. Half or twice the internal energy would give ratios of 0.832 and 1.593, outside the 10% tolerance.
+The rising output draws its own charge and the load's from VPWR, so rise_power must be above fall_power,
+and the magnitude of fall_power must be below C_own x VDD^2. fall_power is negative because the rising
+input pushes charge into VPWR through the gate and overlap capacitance of the PMOS.
+
+The Liberty is the one committed at c010bf7. The figures were printed by
+``cargo test --release -p characterise --test cross_check -- --nocapture``. The ratio is the Liberty value
+over the check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Liberty
+     - check
+     - ratio
+     - tolerance
+   * - ``aon33__inv_1`` A capacitance
+     - 4.953 fF
+     - 5.234 fF by hand (gate 3.320, overlap 0.996, wiring 0.918)
+     - 0.946
+     - 25%
+   * - ``aon33__buf_2`` A capacitance
+     - 4.827 fF
+     - 5.276 fF by hand (gate 3.320, overlap 0.996, wiring 0.960)
+     - 0.915
+     - 25%
+   * - ``aon33__inv_1`` leakage when A
+     - 0.0000313 nW
+     - 0.0000314 nW, operating point
+     - 0.997
+     - 5%
+   * - ``aon33__inv_1`` leakage when !A
+     - 0.0118377 nW
+     - 0.0118377 nW, operating point
+     - 1.000
+     - 5%
+   * - ``aon33__buf_2`` leakage when A
+     - 0.0237067 nW
+     - 0.0237067 nW, operating point
+     - 1.000
+     - 5%
+   * - ``aon33__buf_2`` leakage when !A
+     - 0.0119006 nW
+     - 0.0119006 nW, operating point
+     - 1.000
+     - 5%
+   * - ``aon33__inv_1`` energy of one cycle at 0.02 ns and 0.004 pF
+     - 81.74 fJ (rise 46.65, fall -8.47, load 43.56)
+     - 75.26 fJ by hand (load 43.56, own 31.70)
+     - 1.086
+     - 10%
+
+The hand estimate of the energy leaves out the short-circuit current and the channel charge of the gates,
+so it falls short of the Liberty. ``aon33__buf_2`` has no energy row, because the charge drawn through the
+capacitance between its two stages depends on how far their edges overlap.

@@ -16,9 +16,9 @@ the index of both libraries. Values between index points are interpolated biline
 ==========================  =======  ==========  ========  =========  =========  ==========  =============  ==============  =======================
 Cell                        VDD (V)  Area (um2)  Cin (fF)  Rise (ps)  Fall (ps)  Delay (ps)  Internal (fJ)  With load (fJ)  Source
 ==========================  =======  ==========  ========  =========  =========  ==========  =============  ==============  =======================
-``aon33__inv_1``            3.3      7.81        4.95      141.0      123.5      132.3       37.1           146.0           aon33 4462317
+``aon33__inv_1``            3.3      7.81        4.95      141.0      123.5      132.3       37.1           146.0           aon33 c010bf7
 ``sky130_fd_sc_hd__inv_1``  1.8      3.75        2.30      113.9      80.6       97.2        5.5            37.9            sky130_fd_sc_hd 2a8fc29
-``aon33__buf_2``            3.3      17.58       4.83      196.5      211.9      204.2       182.6          291.5           aon33 4462317
+``aon33__buf_2``            3.3      17.58       4.83      196.5      211.9      204.2       182.6          291.5           aon33 c010bf7
 ``sky130_fd_sc_hd__buf_2``  1.8      5.00        1.73      137.7      158.3      148.0       26.8           59.2            sky130_fd_sc_hd 2a8fc29
 ==========================  =======  ==========  ========  =========  =========  ==========  =============  ==============  =======================
 
@@ -27,7 +27,7 @@ Input transition 0.1 ns and output load 0.01 pF for every cell.
 =======================  ====================================================================================
 Source                   Liberty
 =======================  ====================================================================================
-aon33 4462317            ``lib/aon33__tt_025C_3v30.lib``, written by ``make library`` at commit 4462317
+aon33 c010bf7            ``lib/aon33__tt_025C_3v30.lib``, written by ``make library`` at commit c010bf7
 sky130_fd_sc_hd 2a8fc29  ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``
 =======================  ====================================================================================
 
