@@ -84,6 +84,109 @@ Cells with no logic
 ramps VPWR from 0 to VDD and reports the current between the rails at rest (at most 1 pA) and the
 capacitance between them.
 
+Run time
+--------
+
+Command: ``time taskset -c 0,1 ./target/release/aon33-characterise tech/characterise.toml build`` at commit
+313a1f5, on an eight-core machine with the run pinned to cores 0 and 1, so that the pool had two workers.
+The nine sessions took 67.6 s of wall clock and 128 s of CPU. The times below are those that the
+characteriser writes in ``build/characterise/summary.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients
+     - tt_025C_3v30, s
+     - ss_100C_3v00, s
+     - ff_n40C_3v60, s
+   * - ``aon33__inv_1``
+     - 49
+     - 14.4
+     - 14.0
+     - 14.3
+   * - ``aon33__buf_2``
+     - 49
+     - 20.2
+     - 21.4
+     - 19.8
+   * - ``aon33__tap_1``
+     - 0
+     - 9.3
+     - 10.2
+     - 8.9
+
+The tap cell's session holds only an operating point, so about 9.5 s of every session is the loading of
+the models. That leaves 0.096 s a transient for the 2 devices of ``aon33__inv_1`` and 0.22 s for the 6 of
+``aon33__buf_2``. A session of four ``aon33__buf_2`` in a chain (24 devices) took 52.3 s on one core,
+0.87 s a transient, so the time of a transient grows about in proportion to the devices, at about 0.037 s
+for each.
+
+Extrapolation to the plan
+-------------------------
+
+The sixteen cells of the plan are extrapolated with that figure, 9.5 s of loading a session, and device
+counts estimated from the plan. A flip-flop has a 7 x 7 clock-to-Q table for each edge of Q, a 7 x 7 reset
+table where it has a reset, and 3 x 3 setup, hold, recovery and removal tables found by a 6-step bisection
+for each edge of the data. A bisection transient is taken at half the length of a delay transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - devices
+     - transients a corner
+     - s a corner
+   * - ``tap_1``, ``fill_1``, ``fill_2``, ``fill_4``, ``fill_8``, ``conb_1``
+     - 0 to 2
+     - 0
+     - 57
+   * - ``inv_1``, ``buf_2`` (measured)
+     - 2, 6
+     - 98
+     - 35
+   * - ``inv_4``
+     - 8
+     - 49
+     - 24
+   * - ``header_single``, ``header_staged4`` (switch pin capacitance only)
+     - about 20 each
+     - about 20
+     - 34
+   * - ``header_chain4`` (SLEEP to G0 to G3 and DONE)
+     - about 30
+     - 245
+     - 280
+   * - ``dfrtp_1``
+     - about 26
+     - 309
+     - 307
+   * - ``dfxtp_1``
+     - about 30
+     - 206
+     - 238
+   * - ``sync2_1``
+     - about 52
+     - 309
+     - 600
+   * - ``sync3_1``
+     - about 78
+     - 309
+     - 900
+   * - sixteen cells
+     -
+     -
+     - about 2,470
+
+At three corners that is about 7,400 s of CPU, or about 62 minutes on two cores, against the 15 minutes
+that the plan allows for characterisation. The sequential cells take over four fifths of it, and
+``sync3_1`` alone would run 15 minutes at each corner. The method must be made about four times cheaper
+before the sequential cells are characterised in release 3, and the row ``plan:ci:characterisation_time``
+in ``signoff/pending`` holds the item until then. Two cheaper settings were tried on ``aon33__buf_2`` at
+tt against the 5 ps step. A 10 ps step saved 13% with at most 1.0 ps of difference in any transition, and
+Gear integration with trtol = 0.15 and a 50 ps step saved 60% but moved transitions by up to 4.8 ps, past
+the 2 ps that ``signoff`` arcs allows at small values. Neither is taken.
+
 Leakage and gmin
 ----------------
 

@@ -3,7 +3,7 @@ Design review
 
 aon33 is a 3.3 V library of always-on cells drawn with the thick-oxide devices. The thirteen findings of the plan's first review were fixed in the plan before design work started. A second review filed four cases against the plan, and all four hold. Cases 1 and 3 were checked with single-device ngspice runs (``reports/review_cases.md``). Cases 2 and 4 were judged by reasoning, because their parts are not built yet. The parts of the plan that changed after the first cells were built were reviewed again (findings 14 to 18), and so was the staged header once it became a pair of row cells (findings 19 to 22). The plan was fixed for each of these findings, and none of them is covered yet, because the parts they concern are not built.
 
-The first slice of release 1 contains the template, the rules table, the geometry core and the cells ``aon33__inv_1``, ``aon33__buf_2`` and ``aon33__tap_1``. Every row whose covering test belongs to a part that is not built yet stands in ``signoff/pending`` until that part is built.
+The first slice of release 1 contains the template, the rules table, the geometry core and the cells ``aon33__inv_1``, ``aon33__buf_2`` and ``aon33__tap_1``, with their Liberty at the three corners from the characteriser. Every row whose covering test belongs to a part that is not built yet stands in ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -41,7 +41,7 @@ First review
      - Constraint tables at 7 x 7 with a 10-step bisection at three corners take about 32,000 transients, about 70 minutes on two cores, with 7 s of model loading in every ngspice session.
      - high
      - Constraint tables are 3 x 3 with a 6-step bisection seeded from the neighbouring point, and one session runs each cell and corner.
-     - The ``signoff run`` time measured on two cores in ``doc/signoff_time.rst``, repeated at every release.
+     - The ``signoff run`` time measured on two cores in ``doc/signoff_time.rst``, and the characterisation time of the central cells in ``doc/characterisation.rst``, both repeated at every release (own finding F).
    * - 6
      - A lone fill_1 (0.48 wide) breaks nwell.1 (0.84) and hvi.1 (0.60), and fill_2 is below the relaxed nwell width.
      - medium
@@ -196,7 +196,7 @@ A quick re-wake, a glitch on SLEEP and a sleep request during a wake were not mo
 Own findings
 ------------
 
-These came up while the first slice was drawn and signed off.
+These came up while the first slice was drawn, characterised and signed off.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,16 @@ These came up while the first slice was drawn and signed off.
      - low
      - The site LEF is written as text by the geometry core, and the macros through lef21.
      - ``signoff`` lef, size items of every cell.
+   * - E
+     - ngspice's default gmin of 1e-12 S across every junction is larger than the leakage of the off thick-oxide devices at 25 C. With it, the leakage of ``aon33__inv_1`` with A high read 0.0109 nW, of which 0.0000313 nW is the device.
+     - medium
+     - The characteriser and the sign-off configuration set gmin to 1e-15 S.
+     - ``signoff`` arcs, which compares each leakage state at both values of gmin, and the leakage rows of the cross-check tests (``doc/characterisation.rst``).
+   * - F
+     - The characterisation of the three central cells takes 67.6 s on two cores, about 9.5 s of each session being the loading of the models. Extrapolated by device count, the sixteen cells of the plan take about 62 minutes at three corners, against the 15 minutes of the plan, and the sequential cells take over four fifths of it.
+     - high
+     - Not fixed. The method must be made about four times cheaper for the sequential cells before release 3.
+     - ``plan:ci:characterisation_time`` in ``signoff/pending``, and the run time in ``doc/characterisation.rst``.
 
 Repairs of the first slice
 --------------------------

@@ -7,59 +7,65 @@ The time of ``signoff run signoff/aon33.toml`` was measured on the first slice o
 Measured run
 ------------
 
-Command: ``time taskset -c 0,1 signoff run signoff/aon33.toml`` at commit 183d83f, on an eight-core
-machine with the run pinned to cores 0 and 1, views built by ``make views`` beforehand. Verdict SIGNOFF OPEN
-(routed, liberty and arcs stand in ``signoff/pending``).
+Command: ``time taskset -c 0,1 signoff run signoff/aon33.toml`` at commit 313a1f5, on an eight-core machine with the run pinned to cores 0 and 1, views and Liberty built by
+``make library`` beforehand. Verdict SIGNOFF OPEN (routed stands in ``signoff/pending``). The time of each
+check is the one that ``signoff`` prints, which counts from the start of the run.
 
 .. list-table::
    :header-rows: 1
 
    * - check
      - items
-     - time, s
+     - printed time, s
+   * - rebuilt
+     - 10
+     - 1
+   * - liberty
+     - 53
+     - 2
+   * - original
+     - 2
+     - 3
+   * - pex
+     - 3
+     - 3
+   * - lvs
+     - 6
+     - 3
+   * - lef
+     - 9
+     - 4
    * - drc
      - 3
      - 12
+   * - spec (tap bench)
+     - 1
+     - 15
    * - abutment
      - 1
      - 16
-   * - lvs
-     - 6
-     - 4
-   * - pex
-     - 3
-     - 4
-   * - lef
-     - 9
-     - 5
-   * - original
-     - 2
-     - 4
    * - logic
-     - 7
-     - 16
-   * - rebuilt
-     - 4
-     - 1
+     - 14
+     - 17
+   * - arcs
+     - 54
+     - 20
    * - whole run, wall clock
      -
-     - 18.0
+     - 22.1
    * - whole run, CPU (user)
      -
-     - 30.6
+     - 37.5
 
-The checks run side by side, so the wall clock is less than the sum of the rows.
+The checks run side by side, so the wall clock is less than the sum of their times.
 
 Extrapolation to the plan
 -------------------------
 
-The plan holds sixteen cells. The measured run spends about 10 s of CPU for each cell, so the
-checks measured here come to about 165 s of CPU, or about 85 s of wall clock on two cores, for
-sixteen cells. Abutment is bounded by signoff at 500 junctions and grows by less.
-
-Three checks did not run in this slice, so their share is not measured: liberty and arcs, which
-simulate every cell again in ngspice at three corners, and routed, which runs DRC and LVS on the
-wake controller. With the 7.5 s model load that the design review measured for one ngspice session,
-48 cell and corner sessions spend about 6 minutes of CPU on loading alone. Even at several times
-that figure the whole run stays well under the 30 minutes at which the plan would be revised. The
-figure is measured again when characterisation lands.
+The plan holds sixteen cells. The measured run spends about 12 s of CPU for each cell, so the checks
+measured here come to about 200 s of CPU, or about 100 s of wall clock on two cores, for sixteen cells.
+Abutment is bounded by ``signoff`` at 500 junctions and grows by less. arcs simulates one grid point and
+the bends of each table rather than whole tables, so it grows with the arcs of the sequential cells but
+stays far below the characterisation (``doc/characterisation.rst``). routed did not run, because the wake
+controller is not built yet. The whole run stays well under the 30 minutes at which the plan would be
+revised.

@@ -17,8 +17,9 @@ On a fresh machine of the project's kind, these two commands do all set-up:
 
 Both work with an empty HOME, because the Makefile then takes the rustup toolchains that stand beside
 the installed cargo. `make lef-update` copies rebuilt abstracts into `lef/` after a change that moves
-them, and `make library-update` does the same for the Liberty in `lib/` and the Verilog models in `verilog/`. CI runs `.ci/run`, which prints `signoff/pending`, runs the test command above with an empty HOME
-and closes on one count of the Rust and script tests.
+them, and `make library-update` does the same for the Liberty in `lib/` and the Verilog models in
+`verilog/`. CI runs `.ci/run`, which prints `signoff/pending`, runs the test command above with an empty
+HOME and closes on one count of the Rust and script tests.
 
 ## Tools
 
