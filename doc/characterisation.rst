@@ -221,10 +221,11 @@ Cross-checks
 
 ``signoff`` re-simulates every delay and transition table at sample points within 5%, but holds pin
 capacitance, leakage and energy only within a factor of 1.35. Each of these three is therefore compared
-once more, with a hand calculation or a second simulation, tightly enough that a factor of 2 or a swapped
-edge or state fails. The tests are ``crates/characterise/tests/cross_check.rs``. They read the committed
-typical Liberty, the schematics and the extracted netlists, and fail with a message that names
-``make library`` when an extracted netlist is missing.
+once more, with a first-order estimate that the test computes from the kit's model parameters or with a
+second simulation, tightly enough that a factor of 2 or a swapped edge or state fails. The tests are
+``crates/characterise/tests/cross_check.rs``. They read the committed typical Liberty, the schematics and
+the extracted netlists, and fail with a message that names ``make library`` when an extracted netlist is
+missing.
 
 The pin capacitance of A is the gate area (W x L from the schematic, summed over the devices on A) times
 eps_ox / toxe, plus (cgso + cgdo) x W, plus the extracted wiring capacitors on A. The parameters are read
@@ -260,12 +261,12 @@ over the check.
      - tolerance
    * - ``aon33__inv_1`` A capacitance
      - 4.953 fF
-     - 5.234 fF by hand (gate 3.320, overlap 0.996, wiring 0.918)
+     - 5.234 fF estimated (gate 3.320, overlap 0.996, wiring 0.918)
      - 0.946
      - 25%
    * - ``aon33__buf_2`` A capacitance
      - 4.827 fF
-     - 5.276 fF by hand (gate 3.320, overlap 0.996, wiring 0.960)
+     - 5.276 fF estimated (gate 3.320, overlap 0.996, wiring 0.960)
      - 0.915
      - 25%
    * - ``aon33__inv_1`` leakage when A
@@ -290,10 +291,10 @@ over the check.
      - 5%
    * - ``aon33__inv_1`` energy of one cycle at 0.02 ns and 0.004 pF
      - 81.74 fJ (rise 46.65, fall -8.47, load 43.56)
-     - 75.26 fJ by hand (load 43.56, own 31.70)
+     - 75.26 fJ estimated (load 43.56, own 31.70)
      - 1.086
      - 10%
 
-The hand estimate of the energy leaves out the short-circuit current and the channel charge of the gates,
+The estimate of the energy leaves out the short-circuit current and the channel charge of the gates,
 so it falls short of the Liberty. ``aon33__buf_2`` has no energy row, because the charge drawn through the
 capacitance between its two stages depends on how far their edges overlap.

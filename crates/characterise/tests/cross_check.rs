@@ -926,7 +926,7 @@ fn pin_capacitance_matches_gate_area() -> Result<(), String> {
             return Err(format!("{cell}: the tolerance would pass twice or half the Liberty capacitance"));
         }
         if !ratio_within(ratio, PIN_TOLERANCE) {
-            return Err(format!("{cell} A: Liberty {liberty} pF against {hand} pF by hand, ratio {ratio:.3}"));
+            return Err(format!("{cell} A: Liberty {liberty} pF against {hand} pF estimated from the gate area, ratio {ratio:.3}"));
         }
     }
     Ok(())
@@ -998,7 +998,7 @@ fn switching_energy_matches_charged_capacitance() -> Result<(), String> {
         }
     }
     if !ratio_within(ratio, ENERGY_TOLERANCE) {
-        return Err(format!("{figure}: Liberty {liberty} pJ against {hand} pJ by hand, ratio {ratio:.3}"));
+        return Err(format!("{figure}: Liberty {liberty} pJ against {hand} pJ estimated from the charged capacitance, ratio {ratio:.3}"));
     }
 
     // the rising output takes its own charge from VPWR, the falling one takes no load charge
