@@ -182,10 +182,11 @@ At three corners that is about 7,400 s of CPU, or about 62 minutes on two cores,
 that the plan allows for characterisation. The sequential cells take over four fifths of it, and
 ``sync3_1`` alone would run 15 minutes at each corner. The method must be made about four times cheaper
 before the sequential cells are characterised in release 3, and the row ``plan:ci:characterisation_time``
-in ``signoff/pending`` holds the item until then. Two cheaper settings were tried on ``aon33__buf_2`` at
-tt against the 5 ps step. A 10 ps step saved 13% with at most 1.0 ps of difference in any transition, and
-Gear integration with trtol = 0.15 and a 50 ps step saved 60% but moved transitions by up to 4.8 ps, past
-the 2 ps that ``signoff`` arcs allows at small values. Neither is taken.
+in ``signoff/pending`` holds the item until then. Two cheaper settings were tried on one core on
+``aon33__buf_2`` at tt, against 21.7 s for the session with the 5 ps step. A 10 ps step took 18.8 s (13%
+less) with at most 1.0 ps of difference in any transition. Gear integration with trtol = 0.15 and a 50 ps
+step took 13.9 s (36% less, or 64% of the time after model loading) but moved transitions by up to 4.8 ps,
+past the 2 ps that ``signoff`` arcs allows at small values. Neither is taken.
 
 Leakage and gmin
 ----------------

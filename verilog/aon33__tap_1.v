@@ -3,10 +3,10 @@
 `default_nettype none
 
 module aon33__tap_1 (
-    inout wire VGND,
-    inout wire VNB,
-    inout wire VPB,
-    inout wire VPWR
+    inout  wire VGND,
+    inout  wire VNB,
+    inout  wire VPB,
+    inout  wire VPWR
 );
 endmodule
 

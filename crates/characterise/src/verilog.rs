@@ -20,9 +20,8 @@ pub fn model(config: &Config, cell_name: &str, typical: &Corner, result: &CellRe
     for input in &cell.inputs {
         ports.push(format!("    input  wire {input}"));
     }
-    let width = if cell.outputs.is_empty() && cell.inputs.is_empty() { "inout wire" } else { "inout  wire" };
     for supply in cell.ports.iter().filter(|port| config.is_supply(port)) {
-        ports.push(format!("    {width} {supply}"));
+        ports.push(format!("    inout  wire {supply}"));
     }
     out.push_str(&format!("module {} (\n{}\n);\n", cell.name, ports.join(",\n")));
     for (output, expression) in &cell.outputs {

@@ -61,45 +61,21 @@ struct Corner {
     models: PathBuf,
 }
 
-fn expand(text: &str) -> Result<String, String> {
-    let mut result = String::new();
-    let mut rest = text;
-    while let Some(start) = rest.find('$') {
-        result.push_str(&rest[..start]);
-        let after = &rest[start + 1..];
-        let length = after.find(|character: char| !(character.is_ascii_alphanumeric() || character == '_')).unwrap_or(after.len());
-        let name = &after[..length];
-        result.push_str(&std::env::var(name).map_err(|_| format!("{text}: the environment has no {name}"))?);
-        rest = &after[length..];
-    }
-    result.push_str(rest);
-    Ok(result)
-}
-
+/// The typical corner, models and options as the characteriser reads them.
 fn corner() -> Result<Corner, String> {
-    let settings: toml::Table =
-        read(&root().join("tech/characterise.toml"))?.parse().map_err(|error| format!("tech/characterise.toml: {error}"))?;
-    let models = settings.get("models").and_then(|value| value.as_str()).ok_or("tech/characterise.toml names no models")?;
-    let options = settings.get("spice_options").and_then(|value| value.as_str()).ok_or("tech/characterise.toml gives no spice_options")?;
-    let limits: toml::Table =
-        read(&root().join("signoff/aon33.limits.toml"))?.parse().map_err(|error| format!("signoff/aon33.limits.toml: {error}"))?;
-    let entry = limits
-        .get("corner")
-        .and_then(|value| value.as_array())
-        .and_then(|corners| corners.iter().find(|corner| corner.get("name").and_then(|name| name.as_str()) == Some(CORNER)))
+    let config = characterise::Config::load(&root().join("tech/characterise.toml"), &root())
+        .map_err(|error| format!("{error} (run make library first)"))?;
+    let corner = config
+        .corners
+        .iter()
+        .find(|corner| corner.name == CORNER)
         .ok_or_else(|| format!("signoff/aon33.limits.toml has no corner {CORNER}"))?;
-    let number = |key: &str| {
-        entry
-            .get(key)
-            .and_then(|value| value.as_float().or_else(|| value.as_integer().map(|integer| integer as f64)))
-            .ok_or_else(|| format!("corner {CORNER} gives no {key}"))
-    };
     Ok(Corner {
-        options: options.into(),
-        process: entry.get("process").and_then(|value| value.as_str()).ok_or_else(|| format!("corner {CORNER} gives no process"))?.into(),
-        vdd: number("vdd")?,
-        temperature: number("temp")?,
-        models: PathBuf::from(expand(models)?),
+        options: config.spice_options.clone(),
+        process: corner.process.clone(),
+        vdd: corner.vdd,
+        temperature: corner.temp,
+        models: config.models.clone(),
     })
 }
 
