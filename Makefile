@@ -13,9 +13,9 @@ ifeq ($(wildcard $(RUSTUP_HOME)/toolchains/* $(HOME)/.rustup/toolchains/*),)
 export RUSTUP_HOME := $(abspath $(dir $(realpath $(shell command -v rustup)))../../.rustup)
 endif
 
-.PHONY: all views library lef-update library-update toolchain test unit scripts signoff pending clean
+.PHONY: all views library audit lef-update library-update toolchain test unit scripts signoff pending clean
 
-all: views library
+all: views library audit
 
 views: $(GDS)
 
@@ -30,6 +30,12 @@ library: $(LIBERTY) $(VERILOG)
 $(LIBERTY) $(VERILOG) &: $(EXTRACTED) tech/characterise.toml signoff/aon33.limits.toml $(RUST)
 	$(CARGO) run --release --quiet --bin aon33-characterise -- tech/characterise.toml build
 
+# aon33 must have no finding, and the kit libraries are reported
+audit: views
+	$(CARGO) run --release --quiet --bin perimetercheck -- audit tech/libraries/aon33.toml --out build/qa
+	$(CARGO) run --release --quiet --bin perimetercheck -- audit tech/libraries/hd.toml --out build/qa --report-only
+	$(CARGO) run --release --quiet --bin perimetercheck -- audit tech/libraries/hdll.toml --out build/qa --report-only
+
 # the committed abstracts, after a change that moves them
 lef-update: views
 	cp build/lef/*.lef lef/
@@ -42,7 +48,7 @@ library-update: library
 toolchain:
 	@$(CARGO) --version
 
-test: unit scripts signoff
+test: unit scripts audit signoff
 
 # the cross-checks of the characterisation read the extracted cells
 unit: library

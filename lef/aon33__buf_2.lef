@@ -1,7 +1,7 @@
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
-MACRO aon33__buf_2 ; 
+MACRO aon33__buf_2
     CLASS CORE  ;
     FOREIGN aon33__buf_2 0 0 ;
     ORIGIN 0 0 ;

@@ -1,7 +1,7 @@
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
-MACRO aon33__inv_1 ; 
+MACRO aon33__inv_1
     CLASS CORE  ;
     FOREIGN aon33__inv_1 0 0 ;
     ORIGIN 0 0 ;

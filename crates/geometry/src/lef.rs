@@ -111,6 +111,16 @@ pub fn library(cells: &[Cell], template: &Template) -> LefLibrary {
     library
 }
 
+/// lef21 ends the MACRO line with a semicolon, which LEF does not allow and lef21 itself refuses to read, so
+/// the line is written as LEF has it.
 pub fn write(path: &Path, library: &LefLibrary) -> Result<(), String> {
-    library.save(path).map_err(|error| format!("{}: {error:?}", path.display()))
+    let text = library.to_string().map_err(|error| format!("{}: {error:?}", path.display()))?;
+    let text: Vec<String> = text
+        .lines()
+        .map(|line| match line.trim_end().strip_suffix(';').map(str::trim_end) {
+            Some(statement) if statement.trim_start().starts_with("MACRO ") => statement.to_string(),
+            _ => line.to_string(),
+        })
+        .collect();
+    std::fs::write(path, text.join("\n") + "\n").map_err(|error| format!("{}: {error}", path.display()))
 }

@@ -1,0 +1,192 @@
+//! LEF macros through lef21, after the statements that lef21 rejects are stripped from a copy.
+
+use crate::polygon::{filled, Box, Point};
+use lef21::{LefGeometry, LefLayerGeometries, LefLibrary, LefPinUse, LefShape};
+use rust_decimal::Decimal;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Debug)]
+pub struct Stripped {
+    pub file: PathBuf,
+    pub line: usize,
+    pub statement: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct LayerShape {
+    pub layer: String,
+    pub polygon: Vec<Point>,
+}
+
+impl LayerShape {
+    pub fn bounds(&self) -> Box {
+        Box::of(&self.polygon)
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Pin {
+    pub name: String,
+    pub supply: bool,
+    pub shapes: Vec<LayerShape>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Macro {
+    pub name: String,
+    pub file: PathBuf,
+    pub size: Option<(i64, i64)>,
+    pub origin: Point,
+    pub site: Option<String>,
+    pub pins: Vec<Pin>,
+    pub obstructions: Vec<LayerShape>,
+    /// Values that are not whole nanometres, rounded in the shapes above.
+    pub fractions: Vec<String>,
+}
+
+#[derive(Debug, Default)]
+pub struct Abstracts {
+    pub macros: BTreeMap<String, Macro>,
+    pub stripped: Vec<Stripped>,
+}
+
+const BLOCKS: [&str; 7] = ["PROPERTYDEFINITIONS", "LAYER", "VIA", "VIARULE", "NONDEFAULTRULE", "SPACING", "BEGINEXT"];
+const STATEMENTS: [&str; 4] = ["MANUFACTURINGGRID", "USEMINSPACING", "CLEARANCEMEASURE", "MAXVIASTACK"];
+
+enum Until {
+    Semicolon,
+    End(String),
+    EndExtension,
+}
+
+/// The text with every stripped statement blanked line by line, so that line numbers still match, and the
+/// statements stripped: library blocks and statements of technology LEF and PROPERTYDEFINITIONS, and PROPERTY
+/// inside a macro.
+pub fn strip(file: &Path, text: &str) -> (String, Vec<Stripped>) {
+    let mut kept = Vec::new();
+    let mut stripped = Vec::new();
+    let mut macro_name: Option<String> = None;
+    let mut until: Option<Until> = None;
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let first = words.first().copied().unwrap_or("");
+        if let Some(closing) = &until {
+            let done = match closing {
+                Until::Semicolon => line.trim_end().ends_with(';'),
+                Until::End(name) => first == "END" && words.get(1) == Some(&name.as_str()),
+                Until::EndExtension => first == "ENDEXT",
+            };
+            if done {
+                until = None;
+            }
+            kept.push(String::new());
+            continue;
+        }
+
+        let opened = match &macro_name {
+            None if BLOCKS.contains(&first) => Some(match first {
+                "PROPERTYDEFINITIONS" | "SPACING" => Until::End(first.to_string()),
+                "BEGINEXT" => Until::EndExtension,
+                _ => Until::End(words.get(1).copied().unwrap_or("").to_string()),
+            }),
+            None if STATEMENTS.contains(&first) => Some(Until::Semicolon),
+            Some(_) if first == "PROPERTY" => Some(Until::Semicolon),
+            None if first == "MACRO" && words.len() >= 2 => {
+                macro_name = Some(words[1].to_string());
+                None
+            }
+            Some(name) if first == "END" && words.get(1) == Some(&name.as_str()) => {
+                macro_name = None;
+                None
+            }
+            _ => None,
+        };
+        match opened {
+            Some(closing) => {
+                stripped.push(Stripped { file: file.to_path_buf(), line: index + 1, statement: words.iter().take(3).cloned().collect::<Vec<_>>().join(" ") });
+                let single = matches!(closing, Until::Semicolon) && line.trim_end().ends_with(';');
+                until = if single { None } else { Some(closing) };
+                kept.push(String::new());
+            }
+            None => kept.push(line.to_string()),
+        }
+    }
+    (kept.join("\n") + "\n", stripped)
+}
+
+fn nm(value: &Decimal, fractions: &mut Vec<String>) -> i64 {
+    let scaled = value * Decimal::from(1000);
+    if scaled.fract() != Decimal::ZERO {
+        fractions.push(value.to_string());
+    }
+    scaled.round().try_into().unwrap_or(i64::MAX)
+}
+
+fn shapes(groups: &[LefLayerGeometries], fractions: &mut Vec<String>, fail: &dyn Fn(String) -> String) -> Result<Vec<LayerShape>, String> {
+    let mut found = Vec::new();
+    for group in groups {
+        if !group.vias.is_empty() {
+            return Err(fail(format!("a VIA on {}, which the reader does not judge", group.layer_name)));
+        }
+        for geometry in &group.geometries {
+            let shape = match geometry {
+                LefGeometry::Shape(shape) => shape,
+                LefGeometry::Iterate { .. } => return Err(fail(format!("an iterated shape on {}", group.layer_name))),
+            };
+            let polygon = match shape {
+                LefShape::Rect(low, high) => {
+                    let (x0, y0, x1, y1) = (nm(&low.x, fractions), nm(&low.y, fractions), nm(&high.x, fractions), nm(&high.y, fractions));
+                    Box::new(x0, y0, x1, y1).contour()
+                }
+                LefShape::Polygon(points) => filled(points.iter().map(|point| (nm(&point.x, fractions), nm(&point.y, fractions))).collect()),
+                LefShape::Path(_) => return Err(fail(format!("a PATH on {}, which the reader does not judge", group.layer_name))),
+            };
+            found.push(LayerShape { layer: group.layer_name.clone(), polygon });
+        }
+    }
+    Ok(found)
+}
+
+/// Every macro of every file. The stripped copies are written to `scratch`.
+pub fn read(files: &[PathBuf], scratch: &Path) -> Result<Abstracts, String> {
+    std::fs::create_dir_all(scratch).map_err(|error| format!("{}: {error}", scratch.display()))?;
+    let mut abstracts = Abstracts::default();
+    for (number, file) in files.iter().enumerate() {
+        let text = std::fs::read_to_string(file).map_err(|error| format!("{}: cannot read LEF: {error}", file.display()))?;
+        let (copy, stripped) = strip(file, &text);
+        let copy_path = scratch.join(format!("{number}_{}", file.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default()));
+        std::fs::write(&copy_path, copy).map_err(|error| format!("{}: {error}", copy_path.display()))?;
+        let library = LefLibrary::open(&copy_path).map_err(|error| describe(file, &error))?;
+        abstracts.stripped.extend(stripped);
+        for lef in &library.macros {
+            let fail = |message: String| format!("{}: macro {}: {message}", file.display(), lef.name);
+            let mut fractions = Vec::new();
+            let size = lef.size.as_ref().map(|(width, height)| (nm(width, &mut fractions), nm(height, &mut fractions)));
+            let origin = lef.origin.as_ref().map(|point| (nm(&point.x, &mut fractions), nm(&point.y, &mut fractions))).unwrap_or((0, 0));
+            let mut pins = Vec::new();
+            for pin in &lef.pins {
+                let mut pin_shapes = Vec::new();
+                for port in &pin.ports {
+                    pin_shapes.extend(shapes(&port.layers, &mut fractions, &fail)?);
+                }
+                let supply = matches!(pin.use_, Some(LefPinUse::Power) | Some(LefPinUse::Ground));
+                pins.push(Pin { name: pin.name.clone(), supply, shapes: pin_shapes });
+            }
+            let obstructions = shapes(&lef.obs, &mut fractions, &fail)?;
+            let entry = Macro { name: lef.name.clone(), file: file.clone(), size, origin, site: lef.site.clone(), pins, obstructions, fractions };
+            if abstracts.macros.insert(lef.name.clone(), entry).is_some() {
+                return Err(fail("the macro is also in an earlier LEF file".into()));
+            }
+        }
+    }
+    Ok(abstracts)
+}
+
+fn describe(file: &Path, error: &lef21::LefError) -> String {
+    let text = format!("{error:?}");
+    let line = text.split("line_num: ").nth(1).and_then(|rest| rest.split(|c: char| !c.is_ascii_digit()).next()).unwrap_or("?").to_string();
+    let token = text.split("token: \"").nth(1).and_then(|rest| rest.split('"').next()).unwrap_or("").to_string();
+    let kind = text.split("tp: ").nth(1).and_then(|rest| rest.split([',', ' ', '}']).next()).unwrap_or("").to_string();
+    format!("{}:{line}: lef21 cannot parse the statement at \"{token}\" ({kind})", file.display())
+}

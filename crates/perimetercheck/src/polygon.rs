@@ -1,0 +1,368 @@
+//! Polygons in nanometres, with booleans from i_overlay and the edge measurements of the checks.
+
+use i_overlay::core::fill_rule::FillRule;
+use i_overlay::core::overlay::Overlay;
+use i_overlay::core::overlay_rule::OverlayRule;
+use i_overlay::i_float::int::point::IntPoint;
+
+pub type Point = (i64, i64);
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Box {
+    pub left: i64,
+    pub bottom: i64,
+    pub right: i64,
+    pub top: i64,
+}
+
+impl Box {
+    pub fn new(left: i64, bottom: i64, right: i64, top: i64) -> Box {
+        Box { left: left.min(right), bottom: bottom.min(top), right: left.max(right), top: bottom.max(top) }
+    }
+
+    pub fn of(points: &[Point]) -> Box {
+        let mut found = Box { left: i64::MAX, bottom: i64::MAX, right: i64::MIN, top: i64::MIN };
+        for &(x, y) in points {
+            found.left = found.left.min(x);
+            found.bottom = found.bottom.min(y);
+            found.right = found.right.max(x);
+            found.top = found.top.max(y);
+        }
+        found
+    }
+
+    pub fn width(&self) -> i64 {
+        self.right - self.left
+    }
+
+    pub fn height(&self) -> i64 {
+        self.top - self.bottom
+    }
+
+    pub fn contour(&self) -> Vec<Point> {
+        vec![(self.left, self.bottom), (self.right, self.bottom), (self.right, self.top), (self.left, self.top)]
+    }
+
+    pub fn translate(&self, dx: i64, dy: i64) -> Box {
+        Box::new(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
+    }
+
+    pub fn contains(&self, (x, y): Point) -> bool {
+        self.left <= x && x <= self.right && self.bottom <= y && y <= self.top
+    }
+}
+
+/// One connected region: its outline counter-clockwise, then its holes clockwise, so that the inside lies to
+/// the left of every edge.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Shape {
+    pub contours: Vec<Vec<Point>>,
+}
+
+impl Shape {
+    pub fn bounds(&self) -> Box {
+        Box::of(&self.contours[0])
+    }
+
+    /// Inside or on the outline, and not strictly inside a hole.
+    pub fn covers(&self, point: Point) -> bool {
+        let mut inside = false;
+        for (index, contour) in self.contours.iter().enumerate() {
+            if on_outline(contour, point) {
+                return true;
+            }
+            let within = winds(contour, point);
+            if index == 0 {
+                inside = within;
+            } else if within {
+                return false;
+            }
+        }
+        inside
+    }
+
+    pub fn area(&self) -> i128 {
+        self.contours.iter().map(|contour| signed_area(contour)).sum::<i128>() / 2
+    }
+}
+
+/// A drawn polygon turned counter-clockwise, so that it is filled in every boolean whatever order its points
+/// were given in.
+pub fn filled(mut polygon: Vec<Point>) -> Vec<Point> {
+    if signed_area(&polygon) < 0 {
+        polygon.reverse();
+    }
+    polygon
+}
+
+/// Contours through a map of the plane, reversed where the map is a reflection so that outlines stay
+/// counter-clockwise and holes clockwise.
+pub fn mapped(contours: &[Vec<Point>], map: &dyn Fn(Point) -> Point) -> Vec<Vec<Point>> {
+    let (origin, x, y) = (map((0, 0)), map((1, 0)), map((0, 1)));
+    let determinant = (x.0 - origin.0) * (y.1 - origin.1) - (x.1 - origin.1) * (y.0 - origin.0);
+    contours
+        .iter()
+        .map(|contour| {
+            let mut points: Vec<Point> = contour.iter().map(|&point| map(point)).collect();
+            if determinant < 0 {
+                points.reverse();
+            }
+            points
+        })
+        .collect()
+}
+
+fn to_overlay(contour: &[Point]) -> Vec<IntPoint<i32>> {
+    contour.iter().map(|&(x, y)| IntPoint::new(x as i32, y as i32)).collect()
+}
+
+fn signed_area(contour: &[Point]) -> i128 {
+    let mut sum = 0i128;
+    for index in 0..contour.len() {
+        let (x0, y0) = contour[index];
+        let (x1, y1) = contour[(index + 1) % contour.len()];
+        sum += x0 as i128 * y1 as i128 - x1 as i128 * y0 as i128;
+    }
+    sum
+}
+
+fn on_outline(contour: &[Point], (x, y): Point) -> bool {
+    (0..contour.len()).any(|index| {
+        let (x0, y0) = contour[index];
+        let (x1, y1) = contour[(index + 1) % contour.len()];
+        let cross = (x1 - x0) as i128 * (y - y0) as i128 - (y1 - y0) as i128 * (x - x0) as i128;
+        cross == 0 && x0.min(x1) <= x && x <= x0.max(x1) && y0.min(y1) <= y && y <= y0.max(y1)
+    })
+}
+
+fn winds(contour: &[Point], (x, y): Point) -> bool {
+    let mut inside = false;
+    for index in 0..contour.len() {
+        let (x0, y0) = contour[index];
+        let (x1, y1) = contour[(index + 1) % contour.len()];
+        if (y0 > y) != (y1 > y) {
+            let crossing = x0 as f64 + (y - y0) as f64 * (x1 - x0) as f64 / (y1 - y0) as f64;
+            if (x as f64) < crossing {
+                inside = !inside;
+            }
+        }
+    }
+    inside
+}
+
+/// Collinear and repeated points removed.
+fn simplify(contour: Vec<Point>) -> Vec<Point> {
+    let mut points = contour;
+    loop {
+        let count = points.len();
+        if count < 3 {
+            return points;
+        }
+        let mut kept = Vec::with_capacity(count);
+        for index in 0..count {
+            let previous = points[(index + count - 1) % count];
+            let current = points[index];
+            let next = points[(index + 1) % count];
+            let cross = (current.0 - previous.0) as i128 * (next.1 - current.1) as i128 - (current.1 - previous.1) as i128 * (next.0 - current.0) as i128;
+            if current != previous && cross != 0 {
+                kept.push(current);
+            }
+        }
+        if kept.len() == count {
+            return kept;
+        }
+        points = kept;
+    }
+}
+
+fn from_overlay(shapes: Vec<Vec<Vec<IntPoint<i32>>>>) -> Vec<Shape> {
+    let mut found = Vec::new();
+    for shape in shapes {
+        let mut contours = Vec::new();
+        for (index, contour) in shape.into_iter().enumerate() {
+            let mut points = simplify(contour.iter().map(|point| (point.x as i64, point.y as i64)).collect());
+            if points.len() < 3 {
+                continue;
+            }
+            let counter_clockwise = signed_area(&points) > 0;
+            if counter_clockwise != (index == 0) {
+                points.reverse();
+            }
+            contours.push(points);
+        }
+        if !contours.is_empty() {
+            found.push(Shape { contours });
+        }
+    }
+    found
+}
+
+/// Union of contours: outlines counter-clockwise, holes clockwise, as `filled` and `Shape` give them.
+pub fn merge(polygons: &[Vec<Point>]) -> Vec<Shape> {
+    if polygons.is_empty() {
+        return Vec::new();
+    }
+    let subject: Vec<Vec<IntPoint<i32>>> = polygons.iter().map(|polygon| to_overlay(polygon)).collect();
+    from_overlay(Overlay::from_subj_and_clip(&subject, &Vec::<Vec<IntPoint<i32>>>::new()).overlay(OverlayRule::Subject, FillRule::NonZero))
+}
+
+/// Union of `polygons` cut to `window`.
+pub fn clip(polygons: &[Vec<Point>], window: Box) -> Vec<Shape> {
+    if polygons.is_empty() {
+        return Vec::new();
+    }
+    let subject: Vec<Vec<IntPoint<i32>>> = polygons.iter().map(|polygon| to_overlay(polygon)).collect();
+    let window = vec![to_overlay(&window.contour())];
+    from_overlay(Overlay::from_subj_and_clip(&subject, &window).overlay(OverlayRule::Intersect, FillRule::NonZero))
+}
+
+/// Parts of the union of `subject` outside the union of `cover`.
+pub fn difference(subject: &[Vec<Point>], cover: &[Vec<Point>]) -> Vec<Shape> {
+    if subject.is_empty() {
+        return Vec::new();
+    }
+    let subject: Vec<Vec<IntPoint<i32>>> = subject.iter().map(|polygon| to_overlay(polygon)).collect();
+    let cover: Vec<Vec<IntPoint<i32>>> = cover.iter().map(|polygon| to_overlay(polygon)).collect();
+    from_overlay(Overlay::from_subj_and_clip(&subject, &cover).overlay(OverlayRule::Difference, FillRule::NonZero))
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Kind {
+    Width,
+    Spacing,
+    Jog,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Width => "width",
+            Kind::Spacing => "spacing",
+            Kind::Jog => "jog",
+        }
+    }
+}
+
+/// A measurement below its limit: the edge or pair of edges, and the distance in nanometres.
+#[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Measure {
+    pub kind: Kind,
+    pub first: (Point, Point),
+    pub second: (Point, Point),
+    pub value: i64,
+}
+
+impl Measure {
+    pub fn bounds(&self) -> Box {
+        Box::of(&[self.first.0, self.first.1, self.second.0, self.second.1])
+    }
+}
+
+#[derive(Clone, Copy, Debug)]
+struct Edge {
+    start: Point,
+    end: Point,
+    /// Turn at the start and at the end: positive is convex, negative concave.
+    turn_start: i64,
+    turn_end: i64,
+}
+
+fn edges(shapes: &[Shape]) -> Result<Vec<Edge>, String> {
+    let mut found = Vec::new();
+    for shape in shapes {
+        for contour in &shape.contours {
+            let count = contour.len();
+            for index in 0..count {
+                let previous = contour[(index + count - 1) % count];
+                let start = contour[index];
+                let end = contour[(index + 1) % count];
+                let next = contour[(index + 2) % count];
+                if start.0 != end.0 && start.1 != end.1 {
+                    return Err(format!("edge ({}, {}) to ({}, {}) is neither horizontal nor vertical", start.0, start.1, end.0, end.1));
+                }
+                let turn = |a: Point, b: Point, c: Point| ((b.0 - a.0) * (c.1 - b.1) - (b.1 - a.1) * (c.0 - b.0)).signum();
+                found.push(Edge { start, end, turn_start: turn(previous, start, end), turn_end: turn(start, end, next) });
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// Jogs shorter than `spacing`, and pairs of facing edges closer than `width` across the inside or closer than
+/// `spacing` across the outside, measured corner to corner where the edges do not overlap. Edges for which `artificial` holds, such as the sides of a
+/// clipping window, take no part. Every edge must be horizontal or vertical.
+pub fn measure(shapes: &[Shape], width: i64, spacing: i64, artificial: &dyn Fn(Point, Point) -> bool) -> Result<Vec<Measure>, String> {
+    let all = edges(shapes)?;
+    let real: Vec<&Edge> = all.iter().filter(|edge| !artificial(edge.start, edge.end)).collect();
+    let mut found = Vec::new();
+
+    // jogs
+    for edge in &real {
+        let length = (edge.end.0 - edge.start.0).abs() + (edge.end.1 - edge.start.1).abs();
+        if length < spacing && edge.turn_start * edge.turn_end < 0 && !artificial(edge.start, edge.start) && !artificial(edge.end, edge.end) {
+            found.push(Measure { kind: Kind::Jog, first: (edge.start, edge.end), second: (edge.start, edge.end), value: length });
+        }
+    }
+
+    // facing pairs, and each pair of corners once, since both pairs of edges that meet there see it
+    let mut corners = std::collections::HashSet::new();
+    for (index, first) in real.iter().enumerate() {
+        for second in &real[index + 1..] {
+            if let Some((measure, corner)) = facing(first, second, width, spacing) {
+                if corner.is_none_or(|pair| corners.insert(pair)) {
+                    found.push(measure);
+                }
+            }
+        }
+    }
+    found.sort();
+    Ok(found)
+}
+
+/// The inside lies to the left of each edge. Two antiparallel edges face across the inside when each lies on the
+/// inner side of the other, and across the outside when each lies on the outer side.
+fn facing(first: &Edge, second: &Edge, width: i64, spacing: i64) -> Option<(Measure, Option<(Point, Point)>)> {
+    let horizontal = |edge: &Edge| edge.start.1 == edge.end.1;
+    if horizontal(first) != horizontal(second) {
+        return None;
+    }
+    // rotate vertical pairs onto horizontal ones
+    let flat = |edge: &Edge| -> (i64, i64, i64, i64) {
+        if horizontal(edge) {
+            (edge.start.0, edge.end.0, edge.start.1, (edge.end.0 - edge.start.0).signum())
+        } else {
+            (edge.start.1, edge.end.1, -edge.start.0, (edge.end.1 - edge.start.1).signum())
+        }
+    };
+    let (a0, a1, ay, adirection) = flat(first);
+    let (b0, b1, by, bdirection) = flat(second);
+    if adirection == bdirection || ay == by {
+        return None;
+    }
+    // an edge running in +x has the inside above it
+    let (lower_direction, distance) = if ay < by { (adirection, by - ay) } else { (bdirection, ay - by) };
+    let across_inside = lower_direction > 0;
+    let overlap = a0.max(a1).min(b0.max(b1)) - a0.min(a1).max(b0.min(b1));
+    let (kind, limit) = if across_inside { (Kind::Width, width) } else { (Kind::Spacing, spacing) };
+    let corner = (overlap <= 0).then(|| {
+        let mut nearest = [(first.start, second.start), (first.start, second.end), (first.end, second.start), (first.end, second.end)];
+        nearest.sort_by_key(|(a, b)| (a.0 - b.0).pow(2) + (a.1 - b.1).pow(2));
+        let (a, b) = nearest[0];
+        (a.min(b), a.max(b))
+    });
+    let value = if overlap > 0 {
+        distance
+    } else {
+        // corner to corner, as at a neck or between islands that meet diagonally
+        let euclidean = ((distance as f64).powi(2) + (overlap as f64).powi(2)).sqrt();
+        if euclidean >= limit as f64 {
+            return None;
+        }
+        euclidean.floor() as i64
+    };
+    if value >= limit {
+        return None;
+    }
+    let (first, second) = if (first.start, first.end) <= (second.start, second.end) { (first, second) } else { (second, first) };
+    Some((Measure { kind, first: (first.start, first.end), second: (second.start, second.end), value }, corner))
+}

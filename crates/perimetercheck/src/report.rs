@@ -1,0 +1,156 @@
+use crate::abstracts::Stripped;
+use crate::polygon::Box;
+use serde::Serialize;
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::Path;
+
+#[derive(Clone, Debug, Serialize, PartialEq)]
+pub struct Finding {
+    pub library: String,
+    pub cell: String,
+    pub check: String,
+    pub layer: String,
+    /// Lower-left and upper-right corners in um, in the coordinates of `cell`.
+    pub location: [f64; 4],
+    pub measured: Option<f64>,
+    pub limit: Option<f64>,
+    pub message: String,
+}
+
+/// A category of the report database for each check and layer. KLayout reads a dot as a sub-category.
+fn category(finding: &Finding) -> String {
+    format!("{}_{}", finding.check, finding.layer.replace('.', "_"))
+}
+
+pub fn um(nm: i64) -> f64 {
+    nm as f64 / 1000.0
+}
+
+impl Finding {
+    pub fn new(library: &str, cell: &str, check: &str, layer: &str, at: Box, message: String) -> Finding {
+        Finding {
+            library: library.into(),
+            cell: cell.into(),
+            check: check.into(),
+            layer: layer.into(),
+            location: [um(at.left), um(at.bottom), um(at.right), um(at.top)],
+            measured: None,
+            limit: None,
+            message,
+        }
+    }
+
+    pub fn values(mut self, measured: i64, limit: i64) -> Finding {
+        self.measured = Some(um(measured));
+        self.limit = Some(um(limit));
+        self
+    }
+}
+
+#[derive(Serialize)]
+struct Document<'a> {
+    library: &'a str,
+    description: String,
+    cells: usize,
+    checks: &'a [String],
+    stripped: Vec<String>,
+    findings: &'a [Finding],
+}
+
+pub struct Audit {
+    pub library: String,
+    pub description: String,
+    pub cells: usize,
+    pub checks: Vec<String>,
+    pub stripped: Vec<Stripped>,
+    pub findings: Vec<Finding>,
+    pub notes: Vec<String>,
+}
+
+impl Audit {
+    pub fn json(&self) -> String {
+        let stripped = self.stripped.iter().map(|entry| format!("{}:{}: {}", entry.file.display(), entry.line, entry.statement)).collect();
+        let document = Document { library: &self.library, description: self.description.clone(), cells: self.cells, checks: &self.checks, stripped, findings: &self.findings };
+        serde_json::to_string_pretty(&document).unwrap_or_default() + "\n"
+    }
+
+    pub fn summary(&self) -> String {
+        let mut text = String::new();
+        let _ = writeln!(text, "library {} from {}", self.library, self.description);
+        let _ = writeln!(text, "cells {}", self.cells);
+        let _ = writeln!(text, "LEF statements stripped {}", self.stripped.len());
+        let mut kinds: BTreeMap<&str, usize> = BTreeMap::new();
+        for entry in &self.stripped {
+            *kinds.entry(entry.statement.split_whitespace().next().unwrap_or("")).or_default() += 1;
+        }
+        for (kind, count) in &kinds {
+            let _ = writeln!(text, "  {kind} {count}");
+        }
+        let _ = writeln!(text, "{:<10} {:>8} {:>6}", "check", "findings", "cells");
+        for check in &self.checks {
+            let rows: Vec<&Finding> = self.findings.iter().filter(|finding| &finding.check == check).collect();
+            let mut cells: Vec<&str> = rows.iter().map(|finding| finding.cell.as_str()).collect();
+            cells.sort();
+            cells.dedup();
+            let _ = writeln!(text, "{:<10} {:>8} {:>6}", check, rows.len(), cells.len());
+        }
+        for note in &self.notes {
+            let _ = writeln!(text, "note: {note}");
+        }
+        let _ = writeln!(text, "{}", if self.findings.is_empty() { "CLEAN" } else { "FINDINGS" });
+        text
+    }
+
+    /// KLayout report database: a category for each check and layer, an item for each finding, drawn as a box
+    /// in the cell that it names.
+    pub fn lyrdb(&self) -> String {
+        let escape = |text: &str| text.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;").replace('"', "&quot;");
+        let mut categories: Vec<String> = self.findings.iter().map(|finding| category(finding)).collect();
+        categories.sort();
+        categories.dedup();
+        let mut cells: Vec<&str> = self.findings.iter().map(|finding| finding.cell.as_str()).collect();
+        cells.sort();
+        cells.dedup();
+
+        let mut text = String::from("<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n");
+        let _ = writeln!(text, " <description>perimetercheck audit of {}</description>", escape(&self.library));
+        let _ = writeln!(text, " <original-file>{}</original-file>", escape(&self.description));
+        text.push_str(" <generator>perimetercheck</generator>\n <top-cell/>\n <tags/>\n <categories>\n");
+        for category in &categories {
+            let _ = writeln!(text, "  <category>\n   <name>{}</name>\n   <description>{}</description>\n   <categories/>\n  </category>", escape(category), escape(category));
+        }
+        text.push_str(" </categories>\n <cells>\n");
+        for cell in &cells {
+            let _ = writeln!(text, "  <cell>\n   <name>{}</name>\n   <variant/>\n   <references/>\n  </cell>", escape(cell));
+        }
+        text.push_str(" </cells>\n <items>\n");
+        for finding in &self.findings {
+            let [left, bottom, right, top] = finding.location;
+            let mut values = format!("    <value>box: ({left},{bottom};{right},{top})</value>\n");
+            let mut message = finding.message.clone();
+            if let (Some(measured), Some(limit)) = (finding.measured, finding.limit) {
+                message = format!("{message} (measured {measured} um, limit {limit} um)");
+            }
+            let _ = writeln!(values, "    <value>text: '{}'</value>", escape(&message.replace('\'', "")));
+            let _ = writeln!(
+                text,
+                "  <item>\n   <tags/>\n   <category>'{}'</category>\n   <cell>{}</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <values>\n{}   </values>\n  </item>",
+                escape(&category(finding)),
+                escape(&finding.cell),
+                values
+            );
+        }
+        text.push_str(" </items>\n</report-database>\n");
+        text
+    }
+
+    pub fn write(&self, directory: &Path) -> Result<(), String> {
+        std::fs::create_dir_all(directory).map_err(|error| format!("{}: {error}", directory.display()))?;
+        for (name, content) in [(format!("{}.json", self.library), self.json()), (format!("{}.lyrdb", self.library), self.lyrdb()), (format!("{}.txt", self.library), self.summary())] {
+            let path = directory.join(name);
+            std::fs::write(&path, content).map_err(|error| format!("{}: {error}", path.display()))?;
+        }
+        Ok(())
+    }
+}

@@ -1,0 +1,66 @@
+use perimetercheck::polygon::{clip, measure, merge, Box, Kind, Measure, Shape};
+
+fn boxes(rects: &[(i64, i64, i64, i64)]) -> Vec<Shape> {
+    merge(&rects.iter().map(|&(left, bottom, right, top)| Box::new(left, bottom, right, top).contour()).collect::<Vec<_>>())
+}
+
+fn found(rects: &[(i64, i64, i64, i64)], width: i64, spacing: i64) -> Vec<(Kind, i64)> {
+    measure(&boxes(rects), width, spacing, &|_, _| false).unwrap().iter().map(|measure: &Measure| (measure.kind, measure.value)).collect()
+}
+
+#[test]
+fn gap_just_under_and_at_the_spacing() {
+    assert_eq!(found(&[(0, 0, 1000, 1000), (1455, 0, 2500, 1000)], 400, 460), [(Kind::Spacing, 455)]);
+    assert!(found(&[(0, 0, 1000, 1000), (1460, 0, 2500, 1000)], 400, 460).is_empty());
+}
+
+#[test]
+fn width_just_under_and_at_the_limit() {
+    assert_eq!(found(&[(0, 0, 455, 2000)], 460, 100), [(Kind::Width, 455)]);
+    assert!(found(&[(0, 0, 460, 2000)], 460, 100).is_empty());
+}
+
+#[test]
+fn jog_just_under_and_at_the_spacing() {
+    assert_eq!(found(&[(0, 0, 1000, 2000), (1000, 455, 2000, 2000)], 100, 460), [(Kind::Jog, 455)]);
+    assert!(found(&[(0, 0, 1000, 2000), (1000, 460, 2000, 2000)], 100, 460).is_empty());
+}
+
+#[test]
+fn notch_is_a_spacing_inside_one_shape() {
+    let shapes = boxes(&[(0, 0, 3000, 1000), (0, 1000, 1000, 2000), (1455, 1000, 3000, 2000)]);
+    assert_eq!(shapes.len(), 1);
+    let measures = measure(&shapes, 100, 460, &|_, _| false).unwrap();
+    assert_eq!(measures.iter().map(|measure| (measure.kind, measure.value)).collect::<Vec<_>>(), [(Kind::Spacing, 455)]);
+}
+
+#[test]
+fn corners_are_measured_corner_to_corner() {
+    // 300 by 400 apart diagonally: 500
+    assert_eq!(found(&[(0, 0, 1000, 1000), (1300, 1400, 2000, 2000)], 100, 501), [(Kind::Spacing, 500)]);
+    assert!(found(&[(0, 0, 1000, 1000), (1300, 1400, 2000, 2000)], 100, 500).is_empty());
+    // two rectangles that share 455 of an edge form a neck
+    assert_eq!(found(&[(0, 0, 1000, 1000), (1000, 545, 2000, 2000)], 460, 100), [(Kind::Width, 455)]);
+}
+
+#[test]
+fn edges_of_the_window_take_no_part() {
+    let window = Box::new(0, 0, 1000, 1000);
+    let shapes = clip(&[Box::new(-500, 200, 2000, 500).contour()], window);
+    let artificial = |a: (i64, i64), b: (i64, i64)| (a.0 == 0 && b.0 == 0) || (a.0 == 1000 && b.0 == 1000);
+    assert_eq!(measure(&shapes, 400, 100, &artificial).unwrap().iter().map(|measure| (measure.kind, measure.value)).collect::<Vec<_>>(), [(Kind::Width, 300)]);
+}
+
+#[test]
+fn slanted_edge_fails() {
+    let shapes = merge(&[vec![(0, 0), (1000, 0), (500, 800)]]);
+    assert!(measure(&shapes, 100, 100, &|_, _| false).unwrap_err().contains("neither horizontal nor vertical"));
+}
+
+#[test]
+fn either_orientation_fills() {
+    let clockwise = vec![(0, 0), (0, 1000), (1000, 1000), (1000, 0)];
+    let shapes = merge(&[perimetercheck::polygon::filled(clockwise), Box::new(500, 0, 1500, 1000).contour()]);
+    assert_eq!(shapes.len(), 1);
+    assert_eq!(shapes[0].area(), 1_500_000);
+}

@@ -1,0 +1,207 @@
+mod common;
+
+use common::{aon33, cell, listed_miss, messages, redrawn, Case};
+use geometry::cell::Class;
+use geometry::{Cell, Direction, Layer, Rect, Use};
+use perimetercheck::report::Finding;
+
+const ALL: [&str; 3] = ["grid", "lef", "abutment"];
+
+fn of<'a>(findings: &'a [Finding], check: &str) -> Vec<&'a Finding> {
+    findings.iter().filter(|finding| finding.check == check).collect()
+}
+
+fn measured(findings: &[Finding], layer: &str, kind: &str) -> Vec<f64> {
+    let mut values: Vec<f64> =
+        findings.iter().filter(|finding| finding.layer == layer && finding.message.contains(&format!(" {kind} of "))).filter_map(|finding| finding.measured).collect();
+    values.sort_by(f64::total_cmp);
+    values.dedup();
+    values
+}
+
+#[test]
+fn aon33_cells_have_no_finding() {
+    let audit = Case::new(&aon33()).audit(&ALL).unwrap();
+    assert_eq!(audit.cells, 3);
+    assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
+}
+
+#[test]
+fn tap_junction_with_implant_islands_is_legal() {
+    let tap = cell("aon33__tap_1");
+    let islands = tap.on(Layer::Nsdm).count() + tap.on(Layer::Psdm).count();
+    assert_eq!(islands, 4, "the tap draws an nsdm and a psdm island in each band");
+    assert_eq!(tap.on(Layer::Hvntm).count(), 0);
+    let audit = Case::new(&[cell("aon33__inv_1"), tap]).audit(&["abutment"]).unwrap();
+    assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
+}
+
+/// psdm of the second cell held back from its left edge below y = 3.0 um, so that abutting any cell on its left
+/// leaves a notch `gap` wide under a psdm band.
+fn notch(gap: i64) -> Vec<Cell> {
+    let inverter = cell("aon33__inv_1");
+    let notched = redrawn(&inverter, "aon33__notch", Layer::Psdm, &[(0, 3000, 1920, 4070), (gap, 1850, 1920, 3000)]);
+    vec![inverter, notched]
+}
+
+#[test]
+fn notch_just_under_relaxed_spacing_is_found() {
+    let audit = Case::new(&notch(455)).audit(&["abutment"]).unwrap();
+    assert_eq!(measured(&audit.findings, "psdm", "spacing"), vec![0.455], "{}", messages(&audit.findings));
+    assert!(audit.findings.iter().all(|finding| finding.limit == Some(0.46) && finding.message.contains("psdm.1")));
+}
+
+#[test]
+fn notch_at_relaxed_spacing_passes() {
+    let audit = Case::new(&notch(460)).audit(&["abutment"]).unwrap();
+    assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
+}
+
+/// psdm of the second cell starting `step` above the first's, so that they meet in a jog.
+fn step(step: i64) -> Vec<Cell> {
+    let inverter = cell("aon33__inv_1");
+    let stepped = redrawn(&inverter, "aon33__step", Layer::Psdm, &[(0, 1850 + step, 1920, 4070)]);
+    vec![inverter, stepped]
+}
+
+#[test]
+fn jog_just_under_relaxed_spacing_is_found() {
+    let audit = Case::new(&step(455)).audit(&["abutment"]).unwrap();
+    assert_eq!(measured(&audit.findings, "psdm", "jog"), vec![0.455], "{}", messages(&audit.findings));
+}
+
+#[test]
+fn jog_at_relaxed_spacing_passes() {
+    let audit = Case::new(&step(460)).audit(&["abutment"]).unwrap();
+    assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
+}
+
+/// nsdm of the second cell overlapping the first's by `neck` at the shared edge only.
+fn neck(neck: i64) -> Vec<Cell> {
+    let inverter = cell("aon33__inv_1");
+    let raised = redrawn(&inverter, "aon33__neck", Layer::Nsdm, &[(0, 1850 - neck, 1920, 2900)]);
+    vec![inverter, raised]
+}
+
+#[test]
+fn neck_just_under_relaxed_width_is_found() {
+    let audit = Case::new(&neck(455)).audit(&["abutment"]).unwrap();
+    assert_eq!(measured(&audit.findings, "nsdm", "width"), vec![0.455], "{}", messages(&audit.findings));
+    assert!(audit.findings.iter().all(|finding| finding.message.contains("nsdm.2")));
+}
+
+#[test]
+fn neck_at_relaxed_width_passes() {
+    let audit = Case::new(&neck(460)).audit(&["abutment"]).unwrap();
+    assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
+}
+
+/// An nsdm island 0.5 um wide at the top left corner. Over the mirrored row it lies 0.46 um from the island of
+/// the same cell two sites along, and 0.44 um from the island of the cell flipped.
+#[test]
+fn islands_across_the_shared_edge_of_mirrored_rows() {
+    let island = redrawn(&cell("aon33__inv_1"), "aon33__island", Layer::Nsdm, &[(0, 0, 1920, 1850), (0, 3570, 500, 4070)]);
+    let audit = Case::new(&[island]).audit(&["abutment"]).unwrap();
+    assert_eq!(measured(&audit.findings, "nsdm", "spacing"), vec![0.44], "{}", messages(&audit.findings));
+    assert!(audit.findings.iter().all(|finding| finding.message.contains("mirrored row")));
+}
+
+#[test]
+fn pin_moved_by_a_tenth_of_a_micron_is_off_track() {
+    let case = Case::new(&[cell("aon33__inv_1")]);
+    case.edit("cells.lef", "RECT 0.575 1.115 0.865 2.955", "RECT 0.675 1.115 0.965 2.955");
+    let audit = case.audit(&ALL).unwrap();
+    let grid = of(&audit.findings, "grid");
+    assert_eq!(grid.len(), 1, "{}", messages(&audit.findings));
+    assert!(grid[0].message.contains("LEF pin A has no rectangle whose centre line lies on a track"));
+    assert!(of(&audit.findings, "lef").iter().any(|finding| finding.message.contains("pin A reaches outside the GDS met1 labelled A")));
+}
+
+#[test]
+fn pin_moved_by_a_whole_pitch_stays_on_track_and_leaves_its_metal() {
+    let case = Case::new(&[cell("aon33__inv_1")]);
+    case.edit("cells.lef", "RECT 0.575 1.115 0.865 2.955", "RECT 1.055 1.115 1.345 2.955");
+    let audit = case.audit(&ALL).unwrap();
+    assert!(of(&audit.findings, "grid").is_empty(), "{}", messages(&audit.findings));
+    let lef = messages(&audit.findings);
+    assert!(lef.contains("pin A reaches outside the GDS met1 labelled A"), "{lef}");
+    assert!(lef.contains("GDS met1 of 0.5336 um2 lies under no pin or OBS"), "{lef}");
+}
+
+#[test]
+fn off_grid_vertex_is_found_in_gds_and_lef() {
+    let mut inverter = cell("aon33__inv_1");
+    inverter.add(Layer::Li1, Rect::new(1500, 1700, 1702, 1900));
+    let audit = Case::new(&[inverter]).audit(&["grid"]).unwrap();
+    let found = messages(&audit.findings);
+    assert!(found.contains("GDS vertex (1.702, 1.7) is off the 0.005 um grid"), "{found}");
+    assert!(found.contains("LEF vertex (1.702, 1.7) is off the 0.005 um grid"), "{found}");
+    assert_eq!(audit.findings.len(), 2, "{found}");
+}
+
+#[test]
+fn lef_size_one_grid_step_off() {
+    let case = Case::new(&[cell("aon33__inv_1")]);
+    case.edit("cells.lef", "SIZE 1.92 BY 4.07", "SIZE 1.925 BY 4.07");
+    let audit = case.audit(&ALL).unwrap();
+    let found = messages(&audit.findings);
+    assert!(found.contains("grid aon33__inv_1 : LEF SIZE width 1.925 is not a whole number of aon33_site sites"), "{found}");
+    assert!(found.contains("lef aon33__inv_1 boundary: SIZE 1.925 x 4.07 differs from the boundary (0, 0) to (1.92, 4.07)"), "{found}");
+    assert_eq!(audit.findings.len(), 2, "{found}");
+}
+
+#[test]
+fn lef_size_one_row_too_tall() {
+    let case = Case::new(&[cell("aon33__inv_1")]);
+    case.edit("cells.lef", "SIZE 1.92 BY 4.07", "SIZE 1.92 BY 4.075");
+    let found = messages(&case.audit(&["grid"]).unwrap().findings);
+    assert!(found.contains("LEF SIZE height 4.075 is not the row height of aon33_site"), "{found}");
+}
+
+#[test]
+fn macro_without_layout_is_a_finding() {
+    let case = Case::new(&[cell("aon33__inv_1")]);
+    let text = std::fs::read_to_string(case.path("cells.lef")).unwrap();
+    let start = text.find("MACRO aon33__inv_1").unwrap();
+    let end = start + text[start..].find("END LIBRARY").unwrap();
+    let copy = text[start..end].replace("aon33__inv_1", "aon33__ghost");
+    std::fs::write(case.path("cells.lef"), format!("{}{copy}{}", &text[..end], &text[end..])).unwrap();
+    let audit = case.audit(&ALL).unwrap();
+    assert_eq!(messages(&audit.findings), "lef aon33__ghost : macro aon33__ghost has no GDS structure");
+}
+
+/// A cell of `sites` sites with wells, implants and rails but no hvntm.
+fn spacer(sites: i64) -> Cell {
+    let width = sites * 480;
+    let mut spacer = Cell::new(&format!("aon33__spacer_{sites}"), width, 4070, Class::Spacer);
+    spacer.add(Layer::Nwell, Rect::new(-265, 1850, width + 265, 4320));
+    spacer.add(Layer::Hvi, Rect::new(-265, 0, width + 265, 4320));
+    spacer.add(Layer::Nsdm, Rect::new(0, 0, width, 1850));
+    spacer.add(Layer::Psdm, Rect::new(0, 1850, width, 4070));
+    spacer.add(Layer::PrBoundary, Rect::new(0, 0, width, 4070));
+    for (name, use_, centre) in [("VGND", Use::Ground, 0), ("VPWR", Use::Power, 4070)] {
+        spacer.add(Layer::Li1, Rect::new(0, centre - 240, width, centre + 240));
+        spacer.add_pin(name, Direction::Inout, use_, Layer::Met1, Rect::new(0, centre - 240, width, centre + 240));
+    }
+    spacer.body_labels = cell("aon33__inv_1").body_labels;
+    for body in &mut spacer.body_labels {
+        body.shape.right = width;
+    }
+    spacer
+}
+
+/// Between two logic cells a two-site cell without hvntm leaves a 0.43 um hvntm gap, under the 0.84 um of
+/// hvntm.2, which only three cells in a row show.
+#[test]
+fn hvntm_gap_over_a_narrow_cell_is_found() {
+    let audit = Case::new(&[cell("aon33__inv_1"), spacer(2)]).audit(&ALL).unwrap();
+    assert_eq!(measured(&audit.findings, "hvntm", "spacing"), vec![0.43], "{}", messages(&audit.findings));
+    assert!(audit.findings.iter().all(|finding| finding.cell == "aon33__spacer_2" && finding.message.contains("abutting aon33__spacer_2")), "{}", messages(&audit.findings));
+}
+
+/// The same gap over two one-site cells side by side needs four cells in a row, and the kit looks at three.
+#[test]
+fn hvntm_gap_over_two_narrow_cells() {
+    let audit = Case::new(&[cell("aon33__inv_1"), spacer(1)]).audit(&["abutment"]).unwrap();
+    listed_miss("hvntm gap over two one-site cells side by side", audit.findings.iter().any(|finding| finding.layer == "hvntm"));
+}
