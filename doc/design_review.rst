@@ -3,7 +3,7 @@ Design review
 
 aon33 is a 3.3 V library of always-on cells drawn with the thick-oxide devices. The thirteen findings of the plan's first review were fixed in the plan before design work started. A second review filed four cases against the plan, and all four hold. Cases 1 and 3 were checked with single-device ngspice runs (``reports/review_cases.md``). Cases 2 and 4 were judged by reasoning, because their parts are not built yet. The parts of the plan that changed after the first cells were built were reviewed again (findings 14 to 18), and so was the staged header once it became a pair of row cells (findings 19 to 22). The plan was fixed for each of these findings, and none of them is covered yet, because the parts they concern are not built.
 
-The first slice of release 1 contains the template, the rules table, the geometry core and the cells ``aon33__inv_1``, ``aon33__buf_2`` and ``aon33__tap_1``, with their Liberty at the three corners from the characteriser. Every row whose covering test belongs to a part that is not built yet stands in ``signoff/pending`` until that part is built.
+The first slice of release 1 contains the template, the rules table, the geometry core and the cells ``aon33__inv_1``, ``aon33__buf_2`` and ``aon33__tap_1``, with their Liberty at the three corners from the characteriser, and the QA kit's ``grid``, ``lef`` and ``abutment`` checks. Every row whose covering test belongs to a part that is not built yet stands in ``signoff/pending`` until that part is built.
 
 First review
 ------------
@@ -36,7 +36,7 @@ First review
      - No hvntm was drawn, although every thick-oxide NMOS needs it at 0.185 enclosure. Magic ignores hvntm when it reads GDS and the KLayout deck checks it only where it is drawn, so the flow passes without it.
      - high
      - hvntm is a template band from y = 0 to 1.665 in every logic cell. The tap cell draws none (own finding B), and its p-tap is placed at least 0.225 above VGND.
-     - Rust tests in the geometry crate: ``hvntm_encloses_thick_oxide_nmos`` on every generated cell, ``hvntm_one_grid_step_short_fails`` against the relaxed enclosure of 0.225 um, ``missing_hvntm_layer_fails`` and ``nmos_outside_hvi_fails``. ``signoff`` drc. ``abutment`` on hvntm is part of the QA kit (release 1, not built yet, in ``signoff/pending``).
+     - Rust tests in the geometry crate: ``hvntm_encloses_thick_oxide_nmos`` on every generated cell, ``hvntm_one_grid_step_short_fails`` against the relaxed enclosure of 0.225 um, ``missing_hvntm_layer_fails`` and ``nmos_outside_hvi_fails``. ``signoff`` drc. ``abutment`` on hvntm, which runs on every ``make`` and finds no hvntm gap in aon33, the tap cell's 0.91 um gap included.
    * - 5
      - Constraint tables at 7 x 7 with a 10-step bisection at three corners take about 32,000 transients, about 70 minutes on two cores, with 7 s of model loading in every ngspice session.
      - high
@@ -61,7 +61,7 @@ First review
      - A LEF pin moved off its track by less than half its width still covers a track crossing and overlaps its GDS bar, so neither ``grid`` nor ``lef`` reports it.
      - medium
      - ``grid`` requires each pin's centre line on a track, and ``lef`` requires each LEF pin rectangle to lie wholly inside labelled GDS metal of its net.
-     - ``[[fault]]`` pin off track, moved by 0.1 um. QA kit, release 1, not built yet, in ``signoff/pending``.
+     - ``[[fault]]`` pin off track, moved by 0.1 um, which ``signoff`` faults runs. The planted cases ``pin_moved_by_a_tenth_of_a_micron_is_off_track`` and ``pin_moved_by_a_whole_pitch_stays_on_track_and_leaves_its_metal`` in ``crates/perimetercheck/tests/planted.rs``.
    * - 10
      - With SLEEP high and only a capacitor on VVPWR, the operating point puts VVPWR at VDD through the off header, so the 95% crossing never happens.
      - medium
@@ -71,7 +71,7 @@ First review
      - The tap cell's implant islands reach the row edges, so a check that demands equal top and bottom profiles reports every tap against its mirrored neighbour.
      - medium
      - ``abutment`` reports a jog or notch in the merged layer below its relaxed spacing or width, not any difference of profiles.
-     - ``[[fault]]`` nwell step, and planted cases of a legal tap junction and an illegal notch. QA kit, release 1, not built yet, in ``signoff/pending``.
+     - ``[[fault]]`` nwell step, which ``signoff`` faults runs. The planted cases ``tap_junction_with_implant_islands_is_legal``, ``notch_just_under_relaxed_spacing_is_found`` and ``notch_at_relaxed_spacing_passes`` in ``crates/perimetercheck/tests/planted.rs``.
    * - 12
      - The .mag XOR would differ on npc, which Magic regrows at its own enclosure, and would hide a missing hvntm.
      - low
@@ -196,7 +196,7 @@ A quick re-wake, a glitch on SLEEP and a sleep request during a wake were not mo
 Own findings
 ------------
 
-These came up while the first slice was drawn, characterised and signed off.
+These came up while the first slice was drawn, characterised, audited and signed off.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ These came up while the first slice was drawn, characterised and signed off.
      - A band of hvntm cut around the p-tap cannot meet the relaxed hvntm width and spacing (both 0.84) inside the 1.665 band height. The piece above the cut and the gap below it each need 0.84.
      - medium
      - The tap cell draws no hvntm and is three sites (1.44 um) wide. The neighbours' 0.265 overhangs then leave a gap of 0.91, above the relaxed spacing. Its p-tap island of psdm spans the cell width, and nsdm stops at it.
-     - ``signoff`` drc and abutment of ``aon33__tap_1``. The ``abutment`` check of the QA kit will judge the notch (release 1, not built yet).
+     - ``signoff`` drc and abutment of ``aon33__tap_1``. The ``abutment`` check of the QA kit measures the gap over the tap as a narrow cell between every pair of neighbours on every ``make``, and ``tap_junction_with_implant_islands_is_legal`` holds it.
    * - C
      - The poly contact to diffusion spacing has two values in Magic's rules: licon.14 (0.19) and licon.9 (0.235) to p-diffusion. Drawing at the relaxed licon.14 alone would put the gate contacts 0.23 from the PMOS.
      - medium
@@ -237,6 +237,16 @@ These came up while the first slice was drawn, characterised and signed off.
      - high
      - Not fixed. The method must be made about four times cheaper for the sequential cells before release 3.
      - ``plan:ci:characterisation_time`` in ``signoff/pending``, and the run time in ``doc/characterisation.rst``.
+   * - G
+     - lef21 ends the MACRO line with a semicolon (``MACRO aon33__inv_1 ;``), which LEF does not allow and which lef21 itself refuses to read, so the committed abstracts could not be audited.
+     - medium
+     - The geometry core's LEF writer writes the MACRO line without the semicolon.
+     - Every audit of aon33 reads ``build/lef`` through lef21, and ``signoff`` rebuilt holds ``lef/`` to it.
+   * - H
+     - ``abutment`` measured on pairs of cells misses a gap that spans a narrow cell. A two-site cell without hvntm between two logic cells leaves a 0.43 um hvntm gap, under the 0.84 um of hvntm.2, while each pair of neighbours is legal.
+     - medium
+     - Cells narrower than twice the halo of a layer are also measured between every pair of neighbour profiles, and a finding must be one that neither pair shows. Two narrow cells side by side are still measured as pairs and triples only.
+     - ``hvntm_gap_over_a_narrow_cell_is_found``. The listed miss ``hvntm_gap_over_two_narrow_cells`` stays in ``crates/perimetercheck/tests/planted.rs``.
 
 Repairs of the first slice
 --------------------------

@@ -1,41 +1,58 @@
 perimetercheck
 ==============
 
-perimetercheck is the project's QA kit, a Rust library and command that audits a standard-cell library for the properties that decide yield and placement: grid and track alignment, well and implant continuity across abutment, LEF against GDS, redundant contacts and edges drawn below the intended rule value. It audits aon33, ``sky130_fd_sc_hd`` and ``sky130_fd_sc_hdll``. aon33 is drawn to pass it with no findings, and the findings on the kit libraries are reported.
+perimetercheck is the project's QA kit, a Rust library and command in ``crates/perimetercheck`` that audits a standard-cell library for the properties that decide yield and placement: grid and track alignment, LEF against GDS, well and implant continuity across abutment, redundant contacts and edges drawn below the intended rule value. It audits aon33, ``sky130_fd_sc_hd`` and ``sky130_fd_sc_hdll``. aon33 is drawn to pass it with no findings, and the findings on the kit libraries are reported.
 
-perimetercheck is not built yet. It belongs to release 1 (``pin_access`` to release 3), and its checks, agreement tests and planted faults stand in ``signoff/pending`` until they are built.
+The checks ``grid``, ``lef`` and ``abutment`` are built. ``contacts``, ``minimum_edges`` and the agreement tests belong to release 1 and ``pin_access`` to release 3, and they stand in ``signoff/pending`` until they are built.
 
-Figures
--------
+Usage
+-----
+
+.. code-block:: text
+
+   perimetercheck audit DESCRIPTION [--out DIRECTORY] [--checks grid,lef,abutment] [--report-only]
+
+``make audit`` (and ``make``) runs it on the three libraries into ``build/qa``. The command writes ``LIBRARY.json`` with one finding a row (library, cell, check, layer, location in um, measured value, limit, message), ``LIBRARY.lyrdb``, a KLayout report database that shows each finding as a box in its cell, and ``LIBRARY.txt``, the summary that it also prints.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Library
-     - Target
-   * - Findings of every check
-     - aon33
-     - none
-   * - Findings of every check
-     - hd, hdll
-     - reported
-   * - Verdict of each rule and cell against the KLayout deck, or Magic for thick-oxide rules
-     - aon33, a fixed sample of hd and hdll, planted cases
-     - equal
-   * - Planted faults
-     - copies of aon33
-     - each reported by its check
-   * - LEF statements stripped before parsing
-     - every library
-     - each reported
+   * - Exit status
+     - Meaning
+   * - 0
+     - no finding, or any number of findings with ``--report-only``
+   * - 1
+     - findings
+   * - 2
+     - an input that cannot be read, or a bad command line
 
-Inputs
-------
+The aon33 audit runs without ``--report-only`` and so fails ``make`` on any finding. The kit libraries run with it.
 
-Each library is described in ``tech/libraries/NAME.toml``, which names the GDS, the LEF files, the template (row height, site, track pitches and offsets, pin layers, well and implant layers) and the rules table. The description also says whether the library is drawn at relaxed values (aon33) or at the kit minimum (hd and hdll), which sets the limit of ``minimum_edges``.
+Library descriptions
+--------------------
 
-GDS is read with gds21 and LEF with lef21. lef21 rejects ``PROPERTYDEFINITIONS``, macro ``PROPERTY`` lines and technology statements, so perimetercheck strips exactly those statements from a copy of the text before parsing and reports each one. A line that is neither parsed nor stripped fails the run, and so does any input that a check cannot read, with a message that names the file and line.
+Each library is described in ``tech/libraries/NAME.toml``: the GDS and LEF files (``$PDK_ROOT`` and ``*`` allowed, each pattern must match a file), the rules table, the manufacturing grid, the GDS purpose of the cell boundary, the sites, the layers, and the abutment layers with the names of their width and spacing rules. The kit libraries are read where they lie under ``PDK_ROOT``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - ``site``
+     - name, width and height. The first site is the row, and the SITE of each macro must be one of them.
+   * - ``layer``
+     - LEF layer name with its GDS drawing, pin and label purposes. ``metal`` marks the layers whose GDS shapes must lie under a pin or OBS. ``tracks_x`` (vertical tracks by their x) and ``tracks_y`` make a layer a pin layer.
+   * - ``abutment``
+     - layer, GDS purposes, and the width and spacing rules of ``tech/rules.toml`` whose relaxed values are the limits
+
+aon33's signal pins are vertical met1 bars on met2 tracks, so its met1 ``tracks_x`` are the met2 tracks (0.24 um from the edge, 0.48 um pitch). hd and hdll take the tracks of the sky130hd platform of OpenROAD-flow-scripts (li1 0.23/0.46 by 0.17/0.34, met1 0.17/0.34). hdll has no technology LEF of its own and shares the ``unithd`` site, so it uses the same tracks. nwell spacing is nwell.8 (2.4 um relaxed, Magic's thick-oxide rule) for aon33 and nwell.2a (1.525 um) for the kit libraries.
+
+Reading
+-------
+
+GDS is read with gds21. Every structure that has a LEF macro of the same name is flattened through its references and arrays (mirror and quarter turns, magnification 1), with paths turned into rectangles, and every polygon is taken as filled whatever the order of its points. The database unit must be 1 nm.
+
+LEF is read with lef21, which rejects ``PROPERTYDEFINITIONS``, PROPERTY inside a macro and the statements of a technology LEF (LAYER, VIA, VIARULE, NONDEFAULTRULE, SPACING, MANUFACTURINGGRID, USEMINSPACING, CLEARANCEMEASURE, MAXVIASTACK and extensions). perimetercheck blanks exactly those statements, line by line, in a copy under ``OUT/lef``, lists each one in the report with its file and line, and fails on any statement that lef21 cannot parse with the file and line of the original. hdll's merged LEF loses one PROPERTYDEFINITIONS block and three PROPERTY lines a macro. hd and aon33 lose nothing.
 
 Checks
 ------
@@ -46,52 +63,121 @@ Checks
    * - Check
      - Finding
    * - ``grid``
-     - A vertex off the 5 nm grid, a width that is not a whole number of sites, a height other than the row, or a pin whose centre line is not on a track of its layer's direction, in LEF and GDS alike.
-   * - ``abutment``
-     - A jog or notch in the merged nwell, hvi, hvntm, nsdm or psdm shorter than that layer's relaxed spacing, or a merged width below its relaxed width, at the junction of any left-right pair in both orientations and at the shared edge of mirrored rows.
+     - A GDS or LEF vertex off the grid. A LEF SIZE or GDS boundary whose width is not a whole number of sites or whose height is not the height of its site. A signal pin none of whose rectangles has its centre line on a track of its own direction (the long side, either for a square), in LEF and in the GDS pin shapes that carry its label. A supply pin not centred on the bottom or top edge of the row.
    * - ``lef``
-     - SIZE unequal to the boundary, a LEF pin rectangle not wholly inside GDS metal of its layer that carries a label of its name, or GDS metal that no pin or OBS covers.
-   * - ``contacts``
-     - A connection made by a single cut where the overlap of the two conductors, less their enclosures, has room for a second cut at the relaxed spacing.
-   * - ``minimum_edges``
-     - On a library drawn at relaxed values, each pair of edges below the relaxed value of its rule. On a library drawn at the kit minimum, each pair at exactly the kit minimum of a rule whose relaxed value is larger, reported as a count. On every library, each pair below the kit minimum.
-   * - ``pin_access`` (release 3)
-     - A pin on which no access via lands at a crossing of tracks with its enclosure, via1 at a met1 and met2 crossing for met1 pins, and mcon on a met1 track for li1 pins.
+     - ORIGIN other than (0, 0), no SIZE, no boundary or a boundary unequal to SIZE, a macro without a GDS structure. A LEF pin rectangle not wholly inside the GDS shapes of its layer that carry a label of its name. GDS metal that no LEF pin or OBS of its layer covers.
+   * - ``abutment``
+     - A jog shorter than the relaxed spacing, or a width or spacing below the relaxed value, in the merged nwell, hvi, hvntm, nsdm or psdm of abutting cells, that no cell shows alone.
 
-Exact sizes (contact and via cuts) and device dimensions (gate length 0.5) have a relaxed value equal to the minimum, so ``minimum_edges`` leaves them out. A pair between the kit minimum and the relaxed value passes the kit's decks and every other check, so on aon33 only ``minimum_edges`` can catch it.
+Abutment
+--------
 
-Abutment is checked from edge profiles. Each cell's left, right, top and bottom profiles are computed once for each layer, equal profiles are grouped, and every pair of groups is merged and measured in every orientation, so the time grows with the number of distinct profiles rather than with the number of cell pairs.
+Each cell gives, for each abutment layer, a profile of its left and of its right edge, a profile of every site column along its top and bottom edges, as drawn and flipped, and, when it is narrower than twice the layer's halo, its whole geometry. The halo is the larger of the two limits plus one grid step. Equal profiles are grouped, and the groups are measured pair by pair:
 
-Geometry uses ``i_overlay`` for booleans and ``rstar`` for neighbour queries. The report is JSON with one finding a row (library, cell, check, layer, location, measured value and limit), a KLayout report database (``.lyrdb``) that shows each finding on the layout, and a short text summary.
+* left-right: every left-facing profile against every right-facing one, which covers each pair of cells in both orders and every flip;
+* narrow cells: every narrow cell between every pair of side profiles, as drawn and flipped;
+* mirrored rows: every top column against every top column mirrored across the shared edge, and the same for bottom columns, which covers every offset of whole sites and every flip.
 
-Agreement and planted cases
----------------------------
+A measurement is a jog (an edge between a convex and a concave corner), or a pair of facing edges across the inside (width) or the outside (spacing), corner to corner where their projections do not overlap. Edges on the side of a clipping window take no part. A measurement of the merged geometry is a finding only if no part alone, and for narrow cells no pair, shows the same kind and value on pieces of the same edges, because merging shortens edges without changing what a cell draws by itself. Findings at the shared edge of mirrored rows count only within the central site of the column, so that the ends of a cell, which its row neighbours would cover, give none.
 
-The agreement tests hold perimetercheck to the decks. Where it and the KLayout deck ``sky130A_mr.drc`` hold the same value (widths and spacings of li1, met1, met2 and poly, cut sizes and spacings, nwell width, hvi width and spacing, and off-grid vertices), both run on the same layouts and must give the same verdict for each rule and cell. The thick-oxide rules are held to Magic's DRC in the same way, because the two decks disagree on some of them.
+The JSON row names the first cell of the pair and the location in its coordinates, and the message names both cells, the edges and the number of other pairs with the same profiles. Cells whose height is not the row's or whose width is not a whole number of sites are left out of ``abutment`` and named in a note of the summary (seven double-height cells of hd and four of hdll).
+
+Planted cases and faults
+------------------------
+
+The planted layouts are drawn from the generators in the test that uses them (``crates/perimetercheck/tests/planted.rs``) and never committed as GDS. The text inputs are in ``tests/cases/perimetercheck``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Planted case
+   * - Case
+     - Damage
+     - Expected
+   * - ``aon33_cells_have_no_finding``
+     - none
+     - no finding of any check
+   * - ``tap_junction_with_implant_islands_is_legal``
+     - ``aon33__tap_1`` beside ``aon33__inv_1``, with its four implant islands and no hvntm
+     - no finding; the 0.91 um hvntm gap over the tap is measured as a narrow cell and passes 0.84
+   * - ``notch_just_under_relaxed_spacing_is_found``, ``notch_at_relaxed_spacing_passes``
+     - psdm held back 0.455 and 0.460 um from the left edge under a psdm band
+     - psdm spacing 0.455 (psdm.1, 0.46); none at 0.460
+   * - ``jog_just_under_relaxed_spacing_is_found``, ``jog_at_relaxed_spacing_passes``
+     - psdm starting 0.455 and 0.460 um above the neighbour's
+     - psdm jog 0.455; none at 0.460
+   * - ``neck_just_under_relaxed_width_is_found``, ``neck_at_relaxed_width_passes``
+     - nsdm overlapping the neighbour's by 0.455 and 0.460 um at the shared edge only
+     - nsdm width 0.455 (nsdm.2, 0.46); none at 0.460
+   * - ``islands_across_the_shared_edge_of_mirrored_rows``
+     - a 0.5 um nsdm island at the top left corner
+     - spacing 0.44 to the flipped cell over the mirrored row; none at the 0.46 to the cell two sites along
+   * - ``hvntm_gap_over_a_narrow_cell_is_found``
+     - a two-site cell without hvntm
+     - hvntm spacing 0.43 (hvntm.2, 0.84) across it
+   * - ``pin_moved_by_a_tenth_of_a_micron_is_off_track``
+     - LEF pin A of ``aon33__inv_1`` moved 0.1 um
+     - ``grid`` and ``lef``
+   * - ``pin_moved_by_a_whole_pitch_stays_on_track_and_leaves_its_metal``
+     - the same pin moved 0.48 um, onto the Y bar
+     - ``lef`` only
+   * - ``off_grid_vertex_is_found_in_gds_and_lef``
+     - an li1 rectangle ending 2 nm off the grid
+     - ``grid`` in GDS and LEF
+   * - ``lef_size_one_grid_step_off``, ``lef_size_one_row_too_tall``
+     - SIZE 1.925 and a height of 4.075
+     - ``grid`` and ``lef``
+   * - ``macro_without_layout_is_a_finding``
+     - a LEF macro with no GDS structure
+     - ``lef``
+   * - ``crates/perimetercheck/tests/readers.rs``
+     - missing, garbled and cut GDS, missing and garbled LEF, a statement that is neither parsed nor stripped, PROPERTY outside a macro, missing and garbled descriptions, an unknown key, rule, rule kind or LEF layer
+     - the run fails with the file and, where there is one, the line
+
+``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and ``report.rs`` loads the report database in KLayout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
      - Damage
      - Caught by
-   * - lost cut
+   * - nwell step (``[[fault]]``)
+     - the bottom edge of the nwell of ``aon33__buf_2`` raised by one 5 nm grid step, ``tests/faults/nwell_step.py``
+     - ``abutment``: merged nwell jog of 0.005 um
+   * - pin off track (``[[fault]]``)
+     - LEF pin A of ``aon33__inv_1`` moved 0.1 um, ``tests/faults/pin_off_track.py``
+     - ``grid``
+   * - lost cut (issue 5)
      - one of two cuts removed in ``aon33__inv_1``
      - ``contacts``
-   * - nwell step
-     - the nwell edge of ``aon33__buf_2`` moved by one grid step at one side
-     - ``abutment``
-   * - pin off track
-     - one LEF pin of ``aon33__inv_1`` moved off its track by 0.1 um
-     - ``grid``
-   * - edge below relaxed
-     - a li1 spacing of 0.200 in an aon33 cell (li.3, minimum 0.17, relaxed 0.205)
+   * - edge below relaxed (issue 5)
+     - a li1 spacing of 0.200 in an aon33 cell (li.3, minimum 0.17, relaxed 0.205), and the same at 0.205, which must give no finding
      - ``minimum_edges``
-   * - edge at relaxed
-     - the same spacing at 0.205, which must give no finding
-     - none
    * - unreachable pin (release 3)
      - a pin shortened so that no access via lands on it
      - ``pin_access``
 
-The first three and the last are ``[[fault]]`` entries in ``signoff/aon33.toml``, and the two edge cases are layouts in ``tests/cases/``.
+Listed misses
+-------------
+
+These cases stay in the tests and pass while the kit gets them wrong. Each test fails once the kit catches its case, so that the list stays true.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Miss
+   * - ``hvntm_gap_over_two_narrow_cells``
+     - Two one-site cells without hvntm side by side leave a 0.43 um hvntm gap between their neighbours. The kit measures pairs and a narrow cell between two neighbours, never four cells in a row.
+
+A cell in the mirrored row is measured against one cell below at a time, so a gap that needs the two cells below and one above together is not measured either. No case of it is drawn yet.
+
+Results
+-------
+
+``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc``, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, hd's pwell pins, which the GDS draws only as small pin squares, and psdm widths of 0.38 to 0.45 um where the psdm cut-outs of two cells meet across the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not.
+
+Agreement
+---------
+
+The agreement tests (issue 5) will hold perimetercheck to the decks. Where it and the KLayout deck ``sky130A_mr.drc`` hold the same value (widths and spacings of li1, met1, met2 and poly, cut sizes and spacings, nwell width, hvi width and spacing, and off-grid vertices), both run on the same layouts and must give the same verdict for each rule and cell. The thick-oxide rules are held to Magic's DRC in the same way, because the two decks disagree on some of them.

@@ -57,6 +57,13 @@ check study_invalid_vector fail 'Error: RHS "-1000\*i\(vq\)" invalid' bash $stud
 check study_missing_figure fail 'figure i_mA has no value' bash $study $cases/missing_figure.sp tt
 check study_missing_deck fail '^run.sh: cannot read tests/cases/scripts/absent.sp' bash $study $cases/absent.sp tt
 
+# QA audit report and timing
+qa=$cases/qa
+check qa_report_missing_audit fail "audit_report: $qa/absent/aon33.json" python3 studies/qa/audit_report.py --build $qa/absent --out "$work/qa_audit.md"
+check qa_report_garbled_audit fail "audit_report: $qa/garbled/sky130_fd_sc_hd.json: no findings" python3 studies/qa/audit_report.py --build $qa/garbled --out "$work/qa_audit.md"
+check qa_report_garbled_timing fail "audit_report: $qa/garbled_timing/time/audit_time.txt:3: unreadable timing row" python3 studies/qa/audit_report.py --build $qa/garbled_timing --out "$work/qa_audit.md"
+check qa_time_failing_audit fail '^audit_time: false failed' env OUT="$work/time" AUDIT=false bash studies/qa/audit_time.sh
+
 # kit comparison, whose unit tests build their Liberty text inside the test
 check compare_kit_unit_tests pass '^OK$' python3 -m unittest discover -s studies/characterise -p 'test_*.py'
 

@@ -13,6 +13,9 @@ if [ ${#packages[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${packages[@]}"
 fi
 
+# the planted faults and the report database test read layouts through KLayout's Python module
+python3 -c 'import klayout.db' 2>/dev/null || python3 -m pip install --quiet klayout
+
 missing=()
 for tool in cargo rustup signoff magic netgen klayout ngspice; do
     command -v "$tool" >/dev/null || missing+=("$tool")

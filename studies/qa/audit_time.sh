@@ -3,7 +3,7 @@ set -euo pipefail
 
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 : "${PYTHON_EXE:?PYTHON_EXE is not set}"
-out=build/qa/time
+out=${OUT:-build/qa/time}
 library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 top=wrapper
