@@ -45,7 +45,7 @@ def kind(finding):
     message = finding["message"]
     message = re.sub(r"sky130_fd_sc_hdl?l?__\S+|aon33__\S+", "CELL", message)
     message = re.sub(r"(pin|label|labelled) \S+", r"\1 P", message)
-    message = re.sub(r"-?\d+(\.\d+)?", "N", message)
+    message = re.sub(r"(?<![\w.])-?\d+(\.\d+)?(?![\w.])", "N", message)
     message = re.sub(r"(, and N (pairs|rows of three) with the same profiles)$", "", message)
     message = message.split(": CELL")[0]
     return f"{finding['check']}: {message}"
