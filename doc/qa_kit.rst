@@ -50,7 +50,7 @@ aon33's signal pins are vertical met1 bars on met2 tracks, so its met1 ``tracks_
 Reading
 -------
 
-GDS is read with gds21. Every structure that has a LEF macro of the same name is flattened through its references and arrays (mirror and quarter turns, magnification 1), with paths turned into rectangles, and every polygon is taken as filled whatever the order of its points. The database unit must be 1 nm.
+GDS is read with gds21. Every structure that has a LEF macro of the same name is flattened through its references and arrays (mirror and quarter turns, magnification 1), with paths turned into rectangles, and every polygon is taken as filled whatever the order of its points. The database unit must be 1 nm. The flattened area and first moments of every purpose of ``sky130_fd_sc_hd__macro_sparecell``, which places its parts mirrored, equal those of KLayout's own flattening (``hierarchy_is_flattened_as_klayout_flattens_it``).
 
 LEF is read with lef21, which rejects ``PROPERTYDEFINITIONS``, PROPERTY inside a macro and the statements of a technology LEF (LAYER, VIA, VIARULE, NONDEFAULTRULE, SPACING, MANUFACTURINGGRID, USEMINSPACING, CLEARANCEMEASURE, MAXVIASTACK and extensions). perimetercheck blanks exactly those statements, line by line, in a copy under ``OUT/lef``, lists each one in the report with its file and line, and fails on any statement that lef21 cannot parse with the file and line of the original. hdll's merged LEF loses one PROPERTYDEFINITIONS block and three PROPERTY lines a macro. hd and aon33 lose nothing.
 

@@ -39,6 +39,8 @@ fn corners_are_measured_corner_to_corner() {
     // 300 by 400 apart diagonally: 500
     assert_eq!(found(&[(0, 0, 1000, 1000), (1300, 1400, 2000, 2000)], 100, 501), [(Kind::Spacing, 500)]);
     assert!(found(&[(0, 0, 1000, 1000), (1300, 1400, 2000, 2000)], 100, 500).is_empty());
+    assert_eq!(found(&[(1300, 1400, 2000, 2000), (0, 0, 1000, 1000)], 100, 501), [(Kind::Spacing, 500)]);
+    assert_eq!(found(&[(0, 1400, 700, 2000), (1000, 0, 2000, 1000)], 100, 501), [(Kind::Spacing, 500)]);
     // two rectangles that share 455 of an edge form a neck
     assert_eq!(found(&[(0, 0, 1000, 1000), (1000, 545, 2000, 2000)], 460, 100), [(Kind::Width, 455)]);
 }

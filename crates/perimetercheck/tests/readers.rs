@@ -135,3 +135,53 @@ fn kit_libraries_are_read_where_they_lie() {
         assert!(text.contains("gds = [\"$PDK_ROOT/") && text.contains("lef = [\"$PDK_ROOT/"), "{name} is read from the kit");
     }
 }
+
+/// Area and first moments of each GDS purpose of a merged cell, in nm^2 and nm^3.
+fn moments(shapes: &[perimetercheck::polygon::Shape]) -> (i128, i128, i128) {
+    let mut sums = (0i128, 0i128, 0i128);
+    for contour in shapes.iter().flat_map(|shape| shape.contours.iter()) {
+        for index in 0..contour.len() {
+            let (x0, y0) = (contour[index].0 as i128, contour[index].1 as i128);
+            let (x1, y1) = (contour[(index + 1) % contour.len()].0 as i128, contour[(index + 1) % contour.len()].1 as i128);
+            let cross = x0 * y1 - x1 * y0;
+            sums.0 += cross;
+            sums.1 += (x0 + x1) * cross;
+            sums.2 += (y0 + y1) * cross;
+        }
+    }
+    sums
+}
+
+/// The hd spare cell places its parts mirrored, so its flattened area and moments on every purpose are held
+/// to KLayout's flattening of the same structure.
+#[test]
+fn hierarchy_is_flattened_as_klayout_flattens_it() {
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
+    let gds = std::path::PathBuf::from(pdk).join("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds");
+    let name = "sky130_fd_sc_hd__macro_sparecell";
+    let cells = perimetercheck::layout::read(std::slice::from_ref(&gds), &|structure| structure == name).unwrap();
+    let mut ours = Vec::new();
+    for (purpose, polygons) in &cells[name].polygons {
+        let (area, x, y) = moments(&perimetercheck::polygon::merge(polygons));
+        ours.push(format!("{}/{} {area} {x} {y}", purpose.0, purpose.1));
+    }
+    ours.sort();
+
+    let script = "import sys\nimport klayout.db as db\nlayout = db.Layout()\nlayout.read(sys.argv[1])\ncell = layout.cell(sys.argv[2])\n\
+                  assert sum(1 for _ in cell.each_inst()) > 0\nrows = []\n\
+                  for index in layout.layer_indexes():\n    region = db.Region(cell.begin_shapes_rec(index)).merged()\n    if region.is_empty():\n        continue\n\
+                  \x20   sums = [0, 0, 0]\n    for polygon in region.each():\n\
+                  \x20       contours = [list(polygon.each_point_hull())] + [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]\n\
+                  \x20       for number, points in enumerate(contours):\n\
+                  \x20           area = sum(a.x * b.y - b.x * a.y for a, b in zip(points, points[1:] + points[:1]))\n\
+                  \x20           sign = (1 if area > 0 else -1) * (1 if number == 0 else -1)\n\
+                  \x20           for a, b in zip(points, points[1:] + points[:1]):\n\
+                  \x20               cross = (a.x * b.y - b.x * a.y) * sign\n\
+                  \x20               sums[0] += cross\n                sums[1] += (a.x + b.x) * cross\n                sums[2] += (a.y + b.y) * cross\n\
+                  \x20   info = layout.get_info(index)\n    rows.append(f'{info.layer}/{info.datatype} {sums[0]} {sums[1]} {sums[2]}')\n\
+                  print('\\n'.join(sorted(rows)))\n";
+    let output = std::process::Command::new("python3").arg("-c").arg(script).arg(&gds).arg(name).output().expect("python3 runs");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let theirs: Vec<String> = String::from_utf8_lossy(&output.stdout).lines().map(String::from).collect();
+    assert_eq!(ours, theirs);
+}
