@@ -78,7 +78,7 @@ Each cell gives, for each abutment layer, a profile of its left and of its right
 * narrow cells: every narrow cell between every pair of side profiles, as drawn and flipped;
 * mirrored rows: every top column against every top column mirrored across the shared edge, and the same for bottom columns, which covers every offset of whole sites and every flip.
 
-A measurement is a jog (an edge between a convex and a concave corner), or a pair of facing edges across the inside (width) or the outside (spacing), corner to corner where their projections do not overlap. Edges on the side of a clipping window take no part. A measurement of the merged geometry is a finding only if no part alone, and for narrow cells no pair, shows the same kind and value on pieces of the same edges, because merging shortens edges without changing what a cell draws by itself. Findings at the shared edge of mirrored rows count only within the central site of the column, so that the ends of a cell, which its row neighbours would cover, give none.
+A measurement is a jog (an edge between a convex and a concave corner), or a pair of facing edges across the inside (width) or the outside (spacing), corner to corner where their projections do not overlap. Edges on the side of a clipping window take no part. A measurement of the merged geometry is a finding only if no part alone, and for narrow cells no pair, shows the same kind and value on pieces of the same edges, because merging shortens edges without changing what a cell draws by itself. Each pair is measured only where both cells reach: within the row height for left-right pairs and narrow cells, and within the x extent that both cells share for mirrored rows, whose findings count only in the central site of the column. Geometry past the end of a cell, such as a well overhang, is left to the neighbours of its own row, which cover it, so it gives no finding.
 
 The JSON row names the first cell of the pair and the location in its coordinates, and the message names both cells, the edges and the number of other pairs with the same profiles. Cells whose height is not the row's or whose width is not a whole number of sites are left out of ``abutment`` and named in a note of the summary (seven double-height cells of hd and four of hdll).
 
@@ -111,6 +111,9 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``islands_across_the_shared_edge_of_mirrored_rows``
      - a 0.5 um nsdm island at the top left corner
      - spacing 0.44 to the flipped cell over the mirrored row; none at the 0.46 to the cell two sites along
+   * - ``cell_ends_over_the_mirrored_row_give_no_finding``
+     - nwell overhangs of 0.19 um, with a one-site cell over the end of a four-site cell in the mirrored row
+     - no finding; the pair alone shows a 0.94 um nwell width between the two ends, which neighbours in both rows cover
    * - ``hvntm_gap_over_a_narrow_cell_is_found``
      - a two-site cell without hvntm
      - hvntm spacing 0.43 (hvntm.2, 0.84) across it

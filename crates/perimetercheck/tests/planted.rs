@@ -205,3 +205,14 @@ fn hvntm_gap_over_two_narrow_cells() {
     let audit = Case::new(&[cell("aon33__inv_1"), spacer(1)]).audit(&["abutment"]).unwrap();
     listed_miss("hvntm gap over two one-site cells side by side", audit.findings.iter().any(|finding| finding.layer == "hvntm"));
 }
+
+/// Over the mirrored row, the nwell end of a one-site cell lies 0.92 um from the nwell end of the cell below. A
+/// neighbour in each row covers both ends, so the pair alone must give no finding.
+#[test]
+fn cell_ends_over_the_mirrored_row_give_no_finding() {
+    let inverter = redrawn(&cell("aon33__inv_1"), "aon33__short_overhang", Layer::Nwell, &[(-190, 1850, 2110, 4260)]);
+    let mut one_site = redrawn(&spacer(1), "aon33__one_site", Layer::Nwell, &[(-190, 1850, 670, 4260)]);
+    one_site.add(Layer::Hvntm, Rect::new(-265, 0, 745, 1665));
+    let audit = Case::new(&[inverter, one_site]).audit(&["abutment"]).unwrap();
+    assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
+}

@@ -1,6 +1,8 @@
-//! Wells and implants across abutment. Each cell gives a profile at its left and right edges and a column
-//! profile for every site along its top and bottom edges. Equal profiles are grouped, and every pair of groups is
-//! merged and measured. A finding is a measurement of the merged pair that neither profile shows alone.
+//! Wells and implants across abutment. Each cell gives a profile at its left and right edges, a column profile
+//! for every site along its top and bottom edges, and its whole geometry when it is narrow. Equal profiles are
+//! grouped, and every pair of groups, and every narrow cell between a pair, is merged and measured. A finding is
+//! a measurement of the merged cells that no cell, or pair about a narrow cell, shows alone. Only the part that
+//! both cells cover is measured, since a neighbour in the same row would cover the rest.
 
 use crate::description::Abutment;
 use crate::polygon::{self, mapped, Box, Kind, Measure, Point, Shape};
@@ -34,15 +36,9 @@ fn canonical(shapes: Vec<Shape>) -> Profile {
     contours
 }
 
-struct Pool {
-    groups: BTreeMap<Profile, Vec<Occurrence>>,
-}
-
-impl Pool {
-    fn add(&mut self, profile: Profile, occurrence: Occurrence) {
-        self.groups.entry(profile).or_default().push(occurrence);
-    }
-}
+/// Profiles with the cells that give them. A column profile also holds the extent of its cell in x, from the
+/// column's left edge and within its window.
+type Groups<K> = BTreeMap<K, Vec<Occurrence>>;
 
 /// Measurements of the union of `parts` in `window` that no union of the parts listed in `alone` shows.
 fn new_measures(parts: &[Profile], alone: &[&[usize]], window: Box, rule: &Abutment) -> Result<Vec<Measure>, String> {
@@ -88,10 +84,10 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
 
     for rule in &description.abutment {
         let halo = rule.width.max(rule.spacing) + description.grid;
-        let mut sides = Pool { groups: BTreeMap::new() };
-        let mut tops = Pool { groups: BTreeMap::new() };
-        let mut bottoms = Pool { groups: BTreeMap::new() };
-        let mut narrow: BTreeMap<(i64, Profile), Vec<Occurrence>> = BTreeMap::new();
+        let mut sides: Groups<Profile> = BTreeMap::new();
+        let mut tops: Groups<(i64, i64, Profile)> = BTreeMap::new();
+        let mut bottoms: Groups<(i64, i64, Profile)> = BTreeMap::new();
+        let mut narrow: Groups<(i64, Profile)> = BTreeMap::new();
         for (lef, layout) in library.cells() {
             let Some((width, height)) = lef.size else { continue };
             if height != row.height || width.rem_euclid(row.width) != 0 {
@@ -105,9 +101,9 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
 
             // left and right edges, inside towards +x
             let left = polygon::clip(&polygons, Box::new(-FAR, -FAR, halo, FAR));
-            sides.add(canonical(left), occurrence("left", 0, false));
+            sides.entry(canonical(left)).or_default().push(occurrence("left", 0, false));
             let right = polygon::clip(&mapped(&polygons, &|(x, y)| (width - x, y)), Box::new(-FAR, -FAR, halo, FAR));
-            sides.add(canonical(right), occurrence("right", 0, false));
+            sides.entry(canonical(right)).or_default().push(occurrence("right", 0, false));
 
             // whole cells narrow enough for their two neighbours to meet across them
             if width < 2 * halo {
@@ -127,16 +123,17 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
                         let window = Box::new(offset - halo, -FAR, offset + row.width + halo, halo);
                         let profile = polygon::clip(&oriented, window);
                         let shifted = mapped(&canonical(profile), &|(x, y)| (x - offset, y));
-                        pool.add(canonical(polygon::merge(&shifted)), occurrence(edge, column, flipped));
+                        let extent = ((-offset).max(-halo), (width - offset).min(row.width + halo));
+                        pool.entry((extent.0, extent.1, canonical(polygon::merge(&shifted)))).or_default().push(occurrence(edge, column, flipped));
                     }
                 }
             }
         }
-        counts.push(format!("{} {}/{}/{}/{}", rule.layer, sides.groups.len(), narrow.len(), tops.groups.len(), bottoms.groups.len()));
+        counts.push(format!("{} {}/{}/{}/{}", rule.layer, sides.len(), narrow.len(), tops.len(), bottoms.len()));
 
-        // left cell mirrored onto the left of x = 0, right cell as it is
-        let side_window = Box::new(-halo, -FAR / 2, halo, FAR / 2);
-        let groups: Vec<(&Profile, &Vec<Occurrence>)> = sides.groups.iter().collect();
+        // left cell mirrored onto the left of x = 0, right cell as it is, within the row
+        let side_window = Box::new(-halo, 0, halo, row.height);
+        let groups: Vec<(&Profile, &Vec<Occurrence>)> = sides.iter().collect();
         for (left_profile, left_cells) in &groups {
             for (right_profile, right_cells) in &groups {
                 let parts = [mapped(left_profile, &|(x, y)| (-x, y)), (*right_profile).clone()];
@@ -148,7 +145,7 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
 
         // left cell, a narrow cell from x = 0, and right cell, with what each pair shows left out
         for ((middle_width, middle_profile), middle_cells) in &narrow {
-            let window = Box::new(-halo, -FAR / 2, middle_width + halo, FAR / 2);
+            let window = Box::new(-halo, 0, middle_width + halo, row.height);
             for (left_profile, left_cells) in &groups {
                 for (right_profile, right_cells) in &groups {
                     let parts = [mapped(left_profile, &|(x, y)| (-x, y)), middle_profile.clone(), mapped(right_profile, &|(x, y)| (x + middle_width, y))];
@@ -160,13 +157,13 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
             }
         }
 
-        // lower cell mirrored below y = 0, upper cell as it is, in the site column from x = 0
-        let column_window = Box::new(-halo, -halo, row.width + halo, halo);
+        // lower cell mirrored below y = 0, upper cell as it is, in the site column from x = 0 and where both reach
         for pool in [&tops, &bottoms] {
-            let groups: Vec<(&Profile, &Vec<Occurrence>)> = pool.groups.iter().collect();
-            for (index, (lower_profile, lower_cells)) in groups.iter().enumerate() {
-                for (upper_profile, upper_cells) in &groups[index..] {
-                    let parts = [mapped(lower_profile, &|(x, y)| (x, -y)), (*upper_profile).clone()];
+            let groups: Vec<(&(i64, i64, Profile), &Vec<Occurrence>)> = pool.iter().collect();
+            for (index, ((lower_start, lower_end, lower_profile), lower_cells)) in groups.iter().enumerate() {
+                for ((upper_start, upper_end, upper_profile), upper_cells) in &groups[index..] {
+                    let column_window = Box::new(*lower_start.max(upper_start), -halo, *lower_end.min(upper_end), halo);
+                    let parts = [mapped(lower_profile, &|(x, y)| (x, -y)), upper_profile.clone()];
                     for measure in new_measures(&parts, &[&[0], &[1]], column_window, rule)? {
                         let bounds = measure.bounds();
                         if bounds.right >= 0 && bounds.left < row.width {
