@@ -178,7 +178,7 @@ A cell in the mirrored row is measured against one cell below at a time, so a ga
 Results
 -------
 
-``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc``, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, hd's pwell pins, which the GDS draws only as small pin squares, and merged psdm widths of 0.380 to 0.458 um, almost all at the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not.
+``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc``, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, pwell pins, which the kit's GDS draws only as small pin squares, and merged psdm widths of 0.380 to 0.458 um, almost all at the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not.
 
 Agreement
 ---------

@@ -44,7 +44,7 @@ def kind(finding):
     """The message with names and numbers taken out, so that findings of one kind count together."""
     message = finding["message"]
     message = re.sub(r"sky130_fd_sc_hdl?l?__\S+|aon33__\S+", "CELL", message)
-    message = re.sub(r"(pin|label|labelled) \S+", r"\1 P", message)
+    message = re.sub(r"(pin|label|labelled) (?!shape\b)\S+", r"\1 P", message)
     message = re.sub(r"(?<![\w.])-?\d+(\.\d+)?(?![\w.])", "N", message)
     message = re.sub(r"(, and N (pairs|rows of three) with the same profiles)$", "", message)
     message = message.split(": CELL")[0]
