@@ -58,8 +58,8 @@ check is the one that ``signoff`` prints, which counts from the start of the run
      - 37.5
 
 The checks run side by side, so the wall clock is less than the sum of their times. The whole of
-``.ci/run`` on a clean clone at commit 1534f25, pinned to cores 0 and 1, took 4 min 7 s, with the
-characterisation of the three cells and the cross-check tests in it.
+``.ci/run`` on a clean clone at commit 3fa635b, pinned to cores 0 and 1, took 4 min 43 s, with the
+characterisation of the three cells, the cross-check tests and the QA audit of aon33, hd and hdll in it.
 
 Extrapolation to the plan
 -------------------------
