@@ -15,7 +15,6 @@ pub struct Label {
 
 #[derive(Clone, Debug, Default)]
 pub struct CellLayout {
-    pub file: PathBuf,
     pub polygons: BTreeMap<Purpose, Vec<Vec<Point>>>,
     pub labels: Vec<Label>,
 }
@@ -196,7 +195,7 @@ pub fn read(files: &[PathBuf], wanted: &dyn Fn(&str) -> bool) -> Result<BTreeMap
             if !wanted(&structure.name) {
                 continue;
             }
-            let mut cell = CellLayout { file: file.clone(), ..Default::default() };
+            let mut cell = CellLayout::default();
             reader.flatten(structure, Transform::IDENTITY, 0, &mut cell)?;
             if cells.insert(structure.name.clone(), cell).is_some() {
                 return Err(format!("{}: structure {} is also in an earlier GDS file", file.display(), structure.name));

@@ -43,10 +43,6 @@ impl Box {
         vec![(self.left, self.bottom), (self.right, self.bottom), (self.right, self.top), (self.left, self.top)]
     }
 
-    pub fn translate(&self, dx: i64, dy: i64) -> Box {
-        Box::new(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
-    }
-
     pub fn contains(&self, (x, y): Point) -> bool {
         self.left <= x && x <= self.right && self.bottom <= y && y <= self.top
     }

@@ -186,15 +186,10 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
 fn between(library: &Library, rule: &Abutment, measure: &Measure, middle: &Occurrence, left: &Occurrence, right: &Occurrence, triples: usize) -> Finding {
     let at = measure.bounds();
     let at = if middle.flipped { Box::new(middle.width - at.right, at.bottom, middle.width - at.left, at.top) } else { at };
-    let (limit, name) = limits(rule, measure.kind);
+    let (headline, limit) = headline(rule, measure);
     let side = |occurrence: &Occurrence| format!("{} at its {} edge", occurrence.cell, occurrence.edge);
     let message = format!(
-        "merged {} {} of {} um below {} relaxed {} um: {} abutting {}{} abutting {}{}",
-        rule.layer,
-        measure.kind.name(),
-        um(measure.value),
-        name,
-        um(limit),
+        "{headline}: {} abutting {}{} abutting {}{}",
         side(left),
         middle.cell,
         if middle.flipped { " flipped" } else { "" },
@@ -204,11 +199,13 @@ fn between(library: &Library, rule: &Abutment, measure: &Measure, middle: &Occur
     library.finding(&middle.cell, "abutment", &rule.layer, at, message).values(measure.value, limit)
 }
 
-fn limits(rule: &Abutment, kind: Kind) -> (i64, &String) {
-    match kind {
+/// The measurement against its rule, and the rule's relaxed value.
+fn headline(rule: &Abutment, measure: &Measure) -> (String, i64) {
+    let (limit, name) = match measure.kind {
         Kind::Width => (rule.width, &rule.width_rule),
         Kind::Spacing | Kind::Jog => (rule.spacing, &rule.spacing_rule),
-    }
+    };
+    (format!("merged {} {} of {} um below {name} relaxed {} um", rule.layer, measure.kind.name(), um(measure.value), um(limit)), limit)
 }
 
 /// A finding in the coordinates of the first cell, with the pair that shows it.
@@ -231,15 +228,10 @@ fn finding(library: &Library, rule: &Abutment, measure: &Measure, first: &Occurr
         "right" => format!("{} at its right edge", occurrence.cell),
         edge => format!("{}{} at site {} of its {edge} edge", occurrence.cell, if occurrence.flipped { " flipped" } else { "" }, occurrence.column),
     };
-    let (limit, name) = limits(rule, measure.kind);
+    let (headline, limit) = headline(rule, measure);
     let joined = if matches!(first.edge, "left" | "right") { "abutting" } else { "in the mirrored row against" };
     let message = format!(
-        "merged {} {} of {} um below {} relaxed {} um: {} {joined} {}{}",
-        rule.layer,
-        measure.kind.name(),
-        um(measure.value),
-        name,
-        um(limit),
+        "{headline}: {} {joined} {}{}",
         describe(first),
         describe(second),
         if pairs > 1 { format!(", and {} pairs with the same profiles", pairs - 1) } else { String::new() }
