@@ -143,6 +143,14 @@ impl Config {
                 _ => return Err(format!("{}: pg_pin {pin} has type {kind}, not primary_power, primary_ground, nwell or pwell", path.display())),
             }
         }
+        for kind in ["primary_power", "primary_ground"] {
+            let pins: Vec<&str> = file.pg_pin.iter().filter(|(_, value)| *value == kind).map(|(pin, _)| pin.as_str()).collect();
+            match pins.as_slice() {
+                [_] => {}
+                [] => return Err(format!("{}: [pg_pin] has no {kind} pin", path.display())),
+                _ => return Err(format!("{}: [pg_pin] has more than one {kind} pin ({})", path.display(), pins.join(", "))),
+            }
+        }
         let mut cells = Vec::new();
         for entry in &file.cell {
             let netlist = root.join(entry.extracted_path(&file.extracted));

@@ -37,6 +37,11 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
     let largest_slew = *slews.last().expect("index checked on load");
     let largest_load = *loads.last().expect("index checked on load");
     let measure = &config.measure;
+    let related = format!(
+        "            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";",
+        primary_pin(config, "primary_power")?,
+        primary_pin(config, "primary_ground")?
+    );
     let mut out = String::new();
     let mut line = |text: &str| {
         out.push_str(text);
@@ -103,12 +108,6 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
             }
             line("        }");
         }
-        let primary = |kind: &str| config.pg_pins.iter().find(|(_, value)| value.as_str() == kind).map(|(pin, _)| pin.clone());
-        let related = format!(
-            "            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";",
-            primary("primary_power").unwrap_or_default(),
-            primary("primary_ground").unwrap_or_default()
-        );
         for input in &cell.inputs {
             let (rise, fall) = result.capacitance[input];
             line(&format!("        pin (\"{input}\") {{"));
@@ -150,6 +149,15 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
     }
     line("}");
     Ok(out)
+}
+
+fn primary_pin<'a>(config: &'a Config, kind: &str) -> Result<&'a str, String> {
+    let pins: Vec<&str> = config.pg_pins.iter().filter(|(_, value)| *value == kind).map(|(pin, _)| pin.as_str()).collect();
+    match pins.as_slice() {
+        [pin] => Ok(pin),
+        [] => Err(format!("no pg_pin of type {kind} for the related pins")),
+        _ => Err(format!("pg_pins {} are all of type {kind}, so the related pin is ambiguous", pins.join(", "))),
+    }
 }
 
 /// The Liberty spelling of a function.

@@ -1,9 +1,9 @@
 use characterise::config::{self, CellEntry, Index, Measure, Output};
 use characterise::function::{self, Sense};
 use characterise::results::{self, Half, Point, Session};
-use characterise::{liberty, verilog, Cell, Config, Corner};
+use characterise::{deck, liberty, verilog, Cell, Config, Corner};
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 fn measure() -> Measure {
     Measure {
@@ -28,6 +28,12 @@ fn inverter() -> Cell {
     let entry = CellEntry { name: "aon33__inv_1".into(), outputs: vec![Output { pin: "Y".into(), function: "!A".into() }], reason: None };
     let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
     Cell::new(&entry, ports, &["VPWR".into(), "VPB".into()], &["VGND".into(), "VNB".into()], PathBuf::from("x.spice"), 7.8144).unwrap()
+}
+
+fn buffer() -> Cell {
+    let entry = CellEntry { name: "aon33__buf_2".into(), outputs: vec![Output { pin: "X".into(), function: "A".into() }], reason: None };
+    let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "X"].map(String::from).to_vec();
+    Cell::new(&entry, ports, &["VPWR".into(), "VPB".into()], &["VGND".into(), "VNB".into()], PathBuf::from("x.spice"), 11.7216).unwrap()
 }
 
 fn config() -> Config {
@@ -155,6 +161,43 @@ fn supply_that_takes_in_current_fails() {
     assert!((results::leakage_nw(-3e-12, 3.3, "state").unwrap() - 0.0099).abs() < 1e-12);
     assert_eq!(results::leakage_nw(0.0, 3.3, "state").unwrap(), 0.0);
     assert!(results::leakage_nw(1e-15, 3.3, "state").is_err());
+}
+
+// session decks
+
+fn edge_measures(cell: &Cell) -> Vec<String> {
+    let deck = deck::session(&config(), cell, &corner(), "cell.spice").unwrap();
+    deck.lines()
+        .map(str::trim)
+        .filter(|line| line.starts_with("meas tran delay_") || line.starts_with("meas tran slew_"))
+        .map(String::from)
+        .collect()
+}
+
+#[test]
+fn buffer_deck_measures_a_rising_output_on_the_rising_input() {
+    assert_eq!(
+        edge_measures(&buffer()),
+        [
+            "meas tran delay_first trig v(a) val=1.65 rise=1 targ v(x) val=1.65 rise=1",
+            "meas tran slew_first trig v(x) val=0.66 rise=1 targ v(x) val=2.64 rise=1",
+            "meas tran delay_second trig v(a) val=1.65 fall=1 targ v(x) val=1.65 fall=1",
+            "meas tran slew_second trig v(x) val=2.64 fall=1 targ v(x) val=0.66 fall=1",
+        ]
+    );
+}
+
+#[test]
+fn inverter_deck_measures_a_falling_output_on_the_rising_input() {
+    assert_eq!(
+        edge_measures(&inverter()),
+        [
+            "meas tran delay_first trig v(a) val=1.65 rise=1 targ v(y) val=1.65 fall=1",
+            "meas tran slew_first trig v(y) val=2.64 fall=1 targ v(y) val=0.66 fall=1",
+            "meas tran delay_second trig v(a) val=1.65 fall=1 targ v(y) val=1.65 rise=1",
+            "meas tran slew_second trig v(y) val=0.66 rise=1 targ v(y) val=2.64 rise=1",
+        ]
+    );
 }
 
 // session logs
@@ -294,6 +337,37 @@ fn liberty_holds_the_header_and_both_edges() {
     assert_eq!(text.matches('{').count(), text.matches('}').count());
 }
 
+fn has_line(text: &str, expected: &str) -> bool {
+    text.lines().any(|line| line.trim() == expected)
+}
+
+#[test]
+fn output_limit_is_the_largest_load_and_input_limit_the_largest_slew() {
+    let config = config();
+    assert_eq!((config.index.input_transition_ns[1], config.index.output_load_pf[1]), (0.3, 0.01));
+    let text = liberty::library(&config, &corner(), &[evaluated()], "test").unwrap();
+    assert!(has_line(&text, "max_capacitance : 0.01;"), "{text}");
+    assert!(has_line(&text, "max_transition : 0.3;"), "{text}");
+    assert!(has_line(&text, "default_max_transition : 0.3;"), "{text}");
+}
+
+#[test]
+fn liberty_relates_pins_to_the_primary_supplies_and_fails_without_one() {
+    let text = liberty::library(&config(), &corner(), &[evaluated()], "test").unwrap();
+    assert!(has_line(&text, "related_power_pin : \"VPWR\";"), "{text}");
+    assert!(has_line(&text, "related_ground_pin : \"VGND\";"), "{text}");
+    for (pin, kind) in [("VPWR", "primary_power"), ("VGND", "primary_ground")] {
+        let mut config = config();
+        config.pg_pins.remove(pin);
+        let error = liberty::library(&config, &corner(), &[evaluated()], "test").unwrap_err();
+        assert!(error.contains(kind), "{error}");
+    }
+    let mut config = config();
+    config.pg_pins.insert("VPB".into(), "primary_power".into());
+    let error = liberty::library(&config, &corner(), &[evaluated()], "test").unwrap_err();
+    assert!(error.contains("VPB") && error.contains("VPWR"), "{error}");
+}
+
 #[test]
 fn liberty_numbers_keep_six_digits() {
     assert_eq!(liberty::number(0.0005), "0.0005");
@@ -346,4 +420,63 @@ fn missing_or_garbled_configuration_fails() {
     assert!(config::read_corners(&folder.path().join("corners.toml")).unwrap_err().contains("no [[corner]]"));
     std::fs::write(folder.path().join("corners.toml"), "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = \"high\"\ntemp = 25\n").unwrap();
     assert!(config::read_corners(&folder.path().join("corners.toml")).unwrap_err().contains("not a number"));
+}
+
+const SUPPLIES: &str = "VPWR = \"primary_power\"\nVGND = \"primary_ground\"\nVPB = \"nwell\"\nVNB = \"pwell\"\n";
+
+/// Writes a characterisation file for the inverter into `folder`, with its corners, netlist and LEF, on an
+/// index of three slews and two loads.
+fn write_configuration(folder: &Path, capacitance_point: [usize; 2], verilog_point: [usize; 2], supplies: &str) -> PathBuf {
+    let corners = "[[corner]]\nname = \"tt_025C_3v30\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 25\n";
+    std::fs::write(folder.join("corners.toml"), corners).unwrap();
+    std::fs::write(folder.join("aon33__inv_1.spice"), ".subckt aon33__inv_1 A VGND VNB VPB VPWR Y\n.ends\n").unwrap();
+    std::fs::write(folder.join("aon33__inv_1.lef"), "MACRO aon33__inv_1\n  SIZE 1.92 BY 4.07 ;\nEND aon33__inv_1\n").unwrap();
+
+    let head = "library = \"aon33\"\ncorners = \"corners.toml\"\nmodels = \"models.spice\"\nspice_options = \"\"\n\
+                extracted = \"{cell}.spice\"\nlef = \"{cell}.lef\"\n";
+    let measure = "delay_threshold_pct = 50\nslew_low_pct = 20\nslew_high_pct = 80\nsettle_pct = 1\nhold_ns = 2\n\
+                   hold_ns_per_pf = 100\nlargest_step_ps = 5\nsteps_per_ramp = 10\n";
+    let index = "input_transition_ns = [0.02, 0.3, 1.5]\noutput_load_pf = [0.001, 0.01]\n";
+    let cell = "name = \"aon33__inv_1\"\noutputs = [{ pin = \"Y\", function = \"!A\" }]\n";
+    let text = format!(
+        "{head}\n[pg_pin]\n{supplies}\n[measure]\n{measure}capacitance_point = {capacitance_point:?}\n\
+         verilog_point = {verilog_point:?}\n\n[index]\n{index}\n[[cell]]\n{cell}"
+    );
+    let path = folder.join("characterise.toml");
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+#[test]
+fn grid_point_on_the_last_index_passes_and_one_past_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let load = |capacitance_point, verilog_point| {
+        Config::load(&write_configuration(folder.path(), capacitance_point, verilog_point, SUPPLIES), folder.path())
+    };
+    let config = load([2, 1], [2, 1]).unwrap();
+    assert_eq!(config.cells[0].inputs, ["A"]);
+    for (name, capacitance_point, verilog_point) in [
+        ("capacitance_point", [3, 1], [2, 1]),
+        ("capacitance_point", [2, 2], [2, 1]),
+        ("verilog_point", [2, 1], [3, 1]),
+        ("verilog_point", [2, 1], [2, 2]),
+    ] {
+        let error = load(capacitance_point, verilog_point).unwrap_err();
+        assert!(error.contains(&format!("{name} lies outside the index")), "{error}");
+    }
+}
+
+#[test]
+fn supplies_without_exactly_one_primary_power_and_one_primary_ground_fail_to_load() {
+    let folder = tempfile::tempdir().unwrap();
+    for (supplies, fault) in [
+        (SUPPLIES.replace("VPWR = \"primary_power\"\n", ""), "has no primary_power pin"),
+        (SUPPLIES.replace("VGND = \"primary_ground\"\n", ""), "has no primary_ground pin"),
+        (SUPPLIES.replace("\"nwell\"", "\"primary_power\""), "has more than one primary_power pin (VPB, VPWR)"),
+        (SUPPLIES.replace("\"pwell\"", "\"primary_ground\""), "has more than one primary_ground pin (VGND, VNB)"),
+    ] {
+        let path = write_configuration(folder.path(), [0, 0], [0, 0], &supplies);
+        let error = Config::load(&path, folder.path()).unwrap_err();
+        assert!(error.starts_with(&format!("{}: [pg_pin]", path.display())) && error.contains(fault), "{error}");
+    }
 }
