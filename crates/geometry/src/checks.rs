@@ -2,13 +2,13 @@
 
 use crate::layer::{Layer, ALL, PWELL_LABEL, PWELL_PIN};
 use crate::shape::Rect;
-use gds21::{GdsElement, GdsLibrary};
+use gds21::GdsElement;
 use std::path::Path;
 
 /// Drawn rectangles of every structure of a GDS file, by structure name. Pin shapes and labels on the kit's pin and
 /// label purposes are passed over. Any other layer or element fails, so that nothing is dropped unread.
 pub fn read_gds(path: &Path) -> Result<Vec<(String, Vec<(Layer, Rect)>)>, String> {
-    let library = GdsLibrary::open(path).map_err(|error| format!("{}: cannot read GDS: {error:?}", path.display()))?;
+    let library = crate::gds::open(path)?;
     let scale = library.units.db_unit() / 1e-9;
     if (scale - 1.0).abs() > 1e-9 {
         return Err(format!("{}: database unit is not 1 nm", path.display()));

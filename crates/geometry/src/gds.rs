@@ -1,6 +1,6 @@
 use crate::cell::Cell;
 use crate::shape::Rect;
-use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDataType, GdsDateTime, GdsElement, GdsError, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use std::path::Path;
 
 fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
@@ -65,6 +65,49 @@ pub fn library(name: &str, cells: &[Cell]) -> GdsLibrary {
 
 pub fn write(path: &Path, cells: &[Cell]) -> Result<(), String> {
     let name = path.file_stem().and_then(|stem| stem.to_str()).unwrap_or("aon33");
-    library(name, cells).save(path).map_err(|error| format!("{}: {error:?}", path.display()))
+    library(name, cells).save(path).map_err(|error| format!("{}: cannot write GDS: {}", path.display(), explain(&error)))
 }
 
+
+/// The library in `path`. A file that gds21 cannot read fails with a sentence that names the file and the fault.
+pub fn open(path: &Path) -> Result<GdsLibrary, String> {
+    GdsLibrary::open(path).map_err(|error| format!("{}: cannot read GDS: {}", path.display(), explain(&error)))
+}
+
+/// The first word of a value's debug text, in capitals, as GDS names its records.
+fn record_name(value: &dyn std::fmt::Debug) -> String {
+    let text = format!("{value:?}");
+    text.split(['(', ' ', '{']).next().unwrap_or("").to_uppercase()
+}
+
+fn explain(error: &GdsError) -> String {
+    let damaged = "so the file is damaged or is not GDS";
+    match error {
+        GdsError::RecordDecode(record, data, length) => {
+            let data = match data {
+                GdsDataType::NoData => "no data",
+                GdsDataType::BitArray => "a bit array",
+                GdsDataType::I16 => "2-byte integers",
+                GdsDataType::I32 => "4-byte integers",
+                GdsDataType::F32 => "4-byte reals",
+                GdsDataType::F64 => "8-byte reals",
+                GdsDataType::Str => "a string",
+            };
+            format!("a {} record of {length} bytes with {data} cannot be decoded, {damaged}", record_name(record))
+        }
+        GdsError::RecordLen(length) => format!("a record claims {length} bytes, which no GDS record has, {damaged}"),
+        GdsError::InvalidDataType(code) => format!("data type 0x{code:02x} is not a GDS data type, {damaged}"),
+        GdsError::InvalidRecordType(code) => format!("record type 0x{code:02x} is not a GDS record type, {damaged}"),
+        GdsError::Unsupported(record, context) => {
+            let record = record.as_ref().map(|record| record_name(record)).unwrap_or_else(|| "a".into());
+            let context = context.as_ref().map(|context| format!(" inside a {}", record_name(context))).unwrap_or_default();
+            format!("the file holds a {record} record{context}, which gds21 does not read")
+        }
+        GdsError::Parse { msg, recordnum, bytepos, .. } => format!("record {recordnum} at byte {bytepos} is out of place ({msg}), {damaged}"),
+        GdsError::Boxed(inner) => match inner.downcast_ref::<std::io::Error>() {
+            Some(io) if io.kind() == std::io::ErrorKind::UnexpectedEof => "the file ends before its ENDLIB record, so it was cut short".into(),
+            _ => inner.to_string(),
+        },
+        GdsError::Str(text) => text.clone(),
+    }
+}

@@ -184,9 +184,31 @@ pub fn read(files: &[PathBuf], scratch: &Path) -> Result<Abstracts, String> {
 }
 
 fn describe(file: &Path, error: &lef21::LefError) -> String {
-    let text = format!("{error:?}");
-    let line = text.split("line_num: ").nth(1).and_then(|rest| rest.split(|c: char| !c.is_ascii_digit()).next()).unwrap_or("?").to_string();
-    let token = text.split("token: \"").nth(1).and_then(|rest| rest.split('"').next()).unwrap_or("").to_string();
-    let kind = text.split("tp: ").nth(1).and_then(|rest| rest.split([',', ' ', '}']).next()).unwrap_or("").to_string();
-    format!("{}:{line}: lef21 cannot parse the statement at \"{token}\" ({kind})", file.display())
+    use lef21::LefError;
+    let file = file.display();
+    match error {
+        LefError::Lex { next_char: Some(character), line, .. } => format!("{file}:{line}: the character '{character}' cannot start a LEF word, number or string"),
+        LefError::Lex { next_char: None, line, .. } => format!("{file}:{line}: the file ends inside a LEF word"),
+        LefError::Parse { msg, tp, state } => {
+            // lef21 keeps the parser state private, so the line and the word are read from its debug text
+            let state = format!("{state:?}");
+            let line = state.split("line_num: ").nth(1).and_then(|rest| rest.split(|c: char| !c.is_ascii_digit()).next()).filter(|digits| !digits.is_empty());
+            let token = state.split("token: \"").nth(1).and_then(|rest| rest.split('"').next()).unwrap_or("");
+            let kind = format!("{tp:?}");
+            let reason = match kind.split([' ', '{']).next().unwrap_or("") {
+                "Unsupported" => "a statement that lef21 does not support".to_string(),
+                "InvalidKey" => "a keyword that is not allowed here".to_string(),
+                "InvalidValue" => "a value that is not allowed here".to_string(),
+                "InvalidToken" => format!("a word of the wrong kind, where {} was expected", kind.split("expected: ").nth(1).unwrap_or("another").trim_end_matches([' ', '}']).to_lowercase()),
+                "RequiredWord" => format!("a missing word, where {} was expected", kind.split("expected: ").nth(1).unwrap_or("another").trim_end_matches([' ', '}'])),
+                _ => msg.clone().unwrap_or_else(|| "a statement out of place".into()),
+            };
+            match line {
+                Some(line) => format!("{file}:{line}: lef21 cannot parse the statement at \"{token}\", {reason}"),
+                None => format!("{file}: lef21 cannot parse the statement at \"{token}\", {reason}"),
+            }
+        }
+        LefError::Boxed(inner) => format!("{file}: cannot read LEF: {inner}"),
+        LefError::Str(text) => format!("{file}: cannot read LEF: {text}"),
+    }
 }

@@ -2,7 +2,7 @@
 
 use crate::description::Purpose;
 use crate::polygon::{filled, Point};
-use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct};
+use gds21::{GdsElement, GdsPoint, GdsStrans, GdsStruct};
 use std::collections::{BTreeMap, HashMap};
 use std::path::{Path, PathBuf};
 
@@ -185,10 +185,10 @@ impl<'a> Reader<'a> {
 pub fn read(files: &[PathBuf], wanted: &dyn Fn(&str) -> bool) -> Result<BTreeMap<String, CellLayout>, String> {
     let mut cells = BTreeMap::new();
     for file in files {
-        let library = GdsLibrary::open(file).map_err(|error| format!("{}: cannot read GDS: {error:?}", file.display()))?;
+        let library = geometry::gds::open(file)?;
         let scale = library.units.db_unit() / 1e-9;
         if (scale - 1.0).abs() > 1e-9 {
-            return Err(format!("{}: the database unit is {} m, and the reader takes 1 nm only", file.display(), library.units.db_unit()));
+            return Err(format!("{}: the database unit is {:e} m, and the reader takes 1 nm (1e-9 m) only", file.display(), library.units.db_unit()));
         }
         let reader = Reader { file, structures: library.structs.iter().map(|structure| (structure.name.as_str(), structure)).collect() };
         for structure in &library.structs {

@@ -20,7 +20,8 @@ pub struct Library {
     pub description: Description,
     pub abstracts: Abstracts,
     pub layouts: BTreeMap<String, CellLayout>,
-    pub notes: Vec<String>,
+    /// LEF macros with no GDS structure of the same name
+    pub unlaid: Vec<String>,
 }
 
 impl Library {
@@ -28,12 +29,8 @@ impl Library {
         let description = Description::load(description, root)?;
         let abstracts = abstracts::read(&description.lef, scratch)?;
         let layouts = layout::read(&description.gds, &|name| abstracts.macros.contains_key(name))?;
-        let mut notes = Vec::new();
-        let without = abstracts.macros.keys().filter(|name| !layouts.contains_key(*name)).count();
-        if without > 0 {
-            notes.push(format!("{without} LEF macros have no GDS structure, and each is a finding of lef"));
-        }
-        Ok(Library { description, abstracts, layouts, notes })
+        let unlaid = abstracts.macros.keys().filter(|name| !layouts.contains_key(*name)).cloned().collect();
+        Ok(Library { description, abstracts, layouts, unlaid })
     }
 
     /// Macros that have a layout, in name order.
@@ -55,7 +52,15 @@ pub fn audit(description: &Path, root: &Path, scratch: &Path, checks: &[String])
     }
     let library = Library::load(description, root, scratch)?;
     let mut findings = Vec::new();
-    let mut notes = library.notes.clone();
+    let mut notes = Vec::new();
+    if !library.unlaid.is_empty() {
+        let count = library.unlaid.len();
+        if checks.iter().any(|check| check == "lef") {
+            notes.push(format!("{count} LEF macros have no GDS structure, and each is a finding of lef"));
+        } else {
+            notes.push(format!("{count} LEF macros have no GDS structure and were not checked, because lef did not run: {}", library.unlaid.join(" ")));
+        }
+    }
     for check in checks {
         match check.as_str() {
             "grid" => findings.extend(checks::grid::run(&library)?),

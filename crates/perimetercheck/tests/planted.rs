@@ -158,15 +158,20 @@ fn lef_size_one_row_too_tall() {
     assert!(found.contains("LEF SIZE height 4.075 is not the row height of aon33_site"), "{found}");
 }
 
-#[test]
-fn macro_without_layout_is_a_finding() {
+/// inv_1 with a copy of its macro named aon33__ghost, which has no GDS structure.
+fn ghost() -> Case {
     let case = Case::new(&[cell("aon33__inv_1")]);
     let text = std::fs::read_to_string(case.path("cells.lef")).unwrap();
     let start = text.find("MACRO aon33__inv_1").unwrap();
     let end = start + text[start..].find("END LIBRARY").unwrap();
     let copy = text[start..end].replace("aon33__inv_1", "aon33__ghost");
     std::fs::write(case.path("cells.lef"), format!("{}{copy}{}", &text[..end], &text[end..])).unwrap();
-    let audit = case.audit(&ALL).unwrap();
+    case
+}
+
+#[test]
+fn macro_without_layout_is_a_finding() {
+    let audit = ghost().audit(&ALL).unwrap();
     assert_eq!(messages(&audit.findings), "lef aon33__ghost : macro aon33__ghost has no GDS structure");
 }
 
@@ -215,4 +220,53 @@ fn cell_ends_over_the_mirrored_row_give_no_finding() {
     one_site.add(Layer::Hvntm, Rect::new(-265, 0, 745, 1665));
     let audit = Case::new(&[inverter, one_site]).audit(&["abutment"]).unwrap();
     assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
+}
+
+#[test]
+fn pin_without_labelled_metal_is_a_finding_of_lef() {
+    let case = Case::new(&[cell("aon33__inv_1")]);
+    case.edit("cells.lef", "    PIN A \n", "    PIN B \n");
+    case.edit("cells.lef", "    END A \n", "    END B \n");
+    let audit = case.audit(&["lef"]).unwrap();
+    assert_eq!(messages(&audit.findings), "lef aon33__inv_1 met1: pin B has no GDS met1 that carries its label");
+}
+
+/// nwell of buf_2 held back 1.765 um from its left edge, so that the 0.265 overhang of a left neighbour leaves a
+/// 1.5 um gap. The gap lies between the relaxed nwell width (1.01) and spacing (2.4), so only a halo taken from the
+/// larger of the two reaches it.
+#[test]
+fn nwell_gap_between_the_width_and_spacing_values_is_found() {
+    let buffer = cell("aon33__buf_2");
+    let held_back = redrawn(&buffer, "aon33__held_back", Layer::Nwell, &[(1765, 1850, 4320 + 265, 4260)]);
+    let audit = Case::new(&[cell("aon33__inv_1"), held_back]).audit(&["abutment"]).unwrap();
+    let sides: Vec<&Finding> = audit.findings.iter().filter(|finding| finding.message.contains(" abutting ")).collect();
+    assert!(!sides.is_empty(), "{}", messages(&audit.findings));
+    assert!(sides.iter().all(|finding| finding.layer == "nwell" && finding.measured == Some(1.5) && finding.limit == Some(2.4)), "{}", messages(&audit.findings));
+}
+
+#[test]
+fn lef_value_that_is_not_a_whole_nanometre_is_found() {
+    let case = Case::new(&[cell("aon33__inv_1")]);
+    case.edit("cells.lef", "RECT 0.575 1.115 0.865 2.955", "RECT 0.5755 1.115 0.865 2.955");
+    let found = messages(&case.audit(&["grid"]).unwrap().findings);
+    assert!(found.contains("grid aon33__inv_1 : LEF value 0.5755 is not a whole number of nanometres"), "{found}");
+}
+
+#[test]
+fn macro_without_size_is_named_by_abutment() {
+    let case = Case::new(&[cell("aon33__inv_1"), cell("aon33__buf_2")]);
+    case.edit("cells.lef", "    SIZE 1.92 BY 4.07 ;\n", "");
+    let audit = case.audit(&["abutment"]).unwrap();
+    assert!(audit.notes.iter().any(|note| note.contains("1 cells without SIZE are left out: aon33__inv_1")), "{:?}", audit.notes);
+    let audit = case.audit(&ALL).unwrap();
+    assert!(messages(&audit.findings).contains("lef aon33__inv_1 : the macro has no SIZE"), "{}", messages(&audit.findings));
+}
+
+#[test]
+fn macro_without_layout_is_named_when_lef_does_not_run() {
+    let case = ghost();
+    let alone = case.audit(&["grid"]).unwrap();
+    assert_eq!(alone.notes, ["1 LEF macros have no GDS structure and were not checked, because lef did not run: aon33__ghost"]);
+    let with_lef = case.audit(&["grid", "lef"]).unwrap();
+    assert_eq!(with_lef.notes, ["1 LEF macros have no GDS structure, and each is a finding of lef"]);
 }

@@ -95,17 +95,49 @@ fn missing_lef_fails() {
 }
 
 #[test]
-fn garbled_gds_fails() {
-    assert!(error(planted("garbled_gds")).contains("garbled.gds: cannot read GDS"));
+fn garbled_gds_fails_with_a_sentence() {
+    let message = error(planted("garbled_gds"));
+    assert!(message.contains("garbled.gds: cannot read GDS: a record claims 18501 bytes, which no GDS record has, so the file is damaged or is not GDS"), "{message}");
+}
+
+/// The error of an audit of aon33 whose GDS bytes are replaced by `damage` of them.
+fn damaged_gds(damage: &dyn Fn(Vec<u8>) -> Vec<u8>) -> String {
+    let case = Case::new(&aon33());
+    let bytes = std::fs::read(case.path("cells.gds")).unwrap();
+    std::fs::write(case.path("cells.gds"), damage(bytes)).unwrap();
+    error(case.audit(&["grid"]))
 }
 
 #[test]
 fn cut_gds_fails() {
+    for (name, cut) in [("halfway", None), ("after its header", Some(6))] {
+        let message = damaged_gds(&|bytes| bytes[..cut.unwrap_or(bytes.len() / 2)].to_vec());
+        assert!(message.ends_with("cells.gds: cannot read GDS: the file ends before its ENDLIB record, so it was cut short"), "cut {name}: {message}");
+    }
+}
+
+#[test]
+fn gds_with_an_empty_library_record_fails_with_a_sentence() {
+    let message = damaged_gds(&|bytes| [&bytes[..6], &[0, 4, 1, 0]].concat());
+    assert!(message.ends_with("cells.gds: cannot read GDS: a BGNLIB record of 0 bytes with no data cannot be decoded, so the file is damaged or is not GDS"), "{message}");
+}
+
+#[test]
+fn gds_in_tenths_of_a_nanometre_fails() {
     let case = Case::new(&aon33());
-    let bytes = std::fs::read(case.path("cells.gds")).unwrap();
-    std::fs::write(case.path("cells.gds"), &bytes[..bytes.len() / 2]).unwrap();
+    let mut library = geometry::gds::library("cells", &aon33());
+    library.units = gds21::GdsUnits::new(1e-4, 1e-10);
+    library.save(&case.path("cells.gds")).unwrap();
     let message = error(case.audit(&["grid"]));
-    assert!(message.contains("cells.gds: cannot read GDS"), "{message}");
+    assert!(message.contains("cells.gds: the database unit is 1e-10 m, and the reader takes 1 nm (1e-9 m) only"), "{message}");
+}
+
+#[test]
+fn character_that_lef_cannot_lex_fails_with_its_line() {
+    let case = Case::new(&[common::cell("aon33__inv_1")]);
+    case.edit("cells.lef", "    SYMMETRY X Y ;\n", "    SYMMETRY X Y ; @\n");
+    let message = error(case.audit(&["grid"]));
+    assert!(message.ends_with("cells.lef:9: the character '@' cannot start a LEF word, number or string"), "{message}");
 }
 
 #[test]
@@ -113,7 +145,8 @@ fn garbled_lef_fails() {
     let case = Case::new(&[common::cell("aon33__inv_1")]);
     case.edit("cells.lef", "    SYMMETRY X Y ;\n    SITE aon33_site ;\n    PIN A ", "    SYMMETRY X Y ;\n    SITE aon33_site ;\n    PIN A B C ");
     let message = error(case.audit(&["grid"]));
-    assert!(message.contains("cells.lef:") && message.contains("lef21 cannot parse"), "{message}");
+    assert!(message.contains("cells.lef:11: lef21 cannot parse the statement at"), "{message}");
+    assert!(!message.contains('{') && !message.contains("()"), "{message}");
 }
 
 #[test]

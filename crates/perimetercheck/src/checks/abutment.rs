@@ -80,6 +80,7 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
     let row = &description.sites[0];
     let mut findings = Vec::new();
     let mut skipped = Vec::new();
+    let mut without_size = Vec::new();
     let mut counts = Vec::new();
 
     for rule in &description.abutment {
@@ -89,7 +90,12 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
         let mut bottoms: Groups<(i64, i64, Profile)> = BTreeMap::new();
         let mut narrow: Groups<(i64, Profile)> = BTreeMap::new();
         for (lef, layout) in library.cells() {
-            let Some((width, height)) = lef.size else { continue };
+            let Some((width, height)) = lef.size else {
+                if !without_size.contains(&lef.name) {
+                    without_size.push(lef.name.clone());
+                }
+                continue;
+            };
             if height != row.height || width.rem_euclid(row.width) != 0 {
                 if !skipped.contains(&lef.name) {
                     skipped.push(lef.name.clone());
@@ -176,6 +182,9 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
     }
 
     let mut note = format!("abutment profile groups, side/narrow/top/bottom: {}", counts.join(", "));
+    if !without_size.is_empty() {
+        note.push_str(&format!("; {} cells without SIZE are left out: {}", without_size.len(), without_size.join(" ")));
+    }
     if !skipped.is_empty() {
         note.push_str(&format!("; {} cells not one row high or not whole sites wide are left out: {}", skipped.len(), skipped.join(" ")));
     }
