@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 CARGO ?= cargo
 CELLS := aon33__inv_1 aon33__buf_2 aon33__tap_1
 CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
@@ -13,7 +14,7 @@ ifeq ($(wildcard $(RUSTUP_HOME)/toolchains/* $(HOME)/.rustup/toolchains/*),)
 export RUSTUP_HOME := $(abspath $(dir $(realpath $(shell command -v rustup)))../../.rustup)
 endif
 
-.PHONY: all views library audit lef-update library-update toolchain test unit scripts signoff pending clean
+.PHONY: all views library audit lef-update library-update toolchain test checks unit scripts signoff pending clean
 
 all: views library audit
 
@@ -48,7 +49,13 @@ library-update: library
 toolchain:
 	@$(CARGO) --version
 
-test: unit scripts audit signoff
+# one closing line for the Rust and script tests, after the sign-off verdict
+test:
+	@mkdir -p build
+	@set -o pipefail; $(MAKE) --no-print-directory checks 2>&1 | tee build/test.log; status=$$?; \
+	bash tools/count_tests.sh build/test.log || status=1; exit $$status
+
+checks: unit scripts audit signoff
 
 # the cross-checks of the characterisation read the extracted cells
 unit: library

@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
 # usage: tests/scripts.sh
-# Tests of the set-up script, the CI test count, the review study runner and the kit comparison. Each case
-# runs a script on a planted input from tests/cases/scripts, or a script's own unit tests, and checks its
-# exit status and the words of its message.
+# Each case runs a script on a planted input from tests/cases/scripts, or a script's own unit tests, and
+# checks its exit status and the words of its message.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -63,6 +62,16 @@ check qa_report_missing_audit fail "audit_report: $qa/absent/aon33.json" python3
 check qa_report_garbled_audit fail "audit_report: $qa/garbled/sky130_fd_sc_hd.json: no findings" python3 studies/qa/audit_report.py --build $qa/garbled --out "$work/qa_audit.md"
 check qa_report_garbled_timing fail "audit_report: $qa/garbled_timing/time/audit_time.txt:3: unreadable timing row" python3 studies/qa/audit_report.py --build $qa/garbled_timing --out "$work/qa_audit.md"
 check qa_time_failing_audit fail '^audit_time: false failed' env OUT="$work/time" AUDIT=false bash studies/qa/audit_time.sh
+check qa_time_absolute_out pass '^sky130A_mr\.drc ' env OUT="$work/time_absolute" AUDIT=true PATH="$PWD/$qa/deck_stub:$PATH" bash studies/qa/audit_time.sh
+
+# Verilog models: the specify delay of inv_1 read back in a 1 ns and a 1 ps testbench
+model=verilog/aon33__inv_1.v
+delay=$(sed -n 's/.*(A -=> Y) = (\([0-9.]*\), \([0-9.]*\));.*/delay rise \1 fall \2/p' $model)
+delay=${delay:-no specify delay in $model}
+for scale in ns ps; do
+    check verilog_delay_in_1${scale}_testbench pass "^${delay//./\\.}\$" \
+        bash -c "iverilog -gspecify -I $cases/verilog -o $work/inv_1_$scale $cases/verilog/inv_1_$scale.v $model && vvp -n $work/inv_1_$scale"
+done
 
 # kit comparison, whose unit tests build their Liberty text inside the test
 check compare_kit_unit_tests pass '^OK$' python3 -m unittest discover -s studies/characterise -p 'test_*.py'

@@ -3,7 +3,8 @@ set -euo pipefail
 
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 : "${PYTHON_EXE:?PYTHON_EXE is not set}"
-out=${OUT:-build/qa/time}
+# absolute, because the deck runs with its own working folder
+out=$(realpath -m "${OUT:-build/qa/time}")
 library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 top=wrapper
@@ -49,7 +50,7 @@ fi
 # feol, beol and offgrid are switched on because the deck runs none of its rules without them;
 # seal and floating_met keep the deck's default, off
 deck_command=(klayout -b
-    -rd "input=$PWD/$out/hd_wrapper.gds" -rd "report=$PWD/$out/deck.lyrdb" -rd "top_cell=$top"
+    -rd "input=$out/hd_wrapper.gds" -rd "report=$out/deck.lyrdb" -rd "top_cell=$top"
     -rd thr=2 -rd feol=1 -rd beol=1 -rd offgrid=1
     -r "$deck")
 echo "audit_time: ${deck_command[*]}" >&2
