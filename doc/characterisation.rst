@@ -59,8 +59,10 @@ Index
 -----
 
 The tables are 7 x 7. The input transitions run from a strong driver's edge to the slowest edge of a
-weak cell at its largest load, and the loads from a lone pin to about 30 input pins. The steps grow by
-about 2.5 times, so the tables have their closest points at the small end, where they bend.
+weak cell at its largest load, and the loads from a lone pin to about 30 input pins. Pin A has 4.95 fF in
+``aon33__inv_1`` and 4.83 fF in ``aon33__buf_2`` in ``lib/aon33__tt_025C_3v30.lib``, so the largest load
+of 0.15 pF is 30.3 or 31.1 such pins. The steps grow by about 2.5 times, so the tables have their closest points at the
+small end, where they bend.
 
 .. list-table::
    :header-rows: 1
@@ -118,9 +120,9 @@ characteriser writes in ``build/characterise/summary.txt``.
 
 The tap cell's session holds only an operating point, so about 9.5 s of every session is the loading of
 the models. That leaves 0.096 s a transient for the 2 devices of ``aon33__inv_1`` and 0.22 s for the 6 of
-``aon33__buf_2``. A session of four ``aon33__buf_2`` in a chain (24 devices) took 52.3 s on one core,
-0.87 s a transient, so the time of a transient grows about in proportion to the devices, at about 0.037 s
-for each.
+``aon33__buf_2``. A session of four ``aon33__buf_2`` in a chain (24 devices) took 52.3 s on one core in
+the first trial below, 0.87 s a transient, so the time of a transient grows about in proportion to the
+devices, at about 0.037 s for each.
 
 Extrapolation to the plan
 -------------------------
@@ -182,11 +184,45 @@ At three corners that is about 7,400 s of CPU, or about 62 minutes on two cores,
 that the plan allows for characterisation. The sequential cells take over four fifths of it, and
 ``sync3_1`` alone would run 15 minutes at each corner. The method must be made about four times cheaper
 before the sequential cells are characterised in release 3, and the row ``plan:ci:characterisation_time``
-in ``signoff/pending`` holds the item until then. Two cheaper settings were tried on one core on
-``aon33__buf_2`` at tt, against 21.7 s for the session with the 5 ps step. A 10 ps step took 18.8 s (13%
-less) with at most 1.0 ps of difference in any transition. Gear integration with trtol = 0.15 and a 50 ps
-step took 13.9 s (36% less, or 64% of the time after model loading) but moved transitions by up to 4.8 ps,
-past the 2 ps that ``signoff`` arcs allows at small values. Neither is taken.
+in ``signoff/pending`` holds the item until then.
+
+Two cheaper settings were tried on one core on the tt session of ``aon33__buf_2``. A 10 ps step changed
+no transition by more than 1.0 ps. Gear integration with trtol = 0.15 and a 50 ps step moved transitions
+by up to 4.8 ps, past the 2 ps that ``signoff`` arcs allows at small values. Neither is taken. The decks
+of that first trial and of the chain session are not in the repository. The script
+``studies/characterise/session_trials.sh`` makes the three changes to the session that ``make library``
+leaves in ``build/characterise`` and runs the four sessions one after another on one thread. It was run
+twice with ``bash studies/characterise/session_trials.sh`` at commit a6521eb, on an eight-core machine
+that other work was also using.
+
+.. list-table::
+   :header-rows: 1
+
+   * - session
+     - first trial, s
+     - script runs, s
+     - largest transition change in the script runs, ps
+   * - 5 ps step (the characteriser's setting)
+     - 21.7
+     - 17.3, 14.4
+     -
+   * - 10 ps step
+     - 18.8
+     - 11.9, 10.4
+     - 1.02
+   * - Gear, trtol = 0.15, 50 ps step
+     - 13.9
+     - 8.4, 8.1
+     - 4.77
+   * - four ``aon33__buf_2`` in a chain
+     - 52.3
+     - 35.4, 41.4
+     -
+
+The transition changes came out the same in both runs. The times moved by up to a fifth from one run to
+the next. The 10 ps step saved 31% and 28% and Gear 51% and 44%, against 13% and 36% in the first trial,
+so the savings of the first trial are not reproduced. The chain took 2.0 and 2.9 times the single
+session, against 2.4 times in the first trial.
 
 Leakage and gmin
 ----------------

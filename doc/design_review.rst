@@ -141,7 +141,7 @@ After the first cells were built, the plan changed in five places. NMOS diffusio
      - Taps are placed as in the kit's platform (``tapcell -distance 14``), 28 um apart in a row with rows staggered by 14 um, so a row cell may be 26.5 um wide. The staged header's floorplan is budgeted before drawing, and the chain moves into a companion cell if it does not fit. The schematic pre-study showed that it does not, so the staged header is ``aon33__header_staged4`` with ``aon33__header_chain4`` beside it in the same row.
      - ``signoff`` drc of the header cells placed between taps. Release 2, not built yet, in ``signoff/pending`` (``plan:cell:aon33__header_staged4``, ``plan:cell:aon33__header_chain4``).
    * - 16
-     - A wake time over bound of at most 1.5 at tt cannot be met. I_max is held at ff, and the tt current is 0.69 times the ff current (158.8 against 228.9 uA/um), so even a flat current gives 1.44 at tt.
+     - A wake time over bound of at most 1.5 at tt cannot be met. I_max is held at ff, and the tt current is 0.69 times the ff current (158.8 against 228.9 uA/um by the plan's review, 157.0 against 226.2 uA/um from ``studies/review/run.sh studies/review/on_current.sp`` at tt and ff), so even a flat current gives 1.44 at tt.
      - medium
      - The 1.5 target is a stretch row at ff, where the sizing is done. At least 1.0 holds at every corner, and the ratio at the other corners is reported.
      - Spec rows of the wake testbench. Release 2, not built yet, in ``signoff/pending`` (``plan:study:header_wake``).
@@ -159,7 +159,7 @@ After the first cells were built, the plan changed in five places. NMOS diffusio
 Review of the staged header
 ---------------------------
 
-The staged header became a pair of row cells after a schematic pre-study showed that the switches, the delay elements and the DONE delay do not fit one cell. It was then reviewed on a schematic bench in which the chain's current-starved elements drive the four switch groups at ff, tt, ss and the skewed sections. On that bench the peak stayed under 1 mA at ff (0.955 mA), ``fs`` (0.935 mA) and ``sf`` (0.815 mA), and the planted 50% wake-time fault was caught at ff. These are schematic figures, not results of the built cells. The plan was fixed as below, and no requirement was eased.
+The staged header became a pair of row cells after a schematic pre-study showed that the switches, the delay elements and the DONE delay do not fit one cell. It was then reviewed on a schematic bench in which the chain's current-starved elements drive the four switch groups at ff, tt, ss and the skewed sections. On that bench the peak stayed under 1 mA at ff (0.955 mA), ``fs`` (0.935 mA) and ``sf`` (0.815 mA), and the planted 50% wake-time fault was caught at ff. These and the figures of findings 19 to 21 are figures of the plan's review (Design review of the plan, section Review of the staged header), except where a deck is named. The review's schematic bench is not in the repository, and none of these figures is a result of the built cells. The plan was fixed as below, and no requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ The staged header became a pair of row cells after a schematic pre-study showed 
      - The hand figure is C x 0.95 x VDD plus the integral of VVPWR / R plus the switches' gate charge, and Q_tot must agree with it within 10%.
      - The Q_tot cross-check of the wake study. Release 2, not built yet, in ``signoff/pending`` (``plan:study:header_qtot_check``).
    * - 21
-     - A current-starved element draws 2.7 to 7.8 uA of bias in every state, against 70 pA of leakage for all 19 switches at ss. If the bias is simply switched off, the gates float. At ``fs``, 3.00 V, 100 C a gate settled at 1.78 V and VVPWR dropped 8.3%.
+     - A current-starved element draws 2.7 to 7.8 uA of bias in every state, against 70 pA of leakage for all 19 switches at ss. The deck ``studies/header/switch_leakage.sp`` gives that 70.1 pA at ngspice's default gmin and 13.1 pA at 1e-15 S (``studies/review/run.sh studies/header/switch_leakage.sp ss``). If the bias is simply switched off, the gates float. At ``fs``, 3.00 V, 100 C a gate settled at 1.78 V and VVPWR dropped 8.3%.
      - high
      - Bias flows only from the fall of SLEEP to the rise of DONE, and after DONE each gate is held at its rail by a full-strength device. The chain has supply current rows, awake and asleep.
      - Supply current rows of the chain at every corner, and the steady drop with the chain in place. Release 2, not built yet, in ``signoff/pending`` (``plan:study:header_chain_current``).
@@ -302,3 +302,53 @@ The first slice was tried as a new user would try it, and its tests and scripts 
      - low
      - Each limit is derived from the rules table and the template and moved one grid step to each side. The rounding of relaxed values is held to a hand calculation, and an unknown deck is named ``nodeck``.
      - ``relaxed_value_matches_hand_rounding``, ``relaxed_value_one_step_off_fails_in_both_directions`` and ``drawing_value_is_the_larger_of_two_decks_in_either_order``.
+
+Repairs of the built slice
+--------------------------
+
+A later review ran the QA kit on damaged copies and bad inputs, probed the product code with small mutations and used the views in OpenSTA, OpenROAD, Yosys and Icarus as a library user would. The faults below are what it found, apart from the tap spacing across rows, which is a separate item. The Rust tests are in ``crates/characterise/tests/characterise.rs`` and ``crates/perimetercheck/tests``, and the script tests in ``tests/scripts.sh``. The tests of S1 pass on the code before the repair, because they cover limits that had no test. Each of the seven mutations of S1 was therefore applied to a copy of the code, one at a time, and its test failed on every one. The tests of S2, S3 and S6 were run on a copy with the code before the repair, and each of them failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Seven limits and picks had no test. The output edges of a positive-unate arc could be swapped in the session deck, ``max_capacitance`` written from the largest input transition, a grid point one past the index accepted, the ``lef`` finding for a pin with no labelled GDS metal dropped, the abutment halo taken from the smaller limit, a LEF value that is not a whole nanometre left unrecorded and a GDS in another database unit skipped, and every test stayed green.
+     - medium
+     - A test for each, with a case on both sides of the limit where there is one. The halo case draws a 1.5 um nwell gap, between the relaxed nwell.1 (1.01 um) and nwell.8 (2.4 um).
+     - ``buffer_deck_measures_a_rising_output_on_the_rising_input``, ``inverter_deck_measures_a_falling_output_on_the_rising_input``, ``output_limit_is_the_largest_load_and_input_limit_the_largest_slew``, ``grid_point_on_the_last_index_passes_and_one_past_fails``, ``pin_without_labelled_metal_is_a_finding_of_lef``, ``nwell_gap_between_the_width_and_spacing_values_is_found``, ``lef_value_that_is_not_a_whole_nanometre_is_found`` and ``gds_in_tenths_of_a_nanometre_fails``.
+   * - S2
+     - A ``[pg_pin]`` table with no primary power was accepted, and the Liberty got ``related_power_pin : "";``. A macro without SIZE was left out of ``abutment`` without a word. The note that a macro without GDS is a finding of ``lef`` was printed when ``lef`` did not run.
+     - medium
+     - The characteriser's configuration must hold exactly one ``primary_power`` and one ``primary_ground`` pin, and the Liberty writer fails without them. ``abutment`` names every macro without SIZE in its note. When ``lef`` does not run, the note names the macros without GDS and says that no check looked at them.
+     - ``supplies_without_exactly_one_primary_power_and_one_primary_ground_fail_to_load``, ``liberty_relates_pins_to_the_primary_supplies_and_fails_without_one``, ``macro_without_size_is_named_by_abutment`` and ``macro_without_layout_is_named_when_lef_does_not_run``.
+   * - S3
+     - A character that lef21 cannot lex gave ``lef21 cannot parse the statement at "" ()`` with no line, and GDS errors printed Rust debug text such as ``RecordDecode(BgnLib, NoData, 0)``.
+     - low
+     - The LEF reader matches lef21's error variants and gives the line and the character. One GDS opener in the geometry core, used by both crates, turns each gds21 error into a sentence that names the file and the fault.
+     - ``character_that_lef_cannot_lex_fails_with_its_line``, ``garbled_gds_fails_with_a_sentence``, ``cut_gds_fails`` (cut halfway and after the header) and ``gds_with_an_empty_library_record_fails_with_a_sentence``.
+   * - S4
+     - With Icarus and a 1ns/1ps testbench, Y of ``aon33__inv_1`` followed A with no delay. The review put this down to a missing ``timescale``, but every model has carried `` `timescale 1ns / 1ps `` since the characteriser first wrote them. Icarus ignores ``specify`` paths unless it is run with ``-gspecify``, in a testbench of any time unit.
+     - low
+     - The README says that Icarus needs ``-gspecify``. ``tools/setup.sh`` installs Icarus where it is missing.
+     - ``verilog_delay_in_1ns_testbench`` and ``verilog_delay_in_1ps_testbench``, which read the delay of ``verilog/aon33__inv_1.v`` back in both testbenches and compare it with its ``specify`` line. On a copy of the model without the ``timescale`` line the 1 ps testbench reads 0.000 ns and fails, and without ``-gspecify`` both read 0.000 ns.
+   * - S5
+     - Figures in ``doc/header_study.rst``, ``doc/design_review.rst`` and ``doc/characterisation.rst`` named no run, and the largest load was 30 input pins in one file and 40 in another.
+     - low
+     - Each figure names its deck and command, or says that it is a figure of the plan or its review. ``studies/header/staged_prestudy.sp`` and ``studies/header/switch_leakage.sp`` reproduce the pre-study and leakage figures, and ``studies/characterise/session_trials.sh`` reruns the speed trials, whose times did not reproduce. The switch leakage at ss is 13.1 pA with the project's gmin of 1e-15 S, and the review's 70 pA is the same deck at ngspice's default. The largest load is about 30 pins in both files.
+     - The runs named beside each figure.
+   * - S6
+     - Every ``.ci/run`` left its temporary HOME of about 100 MB in ``/tmp``. ``studies/qa/audit_time.sh`` with an absolute ``OUT`` gave the deck the path ``$PWD//tmp/...``, and the deck failed.
+     - low
+     - ``.ci/run`` removes that HOME on exit. ``audit_time.sh`` makes ``OUT`` absolute once and hands it to the deck as it is.
+     - ``qa_time_absolute_out``, which runs the script with an absolute ``OUT`` and a stand-in for KLayout that fails unless the layout exists. The removal of the HOME has no test, and a run of ``.ci/run`` leaves no ``home.*`` folder.
+   * - S7
+     - The README did not say what a user of the views must know, and ``make test`` printed no total.
+     - low
+     - The README's section on using the views gives the LEF order for OpenROAD, the tracks to make on the kit's hd technology LEF, the cause of Yosys's refusal (ABC takes a Liberty only with three or more cell classes, and aon33 has two), the Icarus flag, and the exit status of the hd and hdll audits. ``make test`` keeps its log in ``build/test.log`` and closes on the count of ``tools/count_tests.sh``.
+     - Probes in OpenROAD, Yosys and Icarus on the project's machine, whose results the README gives. No CI test covers the README text. ``.ci/run`` shows the closing count.

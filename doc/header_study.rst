@@ -55,7 +55,7 @@ Figures
      - every corner
      - leakage only
 
-The 1.5 target is set at ff, where I_max is held and the sizing is done. At tt the switches give about 0.69 times the ff current, so the ratio there is at least 1.44 even with a flat current. The ratio at the other corners is reported. A staged wake time below its bound fails, because it can only come from a wrong measurement.
+The 1.5 target is set at ff, where I_max is held and the sizing is done. At tt the switches give about 0.69 times the ff current (157.0 against 226.2 uA/um saturated, ``studies/review/run.sh studies/review/on_current.sp`` at tt and ff), so the ratio there is at least 1.44 even with a flat current. The ratio at the other corners is reported. A staged wake time below its bound fails, because it can only come from a wrong measurement.
 
 Sizing
 ------
@@ -66,23 +66,23 @@ Taps stand 28 um apart in a row, so every header cell must fit within 26.5 um. `
 
 The single header's peak sets the reference for the staged one. At ff, 3.60 V and -40 C the switch gives 226 uA/um saturated (``studies/review/run.sh studies/review/on_current.sp ff``), about 6.6 mA for 29.07 um. I_max is 1 mA at ff.
 
-Group widths and stage delays come from the optimal sizing algorithm of the reactivation paper (section 4.2). A table of PMOS width for unit current against drain voltage is characterised once, and each group's width and the delay before it are chosen so that the current stays near I_max as VVPWR rises. The search runs at ff and is checked at the other corners and at the skewed points. The plan's schematic pre-study with ideal gate ramps (1 ns edges) gives a starting point. It turned on groups of 2, 1, 4 and 12 fingers at 0, 3.26, 10.47 and 12.67 ns at ff, with a peak of 0.974 mA and a wake time of 1.44 times the bound, against 6.31 mA for all 19 fingers at once. These are schematic figures of the plan, not results of this study, and the search is repeated on the extracted cells.
+Group widths and stage delays come from the optimal sizing algorithm of the reactivation paper (section 4.2). A table of PMOS width for unit current against drain voltage is characterised once, and each group's width and the delay before it are chosen so that the current stays near I_max as VVPWR rises. The search runs at ff and is checked at the other corners and at the skewed points. The plan's schematic pre-study (aon33 and perimetercheck: architecture, section Header wake-up study) gives a starting point, with groups of 2, 1, 4 and 12 fingers turned on at 0, 3.26, 10.47 and 12.67 ns at ff. ``studies/header/staged_prestudy.sp`` drives those groups with ideal gate ramps (1 ns edges) into the wake load, beside all 19 fingers turned on at once. Its 3.6/-40 rows at ff (``studies/review/run.sh studies/header/staged_prestudy.sp ff``) give a peak of 0.974 mA and a wake time of 1.44 times the bound, against 6.31 mA for all 19 fingers. These are figures of the switch devices alone, not results of this study, and the search is repeated on the extracted cells.
 
 Delay chain
 -----------
 
-A chain of ordinary buffers turns all four groups on within about 0.6 ns, far too fast to hold 1 mA, so each stage of ``aon33__header_chain4`` is an explicit delay element. The stage delays must track the PMOS switches. In the plan's pre-study the ff delays held fixed at ss let the later groups turn on at a lower VVPWR, and the peak reached 1.22 mA. A delay set by an NMOS pull-down tracks the wrong device, because the kit's ``sf`` section runs the NMOS fast while the switches are slow. Each element is therefore a current-starved inverter whose current comes from a long-channel PMOS. On the plan's schematics such an element gives about 2.9 ns, against at most 1.1 ns for a long-channel NMOS inverter at ff (L = 8 um, 8.6 um wide) and about 0.05 ns for a minimum inverter.
+By the plan's estimate a chain of ordinary buffers turns all four groups on within about 0.6 ns, far too fast to hold 1 mA, so each stage of ``aon33__header_chain4`` is an explicit delay element. The stage delays must track the PMOS switches. With the ff turn-on times held at ss, 3.00 V, 100 C, the later groups turn on at a lower VVPWR, and the peak reaches 1.22 mA (the 3.0/100 row of the pre-study deck at ss). A delay set by an NMOS pull-down tracks the wrong device, because the kit's ``sf`` section runs the NMOS fast while the switches are slow. Each element is therefore a current-starved inverter whose current comes from a long-channel PMOS. The plan gives such an element about 2.9 ns, against at most 1.1 ns for a long-channel NMOS inverter at ff (L = 8 um, 8.6 um wide) and about 0.05 ns for a minimum inverter. These are the plan's figures from schematic runs whose decks are not in the repository.
 
-A current-starved element draws 2.7 to 7.8 uA of bias, against 70 pA of leakage for all 19 switches at ss, so the bias is enabled only from the fall of SLEEP to the rise of DONE. After DONE each gate G0 to G3 is held at its rail by a full-strength device. A gate left to leakage settled at 1.78 V at ``fs``, 3.00 V, 100 C on the schematic bench, and VVPWR dropped 8.3%.
+A current-starved element draws 2.7 to 7.8 uA of bias by the plan's figures. All 19 switches leak 13.1 pA in sleep at ss, 3.00 V, 100 C, with gmin at 1e-15 S (``studies/review/run.sh studies/header/switch_leakage.sp ss``). The 70 pA of the plan's review (Design review of the plan, section Review of the staged header, finding 21) is the same deck at ngspice's default gmin. The bias is therefore enabled only from the fall of SLEEP to the rise of DONE. After DONE each gate G0 to G3 is held at its rail by a full-strength device. On the schematic bench of the plan's review (finding 21), whose deck is not in the repository, a gate left to leakage settled at 1.78 V at ``fs``, 3.00 V, 100 C, and VVPWR dropped 8.3%.
 
-DONE needs a delay of its own after the last group, because VVPWR reaches 95% only after the last group's gate has fallen. On the schematic bench with real gate edges that gap is 1.83 ns at ss, against 0.29 ns at ``sf``, 3.60 V, -40 C. A DONE delay sized at ``sf`` would therefore let DONE rise early at ss. The DONE delay is sized at ss and at the skewed sections at 3.00 V, 100 C, with margin.
+DONE needs a delay of its own after the last group, because VVPWR reaches 95% only after the last group's gate has fallen. The plan gives that gap as 1.83 ns at ss against 0.29 ns at ``sf``, 3.60 V, -40 C, from a schematic bench with real gate edges whose deck is not in the repository (the 1.83 ns is also a figure of the plan's review, finding 19). A DONE delay sized at ``sf`` would therefore let DONE rise early at ss. The DONE delay is sized at ss and at the skewed sections at 3.00 V, 100 C, with margin.
 
 Testbench
 ---------
 
 The wake runs load VVPWR with 2 pF in parallel with 13.2 kohm, which draws 0.25 mA at 3.3 V. The resistor holds VVPWR near 0 V in sleep, so each run starts from a discharged rail without initial conditions. The header is woken, put back to sleep and woken a second time, and both wakes are measured.
 
-The steady drop is a separate operating point with SLEEP low and a 0.25 mA current source on VVPWR, at VPWR = 3.00 V. The resistor is not used for it, because at 3.00 V it draws only 220.8 uA and so reads 85.5 mV on a 17-finger switch that drops 97.1 mV at 0.25 mA. The current source is not used in the wake runs, because in sleep it would pull VVPWR below ground.
+The steady drop is a separate operating point with SLEEP low and a 0.25 mA current source on VVPWR, at VPWR = 3.00 V. The resistor is not used for it, because at 3.00 V it draws only 220.8 uA and so reads 85.5 mV on a 17-finger switch that drops 97.1 mV at 0.25 mA (``studies/review/run.sh studies/review/steady_drop.sp ss``). The current source is not used in the wake runs, because in sleep it would pull VVPWR below ground.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The steady drop is a separate operating point with SLEEP low and a 0.25 mA curre
    * - Hand check of Q_tot
      - C x 0.95 x VDD plus the integral of VVPWR / R over the same window plus the switches' gate charge, within 10%
 
-The resistor's charge is part of the hand figure because it is not small. Without it the hand figure is 1.26 times low at ff and 1.91 times low at ss, so the check would either fail a good design or need a tolerance too loose to catch a factor of 2.
+The resistor's charge is part of the hand figure because it is not small. Without it the hand figure is 1.26 times low at ff and 1.91 times low at ss, so the check would either fail a good design or need a tolerance too loose to catch a factor of 2. These two are figures of the plan's review (finding 20) from its schematic bench, which is not in the repository.
 
 The planted fault ``wake below bound`` takes the wake time at the 50% crossing of VVPWR instead of 95%, and the bound check must fail it. The study at the skewed points carries a planted case in which DONE rises before VVPWR reaches 95%, and the DONE order check must fail it.
 

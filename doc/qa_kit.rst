@@ -52,7 +52,7 @@ Reading
 
 GDS is read with gds21. Every structure that has a LEF macro of the same name is flattened through its references and arrays (mirror and quarter turns, magnification 1), with paths turned into rectangles, and every polygon is taken as filled whatever the order of its points. The database unit must be 1 nm. The flattened area and first moments of every purpose of ``sky130_fd_sc_hd__macro_sparecell``, which places its parts mirrored, equal those of KLayout's own flattening (``hierarchy_is_flattened_as_klayout_flattens_it``).
 
-LEF is read with lef21, which rejects ``PROPERTYDEFINITIONS``, PROPERTY inside a macro and the statements of a technology LEF (LAYER, VIA, VIARULE, NONDEFAULTRULE, SPACING, MANUFACTURINGGRID, USEMINSPACING, CLEARANCEMEASURE, MAXVIASTACK and extensions). perimetercheck blanks exactly those statements, line by line, in a copy under ``OUT/lef``, lists each one in the report with its file and line, and fails on any statement that lef21 cannot parse with the file and line of the original. hdll's merged LEF loses one PROPERTYDEFINITIONS block and three PROPERTY lines a macro. hd and aon33 lose nothing.
+LEF is read with lef21, which rejects ``PROPERTYDEFINITIONS``, PROPERTY inside a macro and the statements of a technology LEF (LAYER, VIA, VIARULE, NONDEFAULTRULE, SPACING, MANUFACTURINGGRID, USEMINSPACING, CLEARANCEMEASURE, MAXVIASTACK and extensions). perimetercheck blanks exactly those statements, line by line, in a copy under ``OUT/lef``, lists each one in the report with its file and line, and fails on any statement that lef21 cannot parse, or any character that cannot start a LEF word, with the file and line of the original. hdll's merged LEF loses one PROPERTYDEFINITIONS block and three PROPERTY lines a macro. hd and aon33 lose nothing.
 
 Checks
 ------
@@ -80,7 +80,7 @@ Each cell gives, for each abutment layer, a profile of its left and of its right
 
 A measurement is a jog (an edge between a convex and a concave corner), or a pair of facing edges across the inside (width) or the outside (spacing), corner to corner where their projections do not overlap. Edges on the side of a clipping window take no part. A measurement of the merged geometry is a finding only if no part alone, and for narrow cells no pair, shows the same kind and value on pieces of the same edges, because merging shortens edges without changing what a cell draws by itself. Each pair is measured only where both cells reach: within the row height for left-right pairs and narrow cells, and within the x extent that both cells share for mirrored rows, whose findings count only in the central site of the column. Geometry past the end of a cell, such as a well overhang, is left to the neighbours of its own row, which cover it, so it gives no finding.
 
-The JSON row names the first cell of the pair and the location in its coordinates, and the message names both cells, the edges and the number of other pairs with the same profiles. Cells whose height is not the row's or whose width is not a whole number of sites are left out of ``abutment`` and named in a note of the summary (seven double-height cells of hd and four of hdll).
+The JSON row names the first cell of the pair and the location in its coordinates, and the message names both cells, the edges and the number of other pairs with the same profiles. Cells whose height is not the row's or whose width is not a whole number of sites are left out of ``abutment`` and named in a note of the summary (seven double-height cells of hd and four of hdll). So are macros without SIZE, which ``lef`` reports as findings. When ``lef`` is not among the checks run, the summary names every LEF macro that has no GDS structure, since no other check looks at it.
 
 Planted cases and faults
 ------------------------
@@ -129,12 +129,24 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``lef_size_one_grid_step_off``, ``lef_size_one_row_too_tall``
      - SIZE 1.925 and a height of 4.075
      - ``grid`` and ``lef``
-   * - ``macro_without_layout_is_a_finding``
+   * - ``macro_without_layout_is_a_finding``, ``macro_without_layout_is_named_when_lef_does_not_run``
      - a LEF macro with no GDS structure
-     - ``lef``
+     - ``lef``, and a note that names the macro when ``lef`` does not run
+   * - ``pin_without_labelled_metal_is_a_finding_of_lef``
+     - LEF pin A of ``aon33__inv_1`` renamed B, so that no GDS met1 carries its label
+     - ``lef`` only
+   * - ``nwell_gap_between_the_width_and_spacing_values_is_found``
+     - nwell of ``aon33__buf_2`` held back 1.765 um from its left edge, so that a neighbour's 0.265 um overhang leaves a 1.5 um gap, between nwell.1 (1.01) and nwell.8 (2.4)
+     - nwell spacing 1.5 in every side pair, which a halo from the smaller limit would not reach
+   * - ``lef_value_that_is_not_a_whole_nanometre_is_found``
+     - a pin rectangle edge at 0.5755 um
+     - ``grid``
+   * - ``macro_without_size_is_named_by_abutment``
+     - SIZE removed from ``aon33__inv_1``
+     - a note of ``abutment`` that names the cell, and ``lef``
    * - ``crates/perimetercheck/tests/readers.rs``
-     - missing, garbled and cut GDS, missing and garbled LEF, a statement that is neither parsed nor stripped, PROPERTY outside a macro, missing and garbled descriptions, an unknown key, rule, rule kind or LEF layer
-     - the run fails with the file and, where there is one, the line
+     - missing, garbled and cut GDS, a GDS with an empty library record or in 0.1 nm units, missing and garbled LEF, a character that cannot start a LEF word, a statement that is neither parsed nor stripped, PROPERTY outside a macro, missing and garbled descriptions, an unknown key, rule, rule kind or LEF layer
+     - the run fails with a sentence that names the file, the line where there is one, and the fault
 
 ``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and ``report.rs`` loads the report database in KLayout.
 

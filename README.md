@@ -18,12 +18,18 @@ On a fresh machine of the project's kind, these two commands do all set-up:
 Both work with an empty HOME, because the Makefile then takes the rustup toolchains that stand beside
 the installed cargo. `make lef-update` copies rebuilt abstracts into `lef/` after a change that moves
 them, and `make library-update` does the same for the Liberty in `lib/` and the Verilog models in
-`verilog/`. CI runs `.ci/run`, which prints `signoff/pending`, runs the test command above with an empty
-HOME and closes on one count of the Rust and script tests.
+`verilog/`. CI runs `.ci/run`, which prints `signoff/pending` and runs the test command above with an
+empty HOME, which it removes afterwards.
+
+The first `make` downloads and compiles the Rust crates, and cargo runs with `--quiet`, so nothing
+follows the first `cargo run` line for a minute or more. Only the aon33 audit
+must be clean, and it exits 1 on a finding, which stops `make`. The hd and hdll audits run with
+`--report-only`, so they end in `FINDINGS` and still exit 0. `make test` keeps its output in
+`build/test.log` and closes on one line `tests: N passed, M failed` that adds up the Rust and script tests.
 
 ## Tools
 
-The project needs the machine's `signoff` command, with Magic, Netgen, KLayout and ngspice, the
+The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, ngspice and Icarus Verilog, the
 SKY130 kit under `PDK_ROOT`, and a Rust toolchain. `signoff` is the project's sign-off. Only its last
 line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason.
@@ -46,7 +52,7 @@ line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | `benches/` | ngspice benches that `signoff` runs, such as the tap cell's stand-in for logic |
 | `signoff/` | sign-off configuration, limits and the pending list |
 | `tests/` | script tests (`tests/scripts.sh`), the planted inputs of every test (`tests/cases/`) and the builds of the planted faults (`tests/faults/`) |
-| `studies/` | ngspice decks of the design studies and their runner, the kit comparison, and the timing and report of the QA audit (`studies/qa/`) |
+| `studies/` | ngspice decks of the design studies and their runner, the header pre-study and switch leakage (`studies/header/`), the kit comparison and session trials of the characteriser (`studies/characterise/`), and the timing and report of the QA audit (`studies/qa/`) |
 | `reports/` | short reports written from study runs |
 | `tools/` | set-up script and the CI test count |
 | `.ci/` | the CI script |
@@ -61,3 +67,37 @@ line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | `aon33__tap_1` | n-tap to VPWR, p-tap to VGND | 1.44 x 4.07 | |
 
 All gates are 0.5 um long.
+
+## Using the views
+
+OpenROAD must read the technology LEF first, then the site LEF `lef/aon33_site.lef`, then the cell LEF.
+A cell read before the site is left without one, with `[WARNING ODB-0186] macro aon33__inv_1 references
+unknown site aon33_site`. A site LEF read before the technology LEF makes OpenROAD discard the
+technology LEF (`ODB-0292`).
+
+The technology LEF is the kit's hd one,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`. Its met1 and met2
+tracks are not aon33's, and `initialize_floorplan -site aon33_site` makes no tracks, so met1 and met2
+must be given aon33's own with `make_tracks`. The other layers take the technology LEF's pitch with
+`make_tracks li1`, `make_tracks met3` and so on. A bare `make_tracks` adds the hd tracks to met1 and met2.
+
+| layer | direction | aon33 pitch / offset, um | technology LEF pitch / offset, um |
+|---|---|---|---|
+| met1 | horizontal | 0.37 / 0.185 | 0.34 / 0.17 |
+| met2 | vertical | 0.48 / 0.24 | 0.46 / 0.23 |
+
+```tcl
+make_tracks met1 -x_offset 0.185 -x_pitch 0.37 -y_offset 0.185 -y_pitch 0.37
+make_tracks met2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.24 -y_pitch 0.48
+```
+
+Yosys cannot map to aon33. ABC's `read_lib` takes a Liberty only with at least three cell classes (the
+cells of one logic function form a class). aon33 has two, the inverter and the buffer, because the tap
+cell has no function. `abc -liberty` therefore stops with `Library with only 2 cell classes cannot be
+used.` and `ERROR: ABC script did not complete successfully`, and `dfflibmap` has no flip-flop to map
+to. Netlists are written structurally from aon33 instances for now, and Yosys, OpenSTA and OpenROAD read
+them with the Liberty.
+
+The Verilog models carry `` `timescale 1ns / 1ps `` and the typical corner's delays in `specify` blocks
+(0.208 ns from A to Y rising in `verilog/aon33__inv_1.v`). Icarus Verilog applies them only when compiled with
+`-gspecify`. Without the flag, outputs follow their inputs with no delay.
