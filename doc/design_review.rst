@@ -343,7 +343,7 @@ A later review ran the QA kit on damaged copies and bad inputs, probed the produ
      - Each figure names its deck and command, or says that it is a figure of the plan or its review. ``studies/header/staged_prestudy.sp`` and ``studies/header/switch_leakage.sp`` reproduce the pre-study and leakage figures, and ``studies/characterise/session_trials.sh`` reruns the speed trials, whose times did not reproduce. The switch leakage at ss is 13.1 pA with the project's gmin of 1e-15 S, and the review's 70 pA is the same deck at ngspice's default. The largest load is about 30 pins in both files.
      - The runs named beside each figure.
    * - S6
-     - Every ``.ci/run`` left its temporary HOME of about 100 MB in ``/tmp``. ``studies/qa/audit_time.sh`` with an absolute ``OUT`` gave the deck the path ``$PWD//tmp/...``, and the deck failed.
+     - Every ``.ci/run`` left its temporary HOME (97 MB of crates in the review's run) in ``/tmp``. ``studies/qa/audit_time.sh`` with an absolute ``OUT`` gave the deck the path ``$PWD//tmp/...``, and the deck failed.
      - low
      - ``.ci/run`` removes that HOME on exit. ``audit_time.sh`` makes ``OUT`` absolute once and hands it to the deck as it is.
      - ``qa_time_absolute_out``, which runs the script with an absolute ``OUT`` and a stand-in for KLayout that fails unless the layout exists. The removal of the HOME has no test, and a run of ``.ci/run`` leaves no ``home.*`` folder.
