@@ -192,7 +192,7 @@ by up to 4.8 ps, past the 2 ps that ``signoff`` arcs allows at small values. Nei
 of that first trial and of the chain session are not in the repository. The script
 ``studies/characterise/session_trials.sh`` makes the three changes to the session that ``make library``
 leaves in ``build/characterise`` and runs the four sessions one after another on one thread. It was run
-twice with ``bash studies/characterise/session_trials.sh`` at commit a6521eb, on an eight-core machine
+twice with ``bash studies/characterise/session_trials.sh`` on the session deck that commit a6521eb writes, on an eight-core machine
 that other work was also using.
 
 .. list-table::

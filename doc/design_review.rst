@@ -330,7 +330,7 @@ A later review ran the QA kit on damaged copies and bad inputs, probed the produ
    * - S3
      - A character that lef21 cannot lex gave ``lef21 cannot parse the statement at "" ()`` with no line, and GDS errors printed Rust debug text such as ``RecordDecode(BgnLib, NoData, 0)``.
      - low
-     - The LEF reader matches lef21's error variants and gives the line and the character. One GDS opener in the geometry core, used by both crates, turns each gds21 error into a sentence that names the file and the fault.
+     - The LEF reader matches lef21's error variants and gives the line and the character. One GDS opener in the geometry core, used by both crates, turns each gds21 error into a sentence that names the file and the fault, and holds both readers to the 1 nm database unit.
      - ``character_that_lef_cannot_lex_fails_with_its_line``, ``garbled_gds_fails_with_a_sentence``, ``cut_gds_fails`` (cut halfway and after the header) and ``gds_with_an_empty_library_record_fails_with_a_sentence``.
    * - S4
      - With Icarus and a 1ns/1ps testbench, Y of ``aon33__inv_1`` followed A with no delay. The review put this down to a missing ``timescale``, but every model has carried `` `timescale 1ns / 1ps `` since the characteriser first wrote them. Icarus ignores ``specify`` paths unless it is run with ``-gspecify``, in a testbench of any time unit.

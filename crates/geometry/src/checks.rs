@@ -9,10 +9,6 @@ use std::path::Path;
 /// label purposes are passed over. Any other layer or element fails, so that nothing is dropped unread.
 pub fn read_gds(path: &Path) -> Result<Vec<(String, Vec<(Layer, Rect)>)>, String> {
     let library = crate::gds::open(path)?;
-    let scale = library.units.db_unit() / 1e-9;
-    if (scale - 1.0).abs() > 1e-9 {
-        return Err(format!("{}: database unit is not 1 nm", path.display()));
-    }
     let pins: Vec<(i16, i16)> = ALL.iter().filter_map(|layer| layer.pin()).chain([PWELL_PIN]).collect();
     let labels: Vec<(i16, i16)> = ALL.iter().filter_map(|layer| layer.label()).chain([PWELL_LABEL]).collect();
     let mut structures = Vec::new();

@@ -68,10 +68,15 @@ pub fn write(path: &Path, cells: &[Cell]) -> Result<(), String> {
     library(name, cells).save(path).map_err(|error| format!("{}: cannot write GDS: {}", path.display(), explain(&error)))
 }
 
-
-/// The library in `path`. A file that gds21 cannot read fails with a sentence that names the file and the fault.
+/// The library in `path`, whose database unit must be 1 nm. A file that gds21 cannot read fails with a sentence
+/// that names the file and the fault.
 pub fn open(path: &Path) -> Result<GdsLibrary, String> {
-    GdsLibrary::open(path).map_err(|error| format!("{}: cannot read GDS: {}", path.display(), explain(&error)))
+    let library = GdsLibrary::open(path).map_err(|error| format!("{}: cannot read GDS: {}", path.display(), explain(&error)))?;
+    let unit = library.units.db_unit();
+    if (unit / 1e-9 - 1.0).abs() > 1e-9 {
+        return Err(format!("{}: the database unit is {unit:e} m, and the readers take 1 nm (1e-9 m) only", path.display()));
+    }
+    Ok(library)
 }
 
 /// The first word of a value's debug text, in capitals, as GDS names its records.

@@ -195,12 +195,13 @@ fn describe(file: &Path, error: &lef21::LefError) -> String {
             let line = state.split("line_num: ").nth(1).and_then(|rest| rest.split(|c: char| !c.is_ascii_digit()).next()).filter(|digits| !digits.is_empty());
             let token = state.split("token: \"").nth(1).and_then(|rest| rest.split('"').next()).unwrap_or("");
             let kind = format!("{tp:?}");
+            let expected = kind.split("expected: ").nth(1).unwrap_or("another word").trim_end_matches([' ', '}']).to_lowercase();
             let reason = match kind.split([' ', '{']).next().unwrap_or("") {
                 "Unsupported" => "a statement that lef21 does not support".to_string(),
                 "InvalidKey" => "a keyword that is not allowed here".to_string(),
                 "InvalidValue" => "a value that is not allowed here".to_string(),
-                "InvalidToken" => format!("a word of the wrong kind, where {} was expected", kind.split("expected: ").nth(1).unwrap_or("another").trim_end_matches([' ', '}']).to_lowercase()),
-                "RequiredWord" => format!("a missing word, where {} was expected", kind.split("expected: ").nth(1).unwrap_or("another").trim_end_matches([' ', '}'])),
+                "InvalidToken" => format!("a word of the wrong kind, where {expected} was expected"),
+                "RequiredWord" => format!("a missing word, where {expected} was expected"),
                 _ => msg.clone().unwrap_or_else(|| "a statement out of place".into()),
             };
             match line {

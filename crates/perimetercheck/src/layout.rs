@@ -186,10 +186,6 @@ pub fn read(files: &[PathBuf], wanted: &dyn Fn(&str) -> bool) -> Result<BTreeMap
     let mut cells = BTreeMap::new();
     for file in files {
         let library = geometry::gds::open(file)?;
-        let scale = library.units.db_unit() / 1e-9;
-        if (scale - 1.0).abs() > 1e-9 {
-            return Err(format!("{}: the database unit is {:e} m, and the reader takes 1 nm (1e-9 m) only", file.display(), library.units.db_unit()));
-        }
         let reader = Reader { file, structures: library.structs.iter().map(|structure| (structure.name.as_str(), structure)).collect() };
         for structure in &library.structs {
             if !wanted(&structure.name) {

@@ -129,7 +129,7 @@ fn gds_in_tenths_of_a_nanometre_fails() {
     library.units = gds21::GdsUnits::new(1e-4, 1e-10);
     library.save(&case.path("cells.gds")).unwrap();
     let message = error(case.audit(&["grid"]));
-    assert!(message.contains("cells.gds: the database unit is 1e-10 m, and the reader takes 1 nm (1e-9 m) only"), "{message}");
+    assert!(message.contains("cells.gds: the database unit is 1e-10 m, and the readers take 1 nm (1e-9 m) only"), "{message}");
 }
 
 #[test]
