@@ -352,3 +352,29 @@ A later review ran the QA kit on damaged copies and bad inputs, probed the produ
      - low
      - The README's section on using the views gives the LEF order for OpenROAD, the tracks to make on the kit's hd technology LEF, the cause of Yosys's refusal (ABC takes a Liberty only with three or more cell classes, and aon33 has two), the Icarus flag, and the exit status of the hd and hdll audits. ``make test`` keeps its log in ``build/test.log`` and closes on the count of ``tools/count_tests.sh``.
      - Probes in OpenROAD, Yosys and Icarus on the project's machine, whose results the README gives. No CI test covers the README text. ``.ci/run`` shows the closing count.
+
+Tap spacing across rows and the context measurement
+---------------------------------------------------
+
+A measurement of every abutment arrangement of the three cells, made outside the kit, found that ``aon33__tap_1`` broke a relaxed rule on a layer that ``abutment`` did not measure. The plan's third review (findings 23 to 27) had already asked that the context measurement cover every rule layer and that the kit libraries be summarised. Findings 23, 24, 26 and 27 concern the sequential cells' constraint search and the staged switch, which are not built, and stand in the plan until those parts are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The n-tap of ``aon33__tap_1`` lay 0.15 um under its top edge and 0.15 um inside each side, so two tap cells in mirrored rows sharing VPWR, or side by side in one row, put their n-taps 0.300 um apart, below difftap.3 relaxed (0.325 um; 0.27 um minimum). ``abutment`` measured wells and implants only, so the audit of aon33 was clean.
+     - high
+     - The tap generator keeps the n-tap half of difftap.3, rounded up to the grid (0.165 um), from each side and from the top edge, so that its top is at 3.905 um, and two taps meet 0.33 um apart. ``abutment`` measures every layer that a single-layer width or spacing row of ``tech/rules.toml`` names. The tap's LEF was rebuilt (its li1 OBS starts 0.01 um lower); its Liberty and Verilog came out unchanged.
+     - ``taps_before_the_repair_are_found_side_by_side_and_in_mirrored_rows`` draws the old n-tap from the generator's cell and finds 0.300 in both arrangements. ``repaired_tap_is_clean_beside_and_above_itself`` and ``aon33_cells_have_no_finding``, and ``make audit``, which fails on any aon33 finding. ``signoff`` run with the repaired cell.
+   * - 25
+     - Context measurement over every offset floods the kit libraries. Poly ends lie 0.105 um from VGND in most hd cells, so across a shared rail two ends are 0.21 um apart, below poly.2 relaxed (0.255 um), in millions of placements (the review counted 4.94 million pair placements at VGND alone).
+     - high
+     - A summarised library keeps each cell's least clearance for every layer and edge, judges pairs from clearance sums and from the unshadowed reach of a partner's edge shapes, and gives one row for each cell edge, layer and rule, with its worst partner and the count. Bands (wells, implants and npc) stay located in every library, and aon33 keeps every located finding. ``reports/qa_audit.md`` gives the hd and hdll counts by layer and rule and the run time beside the KLayout deck, with the commit of the run.
+     - ``poly_ends_across_a_shared_rail_give_one_summarised_row``, ``summed_clearance_one_step_below_the_relaxed_spacing_is_a_row_and_at_it_is_not``, ``worst_partner_is_the_least_clearance_in_either_order`` and ``unshadowed_edge_shapes_are_judged_in_a_summarised_library``. The hd and hdll audits of ``make audit`` and the timing of ``studies/qa/audit_time.sh`` in ``reports/qa_audit.md``.
+

@@ -1,7 +1,7 @@
 perimetercheck
 ==============
 
-perimetercheck is the project's QA kit, a Rust library and command in ``crates/perimetercheck`` that audits a standard-cell library for the properties that decide yield and placement: grid and track alignment, LEF against GDS, well and implant continuity across abutment, redundant contacts and edges drawn below the intended rule value. It audits aon33, ``sky130_fd_sc_hd`` and ``sky130_fd_sc_hdll``. aon33 is drawn to pass it with no findings, and the findings on the kit libraries are reported.
+perimetercheck is the project's QA kit, a Rust library and command in ``crates/perimetercheck`` that audits a standard-cell library for the properties that decide yield and placement: grid and track alignment, LEF against GDS, well and implant continuity and the relaxed widths and spacings of every rule layer across abutment, redundant contacts and edges drawn below the intended rule value. It audits aon33, ``sky130_fd_sc_hd`` and ``sky130_fd_sc_hdll``. aon33 is drawn to pass it with no findings, and the findings on the kit libraries are reported.
 
 The checks ``grid``, ``lef`` and ``abutment`` are built. ``contacts``, ``minimum_edges`` and the agreement tests belong to release 1 and ``pin_access`` to release 3, and they stand in ``signoff/pending`` until they are built.
 
@@ -31,21 +31,25 @@ The aon33 audit runs without ``--report-only`` and so fails ``make`` on any find
 Library descriptions
 --------------------
 
-Each library is described in ``tech/libraries/NAME.toml``: the GDS and LEF files (``$PDK_ROOT`` and ``*`` allowed, each pattern must match a file), the rules table, the manufacturing grid, the GDS purpose of the cell boundary, the sites, the layers, and the abutment layers with the names of their width and spacing rules. The kit libraries are read where they lie under ``PDK_ROOT``.
+Each library is described in ``tech/libraries/NAME.toml``: how its abutment context is judged, the GDS and LEF files (``$PDK_ROOT`` and ``*`` allowed, each pattern must match a file), the rules table, the manufacturing grid, the GDS purpose of the cell boundary, the sites, the layers, and the abutment layers with the names of their width and spacing rules. The kit libraries are read where they lie under ``PDK_ROOT``.
 
 .. list-table::
    :header-rows: 1
 
    * - Key
      - Contents
+   * - ``context``
+     - ``located`` (aon33) or ``summarised`` (hd and hdll): how ``abutment`` judges the layers that are not bands, below
    * - ``site``
      - name, width and height. The first site is the row, and the SITE of each macro must be one of them.
    * - ``layer``
      - LEF layer name with its GDS drawing, pin and label purposes. ``metal`` marks the layers whose GDS shapes must lie under a pin or OBS. ``tracks_x`` (vertical tracks by their x) and ``tracks_y`` make a layer a pin layer.
    * - ``abutment``
-     - layer, GDS purposes, and the width and spacing rules of ``tech/rules.toml`` whose relaxed values are the limits
+     - layer, GDS purposes, and the width and spacing rules of ``tech/rules.toml`` whose relaxed values are the limits. A cut layer names its exact-size rule as its width. ``bands = true`` marks a layer drawn in bands that merge across abutment (nwell, hvi, hvntm, nsdm, psdm and npc), which every library measures in located pairs.
 
 aon33's signal pins are vertical met1 bars on met2 tracks, so its met1 ``tracks_x`` are the met2 tracks (0.24 um from the edge, 0.48 um pitch). hd and hdll take the tracks of the sky130hd platform of OpenROAD-flow-scripts (li1 0.23/0.46 by 0.17/0.34, met1 0.17/0.34). hdll has no technology LEF of its own and shares the ``unithd`` site, so it uses the same tracks. nwell spacing is nwell.8 (2.4 um relaxed, Magic's thick-oxide rule) for aon33 and nwell.2a (1.525 um) for the kit libraries.
+
+Every layer that a single-layer width or spacing row of the rules table names is an abutment layer: nwell, hvi, hvntm, nsdm, psdm and npc as bands, and diff with tap (difftap.1 and difftap.3, diff and tap merged as the KLayout deck's ``difftap``), poly, licon1, li1, mcon, met1, via and met2. aon33 adds its thick-oxide diffusion alone (difftap.14 and difftap.15a, 0.35 and 0.36 um relaxed). Metals include their pin purpose.
 
 Reading
 -------
@@ -67,7 +71,7 @@ Checks
    * - ``lef``
      - ORIGIN other than (0, 0), no SIZE, no boundary or a boundary unequal to SIZE, a macro without a GDS structure. A LEF pin rectangle not wholly inside the GDS shapes of its layer that carry a label of its name. GDS metal that no LEF pin or OBS of its layer covers.
    * - ``abutment``
-     - A jog shorter than the relaxed spacing, or a width or spacing below the relaxed value, in the merged nwell, hvi, hvntm, nsdm or psdm of abutting cells, that no cell shows alone.
+     - A jog shorter than the relaxed spacing, or a width or spacing below the relaxed value, on any abutment layer of abutting cells, that no cell shows alone. In a summarised library the layers that are not bands give one row for each cell edge, layer and rule instead.
 
 Abutment
 --------
@@ -81,6 +85,20 @@ Each cell gives, for each abutment layer, a profile of its left and of its right
 A measurement is a jog (an edge between a convex and a concave corner), or a pair of facing edges across the inside (width) or the outside (spacing), corner to corner where their projections do not overlap. Edges on the side of a clipping window take no part. A measurement of the merged geometry is a finding only if no part alone, and for narrow cells no pair, shows the same kind and value on pieces of the same edges, because merging shortens edges without changing what a cell draws by itself. Each pair is measured only where both cells reach: within the row height for left-right pairs and narrow cells, and within the x extent that both cells share for mirrored rows, whose findings count only in the central site of the column. Geometry past the end of a cell, such as a well overhang, is left to the neighbours of its own row, which cover it, so it gives no finding.
 
 The JSON row names the first cell of the pair and the location in its coordinates, and the message names both cells, the edges and the number of other pairs with the same profiles. Cells whose height is not the row's or whose width is not a whole number of sites are left out of ``abutment`` and named in a note of the summary (seven double-height cells of hd and four of hdll). So are macros without SIZE, which ``lef`` reports as findings. When ``lef`` is not among the checks run, the summary names every LEF macro that has no GDS structure, since no other check looks at it.
+
+Located and summarised context
+------------------------------
+
+A located library (aon33) puts every shape of every abutment layer into the profiles above, and keeps every finding with its place. Over every offset of whole sites the kit libraries would give millions of such findings: hd has poly ends 0.105 um from VGND in most of its cells, so two ends meet 0.21 um apart across the shared rail, below poly.2 relaxed (0.255 um), at every column where both have one (design review finding 25). A summarised library (hd and hdll) therefore measures its bands as a located library does, and splits each other layer at each cell edge:
+
+* the shapes that reach the edge, such as rails and the contacts on them, form the profiles. Those of one cell, mirrored across the shared edge, lose every line across the edge on which the partner's own edge shapes touch it, because the partner's shapes shadow them there. What is left is judged by how far it reaches towards the partner, less the partner's least clearance, and by how near along the edge it comes to the partner's edge shapes.
+* the other shapes give the cell its least clearance to the edge. Two cell edges that can meet (any side with any side, a top with a top and a bottom with a bottom in the mirrored row) are judged from the sum of their clearances, which is the least spacing that they can make.
+
+Each cell edge below the relaxed spacing on a layer gives one row, with the worst value, its partner, and the number of partner edges (sums) or of arrangements of partner edge shapes (reach) below the limit. The row's box is the nearest shape, or the edge where only edge shapes take part. The sum is a bound: it counts a pair whose nearest shapes do not face each other along the edge as meeting. The reach of a partner's edge shapes is measured from the nearest shape anywhere along the cell's edge, not only in the column where they meet, and the cell's own edge shapes count against them only where they touch the edge. A value of 0 um in a row means that a partner's unshadowed edge shapes meet the cell's own along the edge, and the step that the merged shape makes there is not measured in a summarised library. A narrow cell is not measured between two neighbours on these layers, because one site (0.46 um in hd and hdll) is wider than every spacing of a layer that is not a band.
+
+The rules that join two layers (poly.4, poly.5, poly.6, licon.5b, licon.9, licon.11, licon.14, licon.4, difftap.9, difftap.11, difftap.15b, difftap.20 and hvi.5) are not measured across abutment in any library. ``poly_to_diffusion_across_abutment`` holds a case of it as a listed miss. ``signoff`` drc judges each cell alone, so the routed block is the first run that sees these rules between neighbours.
+
+The per-cell profiles are built by a worker a cell, the pairs of each layer by a worker a layer and group, and the three checks run side by side, on as many threads as the cores that the process may use. Results come out in a fixed order, so the report does not depend on the number of cores.
 
 Planted cases and faults
 ------------------------
@@ -144,11 +162,65 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``macro_without_size_is_named_by_abutment``
      - SIZE removed from ``aon33__inv_1``
      - a note of ``abutment`` that names the cell, and ``lef``
+   * - ``taps_before_the_repair_are_found_side_by_side_and_in_mirrored_rows``
+     - ``aon33__tap_1`` with its n-tap where it was before the repair, 0.15 um inside each side and under the top edge
+     - diff spacing 0.300 (difftap.3, 0.325) beside a tap cell and in the mirrored row, and nothing else
+   * - ``repaired_tap_is_clean_beside_and_above_itself``
+     - none
+     - no finding
+   * - ``li1_pair_one_step_below_the_relaxed_spacing_is_found_in_both_orders``, ``li1_pair_at_the_relaxed_spacing_passes_in_both_orders``
+     - li1 touching the right edge of one cell facing li1 0.200 and 0.205 um from the left edge of the other, with the two cells in either order
+     - li1 spacing 0.200 (li.3, 0.205) in the coordinates of each cell; none at 0.205
+   * - ``unshadowed_edge_shapes_are_judged_in_a_summarised_library``
+     - the same pairs in a summarised library
+     - one row for the cell whose li1 clears its edge, 0.200 from the other's edge shape; none at 0.205; none for the edge shape against itself, which shadows it
+   * - ``poly_ends_across_a_shared_rail_give_one_summarised_row``
+     - poly ends 0.105 um above VGND in every site of a four-site cell
+     - located, a finding for each pair of column profiles; summarised, one row of 0.21 (poly.2, 0.255) with one partner edge
+   * - ``summed_clearance_one_step_below_the_relaxed_spacing_is_a_row_and_at_it_is_not``
+     - the poly ends 0.125 and 0.130 um above VGND
+     - a row of 0.25; none at 0.26
+   * - ``worst_partner_is_the_least_clearance_in_either_order``
+     - two cells with poly ends 0.105 and 0.110 um above VGND, in either order
+     - each row names the cell at 0.105 as the worst partner
+   * - ``edge_shapes_that_meet_along_the_edge_one_step_below_the_relaxed_spacing_are_found``
+     - li1 touching the right edge of one cell, and li1 touching the left edge of the other from 0.200 and 0.205 um above it, in either order
+     - located and summarised, li1 at 0.200; none at 0.205
+   * - ``summarised_row_keeps_the_worst_of_its_sums_and_reaches``
+     - li1 0.1 um from a left edge, against its own flipped copy (sum 0.2), li1 touching a right edge (0.1) and li1 crossing a right edge by 0.05 um (0.05), in either order
+     - one row of 0.05 that names the crossing cell and gives the sum of 0.2
+   * - ``farthest_reaching_edge_shape_of_a_partner_sets_the_row``
+     - a partner with one li1 shape touching its edge and one crossing it by 0.05 um
+     - the row is taken from the crossing shape
+   * - ``least_clearance_is_the_nearest_shape_in_either_order``
+     - poly ends 0.105 and 0.150 um above VGND, drawn in either order
+     - one row of 0.21
+   * - ``summed_met1_clearance_at_the_relaxed_spacing_is_not_a_row``
+     - met1 0.085 and 0.080 um from the left edge, against its own flipped copy
+     - none at 0.17 (m1.2, 0.17); a row of 0.16
+   * - ``edge_shapes_that_the_partner_shadows_give_no_row``
+     - poly from the bottom and the top edge in every site, the same as drawn and flipped
+     - no row
+   * - ``rail_one_step_short_leaves_the_partner_rail_unshadowed``
+     - an li1 rail under VPWR that stops 5 nm short of its cell's right end, beside a full rail in the mirrored row
+     - a row of 0 um at the short rail's top edge, where the two rails meet along the edge
+   * - ``cut_rule_named_as_a_spacing_fails``
+     - the exact-size rule ct.1 named as the mcon spacing
+     - the run fails
+   * - ``workers_give_their_results_in_the_order_of_the_items``
+     - uneven work on 2,000 items
+     - results in the order of the items
+   * - ``bands_are_located_in_a_summarised_library``
+     - the psdm notch of 0.455 um in a summarised library
+     - the located psdm spacing of 0.455
+   * - ``context_that_is_neither_located_nor_summarised_fails``
+     - a context of ``sideways``, and none
+     - the run fails and names the fault
    * - ``crates/perimetercheck/tests/readers.rs``
      - missing, garbled and cut GDS, a GDS with an empty library record or in 0.1 nm units, missing and garbled LEF, a character that cannot start a LEF word, a statement that is neither parsed nor stripped, PROPERTY outside a macro, missing and garbled descriptions, an unknown key, rule, rule kind or LEF layer
      - the run fails with a sentence that names the file, the line where there is one, and the fault
 
-``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and ``report.rs`` loads the report database in KLayout.
+``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and the cut of shapes to a window against the boolean clip, and ``report.rs`` loads the report database in KLayout. The context cases are in ``crates/perimetercheck/tests/context.rs``.
 
 .. list-table::
    :header-rows: 1
@@ -184,13 +256,15 @@ These cases stay in the tests and pass while the kit gets them wrong. Each test 
      - Miss
    * - ``hvntm_gap_over_two_narrow_cells``
      - Two one-site cells without hvntm side by side leave a 0.43 um hvntm gap between their neighbours. The kit measures pairs and a narrow cell between two neighbours, never four cells in a row.
+   * - ``poly_to_diffusion_across_abutment``
+     - Poly 0.04 um from the right edge of one cell faces diffusion 0.04 um from the left edge of the next, 0.08 um apart, below poly.4 (0.075 minimum, 0.09 relaxed). ``abutment`` measures each layer against itself, and no rule that joins two layers.
 
 A cell in the mirrored row is measured against one cell below at a time, so a gap that needs the two cells below and one above together is not measured either. No case of it is drawn yet.
 
 Results
 -------
 
-``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc``, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, pwell pins, which the kit's GDS draws only as small pin squares, and merged psdm widths of 0.380 to 0.458 um, almost all at the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not.
+``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, the ``abutment`` findings of hd and hdll by layer and rule with the ten cells that hold the most, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc`` with their ratio, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, pwell pins, which the kit's GDS draws only as small pin squares, and merged psdm widths of 0.380 to 0.458 um, almost all at the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not.
 
 Agreement
 ---------

@@ -47,7 +47,7 @@ MACRO aon33__tap_1
             RECT 0 -0.24 1.44 0.24 ; 
             RECT 0 3.83 1.44 4.31 ; 
             RECT 0.535 0 0.905 0.82 ; 
-            RECT 0.445 3.535 0.99 4.07 ; 
+            RECT 0.445 3.525 0.99 4.07 ; 
     END 
 END aon33__tap_1 
 END LIBRARY 

@@ -61,6 +61,7 @@ qa=$cases/qa
 check qa_report_missing_audit fail "audit_report: $qa/absent/aon33.json" python3 studies/qa/audit_report.py --build $qa/absent --out "$work/qa_audit.md"
 check qa_report_garbled_audit fail "audit_report: $qa/garbled/sky130_fd_sc_hd.json: no findings" python3 studies/qa/audit_report.py --build $qa/garbled --out "$work/qa_audit.md"
 check qa_report_garbled_timing fail "audit_report: $qa/garbled_timing/time/audit_time.txt:3: unreadable timing row" python3 studies/qa/audit_report.py --build $qa/garbled_timing --out "$work/qa_audit.md"
+check qa_report_abutment_without_rule fail "audit_report: sky130_fd_sc_hd: abutment finding without a rule: poly ends too close" python3 studies/qa/audit_report.py --build $qa/abutment_without_rule --out "$work/qa_audit.md"
 check qa_time_failing_audit fail '^audit_time: false failed' env OUT="$work/time" AUDIT=false bash studies/qa/audit_time.sh
 check qa_time_absolute_out pass '^sky130A_mr\.drc ' env OUT="$work/time_absolute" AUDIT=true PATH="$PWD/$qa/deck_stub:$PATH" bash studies/qa/audit_time.sh
 

@@ -70,9 +70,31 @@ def timing(path):
     return rows
 
 
+def abutment_rows(audit, library):
+    """abutment findings by layer, rule, measure and kind."""
+    rows = collections.Counter()
+    for finding in audit["findings"]:
+        if finding["check"] != "abutment":
+            continue
+        match = re.match(r"(merged|summed) \S+ (\w+) of \S+ um below (\S+) relaxed", finding["message"])
+        if not match:
+            raise ReportError(f"{library}: abutment finding without a rule: {finding['message']}")
+        how = "located pair" if match.group(1) == "merged" else "summarised row"
+        rows[(finding["layer"], match.group(3), match.group(2), how)] += 1
+    return rows
+
+
+def ratio(numerator, denominator):
+    try:
+        return f"{float(numerator) / float(denominator):.1f}"
+    except (ValueError, ZeroDivisionError):
+        raise ReportError(f"wall times {numerator} and {denominator} give no ratio")
+
+
 def report(build):
     audits = {short: load(build / f"{library}.json") for library, short in LIBRARIES}
     times = timing(build / "time/audit_time.txt")
+    abutment = {short: abutment_rows(audits[short], library) for library, short in LIBRARIES[1:]}
     commit = git("rev-parse", "--short", "HEAD")
     dirty = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines() if not line.endswith("reports/qa_audit.md")]
     if dirty:
@@ -107,6 +129,26 @@ def report(build):
         if rest:
             lines.append(f"| {rest} | {len(kinds) - 12} other kinds |")
 
+    for library, short in LIBRARIES[1:]:
+        rows = abutment[short]
+        cells = collections.Counter(finding["cell"] for finding in audits[short]["findings"] if finding["check"] == "abutment")
+        lines += [
+            "",
+            f"## abutment of {library} by layer and rule",
+            "",
+            "Band layers (wells, implants and npc) are measured in located pairs, each finding with the count of pairs that "
+            "share its profiles. The other rule layers are summarised: one row for each cell edge, layer and rule, from the "
+            "sum of the two cells' least clearances and from the reach of a partner's unshadowed edge shapes.",
+            "",
+            "| layer | rule | measure | kind | findings |",
+            "|---|---|---|---|---|",
+        ]
+        for (layer, rule, measure, how), count in sorted(rows.items()):
+            lines.append(f"| {layer} | {rule} | {measure} | {how} | {count} |")
+        lines += ["", "| cell | abutment findings |", "|---|---|"]
+        for cell, count in sorted(cells.items(), key=lambda item: (-item[1], item[0]))[:10]:
+            lines.append(f"| {cell} | {count} |")
+
     audit_row, deck_row = times["perimetercheck"], times["sky130A_mr.drc"]
     lines += [
         "",
@@ -115,12 +157,15 @@ def report(build):
         "Both tools ran one after the other in one run of `studies/qa/audit_time.sh`, pinned to two cores. The deck ran "
         "with `feol`, `beol` and `offgrid` on and two threads, on a wrapper cell that places every hd cell once, 5 um apart. "
         "The two do different work: the deck judges the kit's rules inside each cell, and perimetercheck judges tracks, "
-        "abstracts and abutment between cells.",
+        "abstracts and abutment between cells. perimetercheck runs a worker a cell and a worker a rule layer on the cores it is given.",
         "",
         "| tool | wall, s | user, s | peak memory, MB | findings |",
         "|---|---|---|---|---|",
         f"| perimetercheck | {audit_row[0]} | {audit_row[1]} | {int(audit_row[2]) / 1000:.0f} | {audit_row[3]} |",
         f"| sky130A_mr.drc | {deck_row[0]} | {deck_row[1]} | {int(deck_row[2]) / 1000:.0f} | {deck_row[3]} |",
+        "",
+        f"The deck's wall time over the audit's is {ratio(deck_row[0], audit_row[0])}. The goal is at least 10 on two cores, "
+        "a benchmark figure of this run and not a test.",
         "",
     ]
     return "\n".join(lines)

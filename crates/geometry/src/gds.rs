@@ -71,7 +71,9 @@ pub fn write(path: &Path, cells: &[Cell]) -> Result<(), String> {
 /// The library in `path`, whose database unit must be 1 nm. A file that gds21 cannot read fails with a sentence
 /// that names the file and the fault.
 pub fn open(path: &Path) -> Result<GdsLibrary, String> {
-    let library = GdsLibrary::open(path).map_err(|error| format!("{}: cannot read GDS: {}", path.display(), explain(&error)))?;
+    // read whole, since the reader of a file makes a system call for each few bytes
+    let bytes = std::fs::read(path).map_err(|error| format!("{}: cannot read GDS: {error}", path.display()))?;
+    let library = GdsLibrary::from_bytes(&bytes).map_err(|error| format!("{}: cannot read GDS: {}", path.display(), explain(&error)))?;
     let unit = library.units.db_unit();
     if (unit / 1e-9 - 1.0).abs() > 1e-9 {
         return Err(format!("{}: the database unit is {unit:e} m, and the readers take 1 nm (1e-9 m) only", path.display()));

@@ -52,6 +52,9 @@ impl Layer {
 #[derive(Clone, Debug)]
 pub struct Abutment {
     pub layer: String,
+    /// Drawn in bands that merge across abutment, such as wells and implants, so that every library measures
+    /// the layer's profiles in pairs.
+    pub bands: bool,
     pub purposes: Vec<Purpose>,
     pub width_rule: String,
     pub width: i64,
@@ -59,10 +62,21 @@ pub struct Abutment {
     pub spacing: i64,
 }
 
+/// How the abutment check judges the shapes that do not reach a cell edge.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Context {
+    /// Every pair of edge profiles merged and measured, and each finding located.
+    Located,
+    /// Shapes that reach an edge merged and measured in pairs; the others judged from the sum of the two
+    /// cells' least clearances, one row for each cell edge.
+    Summarised,
+}
+
 #[derive(Clone, Debug)]
 pub struct Description {
     pub path: PathBuf,
     pub name: String,
+    pub context: Context,
     pub gds: Vec<PathBuf>,
     pub lef: Vec<PathBuf>,
     pub grid: i64,
@@ -103,6 +117,7 @@ impl Description {
 #[serde(deny_unknown_fields)]
 struct File {
     name: String,
+    context: String,
     gds: Vec<String>,
     lef: Vec<String>,
     rules: String,
@@ -148,6 +163,8 @@ struct LayerRow {
 #[serde(deny_unknown_fields)]
 struct AbutmentRow {
     layer: String,
+    #[serde(default)]
+    bands: bool,
     purposes: Vec<[i16; 2]>,
     width: String,
     spacing: String,
@@ -210,7 +227,8 @@ impl Description {
                 .iter()
                 .find(|rule| rule.name == name && rule.layers.len() == 1 && rule.layers[0].name() == layer)
                 .ok_or_else(|| fail(format!("{} has no rule {name} on {layer}", rules_path.display())))?;
-            if rule.kind != kind {
+            // a cut of exact size has no width row, and its exact value stands as the width
+            if rule.kind != kind && !(kind == Kind::Width && rule.kind == Kind::Exact) {
                 return Err(fail(format!("rule {name} is a {:?} rule, not a {kind:?} rule", rule.kind)));
             }
             Ok(rule.relaxed)
@@ -219,6 +237,7 @@ impl Description {
         for row in &file.abutment {
             abutment.push(Abutment {
                 layer: row.layer.clone(),
+                bands: row.bands,
                 purposes: row.purposes.iter().map(purpose).collect(),
                 width_rule: row.width.clone(),
                 width: relaxed(&row.width, Kind::Width, &row.layer)?,
@@ -242,9 +261,15 @@ impl Description {
             }
             Ok(found)
         };
+        let context = match file.context.as_str() {
+            "located" => Context::Located,
+            "summarised" => Context::Summarised,
+            other => return Err(fail(format!("context {other} is neither located nor summarised"))),
+        };
         Ok(Description {
             path: path.to_path_buf(),
             name: file.name,
+            context,
             gds: files(&file.gds, "GDS")?,
             lef: files(&file.lef, "LEF")?,
             grid,

@@ -43,6 +43,31 @@ impl Library {
     }
 }
 
+/// `work` on every item, one worker thread for each core that the process may use, with the results in the
+/// order of the items.
+pub fn parallel<T: Sync, R: Send>(items: &[T], work: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let workers = std::thread::available_parallelism().map_or(1, |count| count.get()).min(items.len().max(1));
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let mut results: Vec<(usize, R)> = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..workers)
+            .map(|_| {
+                scope.spawn(|| {
+                    let mut done = Vec::new();
+                    loop {
+                        let index = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+                        let Some(item) = items.get(index) else { break };
+                        done.push((index, work(item)));
+                    }
+                    done
+                })
+            })
+            .collect();
+        handles.into_iter().flat_map(|handle| handle.join().unwrap_or_else(|panic| std::panic::resume_unwind(panic))).collect()
+    });
+    results.sort_by_key(|(index, _)| *index);
+    results.into_iter().map(|(_, result)| result).collect()
+}
+
 /// Runs `checks` on the library that `description` names.
 pub fn audit(description: &Path, root: &Path, scratch: &Path, checks: &[String]) -> Result<Audit, String> {
     for check in checks {
@@ -61,17 +86,19 @@ pub fn audit(description: &Path, root: &Path, scratch: &Path, checks: &[String])
             notes.push(format!("{count} LEF macros have no GDS structure and were not checked, because lef did not run: {}", library.unlaid.join(" ")));
         }
     }
-    for check in checks {
+    // the checks side by side, their results in the order asked
+    let results = parallel(checks, |check| -> Result<(Vec<Finding>, Option<String>), String> {
         match check.as_str() {
-            "grid" => findings.extend(checks::grid::run(&library)?),
-            "lef" => findings.extend(checks::lef::run(&library)?),
-            "abutment" => {
-                let (found, note) = checks::abutment::run(&library)?;
-                findings.extend(found);
-                notes.push(note);
-            }
+            "grid" => Ok((checks::grid::run(&library)?, None)),
+            "lef" => Ok((checks::lef::run(&library)?, None)),
+            "abutment" => checks::abutment::run(&library).map(|(found, note)| (found, Some(note))),
             _ => unreachable!(),
         }
+    });
+    for result in results {
+        let (found, note) = result?;
+        findings.extend(found);
+        notes.extend(note);
     }
     Ok(Audit {
         library: library.description.name.clone(),

@@ -1,5 +1,3 @@
-//! Polygons in nanometres, with booleans from i_overlay and the edge measurements of the checks.
-
 use i_overlay::core::fill_rule::FillRule;
 use i_overlay::core::overlay::Overlay;
 use i_overlay::core::overlay_rule::OverlayRule;
@@ -210,6 +208,38 @@ pub fn clip(polygons: &[Vec<Point>], window: Box) -> Vec<Shape> {
     let subject: Vec<Vec<IntPoint<i32>>> = polygons.iter().map(|polygon| to_overlay(polygon)).collect();
     let window = vec![to_overlay(&window.contour())];
     from_overlay(Overlay::from_subj_and_clip(&subject, &window).overlay(OverlayRule::Intersect, FillRule::NonZero))
+}
+
+/// Separate shapes, as `merge` gives them, cut to `window`. A shape wholly inside is kept, one wholly outside
+/// dropped, and a rectangle cut as a box, so that only the other shapes that cross the window's sides need a
+/// boolean.
+pub fn cut(shapes: &[Shape], window: Box) -> Vec<Shape> {
+    let mut found = Vec::new();
+    let mut crossing = Vec::new();
+    for shape in shapes {
+        let bounds = shape.bounds();
+        if bounds.right <= window.left || bounds.left >= window.right || bounds.top <= window.bottom || bounds.bottom >= window.top {
+            continue;
+        }
+        let rectangle = shape.contours.len() == 1 && shape.contours[0].len() == 4 && shape.contours[0].iter().all(|&(x, y)| (x == bounds.left || x == bounds.right) && (y == bounds.bottom || y == bounds.top));
+        if window.left <= bounds.left && bounds.right <= window.right && window.bottom <= bounds.bottom && bounds.top <= window.top {
+            found.push(shape.clone());
+        } else if rectangle {
+            let inside = Box::new(bounds.left.max(window.left), bounds.bottom.max(window.bottom), bounds.right.min(window.right), bounds.top.min(window.top));
+            found.push(Shape { contours: vec![inside.contour()] });
+        } else {
+            crossing.extend(shape.contours.iter().cloned());
+        }
+    }
+    if !crossing.is_empty() {
+        found.extend(clip(&crossing, window));
+    }
+    found
+}
+
+/// Shapes through a map of the plane, as `mapped` turns their contours.
+pub fn mapped_shapes(shapes: &[Shape], map: &dyn Fn(Point) -> Point) -> Vec<Shape> {
+    shapes.iter().map(|shape| Shape { contours: mapped(&shape.contours, map) }).collect()
 }
 
 /// Parts of the union of `subject` outside the union of `cover`.

@@ -66,3 +66,32 @@ fn either_orientation_fills() {
     assert_eq!(shapes.len(), 1);
     assert_eq!(shapes[0].area(), 1_500_000);
 }
+
+/// A rectangle wholly inside, one outside, one and an L-shape across the window's sides, and a ring with a hole
+/// across the left side.
+#[test]
+fn cut_to_a_window_covers_what_the_boolean_clip_covers() {
+    let window = Box::new(0, 0, 1000, 1000);
+    let shapes = merge(&[
+        Box::new(100, 100, 300, 300).contour(),
+        Box::new(2000, 0, 2500, 500).contour(),
+        Box::new(-200, 400, 600, 500).contour(),
+        vec![(700, -300), (900, -300), (900, 200), (1300, 200), (1300, 400), (700, 400)],
+        Box::new(-300, 600, 300, 700).contour(),
+        Box::new(-300, 850, 300, 950).contour(),
+        Box::new(-300, 600, -200, 950).contour(),
+        Box::new(200, 600, 300, 950).contour(),
+    ]);
+    assert!(shapes.iter().any(|shape| shape.contours.len() == 2), "the ring has a hole");
+    let cut = perimetercheck::polygon::cut(&shapes, window);
+    let contours: Vec<Vec<(i64, i64)>> = shapes.iter().flat_map(|shape| shape.contours.clone()).collect();
+    let clipped = clip(&contours, window);
+    let area = |shapes: &[Shape]| shapes.iter().map(Shape::area).sum::<i128>();
+    assert_eq!(area(&cut), area(&clipped));
+    assert_eq!(area(&cut), 200 * 200 + 600 * 100 + (200 * 200 + 300 * 200) + (300 * 350 - 200 * 150));
+    let union = merge(&cut.iter().flat_map(|shape| shape.contours.clone()).collect::<Vec<_>>());
+    assert_eq!(area(&union), area(&clipped));
+    // a shape that only touches the window gives nothing, not a shape of no area
+    assert!(perimetercheck::polygon::cut(&merge(&[Box::new(-500, 0, 0, 500).contour()]), window).is_empty());
+    assert!(perimetercheck::polygon::cut(&merge(&[Box::new(0, 1000, 500, 1500).contour()]), window).is_empty());
+}

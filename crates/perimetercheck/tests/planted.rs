@@ -1,8 +1,7 @@
 mod common;
 
-use common::{aon33, cell, listed_miss, messages, redrawn, Case};
-use geometry::cell::Class;
-use geometry::{Cell, Direction, Layer, Rect, Use};
+use common::{aon33, cell, listed_miss, messages, redrawn, spacer, Case};
+use geometry::{Cell, Layer, Rect};
 use perimetercheck::report::Finding;
 
 const ALL: [&str; 3] = ["grid", "lef", "abutment"];
@@ -173,26 +172,6 @@ fn ghost() -> Case {
 fn macro_without_layout_is_a_finding() {
     let audit = ghost().audit(&ALL).unwrap();
     assert_eq!(messages(&audit.findings), "lef aon33__ghost : macro aon33__ghost has no GDS structure");
-}
-
-/// A cell of `sites` sites with wells, implants and rails but no hvntm.
-fn spacer(sites: i64) -> Cell {
-    let width = sites * 480;
-    let mut spacer = Cell::new(&format!("aon33__spacer_{sites}"), width, 4070, Class::Spacer);
-    spacer.add(Layer::Nwell, Rect::new(-265, 1850, width + 265, 4320));
-    spacer.add(Layer::Hvi, Rect::new(-265, 0, width + 265, 4320));
-    spacer.add(Layer::Nsdm, Rect::new(0, 0, width, 1850));
-    spacer.add(Layer::Psdm, Rect::new(0, 1850, width, 4070));
-    spacer.add(Layer::PrBoundary, Rect::new(0, 0, width, 4070));
-    for (name, use_, centre) in [("VGND", Use::Ground, 0), ("VPWR", Use::Power, 4070)] {
-        spacer.add(Layer::Li1, Rect::new(0, centre - 240, width, centre + 240));
-        spacer.add_pin(name, Direction::Inout, use_, Layer::Met1, Rect::new(0, centre - 240, width, centre + 240));
-    }
-    spacer.body_labels = cell("aon33__inv_1").body_labels;
-    for body in &mut spacer.body_labels {
-        body.shape.right = width;
-    }
-    spacer
 }
 
 /// Between two logic cells a two-site cell without hvntm leaves a 0.43 um hvntm gap, under the 0.84 um of

@@ -1,5 +1,6 @@
 # aon33 as built by make views
 name = "aon33"
+context = "located"
 gds = ["build/gds/aon33__*.gds"]
 lef = ["build/lef/aon33__*.lef"]
 rules = "tech/rules.toml"
@@ -58,30 +59,35 @@ label = [[64, 59]]
 # nwell that holds thick-oxide devices keeps Magic's 2.0 um spacing
 [[abutment]]
 layer = "nwell"
+bands = true
 purposes = [[64, 20]]
 width = "nwell.1"
 spacing = "nwell.8"
 
 [[abutment]]
 layer = "hvi"
+bands = true
 purposes = [[75, 20]]
 width = "hvi.1"
 spacing = "hvi.2a"
 
 [[abutment]]
 layer = "hvntm"
+bands = true
 purposes = [[125, 20]]
 width = "hvntm.1"
 spacing = "hvntm.2"
 
 [[abutment]]
 layer = "nsdm"
+bands = true
 purposes = [[93, 44]]
 width = "nsdm.2"
 spacing = "nsdm.1"
 
 [[abutment]]
 layer = "psdm"
+bands = true
 purposes = [[94, 20]]
 width = "psdm.2"
 spacing = "psdm.1"

@@ -26,13 +26,15 @@ pub fn tap(technology: &Technology, values: &Values, name: &str) -> Cell {
     cell.add_all(Layer::Licon1, cuts);
     cell.add(Layer::Li1, Rect::new(span.left - values.li_enclosure_opposite, template.ground, span.right + values.li_enclosure_opposite, span.top));
 
-    // n-tap in an nsdm island under VPWR
-    let side = values.implant_enclosure.max(values.diff_to_tap - margin).max(values.nwell_tap_enclosure - template.nwell.overhang);
+    // n-tap in an nsdm island under VPWR, half the tap spacing from the sides and the top edge, so that the
+    // n-taps of tap cells side by side and in the mirrored row keep difftap.3 between them
+    let half_tap_space = snap_up((values.diff_to_tap + 1) / 2, values.grid);
+    let side = values.implant_enclosure.max(values.diff_to_tap - margin).max(values.nwell_tap_enclosure - template.nwell.overhang).max(half_tap_space);
     let ntap = Rect::new(
         side,
         template.ntap_island_bottom + values.implant_enclosure,
         width - side,
-        template.nwell.top - values.nwell_tap_enclosure,
+        (template.nwell.top - values.nwell_tap_enclosure).min(template.row_height - half_tap_space),
     );
     cell.add(Layer::Tap, ntap);
     cell.add(Layer::Psdm, Rect::new(0, template.psdm.bottom, width, template.ntap_island_bottom));

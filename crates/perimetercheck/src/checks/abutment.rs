@@ -1,13 +1,7 @@
-//! Wells and implants across abutment. Each cell gives a profile at its left and right edges, a column profile
-//! for every site along its top and bottom edges, and its whole geometry when it is narrow. Equal profiles are
-//! grouped, and every pair of groups, and every narrow cell between a pair, is merged and measured. A finding is
-//! a measurement of the merged cells that no cell, or pair about a narrow cell, shows alone. Only the part that
-//! both cells cover is measured, since a neighbour in the same row would cover the rest.
-
-use crate::description::Abutment;
+use crate::description::{Abutment, Context};
 use crate::polygon::{self, mapped, Box, Kind, Measure, Point, Shape};
 use crate::report::{um, Finding};
-use crate::Library;
+use crate::{parallel, Library};
 use std::collections::BTreeMap;
 
 /// Far enough to hold any cell and its overhangs.
@@ -15,19 +9,65 @@ const FAR: i64 = 1_000_000_000 / 4;
 
 type Profile = Vec<Vec<Point>>;
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+enum Side {
+    Left,
+    Right,
+    Top,
+    Bottom,
+}
+
+impl Side {
+    fn name(self) -> &'static str {
+        match self {
+            Side::Left => "left",
+            Side::Right => "right",
+            Side::Top => "top",
+            Side::Bottom => "bottom",
+        }
+    }
+}
+
 #[derive(Clone, Debug)]
 struct Occurrence {
     cell: String,
     width: i64,
     height: i64,
-    /// Edge at which the profile was taken: "left", "right", or the site column of "top" or "bottom".
+    /// Edge at which the profile was taken: "left", "right", "middle", or the site column of "top" or "bottom".
     edge: &'static str,
     column: i64,
     flipped: bool,
 }
 
-fn canonical(shapes: Vec<Shape>) -> Profile {
-    let mut contours: Profile = shapes.into_iter().flat_map(|shape| shape.contours).collect();
+/// The least clearance to one edge of the shapes that do not reach it, and the bounds of the nearest.
+#[derive(Clone, Copy, Debug)]
+struct Near {
+    value: i64,
+    at: Box,
+}
+
+/// Intervals along an edge at which a cell's edge shapes touch or cross it.
+type Touches = Vec<(i64, i64)>;
+
+/// One cell on one rule layer, in the frame of each edge with the inside towards +x or +y.
+struct Edges {
+    occurrence: Occurrence,
+    left: Profile,
+    right: Profile,
+    /// The whole cell as drawn and flipped, when its two neighbours can meet across it.
+    middle: Option<[Profile; 2]>,
+    /// Column profiles with the cell's extent from the column's left edge, as drawn and flipped.
+    top: Vec<((i64, i64, Profile), i64, bool)>,
+    bottom: Vec<((i64, i64, Profile), i64, bool)>,
+    /// Where the edge shapes touch each edge: left, right, and the columns of top and bottom as above.
+    touches: [Touches; 2],
+    top_touches: Vec<(i64, i64, Touches)>,
+    bottom_touches: Vec<(i64, i64, Touches)>,
+    /// Left, right, top and bottom, for a summarised layer.
+    near: [Option<Near>; 4],
+}
+
+fn canonical(mut contours: Profile) -> Profile {
     for contour in &mut contours {
         let start = (0..contour.len()).min_by_key(|&index| contour[index]).unwrap_or(0);
         contour.rotate_left(start);
@@ -36,8 +76,119 @@ fn canonical(shapes: Vec<Shape>) -> Profile {
     contours
 }
 
-/// Profiles with the cells that give them. A column profile also holds the extent of its cell in x, from the
-/// column's left edge and within its window.
+fn contours(shapes: Vec<Shape>) -> Profile {
+    shapes.into_iter().flat_map(|shape| shape.contours).collect()
+}
+
+fn reaches(bounds: Box, side: Side, width: i64, height: i64) -> bool {
+    match side {
+        Side::Left => bounds.left <= 0,
+        Side::Right => bounds.right >= width,
+        Side::Bottom => bounds.bottom <= 0,
+        Side::Top => bounds.top >= height,
+    }
+}
+
+fn clearance(bounds: Box, side: Side, width: i64, height: i64) -> i64 {
+    match side {
+        Side::Left => bounds.left,
+        Side::Right => width - bounds.right,
+        Side::Bottom => bounds.bottom,
+        Side::Top => height - bounds.top,
+    }
+}
+
+/// The intervals along the edge x = 0, or y = 0 when `rows`, at which `profile` touches or crosses it.
+fn touches(profile: &Profile, rows: bool) -> Touches {
+    if profile.is_empty() {
+        return Vec::new();
+    }
+    let line = if rows { Box::new(-FAR, -1, FAR, 1) } else { Box::new(-1, -FAR, 1, FAR) };
+    let mut found: Touches = polygon::clip(profile, line).iter().map(|piece| piece.bounds()).map(|at| if rows { (at.left, at.right) } else { (at.bottom, at.top) }).collect();
+    found.sort();
+    found
+}
+
+/// A located layer puts every shape into its profiles. A summarised layer puts only the shapes that reach each
+/// edge, and keeps the least clearance of the others.
+fn edges(polygons: &[Vec<Point>], occurrence: Occurrence, site: i64, halo: i64, located: bool) -> Edges {
+    let (width, height) = (occurrence.width, occurrence.height);
+    // only what lies within the halo of an edge can meet a neighbour
+    let inner = Box::new(halo, halo, width - halo, height - halo);
+    let near_an_edge: Vec<Vec<Point>> = polygons
+        .iter()
+        .filter(|polygon| {
+            let bounds = Box::of(polygon);
+            inner.width() <= 0 || inner.height() <= 0 || !(inner.left < bounds.left && bounds.right < inner.right && inner.bottom < bounds.bottom && bounds.top < inner.top)
+        })
+        .cloned()
+        .collect();
+    let shapes = polygon::merge(&near_an_edge);
+    let part = |side: Side| -> Vec<Shape> { shapes.iter().filter(|shape| located || reaches(shape.bounds(), side, width, height)).cloned().collect() };
+    let near = |side: Side| -> Option<Near> {
+        if located {
+            return None;
+        }
+        shapes
+            .iter()
+            .map(Shape::bounds)
+            .filter(|bounds| !reaches(*bounds, side, width, height))
+            .map(|bounds| Near { value: clearance(bounds, side, width, height), at: bounds })
+            .min_by_key(|near| (near.value, near.at))
+    };
+    let band = Box::new(-FAR, -FAR, halo, FAR);
+
+    // left and right edges
+    let left = canonical(contours(polygon::cut(&part(Side::Left), band)));
+    let right = canonical(contours(polygon::cut(&polygon::mapped_shapes(&part(Side::Right), &|(x, y)| (width - x, y)), band)));
+
+    // whole cells narrow enough for their two neighbours to meet across them
+    let middle = (located && width < 2 * halo).then(|| {
+        let all: Profile = shapes.iter().flat_map(|shape| shape.contours.iter().cloned()).collect();
+        [canonical(all.clone()), canonical(contours(polygon::merge(&mapped(&all, &|(x, y)| (width - x, y)))))]
+    });
+
+    // site columns along the top and bottom edges, inside towards +y, as drawn and flipped; column c of the
+    // flipped cell is column n - 1 - c as drawn, mirrored within the site
+    let columns = |side: Side| {
+        let inward = if side == Side::Top { polygon::mapped_shapes(&part(side), &|(x, y)| (x, height - y)) } else { part(side) };
+        let inward = polygon::cut(&inward, Box::new(-FAR, -FAR, FAR, halo));
+        let count = width / site;
+        let extent = |column: i64| ((-column * site).max(-halo), (width - column * site).min(site + halo));
+        let drawn: Vec<Profile> = (0..count)
+            .map(|column| {
+                let offset = column * site;
+                let profile = contours(polygon::cut(&inward, Box::new(offset - halo, -FAR, offset + site + halo, halo)));
+                canonical(mapped(&profile, &|(x, y)| (x - offset, y)))
+            })
+            .collect();
+        let mut found = Vec::new();
+        for (column, profile) in drawn.iter().enumerate() {
+            let column = column as i64;
+            let (start, end) = extent(column);
+            found.push(((start, end, profile.clone()), column, false));
+        }
+        for column in 0..count {
+            let (start, end) = extent(column);
+            let mirrored = canonical(mapped(&drawn[(count - 1 - column) as usize], &|(x, y)| (site - x, y)));
+            found.push(((start, end, mirrored), column, true));
+        }
+        found
+    };
+    let (top, bottom) = (columns(Side::Top), columns(Side::Bottom));
+    let column_touches = |columns: &Vec<((i64, i64, Profile), i64, bool)>| -> Vec<(i64, i64, Touches)> {
+        if located {
+            return Vec::new();
+        }
+        columns.iter().map(|((start, end, profile), _, _)| (*start, *end, touches(profile, true))).collect()
+    };
+    let (top_touches, bottom_touches) = (column_touches(&top), column_touches(&bottom));
+    let touches = if located { [Vec::new(), Vec::new()] } else { [touches(&left, false), touches(&right, false)] };
+    let near = [near(Side::Left), near(Side::Right), near(Side::Top), near(Side::Bottom)];
+    Edges { occurrence, left, right, middle, top, bottom, touches, top_touches, bottom_touches, near }
+}
+
+/// Profiles with the cells that give them.
 type Groups<K> = BTreeMap<K, Vec<Occurrence>>;
 
 /// Measurements of the union of `parts` in `window` that no union of the parts listed in `alone` shows.
@@ -75,113 +226,141 @@ fn explains(alone: &Measure, merged: &Measure) -> bool {
         && ((overlaps(alone.first, merged.first) && overlaps(alone.second, merged.second)) || (overlaps(alone.first, merged.second) && overlaps(alone.second, merged.first)))
 }
 
-pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
-    let description = &library.description;
-    let row = &description.sites[0];
-    let mut findings = Vec::new();
-    let mut skipped = Vec::new();
-    let mut without_size = Vec::new();
-    let mut counts = Vec::new();
+/// The edge shapes of `own`, mirrored across the shared edge, less every line across the edge on which the
+/// partner's edge shapes touch it: how far they reach towards the partner, and how near along the edge those
+/// that touch it come to the partner's. Both frames have the inside towards +x, or +y when `rows`. None when the
+/// partner shadows them all.
+fn unshadowed(own: &Profile, shadow: &Touches, window: Box, rows: bool) -> Option<(i64, Option<i64>)> {
+    if own.is_empty() {
+        return None;
+    }
+    let turn = |(x, y): Point| if rows { (y, x) } else { (x, y) };
+    let window = if rows { Box::new(window.bottom, window.left, window.top, window.right) } else { window };
+    let own = contours(polygon::clip(&mapped(&mapped(own, &turn), &|(x, y)| (-x, y)), window));
+    let strips: Profile = shadow.iter().map(|&(low, high)| Box::new(-FAR, low, FAR, high).contour()).collect();
+    let left = polygon::difference(&own, &strips);
+    let reach = left.iter().map(|shape| shape.bounds().right).max()?;
+    let along = left
+        .iter()
+        .map(Shape::bounds)
+        .filter(|at| at.right >= 0)
+        .flat_map(|at| shadow.iter().map(move |&(low, high)| (low - at.top).max(at.bottom - high).max(0)))
+        .min();
+    Some((reach, along))
+}
 
-    for rule in &description.abutment {
-        let halo = rule.width.max(rule.spacing) + description.grid;
-        let mut sides: Groups<Profile> = BTreeMap::new();
-        let mut tops: Groups<(i64, i64, Profile)> = BTreeMap::new();
-        let mut bottoms: Groups<(i64, i64, Profile)> = BTreeMap::new();
-        let mut narrow: Groups<(i64, Profile)> = BTreeMap::new();
-        for (lef, layout) in library.cells() {
-            let Some((width, height)) = lef.size else {
-                if !without_size.contains(&lef.name) {
-                    without_size.push(lef.name.clone());
-                }
-                continue;
-            };
-            if height != row.height || width.rem_euclid(row.width) != 0 {
-                if !skipped.contains(&lef.name) {
-                    skipped.push(lef.name.clone());
-                }
-                continue;
-            }
-            let polygons = layout.on(&rule.purposes);
-            let occurrence = |edge: &'static str, column: i64, flipped: bool| Occurrence { cell: lef.name.clone(), width, height, edge, column, flipped };
+/// The worst of one kind of partner of a cell edge: the value, the partner, the count, and where in the cell.
+type Worst = Option<(i64, String, usize, Box)>;
 
-            // left and right edges, inside towards +x
-            let left = polygon::clip(&polygons, Box::new(-FAR, -FAR, halo, FAR));
-            sides.entry(canonical(left)).or_default().push(occurrence("left", 0, false));
-            let right = polygon::clip(&mapped(&polygons, &|(x, y)| (width - x, y)), Box::new(-FAR, -FAR, halo, FAR));
-            sides.entry(canonical(right)).or_default().push(occurrence("right", 0, false));
+/// A cell edge below the relaxed spacing in a summarised layer.
+#[derive(Default)]
+struct Row {
+    sums: Worst,
+    reaches: Worst,
+}
 
-            // whole cells narrow enough for their two neighbours to meet across them
-            if width < 2 * halo {
-                for flipped in [false, true] {
-                    let oriented = if flipped { mapped(&polygons, &|(x, y)| (width - x, y)) } else { polygons.clone() };
-                    narrow.entry((width, canonical(polygon::merge(&oriented)))).or_default().push(occurrence("middle", 0, flipped));
-                }
-            }
-
-            // site columns along the top and bottom edges, inside towards +y, as drawn and flipped
-            for (pool, edge) in [(&mut tops, "top"), (&mut bottoms, "bottom")] {
-                let inward: Vec<Vec<Point>> = if edge == "top" { mapped(&polygons, &|(x, y)| (x, height - y)) } else { polygons.clone() };
-                for flipped in [false, true] {
-                    let oriented = if flipped { mapped(&inward, &|(x, y)| (width - x, y)) } else { inward.clone() };
-                    for column in 0..width / row.width {
-                        let offset = column * row.width;
-                        let window = Box::new(offset - halo, -FAR, offset + row.width + halo, halo);
-                        let profile = polygon::clip(&oriented, window);
-                        let shifted = mapped(&canonical(profile), &|(x, y)| (x - offset, y));
-                        let extent = ((-offset).max(-halo), (width - offset).min(row.width + halo));
-                        pool.entry((extent.0, extent.1, canonical(polygon::merge(&shifted)))).or_default().push(occurrence(edge, column, flipped));
-                    }
-                }
+fn keep(slot: &mut Worst, value: i64, partner: String, count: usize, at: Box) {
+    match slot {
+        Some((worst, name, total, place)) => {
+            *total += count;
+            if value < *worst {
+                *worst = value;
+                *name = partner;
+                *place = at;
             }
         }
-        counts.push(format!("{} {}/{}/{}/{}", rule.layer, sides.len(), narrow.len(), tops.len(), bottoms.len()));
+        None => *slot = Some((value, partner, count, at)),
+    }
+}
 
-        // left cell mirrored onto the left of x = 0, right cell as it is, within the row
-        let side_window = Box::new(-halo, 0, halo, row.height);
-        let groups: Vec<(&Profile, &Vec<Occurrence>)> = sides.iter().collect();
-        for (left_profile, left_cells) in &groups {
-            for (right_profile, right_cells) in &groups {
-                let parts = [mapped(left_profile, &|(x, y)| (-x, y)), (*right_profile).clone()];
-                for measure in new_measures(&parts, &[&[0], &[1]], side_window, rule)? {
-                    findings.push(finding(library, rule, &measure, &left_cells[0], &right_cells[0], left_cells.len() * right_cells.len()));
-                }
+/// A candidate of a partner's unshadowed edge shapes against one cell edge.
+type Reached = (Occurrence, i64, String, usize, Box);
+
+/// The partner cells of `shadowed` that the unshadowed part of `own` comes within the spacing of: through the
+/// least clearance of their shapes that reach no edge, or along the edge to their own edge shapes.
+fn reached(own: (&Profile, &[Occurrence]), shadowed: (&Touches, &[Occurrence]), window: Box, rows: bool, spacing: i64, near: &dyn Fn(&Occurrence) -> Option<Near>) -> Vec<Reached> {
+    let mut found = Vec::new();
+    let Some((reach, along)) = unshadowed(own.0, shadowed.0, window, rows) else { return found };
+    for occurrence in shadowed.1 {
+        let edge_line = edge_box(occurrence);
+        let mut best: Option<(i64, Box)> = along.map(|value| (value, edge_line));
+        if let Some(near) = near(occurrence) {
+            let value = (near.value - reach).max(0);
+            if best.is_none_or(|(worst, _)| value < worst) {
+                best = Some((value, near.at));
             }
         }
-
-        // left cell, a narrow cell from x = 0, and right cell, with what each pair shows left out
-        for ((middle_width, middle_profile), middle_cells) in &narrow {
-            let window = Box::new(-halo, 0, middle_width + halo, row.height);
-            for (left_profile, left_cells) in &groups {
-                for (right_profile, right_cells) in &groups {
-                    let parts = [mapped(left_profile, &|(x, y)| (-x, y)), middle_profile.clone(), mapped(right_profile, &|(x, y)| (x + middle_width, y))];
-                    for measure in new_measures(&parts, &[&[0, 1], &[1, 2]], window, rule)? {
-                        let pairs = left_cells.len() * middle_cells.len() * right_cells.len();
-                        findings.push(between(library, rule, &measure, &middle_cells[0], &left_cells[0], &right_cells[0], pairs));
-                    }
-                }
-            }
-        }
-
-        // lower cell mirrored below y = 0, upper cell as it is, in the site column from x = 0 and where both reach
-        for pool in [&tops, &bottoms] {
-            let groups: Vec<(&(i64, i64, Profile), &Vec<Occurrence>)> = pool.iter().collect();
-            for (index, ((lower_start, lower_end, lower_profile), lower_cells)) in groups.iter().enumerate() {
-                for ((upper_start, upper_end, upper_profile), upper_cells) in &groups[index..] {
-                    let column_window = Box::new(*lower_start.max(upper_start), -halo, *lower_end.min(upper_end), halo);
-                    let parts = [mapped(lower_profile, &|(x, y)| (x, -y)), upper_profile.clone()];
-                    for measure in new_measures(&parts, &[&[0], &[1]], column_window, rule)? {
-                        let bounds = measure.bounds();
-                        if bounds.right >= 0 && bounds.left < row.width {
-                            findings.push(finding(library, rule, &measure, &lower_cells[0], &upper_cells[0], lower_cells.len() * upper_cells.len()));
-                        }
-                    }
-                }
+        if let Some((value, at)) = best {
+            if value < spacing {
+                found.push((occurrence.clone(), value, describe(&own.1[0]), own.1.len(), at));
             }
         }
     }
+    found
+}
+
+/// The edge of a cell that an occurrence names, in the cell's coordinates.
+fn edge_box(occurrence: &Occurrence) -> Box {
+    let (width, height) = (occurrence.width, occurrence.height);
+    match occurrence.edge {
+        "left" => Box::new(0, 0, 0, height),
+        "right" => Box::new(width, 0, width, height),
+        "top" => Box::new(0, height, width, height),
+        _ => Box::new(0, 0, width, 0),
+    }
+}
+
+pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
+    let description = &library.description;
+    let row = &description.sites[0];
+    let mut skipped = Vec::new();
+    let mut without_size = Vec::new();
+    let mut laid = Vec::new();
+    for (lef, layout) in library.cells() {
+        let Some((width, height)) = lef.size else {
+            without_size.push(lef.name.clone());
+            continue;
+        };
+        if height != row.height || width.rem_euclid(row.width) != 0 {
+            skipped.push(lef.name.clone());
+            continue;
+        }
+        laid.push((lef.name.clone(), width, height, layout));
+    }
+
+    // a worker a cell
+    let rules = &description.abutment;
+    let located = |rule: &Abutment| description.context == Context::Located || rule.bands;
+    let per_cell: Vec<Vec<Edges>> = parallel(&laid, |(name, width, height, layout)| {
+        rules
+            .iter()
+            .map(|rule| {
+                let halo = rule.width.max(rule.spacing) + description.grid;
+                let occurrence = Occurrence { cell: name.clone(), width: *width, height: *height, edge: "", column: 0, flipped: false };
+                edges(&layout.on(&rule.purposes), occurrence, row.width, halo, located(rule))
+            })
+            .collect()
+    });
+
+    // a worker a rule, each with its pairs
+    let indices: Vec<usize> = (0..rules.len()).collect();
+    let judged = parallel(&indices, |&index| {
+        let cells: Vec<&Edges> = per_cell.iter().map(|all| &all[index]).collect();
+        judge(library, &rules[index], &cells, located(&rules[index]))
+    });
+    let mut findings = Vec::new();
+    let mut counts = Vec::new();
+    for result in judged {
+        let (found, count) = result?;
+        findings.extend(found);
+        counts.push(count);
+    }
+
 
     let mut note = format!("abutment profile groups, side/narrow/top/bottom: {}", counts.join(", "));
+    if description.context == Context::Summarised {
+        note.push_str("; layers other than bands are judged from clearance sums and unshadowed edge shapes, one row for each cell edge, layer and rule");
+    }
     if !without_size.is_empty() {
         note.push_str(&format!("; {} cells without SIZE are left out: {}", without_size.len(), without_size.join(" ")));
     }
@@ -191,18 +370,215 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
     Ok((findings, note))
 }
 
+/// The findings of one rule layer over every pair of cell edges, and its count of profile groups.
+fn judge(library: &Library, rule: &Abutment, cells: &[&Edges], located: bool) -> Result<(Vec<Finding>, String), String> {
+    let description = &library.description;
+    let row = &description.sites[0];
+    let mut findings = Vec::new();
+    let halo = rule.width.max(rule.spacing) + description.grid;
+    let mut sides: Groups<Profile> = BTreeMap::new();
+    let mut tops: Groups<(i64, i64, Profile)> = BTreeMap::new();
+    let mut bottoms: Groups<(i64, i64, Profile)> = BTreeMap::new();
+    let mut narrow: Groups<(i64, Profile)> = BTreeMap::new();
+    let mut side_touches: Groups<Touches> = BTreeMap::new();
+    let mut top_touches: Groups<(i64, i64, Touches)> = BTreeMap::new();
+    let mut bottom_touches: Groups<(i64, i64, Touches)> = BTreeMap::new();
+    for edges in cells {
+        let at = |edge: &'static str, column: i64, flipped: bool| Occurrence { edge, column, flipped, ..edges.occurrence.clone() };
+        sides.entry(edges.left.clone()).or_default().push(at("left", 0, false));
+        sides.entry(edges.right.clone()).or_default().push(at("right", 0, false));
+        if let Some(middle) = &edges.middle {
+            for (flipped, profile) in [false, true].into_iter().zip(middle) {
+                narrow.entry((edges.occurrence.width, profile.clone())).or_default().push(at("middle", 0, flipped));
+            }
+        }
+        for (pool, edge, columns) in [(&mut tops, "top", &edges.top), (&mut bottoms, "bottom", &edges.bottom)] {
+            for (key, column, flipped) in columns {
+                pool.entry(key.clone()).or_default().push(at(edge, *column, *flipped));
+            }
+        }
+        if !located {
+            side_touches.entry(edges.touches[0].clone()).or_default().push(at("left", 0, false));
+            side_touches.entry(edges.touches[1].clone()).or_default().push(at("right", 0, false));
+            for (pool, edge, columns, touches) in [(&mut top_touches, "top", &edges.top, &edges.top_touches), (&mut bottom_touches, "bottom", &edges.bottom, &edges.bottom_touches)] {
+                for ((_, column, flipped), key) in columns.iter().zip(touches) {
+                    pool.entry(key.clone()).or_default().push(at(edge, *column, *flipped));
+                }
+            }
+        }
+    }
+    let count = format!("{} {}/{}/{}/{}", rule.layer, sides.len(), narrow.len(), tops.len(), bottoms.len());
+    let by_name: BTreeMap<&str, &Edges> = cells.iter().map(|edges| (edges.occurrence.cell.as_str(), *edges)).collect();
+    let near = |occurrence: &Occurrence| -> Option<Near> { by_name.get(occurrence.cell.as_str()).and_then(|edges| edges.near[side_index(occurrence.edge)]) };
+    let side_window = Box::new(-halo, 0, halo, row.height);
+    let groups: Vec<(&Profile, &Vec<Occurrence>)> = sides.iter().collect();
+
+    if located {
+        // left cell mirrored onto the left of x = 0, right cell as it is, within the row
+        let measured = parallel(&groups, |(left_profile, left_cells)| -> Result<Vec<Finding>, String> {
+            let mut found = Vec::new();
+            for (right_profile, right_cells) in &groups {
+                let parts = [mapped(left_profile, &|(x, y)| (-x, y)), (*right_profile).clone()];
+                for measure in new_measures(&parts, &[&[0], &[1]], side_window, rule)? {
+                    found.push(finding(library, rule, &measure, &left_cells[0], &right_cells[0], left_cells.len() * right_cells.len()));
+                }
+            }
+            Ok(found)
+        });
+        for result in measured {
+            findings.extend(result?);
+        }
+
+        // left cell, a narrow cell from x = 0, and right cell, with what each pair shows left out
+        let middles: Vec<(&(i64, Profile), &Vec<Occurrence>)> = narrow.iter().collect();
+        let measured = parallel(&middles, |((middle_width, middle_profile), middle_cells)| -> Result<Vec<Finding>, String> {
+            let mut found = Vec::new();
+            let window = Box::new(-halo, 0, middle_width + halo, row.height);
+            for (left_profile, left_cells) in &groups {
+                for (right_profile, right_cells) in &groups {
+                    let parts = [mapped(left_profile, &|(x, y)| (-x, y)), middle_profile.clone(), mapped(right_profile, &|(x, y)| (x + middle_width, y))];
+                    for measure in new_measures(&parts, &[&[0, 1], &[1, 2]], window, rule)? {
+                        let triples = left_cells.len() * middle_cells.len() * right_cells.len();
+                        found.push(between(library, rule, &measure, &middle_cells[0], &left_cells[0], &right_cells[0], triples));
+                    }
+                }
+            }
+            Ok(found)
+        });
+        for result in measured {
+            findings.extend(result?);
+        }
+
+        // lower cell mirrored below y = 0, upper cell as it is, in the site column from x = 0 and where both reach
+        for pool in [&tops, &bottoms] {
+            let groups: Vec<(&(i64, i64, Profile), &Vec<Occurrence>)> = pool.iter().collect();
+            let indices: Vec<usize> = (0..groups.len()).collect();
+            let measured = parallel(&indices, |&index| -> Result<Vec<Finding>, String> {
+                let ((lower_start, lower_end, lower_profile), lower_cells) = groups[index];
+                let mut found = Vec::new();
+                for ((upper_start, upper_end, upper_profile), upper_cells) in &groups[index..] {
+                    let column_window = Box::new(*lower_start.max(upper_start), -halo, *lower_end.min(upper_end), halo);
+                    let parts = [mapped(lower_profile, &|(x, y)| (x, -y)), upper_profile.clone()];
+                    for measure in new_measures(&parts, &[&[0], &[1]], column_window, rule)? {
+                        let bounds = measure.bounds();
+                        if bounds.right >= 0 && bounds.left < row.width {
+                            found.push(finding(library, rule, &measure, &lower_cells[0], &upper_cells[0], lower_cells.len() * upper_cells.len()));
+                        }
+                    }
+                }
+                Ok(found)
+            });
+            for result in measured {
+                findings.extend(result?);
+            }
+        }
+        return Ok((findings, count));
+    }
+
+    // summarised: the edge shapes of one cell that the other's do not shadow, in every pair of edges that meet
+    let mut rows: BTreeMap<(String, &'static str), Row> = BTreeMap::new();
+    let shadows: Vec<(&Touches, &Vec<Occurrence>)> = side_touches.iter().collect();
+    let mut candidates: Vec<Reached> = parallel(&groups, |(profile, cells)| {
+        shadows.iter().flat_map(|(shadow, partners)| reached((profile, cells), (shadow, partners), side_window, false, rule.spacing, &near)).collect::<Vec<_>>()
+    })
+    .into_iter()
+    .flatten()
+    .collect();
+    for (pool, shadow_pool) in [(&tops, &top_touches), (&bottoms, &bottom_touches)] {
+        let groups: Vec<(&(i64, i64, Profile), &Vec<Occurrence>)> = pool.iter().collect();
+        let shadows: Vec<(&(i64, i64, Touches), &Vec<Occurrence>)> = shadow_pool.iter().collect();
+        candidates.extend(
+            parallel(&groups, |((start, end, profile), cells)| {
+                let mut found = Vec::new();
+                for ((shadow_start, shadow_end, shadow), partners) in &shadows {
+                    let window = Box::new(*start.max(shadow_start), -halo, *end.min(shadow_end), halo);
+                    found.extend(reached((profile, cells), (shadow, partners), window, true, rule.spacing, &near));
+                }
+                found
+            })
+            .into_iter()
+            .flatten(),
+        );
+    }
+    for (occurrence, value, partner, count, at) in candidates {
+        keep(&mut rows.entry((occurrence.cell.clone(), occurrence.edge)).or_default().reaches, value, partner, count, at);
+    }
+
+    // the least clearances of the shapes that reach no edge, summed over every pair of cell edges that meet
+    for sides in [&[Side::Left, Side::Right][..], &[Side::Top], &[Side::Bottom]] {
+        let mut edges: Vec<(i64, &str, Side, Box)> = Vec::new();
+        for cell in cells {
+            for &side in sides {
+                if let Some(near) = cell.near[side as usize] {
+                    edges.push((near.value, &cell.occurrence.cell, side, near.at));
+                }
+            }
+        }
+        edges.sort();
+        for &(value, cell, side, at) in &edges {
+            let count = edges.partition_point(|(partner, _, _, _)| value + partner < rule.spacing);
+            if count > 0 {
+                let (partner, partner_cell, partner_side, _) = edges[0];
+                let text = format!("{partner_cell} at its {} edge", partner_side.name());
+                keep(&mut rows.entry((cell.to_string(), side.name())).or_default().sums, value + partner, text, count, at);
+            }
+        }
+    }
+    for ((cell, side), summary) in rows {
+        let clear = by_name.get(cell.as_str()).and_then(|edges| edges.near[side_index(side)]);
+        findings.push(summarised(library, rule, &cell, side, clear, &summary));
+    }
+    Ok((findings, count))
+}
+
+/// The summarised row of one cell edge: the worst of its clearance sums and of its partners' unshadowed edge
+/// shapes.
+fn summarised(library: &Library, rule: &Abutment, cell: &str, side: &str, clear: Option<Near>, row: &Row) -> Finding {
+    let mut parts = Vec::new();
+    let mut worst: Option<(i64, Box)> = None;
+    if let Some((value, partner, count, at)) = &row.sums {
+        worst = Some((*value, *at));
+        parts.push(format!("summed with the clearance of {partner} it is {} um, and the partner edges that sum below number {count}", um(*value)));
+    }
+    if let Some((value, partner, count, at)) = &row.reaches {
+        if worst.is_none_or(|(least, _)| *value < least) {
+            worst = Some((*value, *at));
+        }
+        parts.push(format!("the unshadowed edge shapes of {partner} come within {} um, and the arrangements of partner edge shapes within the limit number {count}", um(*value)));
+    }
+    let (value, at) = worst.unwrap_or((0, Box::new(0, 0, 0, 0)));
+    let clearance = clear.map_or(String::from("has no shape within reach that is clear of it"), |near| format!("clears it by {} um", um(near.value)));
+    let message = format!("summed {} spacing of {} um below {} relaxed {} um: {cell} at its {side} edge {clearance}; {}", rule.layer, um(value), rule.spacing_rule, um(rule.spacing), parts.join("; "));
+    library.finding(cell, "abutment", &rule.layer, at, message).values(value, rule.spacing)
+}
+
+fn side_index(edge: &str) -> usize {
+    match edge {
+        "left" => Side::Left as usize,
+        "right" => Side::Right as usize,
+        "top" => Side::Top as usize,
+        _ => Side::Bottom as usize,
+    }
+}
+
+fn describe(occurrence: &Occurrence) -> String {
+    match occurrence.edge {
+        "left" | "right" => format!("{} at its {} edge", occurrence.cell, occurrence.edge),
+        edge => format!("{}{} at site {} of its {edge} edge", occurrence.cell, if occurrence.flipped { " flipped" } else { "" }, occurrence.column),
+    }
+}
+
 /// A finding across a narrow cell, in its coordinates, with the three cells that show it.
 fn between(library: &Library, rule: &Abutment, measure: &Measure, middle: &Occurrence, left: &Occurrence, right: &Occurrence, triples: usize) -> Finding {
     let at = measure.bounds();
     let at = if middle.flipped { Box::new(middle.width - at.right, at.bottom, middle.width - at.left, at.top) } else { at };
     let (headline, limit) = headline(rule, measure);
-    let side = |occurrence: &Occurrence| format!("{} at its {} edge", occurrence.cell, occurrence.edge);
     let message = format!(
         "{headline}: {} abutting {}{} abutting {}{}",
-        side(left),
+        describe(left),
         middle.cell,
         if middle.flipped { " flipped" } else { "" },
-        side(right),
+        describe(right),
         if triples > 1 { format!(", and {} rows of three with the same profiles", triples - 1) } else { String::new() }
     );
     library.finding(&middle.cell, "abutment", &rule.layer, at, message).values(measure.value, limit)
@@ -232,11 +608,6 @@ fn finding(library: &Library, rule: &Abutment, measure: &Measure, first: &Occurr
         }
     });
     let at = Box::new(corners[0].0, corners[0].1, corners[1].0, corners[1].1);
-    let describe = |occurrence: &Occurrence| match occurrence.edge {
-        "left" => format!("{} at its left edge", occurrence.cell),
-        "right" => format!("{} at its right edge", occurrence.cell),
-        edge => format!("{}{} at site {} of its {edge} edge", occurrence.cell, if occurrence.flipped { " flipped" } else { "" }, occurrence.column),
-    };
     let (headline, limit) = headline(rule, measure);
     let joined = if matches!(first.edge, "left" | "right") { "abutting" } else { "in the mirrored row against" };
     let message = format!(

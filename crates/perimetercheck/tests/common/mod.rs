@@ -1,6 +1,7 @@
 #![allow(dead_code)]
 
-use geometry::{gds, generators, lef, Cell, Layer, Rect, Technology};
+use geometry::cell::Class;
+use geometry::{gds, generators, lef, Cell, Direction, Layer, Rect, Technology, Use};
 use perimetercheck::report::{Audit, Finding};
 use std::path::{Path, PathBuf};
 
@@ -34,6 +35,26 @@ pub fn redrawn(cell: &Cell, name: &str, layer: Layer, rects: &[(i64, i64, i64, i
         copy.add(layer, Rect::new(left, bottom, right, top));
     }
     copy
+}
+
+/// A cell of `sites` sites with wells, implants and rails but no hvntm.
+pub fn spacer(sites: i64) -> Cell {
+    let width = sites * 480;
+    let mut spacer = Cell::new(&format!("aon33__spacer_{sites}"), width, 4070, Class::Spacer);
+    spacer.add(Layer::Nwell, Rect::new(-265, 1850, width + 265, 4320));
+    spacer.add(Layer::Hvi, Rect::new(-265, 0, width + 265, 4320));
+    spacer.add(Layer::Nsdm, Rect::new(0, 0, width, 1850));
+    spacer.add(Layer::Psdm, Rect::new(0, 1850, width, 4070));
+    spacer.add(Layer::PrBoundary, Rect::new(0, 0, width, 4070));
+    for (name, use_, centre) in [("VGND", Use::Ground, 0), ("VPWR", Use::Power, 4070)] {
+        spacer.add(Layer::Li1, Rect::new(0, centre - 240, width, centre + 240));
+        spacer.add_pin(name, Direction::Inout, use_, Layer::Met1, Rect::new(0, centre - 240, width, centre + 240));
+    }
+    spacer.body_labels = cell("aon33__inv_1").body_labels;
+    for body in &mut spacer.body_labels {
+        body.shape.right = width;
+    }
+    spacer
 }
 
 /// A planted library: the cells in one GDS and one LEF file, and a copy of the aon33 description that names them.
