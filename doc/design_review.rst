@@ -376,5 +376,5 @@ A measurement of every abutment arrangement of the three cells, made outside the
      - Context measurement over every offset floods the kit libraries. Poly ends lie 0.105 um from VGND in most hd cells, so across a shared rail two ends are 0.21 um apart, below poly.2 relaxed (0.255 um), in millions of placements (the review counted 4.94 million pair placements at VGND alone).
      - high
      - A summarised library keeps each cell's least clearance for every layer and edge, judges pairs from clearance sums and from the unshadowed reach of a partner's edge shapes, and gives one row for each cell edge, layer and rule, with its worst partner and the count. Bands (wells, implants and npc) stay located in every library, and aon33 keeps every located finding. ``reports/qa_audit.md`` gives the hd and hdll counts by layer and rule and the run time beside the KLayout deck, with the commit of the run.
-     - ``poly_ends_across_a_shared_rail_give_one_summarised_row``, ``summed_clearance_one_step_below_the_relaxed_spacing_is_a_row_and_at_it_is_not``, ``worst_partner_is_the_least_clearance_in_either_order`` and ``unshadowed_edge_shapes_are_judged_in_a_summarised_library``. The hd and hdll audits of ``make audit`` and the timing of ``studies/qa/audit_time.sh`` in ``reports/qa_audit.md``.
+     - ``poly_ends_across_a_shared_rail_give_one_summarised_row``, ``summed_clearance_one_step_below_the_relaxed_spacing_is_a_row_and_at_it_is_not``, ``worst_partner_is_the_least_clearance_in_either_order`` and ``unshadowed_edge_shapes_are_judged_in_a_summarised_library``. ``qa_clearance_crosscheck``, which measures the hd poly rows at VGND and VPWR again with KLayout and finds all 835 equal. The hd and hdll audits of ``make audit`` and the timing of ``studies/qa/audit_time.sh`` in ``reports/qa_audit.md``.
 

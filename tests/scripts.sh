@@ -62,6 +62,11 @@ check qa_report_missing_audit fail "audit_report: $qa/absent/aon33.json" python3
 check qa_report_garbled_audit fail "audit_report: $qa/garbled/sky130_fd_sc_hd.json: no findings" python3 studies/qa/audit_report.py --build $qa/garbled --out "$work/qa_audit.md"
 check qa_report_garbled_timing fail "audit_report: $qa/garbled_timing/time/audit_time.txt:3: unreadable timing row" python3 studies/qa/audit_report.py --build $qa/garbled_timing --out "$work/qa_audit.md"
 check qa_report_abutment_without_rule fail "audit_report: sky130_fd_sc_hd: abutment finding without a rule: poly ends too close" python3 studies/qa/audit_report.py --build $qa/abutment_without_rule --out "$work/qa_audit.md"
+check qa_clearance_crosscheck pass '^430 cells, 0 cell edges differ' bash -c "cargo run --release --quiet --bin perimetercheck -- audit tech/libraries/hd.toml --out $work/crosscheck --checks abutment --report-only > /dev/null && \"\$PYTHON_EXE\" studies/qa/clearance_crosscheck.py $work/crosscheck/sky130_fd_sc_hd.json"
+check qa_clearance_crosscheck_wrong_row fail ' [1-9][0-9]* cell edges differ' "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/clearance_wrong.json
+check qa_clearance_crosscheck_unreadable_row fail '^clearance_crosscheck: unreadable row' "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/clearance_unreadable.json
+check qa_clearance_crosscheck_no_rows fail '^clearance_crosscheck: no cells measured or no poly rows' "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/abutment_without_rule/aon33.json
+check qa_clearance_crosscheck_garbled fail "^clearance_crosscheck: $qa/garbled/sky130_fd_sc_hd.json: no findings" "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/garbled/sky130_fd_sc_hd.json
 check qa_time_failing_audit fail '^audit_time: false failed' env OUT="$work/time" AUDIT=false bash studies/qa/audit_time.sh
 check qa_time_absolute_out pass '^sky130A_mr\.drc ' env OUT="$work/time_absolute" AUDIT=true PATH="$PWD/$qa/deck_stub:$PATH" bash studies/qa/audit_time.sh
 
