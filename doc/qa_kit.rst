@@ -82,7 +82,7 @@ Each cell gives, for each abutment layer, a profile of its left and of its right
 * narrow cells: every narrow cell between every pair of side profiles, as drawn and flipped;
 * mirrored rows: every top column against every top column mirrored across the shared edge, and the same for bottom columns, which covers every offset of whole sites and every flip.
 
-A measurement is a jog (an edge between a convex and a concave corner), or a pair of facing edges across the inside (width) or the outside (spacing), corner to corner where their projections do not overlap. Edges on the side of a clipping window take no part. A measurement of the merged geometry is a finding only if no part alone, and for narrow cells no pair, shows the same kind and value on pieces of the same edges, because merging shortens edges without changing what a cell draws by itself. Each pair is measured only where both cells reach: within the row height for left-right pairs and narrow cells, and within the x extent that both cells share for mirrored rows, whose findings count only in the central site of the column. Geometry past the end of a cell, such as a well overhang, is left to the neighbours of its own row, which cover it, so it gives no finding.
+A measurement is a jog (an edge between a convex and a concave corner), or a pair of facing edges across the inside (width) or the outside (spacing), corner to corner where their projections do not overlap. Edges on the side of a clipping window take no part. A measurement of the merged geometry is a finding only if no part alone, and for narrow cells no pair, shows the same kind and value on pieces of the same edges, because merging shortens edges without changing what a cell draws by itself. Each pair is measured only where both cells reach: within the row height for left-right pairs and narrow cells, and within the x extent that both cells share for mirrored rows, whose findings count only in the central site of the column. Geometry past the end of a cell, such as a well overhang, is left to the neighbours of its own row, which cover it, so it gives no finding. Across the shared edge each profile reaches one halo into its cell, so a neighbour's shape that crosses the edge by more than that, as the 0.24 um half of a met1 rail does, is measured only against what lies within the halo. In aon33 every rail is the template's, so a neighbour's rail never reaches past the cell's own.
 
 The JSON row names the first cell of the pair and the location in its coordinates, and the message names both cells, the edges and the number of other pairs with the same profiles. Cells whose height is not the row's or whose width is not a whole number of sites are left out of ``abutment`` and named in a note of the summary (seven double-height cells of hd and four of hdll). So are macros without SIZE, which ``lef`` reports as findings. When ``lef`` is not among the checks run, the summary names every LEF macro that has no GDS structure, since no other check looks at it.
 

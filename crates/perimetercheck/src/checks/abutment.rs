@@ -113,17 +113,7 @@ fn touches(profile: &Profile, rows: bool) -> Touches {
 /// edge, and keeps the least clearance of the others.
 fn edges(polygons: &[Vec<Point>], occurrence: Occurrence, site: i64, halo: i64, located: bool) -> Edges {
     let (width, height) = (occurrence.width, occurrence.height);
-    // only what lies within the halo of an edge can meet a neighbour
-    let inner = Box::new(halo, halo, width - halo, height - halo);
-    let near_an_edge: Vec<Vec<Point>> = polygons
-        .iter()
-        .filter(|polygon| {
-            let bounds = Box::of(polygon);
-            inner.width() <= 0 || inner.height() <= 0 || !(inner.left < bounds.left && bounds.right < inner.right && inner.bottom < bounds.bottom && bounds.top < inner.top)
-        })
-        .cloned()
-        .collect();
-    let shapes = polygon::merge(&near_an_edge);
+    let shapes = polygon::merge(polygons);
     let part = |side: Side| -> Vec<Shape> { shapes.iter().filter(|shape| located || reaches(shape.bounds(), side, width, height)).cloned().collect() };
     let near = |side: Side| -> Option<Near> {
         if located {
@@ -547,7 +537,7 @@ fn summarised(library: &Library, rule: &Abutment, cell: &str, side: &str, clear:
         parts.push(format!("the unshadowed edge shapes of {partner} come within {} um, and the arrangements of partner edge shapes within the limit number {count}", um(*value)));
     }
     let (value, at) = worst.unwrap_or((0, Box::new(0, 0, 0, 0)));
-    let clearance = clear.map_or(String::from("has no shape within reach that is clear of it"), |near| format!("clears it by {} um", um(near.value)));
+    let clearance = clear.map_or(String::from("has no shape clear of it"), |near| format!("clears it by {} um", um(near.value)));
     let message = format!("summed {} spacing of {} um below {} relaxed {} um: {cell} at its {side} edge {clearance}; {}", rule.layer, um(value), rule.spacing_rule, um(rule.spacing), parts.join("; "));
     library.finding(cell, "abutment", &rule.layer, at, message).values(value, rule.spacing)
 }
