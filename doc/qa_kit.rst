@@ -96,7 +96,7 @@ A located library (aon33) puts every shape of every abutment layer into the prof
 
 ``studies/qa/clearance_crosscheck.py`` measures the least clearance of hd poly to VGND and VPWR again with KLayout, from the merged poly of each cell that the LEF makes one row high, and compares the rows that follow with the summarised poly rows of an audit, cell by cell. In the run of ``qa_clearance_crosscheck`` (``tests/scripts.sh``) all 430 cells agree: 417 bottom and 418 top rows, every one at 0.105 um. The review's KLayout count of 424 and 418 cells takes the cell box from the GDS boundary, which gives seven double-height cells a row-high box and ``sky130_fd_sc_hd__probec_p_8`` none. The script fails on a garbled audit, an audit without poly rows, an unreadable row or any cell edge that differs.
 
-Each cell edge below the relaxed spacing on a layer gives one row, with the worst value, its partner, and the number of partner edges (sums) or of arrangements of partner edge shapes (reach) below the limit. The row's box is the nearest shape, or the edge where only edge shapes take part. The sum is a bound: it counts a pair whose nearest shapes do not face each other along the edge as meeting. The reach of a partner's edge shapes is measured from the nearest shape anywhere along the cell's edge, not only in the column where they meet, and the cell's own edge shapes count against them only where they touch the edge. A value of 0 um in a row means that a partner's unshadowed edge shapes meet the cell's own along the edge, and the step that the merged shape makes there is not measured in a summarised library. A narrow cell is not measured between two neighbours on these layers, because one site (0.46 um in hd and hdll) is wider than every spacing of a layer that is not a band.
+Each cell edge below the relaxed spacing on a layer gives one row, with the worst value, its partner, and the number of partner edges (sums) or of arrangements of partner edge shapes (reach) below the limit. The row's box is the nearest shape, or the edge where only edge shapes take part. The sum is a bound: it counts a pair whose nearest shapes do not face each other along the edge as meeting. The reach of a partner's edge shapes is measured from the nearest shape anywhere along the cell's edge, not only in the column where they meet, and the cell's own edge shapes count against them only where they touch the edge. A value of 0 um in a row means that a partner's unshadowed edge shapes meet the cell's own along the edge or reach a shape of the cell, and the step that the merged shape makes there is not measured in a summarised library. A narrow cell is not measured between two neighbours on these layers, because one site (0.46 um in hd and hdll) is wider than every spacing of a layer that is not a band.
 
 The rules that join two layers (poly.4, poly.5, poly.6, licon.5b, licon.9, licon.11, licon.14, licon.4, difftap.9, difftap.11, difftap.15b, difftap.20 and hvi.5) are not measured across abutment in any library. ``poly_to_diffusion_across_abutment`` holds a case of it as a listed miss, and ``signoff/pending`` holds the item (``plan:qa:abutment_two_layer``). ``signoff`` drc judges each cell alone, so the routed block is the first run that sees these rules between neighbours.
 
