@@ -266,7 +266,7 @@ A cell in the mirrored row is measured against one cell below at a time, so a ga
 Results
 -------
 
-``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, the ``abutment`` findings of hd and hdll by layer and rule with the ten cells that hold the most, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc`` with their ratio, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, pwell pins, which the kit's GDS draws only as small pin squares, and merged psdm widths of 0.380 to 0.458 um, almost all at the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not. Of the summarised rows, most are poly ends 0.105 um from a rail (0.21 um across it, poly.2 relaxed 0.255), diffusion 0.135 um from a side (0.27, difftap.3 relaxed 0.325) and li1 0.085 um from a side (0.17, li.3 relaxed 0.205): hd draws each at the kit minimum, as the report of the run at its commit counts.
+``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, the ``abutment`` findings of hd and hdll by layer and rule with the ten cells that hold the most, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc`` with their ratio, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, pwell pins, which the kit's GDS draws only as small pin squares, and merged psdm widths of 0.380 to 0.458 um, almost all at the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not. In the ``make audit`` run of the report's commit, the largest groups of summarised rows are poly 0.105 um from an edge (959 of 1,097 poly rows in hd, 680 of 778 in hdll; 0.21 um across a rail, poly.2 relaxed 0.255), diffusion 0.135 um from an edge (549 of 669 and 324 of 432; 0.27, difftap.3 relaxed 0.325) and li1 0.085 um from an edge (447 of 653 and 174 of 408; 0.17, li.3 relaxed 0.205). Each of those sums is the kit minimum of its rule.
 
 Agreement
 ---------

@@ -56,13 +56,25 @@ fn li1_pair(clearance: i64) -> (Cell, Cell) {
     (touching, clear)
 }
 
-fn li1_findings(cells: &[Cell], summarise: bool) -> Vec<Finding> {
+/// The abutment findings of `cells` on `layer`, located or summarised.
+fn findings_on(cells: &[Cell], layer: &str, summarise: bool) -> Vec<Finding> {
     let case = Case::new(cells);
     if summarise {
         summarised(&case);
     }
-    let audit = case.audit(&["abutment"]).unwrap();
-    audit.findings.into_iter().filter(|finding| finding.layer == "li1").collect()
+    case.audit(&["abutment"]).unwrap().findings.into_iter().filter(|finding| finding.layer == layer).collect()
+}
+
+fn li1_findings(cells: &[Cell], summarise: bool) -> Vec<Finding> {
+    findings_on(cells, "li1", summarise)
+}
+
+/// The message with which the audit of `case` fails.
+fn refusal(case: &Case) -> String {
+    match case.audit(&["abutment"]) {
+        Ok(audit) => panic!("the audit ran, with {} findings", audit.findings.len()),
+        Err(message) => message,
+    }
 }
 
 #[test]
@@ -112,11 +124,7 @@ fn poly_ends(name: &str, clearance: i64) -> Cell {
 }
 
 fn poly_rows(cells: &[Cell], summarise: bool) -> Vec<Finding> {
-    let case = Case::new(cells);
-    if summarise {
-        summarised(&case);
-    }
-    case.audit(&["abutment"]).unwrap().findings.into_iter().filter(|finding| finding.layer == "poly").collect()
+    findings_on(cells, "poly", summarise)
 }
 
 #[test]
@@ -163,10 +171,10 @@ fn bands_are_located_in_a_summarised_library() {
 fn context_that_is_neither_located_nor_summarised_fails() {
     let case = Case::new(&[cell("aon33__inv_1")]);
     case.edit("library.toml", "context = \"located\"", "context = \"sideways\"");
-    let Err(message) = case.audit(&["abutment"]) else { panic!("the audit ran") };
+    let message = refusal(&case);
     assert!(message.contains("context sideways is neither located nor summarised"), "{message}");
     case.edit("library.toml", "context = \"sideways\"\n", "");
-    let Err(message) = case.audit(&["abutment"]) else { panic!("the audit ran") };
+    let message = refusal(&case);
     assert!(message.contains("missing field `context`"), "{message}");
 }
 
@@ -223,10 +231,7 @@ fn summarised_row_keeps_the_worst_of_its_sums_and_reaches() {
 /// met1 `clearance` from the left edge, so that the cell beside its own flipped copy makes twice that.
 #[test]
 fn summed_met1_clearance_at_the_relaxed_spacing_is_not_a_row() {
-    let met1 = |clearance: i64| {
-        let case = Case::new(&[with("aon33__met1", 2, Layer::Met1, &[(clearance, 1500, clearance + 300, 2000)])]);
-        summarised(&case).audit(&["abutment"]).unwrap().findings.into_iter().filter(|finding| finding.layer == "met1").collect::<Vec<_>>()
-    };
+    let met1 = |clearance: i64| findings_on(&[with("aon33__met1", 2, Layer::Met1, &[(clearance, 1500, clearance + 300, 2000)])], "met1", true);
     let at = met1(85);
     assert!(at.is_empty(), "{}", messages(&at));
     assert_eq!(met1(80).iter().map(|row| row.measured).collect::<Vec<_>>(), [Some(0.16)]);
@@ -236,7 +241,7 @@ fn summed_met1_clearance_at_the_relaxed_spacing_is_not_a_row() {
 fn cut_rule_named_as_a_spacing_fails() {
     let case = Case::new(&[cell("aon33__inv_1")]);
     case.edit("library.toml", "spacing = \"ct.2\"", "spacing = \"ct.1\"");
-    let Err(message) = case.audit(&["abutment"]) else { panic!("the audit ran") };
+    let message = refusal(&case);
     assert!(message.contains("rule ct.1 is a Exact rule, not a Spacing rule"), "{message}");
 }
 

@@ -325,9 +325,8 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
         rules
             .iter()
             .map(|rule| {
-                let halo = rule.width.max(rule.spacing) + description.grid;
                 let occurrence = Occurrence { cell: name.clone(), width: *width, height: *height, edge: "", column: 0, flipped: false };
-                edges(&layout.on(&rule.purposes), occurrence, row.width, halo, located(rule))
+                edges(&layout.on(&rule.purposes), occurrence, row.width, halo(rule, description.grid), located(rule))
             })
             .collect()
     });
@@ -346,7 +345,6 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
         counts.push(count);
     }
 
-
     let mut note = format!("abutment profile groups, side/narrow/top/bottom: {}", counts.join(", "));
     if description.context == Context::Summarised {
         note.push_str("; layers other than bands are judged from clearance sums and unshadowed edge shapes, one row for each cell edge, layer and rule");
@@ -360,12 +358,18 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
     Ok((findings, note))
 }
 
+/// How far into a cell its profiles reach: one grid step past the larger limit, so that a spacing or width one
+/// step below it is seen whole.
+fn halo(rule: &Abutment, grid: i64) -> i64 {
+    rule.width.max(rule.spacing) + grid
+}
+
 /// The findings of one rule layer over every pair of cell edges, and its count of profile groups.
 fn judge(library: &Library, rule: &Abutment, cells: &[&Edges], located: bool) -> Result<(Vec<Finding>, String), String> {
     let description = &library.description;
     let row = &description.sites[0];
     let mut findings = Vec::new();
-    let halo = rule.width.max(rule.spacing) + description.grid;
+    let halo = halo(rule, description.grid);
     let mut sides: Groups<Profile> = BTreeMap::new();
     let mut tops: Groups<(i64, i64, Profile)> = BTreeMap::new();
     let mut bottoms: Groups<(i64, i64, Profile)> = BTreeMap::new();
