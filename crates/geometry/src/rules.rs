@@ -19,6 +19,16 @@ pub enum Deck {
     Klayout,
 }
 
+/// Which sides of the inner shape an enclosure must hold on.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Sides {
+    All,
+    /// Both sides in one direction or the other.
+    Opposite,
+    /// Never two sides that meet at a corner of the outer shape.
+    Adjacent,
+}
+
 #[derive(Clone, Debug)]
 pub struct Rule {
     pub name: String,
@@ -27,7 +37,14 @@ pub struct Rule {
     pub minimum: i64,
     pub relaxed: i64,
     pub deck: Deck,
-    pub opposite_sides: bool,
+    pub sides: Sides,
+    /// The part of each layer that the rule judges, as an expression of layer names, where it is not the whole
+    /// layer.
+    pub on: Vec<String>,
+    /// Only edges that lie on the outline of this layer are measured.
+    pub edges_on: Option<String>,
+    /// Edges that butt this layer are not measured.
+    pub butting: Option<String>,
     pub line: usize,
 }
 
@@ -55,6 +72,10 @@ struct Row {
     source: String,
     #[serde(default)]
     sides: Option<String>,
+    #[serde(default)]
+    on: Vec<String>,
+    edges_on: Option<String>,
+    butting: Option<String>,
     #[serde(default)]
     #[allow(dead_code)]
     note: Option<String>,
@@ -123,11 +144,16 @@ impl Rules {
                     wanted as f64 / 1000.0
                 )));
             }
-            let opposite_sides = match row.sides.as_deref() {
-                None => false,
-                Some("opposite") if kind == Kind::Enclosure => true,
+            let sides = match row.sides.as_deref() {
+                None => Sides::All,
+                Some("opposite") if kind == Kind::Enclosure => Sides::Opposite,
+                Some("adjacent") if kind == Kind::Enclosure => Sides::Adjacent,
                 Some(other) => return Err(fail(format!("rule {}: sides '{other}' on a {} rule", row.name, row.kind))),
             };
+            let on = if row.on.is_empty() { layers.iter().map(|layer| layer.name().to_string()).collect() } else { row.on.clone() };
+            if on.len() != layers.len() {
+                return Err(fail(format!("rule {}: {} expressions in on for {} layers", row.name, on.len(), layers.len())));
+            }
             if row.source.trim().is_empty() {
                 return Err(fail(format!("rule {}: no source", row.name)));
             }
@@ -141,7 +167,10 @@ impl Rules {
                 minimum,
                 relaxed,
                 deck,
-                opposite_sides,
+                sides,
+                on,
+                edges_on: row.edges_on,
+                butting: row.butting,
                 line,
             });
         }

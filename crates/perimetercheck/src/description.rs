@@ -60,6 +60,8 @@ pub struct Abutment {
     pub width: i64,
     pub spacing_rule: String,
     pub spacing: i64,
+    /// Jogs shorter than the spacing are findings.
+    pub jogs: bool,
 }
 
 /// How the abutment check judges the shapes that do not reach a cell edge.
@@ -84,6 +86,7 @@ pub struct Description {
     pub sites: Vec<Site>,
     pub layers: Vec<Layer>,
     pub abutment: Vec<Abutment>,
+    pub rules: Rules,
 }
 
 impl Description {
@@ -243,6 +246,7 @@ impl Description {
                 width: relaxed(&row.width, Kind::Width, &row.layer)?,
                 spacing_rule: row.spacing.clone(),
                 spacing: relaxed(&row.spacing, Kind::Spacing, &row.layer)?,
+                jogs: true,
             });
         }
 
@@ -277,6 +281,7 @@ impl Description {
             sites,
             layers,
             abutment,
+            rules,
         })
     }
 }

@@ -1,5 +1,6 @@
 pub mod abstracts;
 pub mod checks;
+pub mod derived;
 pub mod description;
 pub mod layout;
 pub mod polygon;
@@ -12,7 +13,7 @@ use report::{Audit, Finding};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-pub const CHECKS: [&str; 3] = ["grid", "lef", "abutment"];
+pub const CHECKS: [&str; 5] = ["grid", "lef", "abutment", "contacts", "minimum_edges"];
 
 /// A library as read: its description, the macros of its LEF files and the flattened GDS structures of the same
 /// names.
@@ -92,6 +93,8 @@ pub fn audit(description: &Path, root: &Path, scratch: &Path, checks: &[String])
             "grid" => Ok((checks::grid::run(&library)?, None)),
             "lef" => Ok((checks::lef::run(&library)?, None)),
             "abutment" => checks::abutment::run(&library).map(|(found, note)| (found, Some(note))),
+            "contacts" => checks::contacts::run(&library).map(|(found, note)| (found, Some(note))),
+            "minimum_edges" => checks::minimum_edges::run(&library).map(|(found, note)| (found, Some(note))),
             _ => unreachable!(),
         }
     });

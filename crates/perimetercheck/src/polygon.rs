@@ -75,6 +75,11 @@ impl Shape {
         inside
     }
 
+    /// On the outline or on the outline of a hole.
+    pub fn on_edge(&self, point: Point) -> bool {
+        self.contours.iter().any(|contour| on_outline(contour, point))
+    }
+
     pub fn area(&self) -> i128 {
         self.contours.iter().map(|contour| signed_area(contour)).sum::<i128>() / 2
     }
@@ -257,6 +262,8 @@ pub enum Kind {
     Width,
     Spacing,
     Jog,
+    Enclosure,
+    Extension,
 }
 
 impl Kind {
@@ -265,6 +272,8 @@ impl Kind {
             Kind::Width => "width",
             Kind::Spacing => "spacing",
             Kind::Jog => "jog",
+            Kind::Enclosure => "enclosure",
+            Kind::Extension => "extension",
         }
     }
 }
@@ -335,6 +344,9 @@ pub fn measure(shapes: &[Shape], width: i64, spacing: i64, artificial: &dyn Fn(P
     for (index, first) in real.iter().enumerate() {
         for second in &real[index + 1..] {
             if let Some((measure, corner)) = facing(first, second, width, spacing) {
+                if corner.is_some_and(|pair| shielded(shapes, pair, measure.kind == Kind::Spacing)) {
+                    continue;
+                }
                 if corner.is_none_or(|pair| corners.insert(pair)) {
                     found.push(measure);
                 }
@@ -343,6 +355,27 @@ pub fn measure(shapes: &[Shape], width: i64, spacing: i64, artificial: &dyn Fn(P
     }
     found.sort();
     Ok(found)
+}
+
+/// A corner-to-corner measurement whose line crosses the layer, for a spacing, or leaves it, for a width, as
+/// at a step, where the two corners belong to one outline and face nothing. Judged at the middle of the line.
+fn shielded(shapes: &[Shape], (a, b): (Point, Point), across_outside: bool) -> bool {
+    let (x, y) = ((a.0 + b.0) as f64 / 2.0, (a.1 + b.1) as f64 / 2.0);
+    let inside = shapes.iter().any(|shape| {
+        let mut within = false;
+        for contour in &shape.contours {
+            let count = contour.len();
+            for index in 0..count {
+                let (x0, y0) = (contour[index].0 as f64, contour[index].1 as f64);
+                let (x1, y1) = (contour[(index + 1) % count].0 as f64, contour[(index + 1) % count].1 as f64);
+                if (y0 > y) != (y1 > y) && x < x0 + (y - y0) * (x1 - x0) / (y1 - y0) {
+                    within = !within;
+                }
+            }
+        }
+        within
+    });
+    inside == across_outside
 }
 
 /// The inside lies to the left of each edge. Two antiparallel edges face across the inside when each lies on the
@@ -391,4 +424,271 @@ fn facing(first: &Edge, second: &Edge, width: i64, spacing: i64) -> Option<(Meas
     }
     let (first, second) = if (first.start, first.end) <= (second.start, second.end) { (first, second) } else { (second, first) };
     Some((Measure { kind, first: (first.start, first.end), second: (second.start, second.end), value }, corner))
+}
+
+/// Intersection of the union of `subject` with the union of `cover`.
+pub fn intersection(subject: &[Vec<Point>], cover: &[Vec<Point>]) -> Vec<Shape> {
+    if subject.is_empty() || cover.is_empty() {
+        return Vec::new();
+    }
+    let subject: Vec<Vec<IntPoint<i32>>> = subject.iter().map(|polygon| to_overlay(polygon)).collect();
+    let cover: Vec<Vec<IntPoint<i32>>> = cover.iter().map(|polygon| to_overlay(polygon)).collect();
+    from_overlay(Overlay::from_subj_and_clip(&subject, &cover).overlay(OverlayRule::Intersect, FillRule::NonZero))
+}
+
+pub fn contours_of(shapes: &[Shape]) -> Vec<Vec<Point>> {
+    shapes.iter().flat_map(|shape| shape.contours.iter().cloned()).collect()
+}
+
+fn apart(first: Box, second: Box, gap: i64) -> bool {
+    first.right + gap < second.left || second.right + gap < first.left || first.top + gap < second.bottom || second.top + gap < first.bottom
+}
+
+/// The shapes of `subject` that share area with a shape of `other`.
+pub fn overlapping(subject: &[Shape], other: &[Shape]) -> Vec<Shape> {
+    subject
+        .iter()
+        .filter(|shape| {
+            other.iter().any(|candidate| {
+                !apart(shape.bounds(), candidate.bounds(), -1) && intersection(&shape.contours, &candidate.contours).iter().any(|common| common.area() > 0)
+            })
+        })
+        .cloned()
+        .collect()
+}
+
+/// Facing pairs across the outside of an edge of `first` and an edge of `second` closer than `limit`, for every
+/// pair of shapes that neither overlap nor touch.
+pub fn separation(first: &[Shape], second: &[Shape], limit: i64) -> Result<Vec<Measure>, String> {
+    let mut found = Vec::new();
+    for one in first {
+        let one_edges = edges(std::slice::from_ref(one))?;
+        for other in second {
+            if apart(one.bounds(), other.bounds(), limit) {
+                continue;
+            }
+            let joined = merge(&[one.contours.clone(), other.contours.clone()].concat());
+            if joined.len() == 1 {
+                continue;
+            }
+            let mut corners = std::collections::HashSet::new();
+            for a in &one_edges {
+                for b in &edges(std::slice::from_ref(other))? {
+                    if let Some((measure, corner)) = facing(a, b, 0, limit) {
+                        let pair = [one.clone(), other.clone()];
+                        if corner.is_some_and(|corner| shielded(&pair, corner, true)) {
+                            continue;
+                        }
+                        if measure.kind == Kind::Spacing && corner.is_none_or(|pair| corners.insert(pair)) {
+                            found.push(measure);
+                        }
+                    }
+                }
+            }
+        }
+    }
+    found.sort();
+    found.dedup();
+    Ok(found)
+}
+
+/// How `outer` is measured past the edges of `inner`.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Reach {
+    /// Every edge, to the edge of `outer`; an edge on or outside `outer` gives 0.
+    Enclosure,
+    /// The better of the two directions, each the lesser of its two opposite sides, for each inner shape.
+    Opposite,
+    /// For each inner shape, the least over the corners of `outer` of the larger distance of the two edges that
+    /// meet there, as the KLayout deck judges its enclosures of two adjacent edges.
+    Adjacent,
+    /// Only where `outer` lies just past the edge, to the edge of `outer`.
+    Extension,
+}
+
+/// A piece of an inner edge and what lies past it: the distance, and the edge that ends it.
+struct Past {
+    piece: (Point, Point),
+    outward: (i64, i64),
+    value: i64,
+    stop: (Point, Point),
+    /// The whole edge of `outer` that ends the piece, if any.
+    edge: Option<(Point, Point)>,
+}
+
+/// Quarter turns that carry the outward direction `outward` onto +y, and back.
+fn turn_to_up(outward: (i64, i64), (x, y): Point) -> Point {
+    match outward {
+        (0, 1) => (x, y),
+        (0, -1) => (-x, -y),
+        (1, 0) => (-y, x),
+        _ => (y, -x),
+    }
+}
+
+fn turn_back(outward: (i64, i64), (x, y): Point) -> Point {
+    match outward {
+        (0, 1) => (x, y),
+        (0, -1) => (-x, -y),
+        (1, 0) => (y, -x),
+        _ => (-y, x),
+    }
+}
+
+/// Horizontal edges after the turn, as (left, right, y).
+fn level_edges(all: &[Edge], outward: (i64, i64)) -> Vec<(i64, i64, i64)> {
+    all.iter()
+        .filter_map(|edge| {
+            let (a, b) = (turn_to_up(outward, edge.start), turn_to_up(outward, edge.end));
+            (a.1 == b.1).then(|| (a.0.min(b.0), a.0.max(b.0), a.1))
+        })
+        .collect()
+}
+
+/// Pieces of every edge of `inner` with what lies past them in `outer`. Pieces that butt `butting` are left out.
+fn past(outer: &[Shape], inner: &[Shape], butting: &[Shape], reach: Reach) -> Result<Vec<(usize, Past)>, String> {
+    let outer_edges = edges(outer)?;
+    let butting_edges = edges(butting)?;
+    let mut found = Vec::new();
+    for (index, shape) in inner.iter().enumerate() {
+        let own = edges(std::slice::from_ref(shape))?;
+        for edge in &own {
+            let direction = ((edge.end.0 - edge.start.0).signum(), (edge.end.1 - edge.start.1).signum());
+            let outward = (direction.1, -direction.0);
+            let (a, b) = (turn_to_up(outward, edge.start), turn_to_up(outward, edge.end));
+            let (low, high, level) = (a.0.min(b.0), a.0.max(b.0), a.1);
+            let above = |pool: &[Edge]| -> Vec<(i64, i64, i64)> { level_edges(pool, outward).into_iter().filter(|&(left, right, y)| y > level && right > low && left < high).collect() };
+            let outer_above = above(&outer_edges);
+            let outer_on: Vec<(i64, i64, i64)> = level_edges(&outer_edges, outward).into_iter().filter(|&(left, right, y)| y == level && right > low && left < high).collect();
+            let butting_above = above(&butting_edges);
+            let mut cuts: Vec<i64> = vec![low, high];
+            for &(left, right, _) in outer_above.iter().chain(&butting_above).chain(&outer_on) {
+                cuts.extend([left, right].into_iter().filter(|x| *x > low && *x < high));
+            }
+            cuts.sort();
+            cuts.dedup();
+            for pair in cuts.windows(2) {
+                let middle = (pair[0] + pair[1]) as f64 / 2.0;
+                let covering = |pool: &[(i64, i64, i64)]| -> Vec<(i64, i64, i64)> { pool.iter().copied().filter(|&(left, right, _)| (left as f64) < middle && middle < right as f64).collect() };
+                let nearest = |pool: &[(i64, i64, i64)]| pool.iter().copied().min_by_key(|&(_, _, y)| y);
+                if covering(&butting_above).len() % 2 == 1 {
+                    continue;
+                }
+                let over = covering(&outer_above);
+                let inside = over.len() % 2 == 1;
+                let piece = (turn_back(outward, (pair[0], level)), turn_back(outward, (pair[1], level)));
+                if !inside {
+                    if reach != Reach::Extension {
+                        let edge = covering(&outer_on).first().map(|&(left, right, y)| (turn_back(outward, (left, y)), turn_back(outward, (right, y))));
+                        found.push((index, Past { piece, outward, value: 0, stop: piece, edge }));
+                    }
+                    continue;
+                }
+                let Some((left, right, y)) = nearest(&over) else { continue };
+                let stop = (turn_back(outward, (left.max(pair[0]), y)), turn_back(outward, (right.min(pair[1]), y)));
+                let edge = Some((turn_back(outward, (left, y)), turn_back(outward, (right, y))));
+                found.push((index, Past { piece, outward, value: y - level, stop, edge }));
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// Enclosures or extensions of `inner` by `outer` below `limit`, one for each run of pieces of an inner edge
+/// with the same value and the same far edge, or one for each inner shape when `reach` is Opposite.
+pub fn enclosures(outer: &[Shape], inner: &[Shape], butting: &[Shape], limit: i64, reach: Reach) -> Result<Vec<Measure>, String> {
+    let kind = if reach == Reach::Extension { Kind::Extension } else { Kind::Enclosure };
+    let pieces = past(outer, inner, butting, reach)?;
+    let mut found = Vec::new();
+    if matches!(reach, Reach::Opposite | Reach::Adjacent) {
+        for (index, shape) in inner.iter().enumerate() {
+            let side = |outward: (i64, i64)| pieces.iter().filter(|(owner, piece)| *owner == index && piece.outward == outward).map(|(_, piece)| piece.value).min();
+            let best = if reach == Reach::Opposite {
+                let (left, right, bottom, top) = (side((-1, 0)), side((1, 0)), side((0, -1)), side((0, 1)));
+                left.min(right).max(bottom.min(top))
+            } else {
+                corner(pieces.iter().filter(|(owner, _)| *owner == index).map(|(_, piece)| piece))
+            };
+            if let Some(value) = best.filter(|value| *value < limit) {
+                let bounds = shape.bounds();
+                let diagonal = ((bounds.left, bounds.bottom), (bounds.right, bounds.top));
+                found.push(Measure { kind, first: diagonal, second: diagonal, value });
+            }
+        }
+        return Ok(found);
+    }
+    let mut runs: Vec<Measure> = Vec::new();
+    for (_, piece) in pieces.into_iter().filter(|(_, piece)| piece.value < limit) {
+        if let Some(last) = runs.last_mut() {
+            let joined = last.first.1 == piece.piece.0 && last.value == piece.value && (last.second.1 == piece.stop.0 || last.second == piece.stop);
+            if joined {
+                last.first.1 = piece.piece.1;
+                if last.second != piece.stop {
+                    last.second.1 = piece.stop.1;
+                }
+                continue;
+            }
+        }
+        runs.push(Measure { kind, first: piece.piece, second: piece.stop, value: piece.value });
+    }
+    found.extend(runs);
+    Ok(found)
+}
+
+/// The least, over pairs of outer edges that meet at a corner, of the larger of their distances to one inner
+/// shape; 0 where the shape leaves `outer`.
+fn corner<'a>(pieces: impl Iterator<Item = &'a Past>) -> Option<i64> {
+    let mut nearest: Vec<((Point, Point), i64)> = Vec::new();
+    for piece in pieces {
+        let Some(edge) = piece.edge else { return Some(0) };
+        match nearest.iter_mut().find(|(known, _)| *known == edge) {
+            Some((_, value)) => *value = (*value).min(piece.value),
+            None => nearest.push((edge, piece.value)),
+        }
+    }
+    let meet = |a: (Point, Point), b: (Point, Point)| a.0 == b.0 || a.0 == b.1 || a.1 == b.0 || a.1 == b.1;
+    let mut least = None;
+    for (index, (first, first_value)) in nearest.iter().enumerate() {
+        for (second, second_value) in &nearest[index + 1..] {
+            if meet(*first, *second) {
+                let value = (*first_value).max(*second_value);
+                least = Some(least.map_or(value, |least: i64| least.min(value)));
+            }
+        }
+    }
+    least
+}
+
+/// The rectangles of a slab decomposition of `shapes`, whose edges must be horizontal or vertical.
+pub fn rectangles(shapes: &[Shape]) -> Result<Vec<Box>, String> {
+    let mut found = Vec::new();
+    for shape in shapes {
+        let all = edges(std::slice::from_ref(shape))?;
+        let mut levels: Vec<i64> = shape.contours.iter().flatten().map(|point| point.1).collect();
+        levels.sort();
+        levels.dedup();
+        for pair in levels.windows(2) {
+            let middle = (pair[0] + pair[1]) as f64 / 2.0;
+            let mut crossings: Vec<i64> = all
+                .iter()
+                .filter(|edge| edge.start.0 == edge.end.0 && (edge.start.1.min(edge.end.1) as f64) < middle && middle < edge.start.1.max(edge.end.1) as f64)
+                .map(|edge| edge.start.0)
+                .collect();
+            crossings.sort();
+            for span in crossings.chunks(2) {
+                if let [left, right] = span {
+                    found.push(Box::new(*left, pair[0], *right, pair[1]));
+                }
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// Zones around every edge of `shapes`, each the edge grown by `grow`, as contours.
+pub fn edge_zones(shapes: &[Shape], grow: (i64, i64)) -> Result<Vec<Vec<Point>>, String> {
+    Ok(edges(shapes)?
+        .iter()
+        .map(|edge| Box::new(edge.start.0.min(edge.end.0) - grow.0, edge.start.1.min(edge.end.1) - grow.1, edge.start.0.max(edge.end.0) + grow.0, edge.start.1.max(edge.end.1) + grow.1).contour())
+        .collect())
 }

@@ -15,6 +15,12 @@ pub struct Finding {
     pub location: [f64; 4],
     pub measured: Option<f64>,
     pub limit: Option<f64>,
+    /// Name of the rule of the rules table that the finding measures.
+    pub rule: Option<String>,
+    /// The kit minimum of that rule, in um.
+    pub minimum: Option<f64>,
+    /// Pairs of edges that a summarised row stands for.
+    pub count: Option<usize>,
     pub message: String,
 }
 
@@ -37,8 +43,16 @@ impl Finding {
             location: [um(at.left), um(at.bottom), um(at.right), um(at.top)],
             measured: None,
             limit: None,
+            rule: None,
+            minimum: None,
+            count: None,
             message,
         }
+    }
+
+    pub fn rule(mut self, name: &str) -> Finding {
+        self.rule = Some(name.into());
+        self
     }
 
     pub fn values(mut self, measured: i64, limit: i64) -> Finding {

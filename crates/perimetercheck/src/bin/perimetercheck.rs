@@ -4,7 +4,7 @@ static ALLOCATOR: mimalloc::MiMalloc = mimalloc::MiMalloc;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: perimetercheck audit DESCRIPTION [--out DIRECTORY] [--checks grid,lef,abutment] [--report-only]";
+const USAGE: &str = "usage: perimetercheck audit DESCRIPTION [--out DIRECTORY] [--checks grid,lef,abutment,contacts,minimum_edges] [--report-only]";
 
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();

@@ -188,7 +188,10 @@ fn new_measures(parts: &[Profile], alone: &[&[usize]], window: Box, rule: &Abutm
     };
     let union = |indices: &[usize]| -> Vec<Vec<Point>> { indices.iter().flat_map(|&index| parts[index].iter().cloned()).collect() };
     let every: Vec<usize> = (0..parts.len()).collect();
-    let merged = polygon::measure(&polygon::clip(&union(&every), window), rule.width, rule.spacing, &artificial)?;
+    let merged: Vec<Measure> = polygon::measure(&polygon::clip(&union(&every), window), rule.width, rule.spacing, &artificial)?
+        .into_iter()
+        .filter(|measure| rule.jogs || measure.kind != Kind::Jog)
+        .collect();
     if merged.is_empty() {
         return Ok(merged);
     }
@@ -302,6 +305,24 @@ fn edge_box(occurrence: &Occurrence) -> Box {
 
 pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
     let description = &library.description;
+    let (findings, counts, without_size, skipped) = measured(library, &description.abutment)?;
+    let mut note = format!("abutment profile groups, side/narrow/top/bottom: {}", counts.join(", "));
+    if description.context == Context::Summarised {
+        note.push_str("; layers other than bands are judged from clearance sums and unshadowed edge shapes, one row for each cell edge, layer and rule");
+    }
+    if !without_size.is_empty() {
+        note.push_str(&format!("; {} cells without SIZE are left out: {}", without_size.len(), without_size.join(" ")));
+    }
+    if !skipped.is_empty() {
+        note.push_str(&format!("; {} cells not one row high or not whole sites wide are left out: {}", skipped.len(), skipped.join(" ")));
+    }
+    Ok((findings, note))
+}
+
+/// The findings of `rules` over every pair of cell edges, the profile groups of each rule, and the cells left
+/// out for want of a SIZE or for their size.
+pub fn measured(library: &Library, rules: &[Abutment]) -> Result<(Vec<Finding>, Vec<String>, Vec<String>, Vec<String>), String> {
+    let description = &library.description;
     let row = &description.sites[0];
     let mut skipped = Vec::new();
     let mut without_size = Vec::new();
@@ -319,7 +340,6 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
     }
 
     // a worker a cell
-    let rules = &description.abutment;
     let located = |rule: &Abutment| description.context == Context::Located || rule.bands;
     let per_cell: Vec<Vec<Edges>> = parallel(&laid, |(name, width, height, layout)| {
         rules
@@ -345,17 +365,7 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
         counts.push(count);
     }
 
-    let mut note = format!("abutment profile groups, side/narrow/top/bottom: {}", counts.join(", "));
-    if description.context == Context::Summarised {
-        note.push_str("; layers other than bands are judged from clearance sums and unshadowed edge shapes, one row for each cell edge, layer and rule");
-    }
-    if !without_size.is_empty() {
-        note.push_str(&format!("; {} cells without SIZE are left out: {}", without_size.len(), without_size.join(" ")));
-    }
-    if !skipped.is_empty() {
-        note.push_str(&format!("; {} cells not one row high or not whole sites wide are left out: {}", skipped.len(), skipped.join(" ")));
-    }
-    Ok((findings, note))
+    Ok((findings, counts, without_size, skipped))
 }
 
 /// How far into a cell its profiles reach: one grid step past the larger limit, so that a spacing or width one
@@ -543,7 +553,7 @@ fn summarised(library: &Library, rule: &Abutment, cell: &str, side: &str, clear:
     let (value, at) = worst.unwrap_or((0, Box::new(0, 0, 0, 0)));
     let clearance = clear.map_or(String::from("has no shape clear of it"), |near| format!("clears it by {} um", um(near.value)));
     let message = format!("summed {} spacing of {} um below {} relaxed {} um: {cell} at its {side} edge {clearance}; {}", rule.layer, um(value), rule.spacing_rule, um(rule.spacing), parts.join("; "));
-    library.finding(cell, "abutment", &rule.layer, at, message).values(value, rule.spacing)
+    library.finding(cell, "abutment", &rule.layer, at, message).values(value, rule.spacing).rule(&rule.spacing_rule)
 }
 
 fn side_index(edge: &str) -> usize {
@@ -566,7 +576,7 @@ fn describe(occurrence: &Occurrence) -> String {
 fn between(library: &Library, rule: &Abutment, measure: &Measure, middle: &Occurrence, left: &Occurrence, right: &Occurrence, triples: usize) -> Finding {
     let at = measure.bounds();
     let at = if middle.flipped { Box::new(middle.width - at.right, at.bottom, middle.width - at.left, at.top) } else { at };
-    let (headline, limit) = headline(rule, measure);
+    let (headline, limit, name) = headline(rule, measure);
     let message = format!(
         "{headline}: {} abutting {}{} abutting {}{}",
         describe(left),
@@ -575,16 +585,16 @@ fn between(library: &Library, rule: &Abutment, measure: &Measure, middle: &Occur
         describe(right),
         if triples > 1 { format!(", and {} rows of three with the same profiles", triples - 1) } else { String::new() }
     );
-    library.finding(&middle.cell, "abutment", &rule.layer, at, message).values(measure.value, limit)
+    library.finding(&middle.cell, "abutment", &rule.layer, at, message).values(measure.value, limit).rule(name)
 }
 
-/// The measurement against its rule, and the rule's relaxed value.
-fn headline(rule: &Abutment, measure: &Measure) -> (String, i64) {
+/// The measurement against its rule, the rule's limit and its name.
+fn headline<'a>(rule: &'a Abutment, measure: &Measure) -> (String, i64, &'a str) {
     let (limit, name) = match measure.kind {
         Kind::Width => (rule.width, &rule.width_rule),
-        Kind::Spacing | Kind::Jog => (rule.spacing, &rule.spacing_rule),
+        _ => (rule.spacing, &rule.spacing_rule),
     };
-    (format!("merged {} {} of {} um below {name} relaxed {} um", rule.layer, measure.kind.name(), um(measure.value), um(limit)), limit)
+    (format!("merged {} {} of {} um below {name} relaxed {} um", rule.layer, measure.kind.name(), um(measure.value), um(limit)), limit, name)
 }
 
 /// A finding in the coordinates of the first cell, with the pair that shows it.
@@ -602,7 +612,7 @@ fn finding(library: &Library, rule: &Abutment, measure: &Measure, first: &Occurr
         }
     });
     let at = Box::new(corners[0].0, corners[0].1, corners[1].0, corners[1].1);
-    let (headline, limit) = headline(rule, measure);
+    let (headline, limit, name) = headline(rule, measure);
     let joined = if matches!(first.edge, "left" | "right") { "abutting" } else { "in the mirrored row against" };
     let message = format!(
         "{headline}: {} {joined} {}{}",
@@ -610,5 +620,5 @@ fn finding(library: &Library, rule: &Abutment, measure: &Measure, first: &Occurr
         describe(second),
         if pairs > 1 { format!(", and {} pairs with the same profiles", pairs - 1) } else { String::new() }
     );
-    library.finding(&first.cell, "abutment", &rule.layer, at, message).values(measure.value, limit)
+    library.finding(&first.cell, "abutment", &rule.layer, at, message).values(measure.value, limit).rule(name)
 }

@@ -1,6 +1,8 @@
 pub mod abutment;
+pub mod contacts;
 pub mod grid;
 pub mod lef;
+pub mod minimum_edges;
 
 use crate::description::{Description, Purpose};
 

@@ -1,0 +1,209 @@
+use crate::derived;
+use crate::layout::CellLayout;
+use crate::polygon::{self, contours_of, edge_zones, Box, Point, Shape};
+use crate::report::{um, Finding};
+use crate::{parallel, Library};
+use geometry::layer::Layer;
+use geometry::Rules;
+
+/// A conductor that a cut may join, with the relaxed enclosure of the cut all round and in one direction, and
+/// the other shapes that a second cut must keep clear of.
+struct Conductor {
+    name: &'static str,
+    shapes: Vec<Shape>,
+    around: i64,
+    one_way: i64,
+    clear_of: Vec<(Vec<Shape>, i64)>,
+}
+
+/// One cut layer: its exact size and relaxed spacing, the conductors that may lie under it, in the order that
+/// they are tried, and the one over it.
+struct Level {
+    cut: &'static str,
+    size_rule: &'static str,
+    spacing_rule: &'static str,
+    size: i64,
+    spacing: i64,
+    shapes: Vec<Shape>,
+    below: Vec<Conductor>,
+    above: Conductor,
+}
+
+/// A metal with its pin purpose, since a pin shape conducts as its drawing does.
+fn metal(layout: &CellLayout, layer: Layer) -> Vec<Shape> {
+    let purposes: Vec<(i16, i16)> = std::iter::once(layer.drawing()).chain(layer.pin()).collect();
+    polygon::merge(&layout.on(&purposes))
+}
+
+fn levels(layout: &CellLayout, rules: &Rules) -> Result<Vec<Level>, String> {
+    let rule = |name: &str| rules.drawing(name);
+    let drawn = |name: &str| derived::drawn(layout, name);
+    let conductor = |name: &'static str, shapes: Vec<Shape>, around: i64, one_way: i64| Conductor { name, shapes, around, one_way, clear_of: Vec::new() };
+    let (diff, tap, poly) = (drawn("diff"), drawn("tap"), drawn("poly"));
+    let gates = polygon::intersection(&contours_of(&diff), &contours_of(&poly));
+    let sources = polygon::difference(&contours_of(&diff), &contours_of(&poly));
+    let difftap = drawn("difftap");
+    let pdifftap = polygon::intersection(&contours_of(&difftap), &contours_of(&drawn("psdm")));
+    let (li1, met1, met2) = (metal(layout, Layer::Li1), metal(layout, Layer::Met1), metal(layout, Layer::Met2));
+    Ok(vec![
+        Level {
+            cut: "licon1",
+            size_rule: "licon.1",
+            spacing_rule: "licon.2",
+            size: rule("licon.1")?,
+            spacing: rule("licon.2")?,
+            shapes: drawn("licon1"),
+            below: vec![
+                Conductor { clear_of: vec![(gates, rule("licon.11")?)], ..conductor("diff", sources, rule("licon.5a")?, rule("licon.5c")?) },
+                conductor("tap", tap, 0, rule("licon.7")?),
+                Conductor { clear_of: vec![(difftap, rule("licon.14")?), (pdifftap, rule("licon.9")?)], ..conductor("poly", poly, rule("licon.8")?, rule("licon.8a")?) },
+            ],
+            above: conductor("li1", li1.clone(), 0, rule("li.5")?),
+        },
+        Level {
+            cut: "mcon",
+            size_rule: "ct.1",
+            spacing_rule: "ct.2",
+            size: rule("ct.1")?,
+            spacing: rule("ct.2")?,
+            shapes: drawn("mcon"),
+            below: vec![conductor("li1", li1, 0, 0)],
+            above: conductor("met1", met1.clone(), rule("m1.4")?, rule("m1.5")?),
+        },
+        Level {
+            cut: "via",
+            size_rule: "via.1a",
+            spacing_rule: "via.2",
+            size: rule("via.1a")?,
+            spacing: rule("via.2")?,
+            shapes: drawn("via"),
+            below: vec![conductor("met1", met1, rule("via.4a")?, rule("via.5a")?)],
+            above: conductor("met2", met2, rule("m2.4")?, rule("m2.5")?),
+        },
+    ])
+}
+
+fn doubled(shapes: &[Shape]) -> Vec<Vec<Point>> {
+    polygon::mapped(&contours_of(shapes), &|(x, y)| (2 * x, 2 * y))
+}
+
+/// Centres, in doubled coordinates, at which a cut of half size `half` lies in `conductor` with its relaxed
+/// enclosures, all round and in one direction or the other. The region's sides lie on odd coordinates, so
+/// that a centre exactly at an enclosure is kept and the region never shrinks to a line.
+fn centres(conductor: &Conductor, half: i64) -> Result<Vec<Vec<Point>>, String> {
+    let shapes = polygon::merge(&doubled(&conductor.shapes));
+    let inside = |reach: (i64, i64)| -> Result<Vec<Vec<Point>>, String> {
+        let zones = edge_zones(&shapes, (2 * reach.0 - 1, 2 * reach.1 - 1))?;
+        Ok(contours_of(&polygon::difference(&contours_of(&shapes), &zones)))
+    };
+    let (around, one_way) = (half + conductor.around, half + conductor.one_way.max(conductor.around));
+    let either = [inside((one_way, around))?, inside((around, one_way))?].concat();
+    Ok(contours_of(&polygon::merge(&either)))
+}
+
+/// Centres, in doubled coordinates, at which a cut of half size `half` comes nearer than `distance` to
+/// `shapes`, taken square about each shape, which keeps a second cut placed on a diagonal out.
+fn keep_out(shapes: &[Shape], half: i64, distance: i64) -> Result<Vec<Vec<Point>>, String> {
+    let twice = polygon::merge(&doubled(shapes));
+    let reach = 2 * (half + distance) - 1;
+    Ok([contours_of(&twice), edge_zones(&twice, (reach, reach))?].concat())
+}
+
+/// A centre on the grid, so that the cut's corners lie on it, strictly inside a rectangle in doubled
+/// coordinates.
+fn on_grid(area: Box, half: i64, grid: i64) -> bool {
+    let first = |low: i64, high: i64| {
+        let least = low.div_euclid(2) + 1;
+        let centre = least + (half - least).rem_euclid(grid);
+        2 * centre < high
+    };
+    first(area.left, area.right) && first(area.bottom, area.top)
+}
+
+fn index_of(shapes: &[Shape], point: Point) -> Option<usize> {
+    shapes.iter().position(|shape| shape.bounds().contains(point) && shape.covers(point))
+}
+
+/// Findings of one cell, and its count of connections and of those made by one cut.
+fn cell(library: &Library, name: &str, layout: &CellLayout) -> Result<(Vec<Finding>, usize, usize), String> {
+    let grid = library.description.grid;
+    let mut findings = Vec::new();
+    let (mut connections, mut single) = (0, 0);
+    for level in levels(layout, &library.description.rules)? {
+        let half = level.size / 2;
+        let mut cuts = Vec::new();
+        for shape in &level.shapes {
+            let bounds = shape.bounds();
+            let exact = shape.contours.len() == 1 && shape.contours[0].len() == 4 && bounds.width() == level.size && bounds.height() == level.size;
+            if !exact {
+                let message = format!("{} cut of {} x {} um is not the exact size of {} ({} um)", level.cut, um(bounds.width()), um(bounds.height()), level.size_rule, um(level.size));
+                findings.push(library.finding(name, "contacts", level.cut, bounds, message).rule(level.size_rule));
+                continue;
+            }
+            cuts.push(bounds);
+        }
+
+        // connections by the conductors below and above
+        let mut joined: std::collections::BTreeMap<(usize, usize, usize), Vec<Box>> = std::collections::BTreeMap::new();
+        for cut in &cuts {
+            let centre = ((cut.left + cut.right) / 2, (cut.bottom + cut.top) / 2);
+            let below = level.below.iter().enumerate().find_map(|(kind, conductor)| index_of(&conductor.shapes, centre).map(|index| (kind, index)));
+            let above = index_of(&level.above.shapes, centre);
+            match (below, above) {
+                (Some((kind, lower)), Some(upper)) => joined.entry((kind, lower, upper)).or_default().push(*cut),
+                (None, _) => {
+                    let names: Vec<&str> = level.below.iter().map(|conductor| conductor.name).collect();
+                    findings.push(library.finding(name, "contacts", level.cut, *cut, format!("{} cut has no {} under it", level.cut, names.join(" or "))));
+                }
+                (_, None) => findings.push(library.finding(name, "contacts", level.cut, *cut, format!("{} cut has no {} over it", level.cut, level.above.name))),
+            }
+        }
+        connections += joined.len();
+
+        // room for a second cut beside each lone one
+        let all_cuts: Vec<Shape> = cuts.iter().map(|cut| Shape { contours: vec![cut.contour()] }).collect();
+        for ((kind, lower, upper), found) in &joined {
+            if found.len() > 1 {
+                continue;
+            }
+            single += 1;
+            let below = &level.below[*kind];
+            let lower_conductor = Conductor { shapes: vec![below.shapes[*lower].clone()], clear_of: Vec::new(), ..*below };
+            let upper_conductor = Conductor { shapes: vec![level.above.shapes[*upper].clone()], clear_of: Vec::new(), ..level.above };
+            let mut room = polygon::intersection(&centres(&lower_conductor, half)?, &centres(&upper_conductor, half)?);
+            let mut blocked = keep_out(&all_cuts, half, level.spacing)?;
+            for (shapes, distance) in &below.clear_of {
+                blocked.extend(keep_out(shapes, half, *distance)?);
+            }
+            if !room.is_empty() {
+                room = polygon::difference(&contours_of(&room), &blocked);
+            }
+            if polygon::rectangles(&room)?.iter().any(|area| on_grid(*area, half, grid)) {
+                let message = format!(
+                    "{} joins {} to {} with one cut and has room for a second at {} relaxed {} um",
+                    level.cut,
+                    below.name,
+                    level.above.name,
+                    level.spacing_rule,
+                    um(level.spacing)
+                );
+                findings.push(library.finding(name, "contacts", level.cut, found[0], message));
+            }
+        }
+    }
+    Ok((findings, connections, single))
+}
+
+pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
+    let cells: Vec<(&str, &CellLayout)> = library.cells().map(|(lef, layout)| (lef.name.as_str(), layout)).collect();
+    let mut findings = Vec::new();
+    let (mut connections, mut single) = (0, 0);
+    for result in parallel(&cells, |(name, layout)| cell(library, name, layout)) {
+        let (found, joined, lone) = result?;
+        findings.extend(found);
+        connections += joined;
+        single += lone;
+    }
+    let note = format!("contacts: {connections} connections through licon1, mcon and via, {single} of them by one cut");
+    Ok((findings, note))
+}

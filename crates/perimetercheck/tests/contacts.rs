@@ -1,0 +1,146 @@
+mod common;
+
+use common::{aon33, cell, messages, redrawn, spacer, Case};
+use geometry::{Cell, Layer, Rect};
+use perimetercheck::report::Finding;
+
+fn contacts(cells: &[Cell]) -> Vec<Finding> {
+    Case::new(cells).audit(&["contacts"]).unwrap().findings
+}
+
+/// A three-site cell with the given rectangles, in nm.
+fn drawn(name: &str, shapes: &[(Layer, (i64, i64, i64, i64))]) -> Cell {
+    let mut cell = spacer(3);
+    cell.name = name.to_string();
+    for &(layer, (left, bottom, right, top)) in shapes {
+        cell.add(layer, Rect::new(left, bottom, right, top));
+    }
+    cell
+}
+
+/// One mcon on a 0.29 um met1 bar `height` tall over a wide li1: the bar holds a second cut at ct.2 relaxed
+/// (0.23 um) with m1.5 relaxed (0.075 um) above and below once it is 0.72 um tall.
+fn met1_bar(height: i64) -> Cell {
+    drawn("aon33__met1_bar", &[(Layer::Li1, (400, 1000, 1100, 3000)), (Layer::Met1, (595, 1200, 885, 1200 + height)), (Layer::Mcon, (655, 1275, 825, 1445))])
+}
+
+/// One mcon on a 0.17 um li1 bar `height` tall under a wide met1: the bar holds a second cut once it is
+/// 0.57 um tall, since li1 needs no enclosure of mcon.
+fn li1_bar(height: i64) -> Cell {
+    drawn("aon33__li1_bar", &[(Layer::Met1, (400, 1000, 1100, 3000)), (Layer::Li1, (655, 1275, 825, 1275 + height)), (Layer::Mcon, (655, 1275, 825, 1445))])
+}
+
+#[test]
+fn aon33_cells_have_no_contacts_finding() {
+    let findings = contacts(&aon33());
+    assert!(findings.is_empty(), "{}", messages(&findings));
+}
+
+#[test]
+fn met1_bar_with_room_for_a_second_cut_is_found() {
+    let findings = contacts(&[met1_bar(720)]);
+    assert_eq!(findings.len(), 1, "{}", messages(&findings));
+    assert_eq!(findings[0].message, "mcon joins li1 to met1 with one cut and has room for a second at ct.2 relaxed 0.23 um");
+    assert_eq!(findings[0].location, [0.655, 1.275, 0.825, 1.445]);
+}
+
+#[test]
+fn met1_bar_one_step_short_has_no_room() {
+    let findings = contacts(&[met1_bar(715)]);
+    assert!(findings.is_empty(), "{}", messages(&findings));
+}
+
+#[test]
+fn li1_bar_with_room_for_a_second_cut_is_found() {
+    let findings = contacts(&[li1_bar(570)]);
+    assert_eq!(findings.len(), 1, "{}", messages(&findings));
+    assert!(findings[0].message.starts_with("mcon joins li1 to met1 with one cut"), "{}", messages(&findings));
+}
+
+#[test]
+fn li1_bar_one_step_short_has_no_room() {
+    let findings = contacts(&[li1_bar(565)]);
+    assert!(findings.is_empty(), "{}", messages(&findings));
+}
+
+/// The met1 bar with room, on li1 narrowed to the bar, and with `blocker` an mcon of another connection whose
+/// relaxed spacing covers the only place for the second cut.
+fn bar_beside(blocker: bool) -> Vec<Finding> {
+    let mut bar = redrawn(&met1_bar(720), "aon33__met1_bar", Layer::Li1, &[(595, 1200, 885, 1920)]);
+    if blocker {
+        for (layer, rect) in [(Layer::Li1, (935, 1600, 1105, 1920)), (Layer::Met1, (935, 1600, 1105, 1920)), (Layer::Mcon, (935, 1675, 1105, 1845))] {
+            bar.add(layer, Rect::new(rect.0, rect.1, rect.2, rect.3));
+        }
+    }
+    contacts(&[bar])
+}
+
+#[test]
+fn cut_of_another_connection_takes_the_room() {
+    let alone = bar_beside(false);
+    assert_eq!(alone.len(), 1, "{}", messages(&alone));
+    let blocked = bar_beside(true);
+    assert!(blocked.is_empty(), "{}", messages(&blocked));
+}
+
+/// inv_1 with the cut at `position` (lower-left corner, nm) of `layer` removed.
+fn lost(layer: Layer, position: (i64, i64)) -> Vec<Finding> {
+    let inverter = cell("aon33__inv_1");
+    let kept: Vec<(i64, i64, i64, i64)> = inverter.on(layer).filter(|rect| (rect.left, rect.bottom) != position).map(|rect| (rect.left, rect.bottom, rect.right, rect.top)).collect();
+    assert_eq!(kept.len() + 1, inverter.on(layer).count(), "one cut at {position:?}");
+    contacts(&[redrawn(&inverter, "aon33__inv_1", layer, &kept)])
+}
+
+#[test]
+fn lost_gate_cut_is_found() {
+    let findings = lost(Layer::Licon1, (820, 1760));
+    assert_eq!(findings.len(), 1, "{}", messages(&findings));
+    assert!(findings[0].message.starts_with("licon1 joins poly to li1 with one cut"), "{}", messages(&findings));
+    assert_eq!(findings[0].location, [0.445, 1.76, 0.615, 1.93]);
+}
+
+#[test]
+fn lost_source_cut_is_found() {
+    let findings = lost(Layer::Licon1, (305, 1025));
+    assert_eq!(findings.len(), 1, "{}", messages(&findings));
+    assert!(findings[0].message.starts_with("licon1 joins diff to li1 with one cut"), "{}", messages(&findings));
+}
+
+#[test]
+fn lost_input_pin_cut_is_found() {
+    let findings = lost(Layer::Mcon, (635, 1860));
+    assert_eq!(findings.len(), 1, "{}", messages(&findings));
+    assert!(findings[0].message.starts_with("mcon joins li1 to met1 with one cut"), "{}", messages(&findings));
+}
+
+#[test]
+fn cut_that_is_not_of_exact_size_is_a_finding() {
+    let tall = drawn("aon33__tall_cut", &[(Layer::Li1, (400, 1000, 1100, 3000)), (Layer::Met1, (400, 1000, 1100, 3000)), (Layer::Mcon, (655, 1275, 825, 1450))]);
+    let findings = contacts(&[tall]);
+    assert_eq!(findings.len(), 1, "{}", messages(&findings));
+    assert_eq!(findings[0].message, "mcon cut of 0.17 x 0.175 um is not the exact size of ct.1 (0.17 um)");
+    assert_eq!(findings[0].rule.as_deref(), Some("ct.1"));
+}
+
+#[test]
+fn cut_with_nothing_under_it_is_a_finding() {
+    let floating = drawn("aon33__floating_cut", &[(Layer::Met1, (400, 1000, 1100, 3000)), (Layer::Mcon, (655, 1275, 825, 1445))]);
+    let findings = contacts(&[floating]);
+    assert_eq!(findings.len(), 1, "{}", messages(&findings));
+    assert_eq!(findings[0].message, "mcon cut has no li1 under it");
+}
+
+#[test]
+fn rules_table_without_an_enclosure_of_a_cut_fails() {
+    let case = Case::new(&[met1_bar(720)]);
+    let rules = std::fs::read_to_string(common::root().join("tech/rules.toml")).unwrap();
+    let start = rules.find("name = \"via.4a\"").unwrap();
+    let block_start = rules[..start].rfind("[[rule]]").unwrap();
+    let block_end = start + rules[start..].find("[[rule]]").unwrap();
+    std::fs::write(case.path("rules.toml"), format!("{}{}", &rules[..block_start], &rules[block_end..])).unwrap();
+    case.edit("library.toml", "rules = \"tech/rules.toml\"", &format!("rules = \"{}\"", case.path("rules.toml").display()));
+    match case.audit(&["contacts"]) {
+        Ok(audit) => panic!("the audit ran, with {} findings", audit.findings.len()),
+        Err(message) => assert!(message.contains("no rule named via.4a"), "{message}"),
+    }
+}

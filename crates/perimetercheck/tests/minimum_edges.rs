@@ -1,0 +1,209 @@
+mod common;
+
+use common::{aon33, cell, messages, redrawn, spacer, Case};
+use geometry::{Cell, Layer, Rect};
+use perimetercheck::report::Finding;
+
+/// A four-site cell with hvntm, as the logic cells draw it, and the given rectangles in the given order.
+fn drawn(shapes: &[(Layer, (i64, i64, i64, i64))]) -> Cell {
+    let mut cell = spacer(4);
+    cell.name = "aon33__planted".into();
+    cell.add(Layer::Hvntm, Rect::new(-265, 0, 1920 + 265, 1665));
+    for &(layer, (left, bottom, right, top)) in shapes {
+        cell.add(layer, Rect::new(left, bottom, right, top));
+    }
+    cell
+}
+
+fn audit(cells: &[Cell], summarise: bool) -> Vec<Finding> {
+    let case = Case::new(cells);
+    if summarise {
+        case.edit("library.toml", "context = \"located\"", "context = \"summarised\"");
+    }
+    case.audit(&["minimum_edges"]).unwrap().findings
+}
+
+fn of<'a>(findings: &'a [Finding], rule: &str) -> Vec<&'a Finding> {
+    findings.iter().filter(|finding| finding.rule.as_deref() == Some(rule)).collect()
+}
+
+/// Two li1 rectangles `gap` apart, in either order.
+fn li1_pair(gap: i64, reversed: bool) -> Cell {
+    let mut pair = [(Layer::Li1, (500, 1500, 800, 2000)), (Layer::Li1, (800 + gap, 1500, 1100 + gap, 2000))];
+    if reversed {
+        pair.reverse();
+    }
+    drawn(&pair)
+}
+
+#[test]
+fn aon33_cells_have_no_edge_below_the_relaxed_values() {
+    let findings = audit(&aon33(), false);
+    assert!(findings.is_empty(), "{}", messages(&findings));
+}
+
+#[test]
+fn li1_spacing_one_step_below_the_relaxed_value_is_found_in_both_orders() {
+    for reversed in [false, true] {
+        let findings = audit(&[li1_pair(200, reversed)], false);
+        assert_eq!(findings.len(), 1, "{}", messages(&findings));
+        assert_eq!(findings[0].message, "li.3 spacing of 0.2 um below the relaxed value (0.17 um, relaxed 0.205 um) on li1");
+        assert_eq!((findings[0].measured, findings[0].limit, findings[0].minimum), (Some(0.2), Some(0.205), Some(0.17)));
+        assert_eq!(findings[0].location, [0.8, 1.5, 1.0, 2.0]);
+    }
+}
+
+#[test]
+fn li1_spacing_at_the_relaxed_value_passes_in_both_orders() {
+    for reversed in [false, true] {
+        let findings = audit(&[li1_pair(205, reversed)], false);
+        assert!(findings.is_empty(), "{}", messages(&findings));
+    }
+}
+
+#[test]
+fn li1_spacing_at_and_below_the_minimum_is_classed() {
+    let at = audit(&[li1_pair(170, false)], false);
+    assert_eq!(at.len(), 1, "{}", messages(&at));
+    assert!(at[0].message.contains("of 0.17 um at the kit minimum"), "{}", messages(&at));
+    let below = audit(&[li1_pair(165, true)], false);
+    assert_eq!(below.len(), 1, "{}", messages(&below));
+    assert!(below[0].message.contains("of 0.165 um below the kit minimum"), "{}", messages(&below));
+}
+
+/// Three li1 rectangles: the first pair `first` apart and the second `second` apart.
+fn li1_three(first: i64, second: i64) -> Cell {
+    drawn(&[(Layer::Li1, (300, 1500, 600, 2000)), (Layer::Li1, (600 + first, 1500, 900 + first, 2000)), (Layer::Li1, (900 + first + second, 1500, 1200 + first + second, 2000))])
+}
+
+#[test]
+fn summarised_row_counts_the_pairs_of_a_class_and_keeps_the_least() {
+    for (first, second) in [(165, 160), (160, 165)] {
+        let findings = audit(&[li1_three(first, second)], true);
+        assert_eq!(findings.len(), 1, "{}", messages(&findings));
+        assert_eq!(findings[0].count, Some(2));
+        assert_eq!(findings[0].measured, Some(0.16));
+        assert!(findings[0].message.starts_with("li.3 below the kit minimum (0.17 um, relaxed 0.205 um) on li1: 2 pairs, the least 0.16 um"), "{}", messages(&findings));
+    }
+}
+
+#[test]
+fn summarised_library_gives_no_row_between_the_minimum_and_the_relaxed_value() {
+    let findings = audit(&[li1_three(175, 200)], true);
+    assert!(findings.is_empty(), "{}", messages(&findings));
+    let findings = audit(&[li1_three(170, 200)], true);
+    assert_eq!((findings.len(), findings[0].count), (1, Some(1)), "{}", messages(&findings));
+    assert!(findings[0].message.contains("at the kit minimum"), "{}", messages(&findings));
+}
+
+/// An mcon with met1 `left` past its left side and `bottom` below it, and 0.2 um or more elsewhere.
+fn met1_around(left: i64, right: i64, bottom: i64) -> Cell {
+    drawn(&[(Layer::Met1, (700 - left, 1700 - bottom, 870 + right, 2100)), (Layer::Mcon, (700, 1700, 870, 1870))])
+}
+
+#[test]
+fn enclosure_below_the_relaxed_value_is_found_and_at_it_passes() {
+    let findings = audit(&[met1_around(35, 300, 200)], false);
+    let m1_4 = of(&findings, "m1.4");
+    assert_eq!(m1_4.len(), 1, "{}", messages(&findings));
+    assert_eq!((m1_4[0].measured, m1_4[0].limit), (Some(0.035), Some(0.04)));
+    assert!(of(&audit(&[met1_around(40, 300, 200)], false), "m1.4").is_empty());
+    assert!(of(&audit(&[met1_around(30, 300, 200)], false), "m1.4")[0].message.contains("at the kit minimum"));
+}
+
+#[test]
+fn enclosure_of_two_sides_that_meet_is_found_and_of_two_opposite_sides_is_not() {
+    let meeting = audit(&[met1_around(70, 300, 70)], false);
+    let m1_5 = of(&meeting, "m1.5");
+    assert_eq!(m1_5.len(), 1, "{}", messages(&meeting));
+    assert_eq!(m1_5[0].measured, Some(0.07));
+    assert!(of(&audit(&[met1_around(70, 70, 200)], false), "m1.5").is_empty());
+    assert!(of(&audit(&[met1_around(75, 300, 75)], false), "m1.5").is_empty());
+}
+
+/// Diffusion with poly `gap` to its right, in either order.
+fn poly_beside_diffusion(gap: i64, reversed: bool) -> Cell {
+    let mut pair = [(Layer::Diff, (300, 600, 1000, 1300)), (Layer::Poly, (1000 + gap, 600, 1200 + gap, 1300))];
+    if reversed {
+        pair.reverse();
+    }
+    drawn(&pair)
+}
+
+#[test]
+fn poly_to_diffusion_spacing_is_measured_between_the_two_layers_in_both_orders() {
+    for reversed in [false, true] {
+        let findings = audit(&[poly_beside_diffusion(85, reversed)], false);
+        let poly_4 = of(&findings, "poly.4");
+        assert_eq!(poly_4.len(), 1, "{}", messages(&findings));
+        assert_eq!((poly_4[0].measured, poly_4[0].limit, poly_4[0].minimum), (Some(0.085), Some(0.09), Some(0.075)));
+        assert!(of(&audit(&[poly_beside_diffusion(90, reversed)], false), "poly.4").is_empty());
+        assert!(of(&audit(&[poly_beside_diffusion(70, reversed)], false), "poly.4")[0].message.contains("below the kit minimum"));
+    }
+}
+
+/// A gate whose poly ends `endcap` past the diffusion above and below.
+fn gate(endcap: i64) -> Cell {
+    drawn(&[(Layer::Diff, (300, 600, 1600, 1300)), (Layer::Poly, (800, 600 - endcap, 1300, 1300 + endcap))])
+}
+
+#[test]
+fn endcap_one_step_short_is_found() {
+    let findings = audit(&[gate(155)], false);
+    let poly_8 = of(&findings, "poly.8");
+    assert_eq!(poly_8.len(), 2, "{}", messages(&findings));
+    assert!(poly_8.iter().all(|finding| finding.measured == Some(0.155) && finding.message.starts_with("poly.8 extension of 0.155 um")));
+    let findings = audit(&[gate(160)], false);
+    assert!(findings.is_empty(), "{}", messages(&findings));
+}
+
+/// psdm of the second cell held back `gap` from its left edge, as in the abutment cases.
+fn notch(gap: i64) -> Vec<Cell> {
+    let inverter = cell("aon33__inv_1");
+    let notched = redrawn(&inverter, "aon33__notch", Layer::Psdm, &[(0, 3000, 1920, 4070), (gap, 1850, 1920, 3000)]);
+    vec![inverter, notched]
+}
+
+#[test]
+fn band_spacing_at_the_minimum_is_measured_across_abutment() {
+    let at = audit(&notch(380), false);
+    let merged: Vec<&Finding> = of(&at, "psdm.1").into_iter().filter(|finding| finding.message.starts_with("merged ")).collect();
+    assert!(!merged.is_empty(), "{}", messages(&at));
+    assert!(merged.iter().all(|finding| finding.measured == Some(0.38) && finding.message.contains("at the kit minimum") && finding.message.contains(" abutting ")), "{}", messages(&at));
+    let above = audit(&notch(385), false);
+    assert!(of(&above, "psdm.1").is_empty(), "{}", messages(&above));
+}
+
+/// The rules table with `from` replaced by `to` in the row of `rule`, and the audit's refusal.
+fn refusal(rule: &str, from: &str, to: &str) -> String {
+    let case = Case::new(&[li1_pair(200, false)]);
+    let rules = std::fs::read_to_string(common::root().join("tech/rules.toml")).unwrap();
+    let start = rules.find(&format!("name = \"{rule}\"")).unwrap();
+    let end = start + rules[start..].find("[[rule]]").unwrap();
+    let row = rules[start..end].replacen(from, to, 1);
+    assert_ne!(row, rules[start..end], "{from} is in the row of {rule}");
+    std::fs::write(case.path("rules.toml"), format!("{}{row}{}", &rules[..start], &rules[end..])).unwrap();
+    case.edit("library.toml", "rules = \"tech/rules.toml\"", &format!("rules = \"{}\"", case.path("rules.toml").display()));
+    match case.audit(&["minimum_edges"]) {
+        Ok(audit) => panic!("the audit ran, with {} findings", audit.findings.len()),
+        Err(message) => message,
+    }
+}
+
+#[test]
+fn expression_naming_no_layer_fails() {
+    let message = refusal("licon.11", "over diff over hvi", "over diffusion over hvi");
+    assert!(message.contains("rule licon.11: layer expression 'licon1 over diffusion over hvi': diffusion is not a layer"), "{message}");
+}
+
+#[test]
+fn expression_without_a_layer_after_its_operator_fails() {
+    let message = refusal("nwell.8", "nwell over hvi", "nwell over");
+    assert!(message.contains("a layer name must stand on each side of every operator"), "{message}");
+}
+
+#[test]
+fn sides_that_are_neither_opposite_nor_adjacent_fail() {
+    let message = refusal("m1.5", "sides = \"adjacent\"", "sides = \"sideways\"");
+    assert!(message.contains("sides 'sideways'"), "{message}");
+}
