@@ -3,16 +3,16 @@ perimetercheck
 
 perimetercheck is the project's QA kit, a Rust library and command in ``crates/perimetercheck`` that audits a standard-cell library for the properties that decide yield and placement: grid and track alignment, LEF against GDS, well and implant continuity and the relaxed widths and spacings of every rule layer across abutment, redundant contacts and edges drawn below the intended rule value. It audits aon33, ``sky130_fd_sc_hd`` and ``sky130_fd_sc_hdll``. aon33 is drawn to pass it with no findings, and the findings on the kit libraries are reported.
 
-The checks ``grid``, ``lef`` and ``abutment`` are built. ``contacts``, ``minimum_edges`` and the agreement tests belong to release 1 and ``pin_access`` to release 3, and they stand in ``signoff/pending`` until they are built.
+The checks ``grid``, ``lef``, ``abutment``, ``contacts`` and ``minimum_edges`` are built. ``pin_access`` belongs to release 3 and stands in ``signoff/pending`` until it is built.
 
 Usage
 -----
 
 .. code-block:: text
 
-   perimetercheck audit DESCRIPTION [--out DIRECTORY] [--checks grid,lef,abutment] [--report-only]
+   perimetercheck audit DESCRIPTION [--out DIRECTORY] [--checks grid,lef,abutment,contacts,minimum_edges] [--report-only]
 
-``make audit`` (and ``make``) runs it on the three libraries into ``build/qa``. The command writes ``LIBRARY.json`` with one finding a row (library, cell, check, layer, location in um, measured value, limit, message), ``LIBRARY.lyrdb``, a KLayout report database that shows each finding as a box in its cell, and ``LIBRARY.txt``, the summary that it also prints.
+``make audit`` (and ``make``) runs it on the three libraries into ``build/qa``. The command runs every check unless ``--checks`` names some. It writes ``LIBRARY.json`` with one finding a row (library, cell, check, layer, location in um, measured value, limit, rule of ``tech/rules.toml``, kit minimum, the number of pairs that a summarised row stands for, and message), ``LIBRARY.lyrdb``, a KLayout report database that shows each finding as a box in its cell, and ``LIBRARY.txt``, the summary that it also prints.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,10 @@ Checks
      - ORIGIN other than (0, 0), no SIZE, no boundary or a boundary unequal to SIZE, a macro without a GDS structure. A LEF pin rectangle not wholly inside the GDS shapes of its layer that carry a label of its name. GDS metal that no LEF pin or OBS of its layer covers.
    * - ``abutment``
      - A jog shorter than the relaxed spacing, or a width or spacing below the relaxed value, on any abutment layer of abutting cells, that no cell shows alone. In a summarised library the layers that are not bands give one row for each cell edge, layer and rule instead.
+   * - ``contacts``
+     - A connection through licon1, mcon or via made by one cut, where the two conductors, less their relaxed enclosures, hold a second cut at the relaxed spacing. A cut that is not of its exact size, or that has no conductor under or over it.
+   * - ``minimum_edges``
+     - In a located library, each pair of edges below the relaxed value of a rule whose relaxed value is above its kit minimum, in each cell alone. In a summarised library, one row for each cell, rule and class (at the kit minimum, or below it) with the number of pairs. Band widths and spacings at or below their minimums that only abutting cells make.
 
 Abutment
 --------
@@ -101,6 +105,58 @@ Each cell edge below the relaxed spacing on a layer gives one row, with the wors
 The rules that join two layers (poly.4, poly.5, poly.6, licon.5b, licon.9, licon.11, licon.14, licon.4, difftap.9, difftap.11, difftap.15b, difftap.20 and hvi.5) are not measured across abutment in any library. ``poly_to_diffusion_across_abutment`` holds a case of it as a listed miss, and ``signoff/pending`` holds the item (``plan:qa:abutment_two_layer``). ``signoff`` drc judges each cell alone, so the routed block is the first run that sees these rules between neighbours.
 
 The per-cell profiles are built by a worker a cell, the pairs of each layer by a worker a layer and group, and the three checks run side by side, on as many threads as the cores that the process may use. Results come out in a fixed order, so the report does not depend on the number of cores.
+
+Contacts
+--------
+
+``contacts`` groups the cuts of each cell by the two conductors that they join and looks beside every connection made by one cut for room for a second. A cut must be a square of its exact size (licon.1, ct.1 and via.1a), and it belongs to the conductors that hold its centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Under it, tried in this order
+     - Over it
+     - Kept clear of
+   * - licon1
+     - diffusion less poly (licon.5a all round, licon.5c in one direction), tap (licon.7 in one direction), poly (licon.8, licon.8a)
+     - li1 (li.5 in one direction)
+     - the gates (licon.11) from a diffusion cut, diffusion and tap (licon.14) and p-type diffusion and tap (licon.9) from a poly cut
+   * - mcon
+     - li1
+     - met1 (m1.4, m1.5 in one direction)
+     -
+   * - via
+     - met1 (via.4a, via.5a in one direction)
+     - met2 (m2.4, m2.5 in one direction)
+     -
+
+Every value is the relaxed one, so the second cut is one that aon33 would draw. The places where a cut's centre can lie are the two conductors, each shrunk by its enclosures all round and by the larger one in either direction, less a square about every other cut of the layer one relaxed spacing wide and about every shape that the cut must keep clear of. The shrunk sides are drawn half a nanometre inside the limit, so that a conductor that holds the second cut exactly leaves a place of finite width. A connection is a finding when such a place holds a centre that puts the cut's corners on the grid. The clearance about another cut is a square, so a second cut that would fit only on a diagonal of the first is not sought (``second_cut_that_fits_only_on_a_diagonal``, a listed miss).
+
+Minimum edges
+-------------
+
+``minimum_edges`` measures each rule of ``tech/rules.toml`` whose relaxed value is above its kit minimum (widths, spacings, enclosures and extensions; exact sizes and the gate length are left out). A row of the table may say which part of its layers the rule judges, because many rules apply only to thick-oxide devices, to one type of diffusion, or to some contacts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``on``
+     - an expression for each layer of the rule, read from left to right: ``&`` keeps the common part, ``-`` takes away, ``|`` joins, and ``over`` keeps the shapes of the left side that share area with the right. ``difftap`` is diffusion and tap together. ``diff over hvi`` is thick-oxide diffusion, ``diff - nwell`` n-type diffusion, and ``licon1 over poly`` the poly contacts.
+   * - ``edges_on``
+     - only pairs whose edges lie on the outline of this layer, as the diffusion edges of a gate give its width (difftap.2)
+   * - ``butting``
+     - edges that butt this layer are left out (the implant enclosures at a butted tap)
+   * - ``sides``
+     - ``opposite``: both sides in one direction or the other, as Magic's directional surround. ``adjacent``: never two edges of the outer shape that meet at a corner both nearer than the limit, as the KLayout deck judges li.5, m1.5, via.5a and m2.5.
+
+The rows that cite Magic's thick-oxide types judge only shapes over hvi, so they measure nothing in hd and hdll. A width or spacing is measured as ``abutment`` measures it, on the merged layer, with a corner-to-corner pair left out when the line between the corners crosses the layer (for a spacing) or leaves it (for a width), judged at its middle. A spacing between two layers is measured between shapes that neither overlap nor touch, so a contact that touches a gate is not measured against it (``diffusion_contact_touching_a_gate``, a listed miss). An enclosure is measured from each edge of the inner shape outwards to the edge of the outer one, and 0 where the inner edge lies on or outside the outer shape. An extension is measured the same way, but only where the outer layer lies just past the inner edge.
+
+The bands (nwell, hvi, hvntm, nsdm, psdm and npc) are also measured across abutment, by the pairs and narrow cells of ``abutment`` with the minimum plus 1 nm as the limit and no jog, so that a band width or spacing at or below the minimum that only two cells make is counted. A band value between the minimum and the relaxed value across abutment is a finding of ``abutment`` already.
+
+aon33 is measured to the relaxed values, and each pair below is a finding that names its class: below the kit minimum, at it, or between it and the relaxed value. hd and hdll are measured to the kit minimums, and give a row for each cell, rule and class, with the number of pairs and the least value. The summary's note gives the pairs of each class.
 
 Planted cases and faults
 ------------------------
@@ -218,11 +274,56 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``context_that_is_neither_located_nor_summarised_fails``
      - a context of ``sideways``, and none
      - the run fails and names the fault
+   * - ``met1_bar_with_room_for_a_second_cut_is_found``, ``met1_bar_one_step_short_has_no_room``
+     - one mcon on a 0.29 um met1 bar 0.72 and 0.715 um tall; two cuts need 2 x 0.17 + 0.23 (ct.2) + 2 x 0.075 (m1.5) = 0.72 um
+     - ``contacts``: one finding at the cut; none at 0.715
+   * - ``li1_bar_with_room_for_a_second_cut_is_found``, ``li1_bar_one_step_short_has_no_room``
+     - one mcon on a 0.17 um li1 bar 0.57 and 0.565 um tall under wide met1; li1 needs no enclosure of mcon
+     - ``contacts``: one finding; none at 0.565
+   * - ``cut_of_another_connection_takes_the_room``
+     - the 0.72 um bar beside an mcon of another connection 0.11 um to its right
+     - a finding without the neighbour, none with it
+   * - ``lost_gate_cut_is_found``, ``lost_source_cut_is_found``, ``lost_input_pin_cut_is_found``
+     - ``aon33__inv_1`` without one of its two gate cuts, NMOS source cuts or input mcons
+     - ``contacts``: one finding for poly, diffusion and li1
+   * - ``cut_that_is_not_of_exact_size_is_a_finding``, ``cut_with_nothing_under_it_is_a_finding``
+     - an mcon 0.175 um tall, and an mcon on met1 with no li1
+     - ``contacts`` with rule ct.1, and a cut with no li1 under it
+   * - ``rules_table_without_an_enclosure_of_a_cut_fails``
+     - the rules table without via.4a
+     - the run fails and names the rule
+   * - ``li1_spacing_one_step_below_the_relaxed_value_is_found_in_both_orders``, ``li1_spacing_at_the_relaxed_value_passes_in_both_orders``
+     - two li1 shapes 0.200 and 0.205 um apart in one cell, drawn in either order (second review, case 4)
+     - ``minimum_edges``: li.3 spacing of 0.2 um below the relaxed value; none at 0.205
+   * - ``li1_spacing_at_and_below_the_minimum_is_classed``
+     - the same 0.170 and 0.165 um apart
+     - at the kit minimum, and below it
+   * - ``summarised_row_counts_the_pairs_of_a_class_and_keeps_the_least``, ``summarised_library_gives_no_row_between_the_minimum_and_the_relaxed_value``
+     - three li1 shapes 0.165 and 0.160 um apart in either order, and 0.175 or 0.170 and 0.200 um apart, in a summarised library
+     - one row of 2 pairs with the least 0.16; no row; one row at the minimum
+   * - ``enclosure_below_the_relaxed_value_is_found_and_at_it_passes``
+     - met1 0.035, 0.040 and 0.030 um past the left side of an mcon
+     - m1.4 of 0.035; none; at the kit minimum
+   * - ``enclosure_of_two_sides_that_meet_is_found_and_of_two_opposite_sides_is_not``
+     - met1 0.07 um past the left and bottom sides of an mcon, then the left and right, then 0.075 past the left and bottom
+     - m1.5 of 0.07; none; none
+   * - ``poly_to_diffusion_spacing_is_measured_between_the_two_layers_in_both_orders``
+     - poly 0.085, 0.090 and 0.070 um beside diffusion, drawn in either order
+     - poly.4 of 0.085; none; below the kit minimum
+   * - ``endcap_one_step_short_is_found``
+     - a gate whose poly ends 0.155 and 0.160 um past the diffusion
+     - poly.8 extension of 0.155 at both ends; no finding at 0.160
+   * - ``band_spacing_at_the_minimum_is_measured_across_abutment``
+     - the psdm notch of the abutment cases 0.380 and 0.385 um wide
+     - a merged psdm.1 spacing at the kit minimum for each pair; none at 0.385
+   * - ``expression_naming_no_layer_fails``, ``expression_without_a_layer_after_its_operator_fails``, ``sides_that_are_neither_opposite_nor_adjacent_fail``
+     - a rules table with ``diffusion`` in licon.11, ``nwell over`` in nwell.8, and ``sides = "sideways"`` in m1.5
+     - the run fails and names the rule
    * - ``crates/perimetercheck/tests/readers.rs``
      - missing, garbled and cut GDS, a GDS with an empty library record or in 0.1 nm units, missing and garbled LEF, a character that cannot start a LEF word, a statement that is neither parsed nor stripped, PROPERTY outside a macro, missing and garbled descriptions, an unknown key, rule, rule kind or LEF layer
      - the run fails with a sentence that names the file, the line where there is one, and the fault
 
-``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and the cut of shapes to a window against the boolean clip, and ``report.rs`` loads the report database in KLayout. The context cases are in ``crates/perimetercheck/tests/context.rs``.
+``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and the cut of shapes to a window against the boolean clip, and ``report.rs`` loads the report database in KLayout. The context cases are in ``crates/perimetercheck/tests/context.rs``, and those of ``contacts`` and ``minimum_edges`` in ``contacts.rs`` and ``minimum_edges.rs``. The bar heights and enclosures of these cases are worked out by hand from the relaxed values, as the table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -236,12 +337,9 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - pin off track (``[[fault]]``)
      - LEF pin A of ``aon33__inv_1`` moved 0.1 um, ``tests/faults/pin_off_track.py``
      - ``grid``
-   * - lost cut (issue 5)
-     - one of two cuts removed in ``aon33__inv_1``
-     - ``contacts``
-   * - edge below relaxed (issue 5)
-     - a li1 spacing of 0.200 in an aon33 cell (li.3, minimum 0.17, relaxed 0.205), and the same at 0.205, which must give no finding
-     - ``minimum_edges``
+   * - lost cut (``[[fault]]``)
+     - the right one of the two gate cuts of ``aon33__inv_1`` removed, ``tests/faults/lost_cut.py``
+     - ``contacts``: licon1 joins poly to li1 with one cut and has room for a second. ``signoff extract`` still matches the layout to the schematic (``lost_cut_keeps_lvs_clean`` in ``tests/scripts.sh``), and fails once both cuts are removed (``lost_gate_contact_fails_lvs``)
    * - unreachable pin (release 3)
      - a pin shortened so that no access via lands on it
      - ``pin_access``
@@ -258,6 +356,10 @@ These cases stay in the tests and pass while the kit gets them wrong. Each test 
      - Miss
    * - ``hvntm_gap_over_two_narrow_cells``
      - Two one-site cells without hvntm side by side leave a 0.43 um hvntm gap between their neighbours. The kit measures pairs and a narrow cell between two neighbours, never four cells in a row.
+   * - ``second_cut_that_fits_only_on_a_diagonal``
+     - A 0.68 um square of met1 with one mcon 0.075 um from two sides holds a second cut 0.36 um right of and 0.395 um above it, 0.294 um away across the corners. ``contacts`` keeps a square clearance about each cut, so it finds no room.
+   * - ``diffusion_contact_touching_a_gate``
+     - A diffusion contact whose side touches the gate breaks licon.11 (0.055 um), but a spacing between two layers is measured only between shapes that neither overlap nor touch.
    * - ``poly_to_diffusion_across_abutment``
      - Poly 0.04 um from the right edge of one cell faces diffusion 0.04 um from the left edge of the next, 0.08 um apart, below poly.4 (0.075 minimum, 0.09 relaxed). ``abutment`` measures each layer against itself, and no rule that joins two layers.
 

@@ -67,6 +67,8 @@ check qa_clearance_crosscheck_wrong_row fail ' [1-9][0-9]* cell edges differ' "$
 check qa_clearance_crosscheck_unreadable_row fail '^clearance_crosscheck: unreadable row' "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/clearance_unreadable.json
 check qa_clearance_crosscheck_no_rows fail '^clearance_crosscheck: no cells measured or no poly rows' "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/abutment_without_rule/aon33.json
 check qa_clearance_crosscheck_garbled fail "^clearance_crosscheck: $qa/garbled/sky130_fd_sc_hd.json: no findings" "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/garbled/sky130_fd_sc_hd.json
+check lost_cut_keeps_lvs_clean pass '^wrote build/extracted/aon33__inv_1\.spice' bash tests/faults/lost_cut_lvs.sh 1
+check lost_gate_contact_fails_lvs fail 'port A lacks 1 nfet_g5v0d10v5 gate' bash tests/faults/lost_cut_lvs.sh 2
 check qa_time_failing_audit fail '^audit_time: false failed' env OUT="$work/time" AUDIT=false bash studies/qa/audit_time.sh
 check qa_time_absolute_out pass '^sky130A_mr\.drc ' env OUT="$work/time_absolute" AUDIT=true PATH="$PWD/$qa/deck_stub:$PATH" bash studies/qa/audit_time.sh
 

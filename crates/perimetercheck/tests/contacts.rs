@@ -1,6 +1,6 @@
 mod common;
 
-use common::{aon33, cell, messages, redrawn, spacer, Case};
+use common::{aon33, cell, listed_miss, messages, redrawn, spacer, Case};
 use geometry::{Cell, Layer, Rect};
 use perimetercheck::report::Finding;
 
@@ -143,4 +143,13 @@ fn rules_table_without_an_enclosure_of_a_cut_fails() {
         Ok(audit) => panic!("the audit ran, with {} findings", audit.findings.len()),
         Err(message) => assert!(message.contains("no rule named via.4a"), "{message}"),
     }
+}
+
+/// A 0.68 um square of met1 whose one mcon sits 0.075 um from two sides. A second cut fits 0.36 um right of it
+/// and 0.395 um above it, 0.294 um away across the corners, but no second cut fits straight beside or above it.
+#[test]
+fn second_cut_that_fits_only_on_a_diagonal() {
+    let square = drawn("aon33__met1_square", &[(Layer::Li1, (400, 1000, 1400, 2000)), (Layer::Met1, (500, 1100, 1180, 1780)), (Layer::Mcon, (575, 1175, 745, 1345))]);
+    let findings = contacts(&[square]);
+    listed_miss("second_cut_that_fits_only_on_a_diagonal", !findings.is_empty());
 }

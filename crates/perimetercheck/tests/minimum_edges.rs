@@ -1,6 +1,6 @@
 mod common;
 
-use common::{aon33, cell, messages, redrawn, spacer, Case};
+use common::{aon33, cell, listed_miss, messages, redrawn, spacer, Case};
 use geometry::{Cell, Layer, Rect};
 use perimetercheck::report::Finding;
 
@@ -206,4 +206,13 @@ fn expression_without_a_layer_after_its_operator_fails() {
 fn sides_that_are_neither_opposite_nor_adjacent_fail() {
     let message = refusal("m1.5", "sides = \"adjacent\"", "sides = \"sideways\"");
     assert!(message.contains("sides 'sideways'"), "{message}");
+}
+
+/// A diffusion contact whose side touches the gate: licon.11 holds it 0.055 um away, but a pair of shapes that
+/// touch is not measured between two layers.
+#[test]
+fn diffusion_contact_touching_a_gate() {
+    let touching = drawn(&[(Layer::Diff, (300, 600, 1600, 1300)), (Layer::Poly, (800, 440, 1300, 1460)), (Layer::Licon1, (630, 800, 800, 970))]);
+    let findings = audit(&[touching], false);
+    listed_miss("diffusion_contact_touching_a_gate", !of(&findings, "licon.11").is_empty());
 }
