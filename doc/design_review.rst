@@ -378,3 +378,43 @@ A measurement of every abutment arrangement of the three cells, made outside the
      - A summarised library keeps each cell's least clearance for every layer and edge, judges pairs from clearance sums and from the unshadowed reach of a partner's edge shapes, and gives one row for each cell edge, layer and rule, with its worst partner and the count. Bands (wells, implants and npc) stay located in every library, and aon33 keeps every located finding. ``reports/qa_audit.md`` gives the hd and hdll counts by layer and rule and the run time beside the KLayout deck, with the commit of the run.
      - ``poly_ends_across_a_shared_rail_give_one_summarised_row``, ``summed_clearance_one_step_below_the_relaxed_spacing_is_a_row_and_at_it_is_not``, ``worst_partner_is_the_least_clearance_in_either_order`` and ``unshadowed_edge_shapes_are_judged_in_a_summarised_library``. ``qa_clearance_crosscheck``, which measures the hd poly rows at VGND and VPWR again with KLayout and finds all 835 equal. The hd and hdll audits of ``make audit`` and the timing of ``studies/qa/audit_time.sh`` in ``reports/qa_audit.md``.
 
+
+Redundant contacts and edges at the kit minimum
+-----------------------------------------------
+
+``contacts`` and ``minimum_edges`` were added with the lost-cut fault and the second review's case 4. The first runs of ``minimum_edges`` on hd, compared with the KLayout deck, which finds no poly.2 or li.5 error in hd, showed three faults of the measurement itself before the check was taken into use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - case 4
+     - ``minimum_edges`` must report every aon33 pair below the relaxed value. A li1 spacing of 0.200 um (li.3, 0.17 minimum, 0.205 relaxed) is legal in both decks and was reported by no check.
+     - medium
+     - ``minimum_edges`` measures each rule whose relaxed value is above its minimum. aon33 is measured to the relaxed values, and each pair below is a finding.
+     - ``li1_spacing_one_step_below_the_relaxed_value_is_found_in_both_orders`` and ``li1_spacing_at_the_relaxed_value_passes_in_both_orders``. ``aon33_cells_have_no_edge_below_the_relaxed_values`` and ``make audit``, which fails on any aon33 finding.
+   * - M1
+     - One of two cuts of a connection can be lost without LVS seeing it.
+     - medium
+     - ``contacts`` finds every connection made by one cut that has room for a second at the relaxed values. aon33 has none.
+     - The ``lost_cut`` fault of ``signoff run``, which removes one of the two gate cuts of ``aon33__inv_1``, and ``lost_cut_keeps_lvs_clean``, in which ``signoff extract`` still matches the damaged cell. ``aon33_cells_have_no_contacts_finding``.
+   * - M2
+     - Corner-to-corner pairs were measured across the inside of a step, where the two corners belong to one outline: hd gave 381 poly.2 pairs below the minimum, down to 0.15 um, that the deck does not report.
+     - medium
+     - A corner-to-corner pair is left out when the line between the corners crosses the layer for a spacing, or leaves it for a width, judged at its middle. This holds for ``abutment`` too.
+     - ``corners_of_a_step_are_not_a_spacing_and_of_apart_shapes_are``.
+   * - M3
+     - The rows that cite Magic's thick-oxide types judged hd's thin-oxide cells: 15,811 diffusion contacts 0.05 um from a gate fell below licon.11 (0.055 um), a value that the kit allows in its thin-oxide standard cells.
+     - medium
+     - A row of ``tech/rules.toml`` names the part of each layer that it judges (``on``), and the thick-oxide rows judge only shapes over hvi.
+     - ``thick_oxide_rows_judge_only_shapes_over_hvi``.
+   * - M4
+     - li.5, m1.5, via.5a and m2.5 were read as enclosures of two opposite sides. The deck fails a cut only where two edges of the metal that meet at a corner are both too near, which is the same for a rectangle but not for other shapes. hd gave 33 li.5 cuts below the minimum where the deck finds none, as in ``sky130_fd_sc_hd__a2111oi_1``, whose li1 lies 0.075 um left of a cut and 0.065 um above it on two edges that do not meet.
+     - low
+     - ``sides = "adjacent"`` judges them as the deck does. The generators still draw the larger enclosure on two opposite sides, which meets it.
+     - ``enclosure_of_two_sides_that_meet_is_found_and_of_two_opposite_sides_is_not``.

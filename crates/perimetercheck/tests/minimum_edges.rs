@@ -216,3 +216,43 @@ fn diffusion_contact_touching_a_gate() {
     let findings = audit(&[touching], false);
     listed_miss("diffusion_contact_touching_a_gate", !of(&findings, "licon.11").is_empty());
 }
+
+/// A poly step: two rectangles joined by a bar, whose outer corners lie 0.14 um apart across x and 0.15 um
+/// across y, 0.205 um corner to corner, and the same two rectangles without the bar.
+fn step(joined: bool) -> Cell {
+    let mut shapes = vec![(Layer::Poly, (300, 600, 485, 1400)), (Layer::Poly, (625, 1550, 900, 2400))];
+    if joined {
+        shapes.push((Layer::Poly, (300, 1400, 900, 1550)));
+    }
+    drawn(&shapes)
+}
+
+#[test]
+fn corners_of_a_step_are_not_a_spacing_and_of_apart_shapes_are() {
+    let joined = audit(&[step(true)], false);
+    assert!(of(&joined, "poly.2").is_empty(), "{}", messages(&joined));
+    let apart = audit(&[step(false)], false);
+    let poly_2 = of(&apart, "poly.2");
+    assert_eq!(poly_2.len(), 1, "{}", messages(&apart));
+    assert_eq!(poly_2[0].measured, Some(0.205));
+}
+
+/// A diffusion contact 0.05 um from a gate, inside hvi or with hvi taken away.
+fn contact_near_a_gate(thick: bool) -> Cell {
+    let near = drawn(&[(Layer::Diff, (300, 600, 1600, 1300)), (Layer::Poly, (800, 440, 1300, 1460)), (Layer::Licon1, (580, 800, 750, 970))]);
+    if thick {
+        near
+    } else {
+        redrawn(&near, "aon33__planted", Layer::Hvi, &[])
+    }
+}
+
+#[test]
+fn thick_oxide_rows_judge_only_shapes_over_hvi() {
+    let thick = audit(&[contact_near_a_gate(true)], false);
+    let licon_11 = of(&thick, "licon.11");
+    assert_eq!(licon_11.len(), 1, "{}", messages(&thick));
+    assert!(licon_11[0].message.contains("0.05 um below the kit minimum"), "{}", messages(&thick));
+    let thin = audit(&[contact_near_a_gate(false)], false);
+    assert!(of(&thin, "licon.11").is_empty(), "{}", messages(&thin));
+}
