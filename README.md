@@ -4,7 +4,8 @@ aon33 is a library of 3.3 V standard cells for always-on power-management logic 
 with the thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`.
 Every rule that allows it is drawn at a relaxed value above the kit minimum, and connections take a
 second cut wherever there is room. perimetercheck is the QA kit that audits cell libraries for
-placement and yield. Its `grid`, `lef` and `abutment` checks are built (`doc/qa_kit.rst`).
+placement and yield. Its `grid`, `lef`, `abutment`, `contacts` and `minimum_edges` checks are built
+(`doc/qa_kit.rst`).
 
 ## Commands
 
@@ -39,10 +40,10 @@ line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | path | contents |
 |---|---|
 | `tech/template.toml` | row, site, tracks, rails, well, implant and marker bands |
-| `tech/rules.toml` | kit rules with their minimum, relaxed drawing value and source deck |
+| `tech/rules.toml` | kit rules with their minimum, relaxed drawing value and source deck, and the part of each layer that a rule judges |
 | `crates/geometry` | shapes, layers, GDS and LEF writers, one generator module a cell |
 | `crates/characterise` | characteriser: ngspice sessions on the extracted cells, Liberty and Verilog writers |
-| `crates/perimetercheck` | QA kit: GDS and LEF readers, the `grid`, `lef` and `abutment` checks, JSON, report database and summary |
+| `crates/perimetercheck` | QA kit: GDS and LEF readers, the `grid`, `lef`, `abutment`, `contacts` and `minimum_edges` checks, JSON, report database and summary |
 | `tech/libraries/` | library descriptions of aon33, hd and hdll for perimetercheck |
 | `tech/characterise.toml` | cell functions, table index and measurement settings of the characteriser |
 | `cells/` | schematics, written apart from the layout |
