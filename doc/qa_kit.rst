@@ -313,6 +313,18 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``endcap_one_step_short_is_found``
      - a gate whose poly ends 0.155 and 0.160 um past the diffusion
      - poly.8 extension of 0.155 at both ends; no finding at 0.160
+   * - ``corners_of_a_step_are_not_a_spacing_and_of_apart_shapes_are``
+     - two poly rectangles whose corners lie 0.205 um apart, joined by a bar and apart
+     - no poly.2 pair at the step; poly.2 of 0.205 between the apart shapes
+   * - ``thick_oxide_rows_judge_only_shapes_over_hvi``
+     - a diffusion contact 0.05 um from a gate, with and without hvi
+     - licon.11 of 0.05 below the kit minimum; none without hvi
+   * - ``implant_enclosure_leaves_out_the_edge_that_butts_a_tap``
+     - n-type diffusion whose nsdm starts at its left edge, alone and with a p-tap butting that edge
+     - nsd.5a of 0 at the left edge; none when the tap butts it
+   * - ``gate_width_is_measured_across_the_diffusion_and_not_along_it``
+     - a 0.5 um long gate on diffusion 0.500 and 0.505 um tall
+     - difftap.2 of 0.5; none at 0.505, and never the gate length
    * - ``band_spacing_at_the_minimum_is_measured_across_abutment``
      - the psdm notch of the abutment cases 0.380 and 0.385 um wide
      - a merged psdm.1 spacing at the kit minimum for each pair; none at 0.385

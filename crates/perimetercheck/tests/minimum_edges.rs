@@ -256,3 +256,37 @@ fn thick_oxide_rows_judge_only_shapes_over_hvi() {
     let thin = audit(&[contact_near_a_gate(false)], false);
     assert!(of(&thin, "licon.11").is_empty(), "{}", messages(&thin));
 }
+
+/// n-type diffusion whose nsdm starts at its left edge, with a p-tap butting that edge or not.
+fn implant_edge(butted: bool) -> Cell {
+    let mut shapes = vec![(Layer::Diff, (500, 600, 1400, 1300))];
+    if butted {
+        shapes.push((Layer::Tap, (300, 600, 500, 1300)));
+    }
+    redrawn(&drawn(&shapes), "aon33__planted", Layer::Nsdm, &[(500, 0, 1920, 1850)])
+}
+
+#[test]
+fn implant_enclosure_leaves_out_the_edge_that_butts_a_tap() {
+    let alone = audit(&[implant_edge(false)], false);
+    let nsd = of(&alone, "nsd.5a");
+    assert_eq!(nsd.len(), 1, "{}", messages(&alone));
+    assert_eq!((nsd[0].measured, nsd[0].location[0], nsd[0].location[2]), (Some(0.0), 0.5, 0.5));
+    let butted = audit(&[implant_edge(true)], false);
+    assert!(of(&butted, "nsd.5a").is_empty(), "{}", messages(&butted));
+}
+
+/// A 0.5 um long gate on diffusion `width` tall.
+fn gate_of_width(width: i64) -> Cell {
+    drawn(&[(Layer::Diff, (300, 600, 1600, 600 + width)), (Layer::Poly, (800, 440, 1300, 760 + width))])
+}
+
+#[test]
+fn gate_width_is_measured_across_the_diffusion_and_not_along_it() {
+    let narrow = audit(&[gate_of_width(500)], false);
+    let width = of(&narrow, "difftap.2");
+    assert_eq!(width.len(), 1, "{}", messages(&narrow));
+    assert_eq!(width[0].measured, Some(0.5));
+    let relaxed = audit(&[gate_of_width(505)], false);
+    assert!(of(&relaxed, "difftap.2").is_empty(), "{}", messages(&relaxed));
+}
