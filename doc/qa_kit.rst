@@ -283,6 +283,12 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``cut_of_another_connection_takes_the_room``
      - the 0.72 um bar beside an mcon of another connection 0.11 um to its right
      - a finding without the neighbour, none with it
+   * - ``room_only_off_the_grid_is_no_room``
+     - one mcon 1 nm above the grid on met1 bars ending at 1.924 and 1.925 um
+     - none, since the second cut's corners would lie off the grid; one finding at 1.925
+   * - ``connection_of_two_cuts_is_not_judged``
+     - a 1.5 um met1 bar with two mcons, and with one
+     - none with two cuts; one finding with one
    * - ``lost_gate_cut_is_found``, ``lost_source_cut_is_found``, ``lost_input_pin_cut_is_found``
      - ``aon33__inv_1`` without one of its two gate cuts, NMOS source cuts or input mcons
      - ``contacts``: one finding for poly, diffusion and li1

@@ -153,3 +153,27 @@ fn second_cut_that_fits_only_on_a_diagonal() {
     let findings = contacts(&[square]);
     listed_miss("second_cut_that_fits_only_on_a_diagonal", !findings.is_empty());
 }
+
+/// One mcon 1 nm above the grid on a met1 bar whose top lies at `top`: the second cut's centre may lie from
+/// 1.761 um up to 0.16 um under the top, and only a centre on the 5 nm grid puts its corners on the grid.
+fn off_grid_bar(top: i64) -> Cell {
+    drawn("aon33__off_grid_bar", &[(Layer::Li1, (400, 1000, 1100, 3000)), (Layer::Met1, (595, 1200, 885, top)), (Layer::Mcon, (655, 1276, 825, 1446))])
+}
+
+#[test]
+fn room_only_off_the_grid_is_no_room() {
+    let off = contacts(&[off_grid_bar(1924)]);
+    assert!(off.is_empty(), "{}", messages(&off));
+    let on = contacts(&[off_grid_bar(1925)]);
+    assert_eq!(on.len(), 1, "{}", messages(&on));
+}
+
+#[test]
+fn connection_of_two_cuts_is_not_judged() {
+    let mut tall = met1_bar(1500);
+    tall.add(Layer::Mcon, Rect::new(655, 1675, 825, 1845));
+    let findings = contacts(&[tall]);
+    assert!(findings.is_empty(), "{}", messages(&findings));
+    let alone = contacts(&[met1_bar(1500)]);
+    assert_eq!(alone.len(), 1, "{}", messages(&alone));
+}
