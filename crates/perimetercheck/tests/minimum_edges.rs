@@ -174,6 +174,23 @@ fn band_spacing_at_the_minimum_is_measured_across_abutment() {
     assert!(of(&above, "psdm.1").is_empty(), "{}", messages(&above));
 }
 
+/// nsdm of the second cell overlapping the first's by `neck` at the shared edge only, as in the abutment cases.
+fn neck(neck: i64) -> Vec<Cell> {
+    let inverter = cell("aon33__inv_1");
+    let raised = redrawn(&inverter, "aon33__neck", Layer::Nsdm, &[(0, 1850 - neck, 1920, 2900)]);
+    vec![inverter, raised]
+}
+
+#[test]
+fn band_width_at_the_minimum_is_measured_across_abutment() {
+    let at = audit(&neck(380), false);
+    let merged: Vec<&Finding> = of(&at, "nsdm.2").into_iter().filter(|finding| finding.message.starts_with("merged ")).collect();
+    assert!(!merged.is_empty(), "{}", messages(&at));
+    assert!(merged.iter().all(|finding| finding.measured == Some(0.38) && finding.message.contains("width of 0.38 um at the kit minimum")), "{}", messages(&at));
+    let above = audit(&neck(385), false);
+    assert!(of(&above, "nsdm.2").is_empty(), "{}", messages(&above));
+}
+
 /// The rules table with `from` replaced by `to` in the row of `rule`, and the audit's refusal.
 fn refusal(rule: &str, from: &str, to: &str) -> String {
     let case = Case::new(&[li1_pair(200, false)]);
