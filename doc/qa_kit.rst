@@ -156,6 +156,8 @@ The rows that cite Magic's thick-oxide types judge only shapes over hvi, so they
 
 The bands (nwell, hvi, hvntm, nsdm, psdm and npc) are also measured across abutment, by the pairs and narrow cells of ``abutment`` with the minimum plus 1 nm as the limit and no jog, so that a band width or spacing at or below the minimum that only two cells make is counted. A band value between the minimum and the relaxed value across abutment is a finding of ``abutment`` already.
 
+``studies/qa/minimum_crosscheck.py`` counts the li.3 and poly.2 pairs of every hd cell again with KLayout's own space check (whole edges, euclidean, shielded), at the kit minimum and below it, and compares the counts with the summarised rows of an audit, cell by cell. KLayout gives a corner-to-corner space twice, once for each pair of edges that meet at the corners, so the script counts such pairs by their two nearest corners, as perimetercheck does. In the run of ``qa_minimum_crosscheck`` (``tests/scripts.sh``) every one of the 437 cells agrees: 15,950 li.3 pairs and 1,976 poly.2 pairs at the minimum and none below. ``qa_minimum_crosscheck_planted`` draws li1 and poly pairs a nanometre either side of each minimum, corner to corner as well as facing, and the script fails on a count above or below KLayout's, a garbled or missing audit, and an audit without such rows.
+
 aon33 is measured to the relaxed values, and each pair below is a finding that names its class: below the kit minimum, at it, or between it and the relaxed value. hd and hdll are measured to the kit minimums, and give a row for each cell, rule and class, with the number of pairs and the least value. The summary's note gives the pairs of each class.
 
 Planted cases and faults
@@ -334,6 +336,9 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``band_spacing_at_the_minimum_is_measured_across_abutment``
      - the psdm notch of the abutment cases 0.380 and 0.385 um wide
      - a merged psdm.1 spacing at the kit minimum for each pair; none at 0.385
+   * - ``band_width_at_the_minimum_is_measured_across_abutment``
+     - nsdm overlapping the neighbour's by 0.380 and 0.385 um at the shared edge
+     - a merged nsdm.2 width at the kit minimum; none at 0.385
    * - ``expression_naming_no_layer_fails``, ``expression_without_a_layer_after_its_operator_fails``, ``sides_that_are_neither_opposite_nor_adjacent_fail``
      - a rules table with ``diffusion`` in licon.11, ``nwell over`` in nwell.8, and ``sides = "sideways"`` in m1.5
      - the run fails and names the rule
@@ -391,4 +396,91 @@ Results
 Agreement
 ---------
 
-The agreement tests (issue 5) will hold perimetercheck to the decks. Where it and the KLayout deck ``sky130A_mr.drc`` hold the same value (widths and spacings of li1, met1, met2 and poly, cut sizes and spacings, nwell width, hvi width and spacing, and off-grid vertices), both run on the same layouts and must give the same verdict for each rule and cell. The thick-oxide rules are held to Magic's DRC in the same way, because the two decks disagree on some of them.
+``studies/qa/agreement.py`` holds perimetercheck to the kit's own decks. Every case cell is judged by perimetercheck, by the KLayout deck ``sky130A_mr.drc`` on the rules where the two hold the same value, and by Magic's DRC on the thick-oxide rules, whose values differ between the two decks. A case just past a thick-oxide limit fails one deck and passes the other (design review finding 8). The planted difftap.15a case at 0.295 um is an example, because it passes the KLayout deck's difftap.3 (0.27 um) and fails Magic's diff/tap.15a (0.30 um). The script gives each rule and cell two verdicts, violated or not, and compares them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Reference
+     - Reference categories or messages
+   * - li.1, li.3, m1.1, m1.2, m2.1, m2.2, poly.1a, poly.2, licon.2, ct.2, via.2, nwell.1, hvi.1, hvi.2a
+     - ``sky130A_mr.drc``
+     - the category of the same name
+   * - licon.1
+     - ``sky130A_mr.drc``
+     - ``licon.1`` (not a rectangle) and ``licon.3`` (narrower than 0.17 um). The deck sets no upper bound.
+   * - ct.1
+     - ``sky130A_mr.drc``
+     - ``ct.1``, ``ct.1_a`` and ``ct.1_b``
+   * - via.1a
+     - ``sky130A_mr.drc``
+     - ``via.1a``, ``via.1a_a`` and ``via.1a_b``
+   * - off-grid vertex
+     - ``sky130A_mr.drc``
+     - every ``*_OFFGRID`` category (38 layers)
+   * - difftap.14, difftap.15a, nwell.8
+     - Magic, ``drc(full)`` style
+     - a message that ends in ``(diff/tap.14)``, ``(diff/tap.15a)`` or ``(nwell.8)``
+
+perimetercheck runs with ``--checks grid,contacts,minimum_edges --report-only`` on each library description. It violates a width or spacing rule in a cell when a ``minimum_edges`` finding of that cell and rule measures below the kit minimum, compared in whole nanometres. A cut-size rule (licon.1, ct.1, via.1a) is violated by a ``contacts`` finding of that rule, and an off-grid vertex is a ``grid`` finding whose message starts with "GDS vertex".
+
+Cases
+~~~~~
+
+The cases are every aon33 cell, a fixed sample of the kit libraries and planted cells. The sample takes every tenth macro of each library's LEF in name order, starting with the first, which gives 44 of the 437 hd cells and 34 of the 332 hdll cells. hd and hdll are audited whole, and the rows of the sampled cells are kept.
+
+For every compared rule two planted cells are drawn with KLayout when the script runs: one at the kit minimum of ``tech/rules.toml``, which must pass, and one a 5 nm grid step below it, which must fail. The off-grid pair is an li1 rectangle whose right edge lies on the grid and 1 nm off it. The thick-oxide cases lie inside hvi as n-type diffusion under nsdm. The nwell.8 pair is two nwells, each holding p-type thick-oxide diffusion, so that Magic takes both as HV nwell. Each planted cell gets a LEF macro beside its GDS and a library description from ``tests/cases/agreement/planted.toml``. perimetercheck also measures the bands across abutment, so every planted shape is kept 1.5 um from the cell edges. The reference must fail the cell past each rule and pass the one at it, or the run fails.
+
+The KLayout deck runs once (``thr=1``, ``feol``, ``beol`` and ``offgrid`` on) over a flat wrapper that places every case 5 um apart, and each report item is taken back to its cell by position. Magic runs once, reads the same cells from one GDS and checks them one at a time.
+
+Listed misses
+~~~~~~~~~~~~~
+
+A disagreement is a listed miss, not a failure of the test. It must stand in ``signoff/pending`` as a row with the key ``miss:agreement:RULE:CELL`` and a reason that says which tool finds what, and the script prints such a row for every disagreement that has none. A disagreement on a planted case is listed in the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - every disagreement is listed, and every row names a disagreement of the run
+   * - 1
+     - a disagreement without a row, or a row under which the tools agree, that names no case of the run or a rule that is not compared
+   * - 2
+     - a check that cannot run: a deck, Magic or perimetercheck run that fails or writes no report, a report category that no deck writes, a compared category missing from the deck, an unparsed Magic message, a rule with no planted case, a reference that misjudges a planted pair, a sampled cell missing from the audit, a missing or garbled audit, or an unreadable row
+
+The failing cases of ``tests/scripts.sh`` read the planted cells only (``--planted-only``) with a hand-written audit and small inputs in ``tests/cases/agreement``: a garbled audit, an audit that read one cell too few, a deck that writes no report, a report with an unknown category, a failing Magic, an unparsed Magic message, an unlisted disagreement, a row under which the tools agree, and a copy of the script without the li.3 case.
+
+Results
+~~~~~~~
+
+The table comes from the run of ``qa_agreement`` in ``tests/scripts.sh`` at commit 85e3234, with the agreement script and its cases not yet committed. The full run took 33 to 44 s on two cores, and the whole section of ``tests/scripts.sh`` about 50 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Rules
+     - Cells
+     - Verdicts
+     - Agree
+     - Disagree
+     - Listed
+   * - ``sky130A_mr.drc``
+     - 18
+     - 123
+     - 2,214
+     - 2,214
+     - 0
+     - 0
+   * - Magic
+     - 3
+     - 123
+     - 369
+     - 369
+     - 0
+     - 0
+
+For every rule, the only cell that either tool fails is the planted case past it. Outside the sample, perimetercheck finds a ``pwell`` pin box (GDS 122/16) of ``sky130_fd_sc_hd__a2111oi_1`` off the grid, a purpose for which the deck has no off-grid check. That cell would be a disagreement if the sample held it.

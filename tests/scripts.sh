@@ -62,15 +62,46 @@ check qa_report_missing_audit fail "audit_report: $qa/absent/aon33.json" python3
 check qa_report_garbled_audit fail "audit_report: $qa/garbled/sky130_fd_sc_hd.json: no findings" python3 studies/qa/audit_report.py --build $qa/garbled --out "$work/qa_audit.md"
 check qa_report_garbled_timing fail "audit_report: $qa/garbled_timing/time/audit_time.txt:3: unreadable timing row" python3 studies/qa/audit_report.py --build $qa/garbled_timing --out "$work/qa_audit.md"
 check qa_report_abutment_without_rule fail "audit_report: sky130_fd_sc_hd: abutment finding without a rule: poly ends too close" python3 studies/qa/audit_report.py --build $qa/abutment_without_rule --out "$work/qa_audit.md"
+check qa_report_minimum_edges_without_count fail "audit_report: sky130_fd_sc_hd: minimum_edges row without a count: li\.3 at the kit minimum" python3 studies/qa/audit_report.py --build $qa/minimum_edges_without_count --out "$work/qa_audit.md"
 check qa_clearance_crosscheck pass '^430 cells, 0 cell edges differ' bash -c "cargo run --release --quiet --bin perimetercheck -- audit tech/libraries/hd.toml --out $work/crosscheck --checks abutment --report-only > /dev/null && \"\$PYTHON_EXE\" studies/qa/clearance_crosscheck.py $work/crosscheck/sky130_fd_sc_hd.json"
 check qa_clearance_crosscheck_wrong_row fail ' [1-9][0-9]* cell edges differ' "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/clearance_wrong.json
 check qa_clearance_crosscheck_unreadable_row fail '^clearance_crosscheck: unreadable row' "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/clearance_unreadable.json
 check qa_clearance_crosscheck_no_rows fail '^clearance_crosscheck: no cells measured or no poly rows' "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/abutment_without_rule/aon33.json
 check qa_clearance_crosscheck_garbled fail "^clearance_crosscheck: $qa/garbled/sky130_fd_sc_hd.json: no findings" "$PYTHON_EXE" studies/qa/clearance_crosscheck.py $qa/garbled/sky130_fd_sc_hd.json
+minimum=("$PYTHON_EXE" studies/qa/minimum_crosscheck.py)
+minimum_planted="\"\$PYTHON_EXE\" $qa/minimum_planted.py $work/minimum_planted && \"\$PYTHON_EXE\" studies/qa/minimum_crosscheck.py --gds $work/minimum_planted/planted__minimum.gds --lef $work/minimum_planted/planted__minimum.lef"
+check qa_minimum_crosscheck pass '^437 cells, li\.3 at 15950 pairs, li\.3 below 0 pairs, poly\.2 at 1976 pairs, poly\.2 below 0 pairs, 0 cells differ$' bash -c "cargo run --release --quiet --bin perimetercheck -- audit tech/libraries/hd.toml --out $work/minimum --checks minimum_edges --report-only > /dev/null && \"\$PYTHON_EXE\" studies/qa/minimum_crosscheck.py $work/minimum/sky130_fd_sc_hd.json"
+check qa_minimum_crosscheck_planted pass '^1 cells, li\.3 at 2 pairs, li\.3 below 3 pairs, poly\.2 at 1 pairs, poly\.2 below 1 pairs, 0 cells differ$' bash -c "$minimum_planted $qa/minimum_planted.json"
+check qa_minimum_crosscheck_count_above_klayout fail '^differ: planted__minimum li\.3 at: KLayout 2, audit 3 pairs$' bash -c "$minimum_planted $qa/minimum_wrong.json"
+check qa_minimum_crosscheck_count_below_klayout fail '^differ: planted__minimum li\.3 below: KLayout 3, audit 2 pairs$' bash -c "$minimum_planted $qa/minimum_wrong.json"
+check qa_minimum_crosscheck_unreadable_row fail "^minimum_crosscheck: $qa/minimum_unreadable\.json: unreadable row of planted__minimum" "${minimum[@]}" $qa/minimum_unreadable.json
+check qa_minimum_crosscheck_no_rows fail "^minimum_crosscheck: $qa/minimum_no_rows\.json: no minimum_edges rows of li\.3 or poly\.2$" "${minimum[@]}" $qa/minimum_no_rows.json
+check qa_minimum_crosscheck_garbled fail "^minimum_crosscheck: $qa/minimum_garbled\.json: no findings" "${minimum[@]}" $qa/minimum_garbled.json
+check qa_minimum_crosscheck_missing fail "^minimum_crosscheck: $qa/absent/sky130_fd_sc_hd\.json: no findings" "${minimum[@]}" $qa/absent/sky130_fd_sc_hd.json
 check lost_cut_keeps_lvs_clean pass '^wrote build/extracted/aon33__inv_1\.spice' bash tests/faults/lost_cut_lvs.sh 1
 check lost_gate_contact_fails_lvs fail 'port A lacks 1 nfet_g5v0d10v5 gate' bash tests/faults/lost_cut_lvs.sh 2
 check qa_time_failing_audit fail '^audit_time: false failed' env OUT="$work/time" AUDIT=false bash studies/qa/audit_time.sh
 check qa_time_absolute_out pass '^sky130A_mr\.drc ' env OUT="$work/time_absolute" AUDIT=true PATH="$PWD/$qa/deck_stub:$PATH" bash studies/qa/audit_time.sh
+
+# QA agreement with the decks
+agreement=tests/cases/agreement
+agree=("$PYTHON_EXE" studies/qa/agreement.py)
+planted=(--planted-only --work "$work/agreement_planted")
+fault=(--planted-only --work "$work/agreement_fault")
+deck_report=$work/agreement_planted/deck/report.lyrdb
+magic_log=$work/agreement_planted/magic/magic.log
+check qa_agreement pass '^agreement: [0-9]+ cells, .* 0 faults$' bash -c "cargo build --release --quiet --bin perimetercheck && \"\$PYTHON_EXE\" studies/qa/agreement.py --work $work/agreement"
+check qa_agreement_planted pass '^agreement: 42 cells, 0 disagreements, 0 listed, 0 faults$' "${agree[@]}" "${planted[@]}" --audit $agreement/audit --pending /dev/null
+check qa_agreement_unlisted_disagreement fail '^agreement: unlisted disagreement: miss:agreement:li\.3:planted__li_3_past ' "${agree[@]}" "${fault[@]}" --deck-report "$deck_report" --magic-log "$magic_log" --audit $agreement/unlisted --pending /dev/null
+check qa_agreement_listed_disagreement pass '^agreement: 42 cells, 1 disagreement, 1 listed, 0 faults$' "${agree[@]}" "${fault[@]}" --deck-report "$deck_report" --magic-log "$magic_log" --audit $agreement/unlisted --pending $agreement/pending_listed
+check qa_agreement_row_where_the_tools_agree fail 'pending_stale:1: the tools agree on m1\.2 in planted__m1_2_past' "${agree[@]}" "${fault[@]}" --deck-report "$deck_report" --magic-log "$magic_log" --audit $agreement/audit --pending $agreement/pending_stale
+check qa_agreement_garbled_audit fail "^agreement: $agreement/garbled/agreement_planted\.json: no findings" "${agree[@]}" "${fault[@]}" --audit $agreement/garbled --pending /dev/null
+check qa_agreement_cell_missing_from_audit fail 'the audit read 41 cells, the LEF holds 42$' "${agree[@]}" "${fault[@]}" --audit $agreement/missing_cell --pending /dev/null
+check qa_agreement_deck_writes_no_report fail '^agreement: the deck wrote no report' env PATH="$PWD/$agreement/no_report:$PATH" "${agree[@]}" "${fault[@]}" --audit $agreement/audit --pending /dev/null
+check qa_agreement_unmapped_category fail 'category li\.99 cannot be mapped' "${agree[@]}" "${fault[@]}" --deck-report $agreement/unknown_category.lyrdb --audit $agreement/audit --pending /dev/null
+check qa_agreement_failing_magic fail '^agreement: Magic failed with status 1' env PATH="$PWD/$agreement/magic_fails:$PATH" "${agree[@]}" "${fault[@]}" --deck-report "$deck_report" --audit $agreement/audit --pending /dev/null
+check qa_agreement_unparsed_magic_message fail 'unparsed Magic message: mcon\.width < 0\.17um$' "${agree[@]}" "${fault[@]}" --deck-report "$deck_report" --magic-log $agreement/unparsed_magic.txt --audit $agreement/audit --pending /dev/null
+check qa_agreement_rule_without_case fail '^agreement: rule li\.3 has no planted case' bash -c "sed -f $agreement/no_li3_case.sed studies/qa/agreement.py > $work/agreement_bug.py && \"\$PYTHON_EXE\" $work/agreement_bug.py ${fault[*]} --audit $agreement/audit --pending /dev/null"
 
 # Verilog models: the specify delay of inv_1 read back in a 1 ns and a 1 ps testbench
 model=verilog/aon33__inv_1.v

@@ -13,7 +13,9 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
 LIBRARIES = [("aon33", "aon33"), ("sky130_fd_sc_hd", "hd"), ("sky130_fd_sc_hdll", "hdll")]
-CHECKS = ["grid", "lef", "abutment"]
+CHECKS = ["grid", "lef", "abutment", "contacts", "minimum_edges"]
+STANDING = ["grid", "lef", "abutment"]
+MINIMUM_ROW = re.compile(r"(\S+(?: \(\w+\))?) (at|below) the kit minimum \(([0-9.]+) um, relaxed ([0-9.]+) um\) on ")
 
 
 class ReportError(Exception):
@@ -84,6 +86,35 @@ def abutment_rows(audit, library):
     return rows
 
 
+def minimum_rows(audit, library):
+    """minimum_edges rows by layer, rule and class, with their pairs and rows."""
+    rows = collections.defaultdict(lambda: [0, 0])
+    for finding in audit["findings"]:
+        if finding["check"] != "minimum_edges":
+            continue
+        count, rule = finding.get("count"), finding.get("rule")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ReportError(f"{library}: minimum_edges row without a count: {finding['message']}")
+        if not rule:
+            raise ReportError(f"{library}: minimum_edges row without a rule: {finding['message']}")
+        match = MINIMUM_ROW.match(finding["message"])
+        if not match or match.group(1).split()[0] != rule:
+            raise ReportError(f"{library}: minimum_edges row whose class cannot be read: {finding['message']}")
+        title, level, minimum, relaxed = match.groups()
+        row = rows[(finding["layer"], title, minimum, relaxed, f"{level} the kit minimum")]
+        row[0] += count
+        row[1] += 1
+    return rows
+
+
+def most(counts, heading):
+    """The ten cells with the highest counts, as a table."""
+    lines = ["", f"| cell | {heading} |", "|---|---|"]
+    for cell, count in sorted(counts.items(), key=lambda item: (-item[1], item[0]))[:10]:
+        lines.append(f"| {cell} | {count} |")
+    return lines
+
+
 def ratio(numerator, denominator):
     try:
         return f"{float(numerator) / float(denominator):.1f}"
@@ -95,6 +126,7 @@ def report(build):
     audits = {short: load(build / f"{library}.json") for library, short in LIBRARIES}
     times = timing(build / "time/audit_time.txt")
     abutment = {short: abutment_rows(audits[short], library) for library, short in LIBRARIES[1:]}
+    minimum = {short: minimum_rows(audits[short], library) for library, short in LIBRARIES[1:]}
     commit = git("rev-parse", "--short", "HEAD")
     dirty = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines() if not line.endswith("reports/qa_audit.md")]
     if dirty:
@@ -106,12 +138,13 @@ def report(build):
         "",
         "# QA audit of aon33, hd and hdll",
         "",
-        "perimetercheck ran its `grid`, `lef` and `abutment` checks on each library as `make audit` runs them. "
-        "aon33 must have no finding. The kit libraries are read where they lie under `PDK_ROOT`, and their findings are "
-        "reported. Each row counts findings and, after the slash, the cells that hold them.",
+        "perimetercheck ran its `grid`, `lef`, `abutment`, `contacts` and `minimum_edges` checks on each library as "
+        "`make audit` runs them. aon33 must have no finding. The kit libraries are read where they lie under `PDK_ROOT`, "
+        "and their findings are reported. Each row counts findings and, after the slash, the cells that hold them. "
+        "A `minimum_edges` finding of hd and hdll is a row that stands for every pair of edges of one cell, rule and class.",
         "",
-        "| library | cells | LEF statements stripped | grid | lef | abutment |",
-        "|---|---|---|---|---|---|",
+        "| library | cells | LEF statements stripped | grid | lef | abutment | contacts | minimum_edges |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for library, short in LIBRARIES:
         audit = audits[short]
@@ -121,8 +154,17 @@ def report(build):
         lines.append(f"| {library} | {audit['cells']} | {len(audit['stripped'])} | {columns} |")
 
     for library, short in LIBRARIES[1:]:
-        kinds = collections.Counter(kind(finding) for finding in audits[short]["findings"])
-        lines += ["", f"## Findings of {library} by kind", "", "| count | check and finding |", "|---|---|"]
+        kinds = collections.Counter(kind(finding) for finding in audits[short]["findings"] if finding["check"] in STANDING)
+        lines += [
+            "",
+            f"## Findings of {library} by kind",
+            "",
+            "This table counts the findings of `grid`, `lef` and `abutment`. Those of `contacts` and `minimum_edges` have "
+            "sections of their own.",
+            "",
+            "| count | check and finding |",
+            "|---|---|",
+        ]
         for text, count in kinds.most_common(12):
             lines.append(f"| {count} | {text} |")
         rest = sum(kinds.values()) - sum(count for _, count in kinds.most_common(12))
@@ -145,9 +187,44 @@ def report(build):
         ]
         for (layer, rule, measure, how), count in sorted(rows.items()):
             lines.append(f"| {layer} | {rule} | {measure} | {how} | {count} |")
-        lines += ["", "| cell | abutment findings |", "|---|---|"]
-        for cell, count in sorted(cells.items(), key=lambda item: (-item[1], item[0]))[:10]:
-            lines.append(f"| {cell} | {count} |")
+        lines += most(cells, "abutment findings")
+
+    for library, short in LIBRARIES[1:]:
+        pairs = collections.Counter()
+        for finding in audits[short]["findings"]:
+            if finding["check"] == "minimum_edges":
+                pairs[finding["cell"]] += finding["count"]
+        lines += [
+            "",
+            f"## minimum_edges of {library} by rule and class",
+            "",
+            "Each cell alone is measured on every rule whose relaxed value lies above its kit minimum, and the bands are "
+            "also measured across abutment at their minimums. A row stands for the pairs of edges of one cell, rule and "
+            "class, at the kit minimum or below it. A pair of facing edges counts once, and so does each pair of corners.",
+            "",
+            "| layer | rule | minimum, um | relaxed, um | class | pairs | rows |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for (layer, rule, least, relaxed, level), (count, entries) in sorted(minimum[short].items()):
+            lines.append(f"| {layer} | {rule} | {least} | {relaxed} | {level} | {count} | {entries} |")
+        lines += most(pairs, "minimum_edges pairs")
+
+    for library, short in LIBRARIES[1:]:
+        findings = [finding for finding in audits[short]["findings"] if finding["check"] == "contacts"]
+        kinds = collections.Counter(kind(finding).split(": ", 1)[1] for finding in findings)
+        lines += [
+            "",
+            f"## contacts of {library} by kind",
+            "",
+            "Each finding is a connection through one cut that has room for a second at the relaxed values, a cut that is "
+            "not of the exact size, or a cut that joins nothing.",
+            "",
+            "| findings | kind |",
+            "|---|---|",
+        ]
+        for text, count in sorted(kinds.items(), key=lambda item: (-item[1], item[0])):
+            lines.append(f"| {count} | {text} |")
+        lines += most(collections.Counter(finding["cell"] for finding in findings), "contacts findings")
 
     audit_row, deck_row = times["perimetercheck"], times["sky130A_mr.drc"]
     lines += [
