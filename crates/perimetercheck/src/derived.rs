@@ -2,6 +2,9 @@ use crate::layout::CellLayout;
 use crate::polygon::{self, contours_of, Shape};
 use geometry::layer::Layer;
 
+/// Shapes of one cell by layer name or expression text.
+pub type Known = std::collections::HashMap<String, Vec<Shape>>;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Operator {
     And,
@@ -53,9 +56,18 @@ impl Expression {
 
     /// The shapes of the expression in `layout`, drawn purposes only.
     pub fn shapes(&self, layout: &CellLayout) -> Vec<Shape> {
-        let mut shapes = drawn(layout, &self.first);
+        self.shapes_with(layout, &mut Known::new())
+    }
+
+    /// The same, with the layers and expressions already found in `known`, which keeps what this one finds.
+    pub fn shapes_with(&self, layout: &CellLayout, known: &mut Known) -> Vec<Shape> {
+        if let Some(shapes) = known.get(&self.text) {
+            return shapes.clone();
+        }
+        let layer = |name: &str, known: &mut Known| known.entry(name.to_string()).or_insert_with(|| drawn(layout, name)).clone();
+        let mut shapes = layer(&self.first, known);
         for (operator, name) in &self.rest {
-            let other = drawn(layout, name);
+            let other = layer(name, known);
             shapes = match operator {
                 Operator::And => polygon::intersection(&contours_of(&shapes), &contours_of(&other)),
                 Operator::Not => polygon::difference(&contours_of(&shapes), &contours_of(&other)),
@@ -63,6 +75,7 @@ impl Expression {
                 Operator::Over => polygon::overlapping(&shapes, &other),
             };
         }
+        known.insert(self.text.clone(), shapes.clone());
         shapes
     }
 }

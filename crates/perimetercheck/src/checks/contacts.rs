@@ -120,6 +120,10 @@ fn on_grid(area: Box, half: i64, grid: i64) -> bool {
     first(area.left, area.right) && first(area.bottom, area.top)
 }
 
+fn apart(first: Box, second: Box, gap: i64) -> bool {
+    first.right + gap < second.left || second.right + gap < first.left || first.top + gap < second.bottom || second.top + gap < first.bottom
+}
+
 fn index_of(shapes: &[Shape], point: Point) -> Option<usize> {
     shapes.iter().position(|shape| shape.bounds().contains(point) && shape.covers(point))
 }
@@ -168,16 +172,32 @@ fn cell(library: &Library, name: &str, layout: &CellLayout) -> Result<(Vec<Findi
             }
             single += 1;
             let below = &level.below[*kind];
-            let lower_conductor = Conductor { shapes: vec![below.shapes[*lower].clone()], clear_of: Vec::new(), ..*below };
-            let upper_conductor = Conductor { shapes: vec![level.above.shapes[*upper].clone()], clear_of: Vec::new(), ..level.above };
+            let (lower_shape, upper_shape) = (&below.shapes[*lower], &level.above.shapes[*upper]);
+
+            // two cuts at the spacing need the overlap of the two conductors to span both in x or in y
+            let (lower_bounds, upper_bounds) = (lower_shape.bounds(), upper_shape.bounds());
+            let common = Box::new(lower_bounds.left.max(upper_bounds.left), lower_bounds.bottom.max(upper_bounds.bottom), lower_bounds.right.min(upper_bounds.right), lower_bounds.top.min(upper_bounds.top));
+            let pair = 2 * level.size + level.spacing;
+            if common.width() < pair && common.height() < pair {
+                continue;
+            }
+
+            // the conductors cut to the overlap, far enough out that the cut sides take no centre from it
+            let reach = half + [below.around, below.one_way, level.above.around, level.above.one_way].into_iter().max().unwrap_or(0) + grid;
+            let near = |bounds: Box, distance: i64| Box::new(bounds.left - distance, bounds.bottom - distance, bounds.right + distance, bounds.top + distance);
+            let window = near(common, reach);
+            let lower_conductor = Conductor { shapes: polygon::cut(std::slice::from_ref(lower_shape), window), clear_of: Vec::new(), ..*below };
+            let upper_conductor = Conductor { shapes: polygon::cut(std::slice::from_ref(upper_shape), window), clear_of: Vec::new(), ..level.above };
             let mut room = polygon::intersection(&centres(&lower_conductor, half)?, &centres(&upper_conductor, half)?);
-            let mut blocked = keep_out(&all_cuts, half, level.spacing)?;
+            if room.is_empty() {
+                continue;
+            }
+            let neighbours: Vec<Shape> = all_cuts.iter().filter(|cut| !apart(cut.bounds(), common, half + level.spacing)).cloned().collect();
+            let mut blocked = keep_out(&neighbours, half, level.spacing)?;
             for (shapes, distance) in &below.clear_of {
-                blocked.extend(keep_out(shapes, half, *distance)?);
+                blocked.extend(keep_out(&polygon::cut(shapes, near(common, half + distance + grid)), half, *distance)?);
             }
-            if !room.is_empty() {
-                room = polygon::difference(&contours_of(&room), &blocked);
-            }
+            room = polygon::difference(&contours_of(&room), &blocked);
             if polygon::rectangles(&room)?.iter().any(|area| on_grid(*area, half, grid)) {
                 let message = format!(
                     "{} joins {} to {} with one cut and has room for a second at {} relaxed {} um",

@@ -1,5 +1,5 @@
 use super::abutment;
-use crate::derived::Expression;
+use crate::derived::{Expression, Known};
 use crate::description::{Abutment, Context};
 use crate::layout::CellLayout;
 use crate::polygon::{self, Box, Kind, Measure, Reach, Shape};
@@ -95,17 +95,18 @@ fn judged(library: &Library) -> Result<Vec<Judged<'_>>, String> {
 /// Every pair of edges of `layout` below `limit(rule)` on each rule.
 fn lone(layout: &CellLayout, rules: &[Judged], limit: &dyn Fn(&Rule) -> i64) -> Result<Vec<Pair>, String> {
     let mut pairs = Vec::new();
+    let mut known = Known::new();
     for (index, judged) in rules.iter().enumerate() {
         let rule = judged.rule;
         let limit = limit(rule);
-        let shapes: Vec<Vec<Shape>> = judged.on.iter().map(|expression| expression.shapes(layout)).collect();
+        let shapes: Vec<Vec<Shape>> = judged.on.iter().map(|expression| expression.shapes_with(layout, &mut known)).collect();
         if shapes.iter().any(Vec::is_empty) {
             continue;
         }
         let none = |_: polygon::Point, _: polygon::Point| false;
         let measures: Vec<Measure> = match (rule.kind, shapes.len()) {
             (RuleKind::Width, _) => {
-                let outline = judged.edges_on.as_ref().map(|expression| expression.shapes(layout));
+                let outline = judged.edges_on.as_ref().map(|expression| expression.shapes_with(layout, &mut known));
                 polygon::measure(&shapes[0], limit, 0, &none)?
                     .into_iter()
                     .filter(|measure| measure.kind == Kind::Width)
@@ -121,7 +122,7 @@ fn lone(layout: &CellLayout, rules: &[Judged], limit: &dyn Fn(&Rule) -> i64) -> 
                     (_, Sides::Adjacent) => Reach::Adjacent,
                     _ => Reach::Enclosure,
                 };
-                let butting = judged.butting.as_ref().map(|expression| expression.shapes(layout)).unwrap_or_default();
+                let butting = judged.butting.as_ref().map(|expression| expression.shapes_with(layout, &mut known)).unwrap_or_default();
                 polygon::enclosures(&shapes[0], &shapes[1], &butting, limit, reach)?
             }
             _ => Vec::new(),
