@@ -158,7 +158,7 @@ The bands (nwell, hvi, hvntm, nsdm, psdm and npc) are also measured across abutm
 
 ``studies/qa/minimum_crosscheck.py`` counts the li.3 and poly.2 pairs of every hd cell again with KLayout's own space check (whole edges, euclidean, shielded), at the kit minimum and below it, and compares the counts with the summarised rows of an audit, cell by cell. KLayout gives a corner-to-corner space twice, once for each pair of edges that meet at the corners, so the script counts such pairs by their two nearest corners, as perimetercheck does. In the run of ``qa_minimum_crosscheck`` (``tests/scripts.sh``) every one of the 437 cells agrees: 15,950 li.3 pairs and 1,976 poly.2 pairs at the minimum and none below. ``qa_minimum_crosscheck_planted`` draws li1 and poly pairs a nanometre either side of each minimum, corner to corner as well as facing, and the script fails on a count above or below KLayout's, a garbled or missing audit, and an audit without such rows.
 
-aon33 is measured to the relaxed values, and each pair below is a finding that names its class: below the kit minimum, at it, or between it and the relaxed value. hd and hdll are measured to the kit minimums, and give a row for each cell, rule and class, with the number of pairs and the least value. The summary's note gives the pairs of each class.
+aon33 is measured to the relaxed values, and each pair below is a finding that names its class: below the kit minimum, at it, or between it and the relaxed value. hd and hdll are measured to the kit minimums, and give a row for each cell, rule and class, with the number of pairs and the least value. The pairs that only abutting cells make have rows of their own, whose message starts with ``merged``. The summary's note gives the pairs of each class.
 
 Planted cases and faults
 ------------------------
@@ -336,6 +336,9 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``band_spacing_at_the_minimum_is_measured_across_abutment``
      - the psdm notch of the abutment cases 0.380 and 0.385 um wide
      - a merged psdm.1 spacing at the kit minimum for each pair; none at 0.385
+   * - ``summarised_band_pairs_across_abutment_have_rows_of_their_own``
+     - the psdm notch 0.380 um wide in a summarised library
+     - rows of merged psdm.1 at the kit minimum, apart from the cell's own rows
    * - ``band_width_at_the_minimum_is_measured_across_abutment``
      - nsdm overlapping the neighbour's by 0.380 and 0.385 um at the shared edge
      - a merged nsdm.2 width at the kit minimum; none at 0.385
@@ -391,7 +394,9 @@ A cell in the mirrored row is measured against one cell below at a time, so a ga
 Results
 -------
 
-``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, the ``abutment`` findings of hd and hdll by layer and rule with the ten cells that hold the most, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc`` with their ratio, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, pwell pins, which the kit's GDS draws only as small pin squares, and merged psdm widths of 0.380 to 0.458 um, almost all at the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not. In the ``make audit`` run of the report's commit, the largest groups of summarised rows are poly 0.105 um from an edge (959 of 1,097 poly rows in hd, 680 of 778 in hdll; 0.21 um across a rail, poly.2 relaxed 0.255), diffusion 0.135 um from an edge (549 of 669 and 324 of 432; 0.27, difftap.3 relaxed 0.325) and li1 0.085 um from an edge (447 of 653 and 174 of 408; 0.17, li.3 relaxed 0.205). Each of those sums is the kit minimum of its rule.
+``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, the ``abutment`` findings of hd and hdll by layer and rule, their ``minimum_edges`` pairs by rule and class, their ``contacts`` findings by kind, the ten cells that hold the most of each, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc`` with their ratio, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, pwell pins, which the kit's GDS draws only as small pin squares, and merged psdm widths of 0.380 to 0.458 um, almost all at the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not. In the ``make audit`` run of the report's commit, the largest groups of summarised rows are poly 0.105 um from an edge (959 of 1,097 poly rows in hd, 680 of 778 in hdll; 0.21 um across a rail, poly.2 relaxed 0.255), diffusion 0.135 um from an edge (549 of 669 and 324 of 432; 0.27, difftap.3 relaxed 0.325) and li1 0.085 um from an edge (447 of 653 and 174 of 408; 0.17, li.3 relaxed 0.205). Each of those sums is the kit minimum of its rule.
+
+In the report's run (commit e170404), hd has 81,563 pairs of edges at the kit minimum, in every one of its 437 cells, and hdll 61,519. The largest groups are li1 spacing (li.3, 15,950 pairs in hd), li1 width (li.1, 10,778), li1 enclosure of licon (li.5, 10,099) and poly width (poly.1a, 9,375). hd has 40 pairs below a minimum as ``minimum_edges`` reads the rules: 36 npc spacings of 0.16 to 0.255 um that only abutting cells make (npc.2, 0.27 um), and 4 poly enclosures of a contact that hold 0.08 um in neither direction on some piece of an edge (licon.8a), where Magic judges the enclosure of a whole edge. hdll has 10. ``contacts`` finds 5 connections in 4 hd cells and 4 in 3 hdll cells with room for a second cut at the relaxed values, among some 8,400 and 6,200 connections made by one cut. All five checks together take 3.2 s on two cores on hd, against 17.8 s for the KLayout deck.
 
 Agreement
 ---------
@@ -456,7 +461,7 @@ The failing cases of ``tests/scripts.sh`` read the planted cells only (``--plant
 Results
 ~~~~~~~
 
-The table comes from the run of ``qa_agreement`` in ``tests/scripts.sh`` at commit 85e3234, with the agreement script and its cases not yet committed. The full run took 33 to 44 s on two cores, and the whole section of ``tests/scripts.sh`` about 50 s.
+The table comes from a run of ``studies/qa/agreement.py`` at commit 624d0cf, which ``qa_agreement`` in ``tests/scripts.sh`` repeats. It took 16 s on eight cores, and 33 to 44 s on two cores at an earlier commit of the same checks.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ REPO = Path(__file__).resolve().parents[2]
 LIBRARIES = [("aon33", "aon33"), ("sky130_fd_sc_hd", "hd"), ("sky130_fd_sc_hdll", "hdll")]
 CHECKS = ["grid", "lef", "abutment", "contacts", "minimum_edges"]
 STANDING = ["grid", "lef", "abutment"]
-MINIMUM_ROW = re.compile(r"(\S+(?: \(\w+\))?) (at|below) the kit minimum \(([0-9.]+) um, relaxed ([0-9.]+) um\) on ")
+MINIMUM_ROW = re.compile(r"(merged )?(\S+(?: \(\w+\))?) (at|below) the kit minimum \(([0-9.]+) um, relaxed ([0-9.]+) um\) on ")
 
 
 class ReportError(Exception):
@@ -98,10 +98,11 @@ def minimum_rows(audit, library):
         if not rule:
             raise ReportError(f"{library}: minimum_edges row without a rule: {finding['message']}")
         match = MINIMUM_ROW.match(finding["message"])
-        if not match or match.group(1).split()[0] != rule:
+        if not match or match.group(2).split()[0] != rule:
             raise ReportError(f"{library}: minimum_edges row whose class cannot be read: {finding['message']}")
-        title, level, minimum, relaxed = match.groups()
-        row = rows[(finding["layer"], title, minimum, relaxed, f"{level} the kit minimum")]
+        across, title, level, minimum, relaxed = match.groups()
+        where = "across abutment" if across else "in the cell"
+        row = rows[(finding["layer"], title, minimum, relaxed, f"{level} the kit minimum", where)]
         row[0] += count
         row[1] += 1
     return rows
@@ -200,13 +201,14 @@ def report(build):
             "",
             "Each cell alone is measured on every rule whose relaxed value lies above its kit minimum, and the bands are "
             "also measured across abutment at their minimums. A row stands for the pairs of edges of one cell, rule and "
-            "class, at the kit minimum or below it. A pair of facing edges counts once, and so does each pair of corners.",
+            "class, at the kit minimum or below it, and the pairs that only abutting cells make have rows of their own. "
+            "A pair of facing edges counts once, and so does each pair of corners.",
             "",
-            "| layer | rule | minimum, um | relaxed, um | class | pairs | rows |",
-            "|---|---|---|---|---|---|---|",
+            "| layer | rule | minimum, um | relaxed, um | class | where | pairs | rows |",
+            "|---|---|---|---|---|---|---|---|",
         ]
-        for (layer, rule, least, relaxed, level), (count, entries) in sorted(minimum[short].items()):
-            lines.append(f"| {layer} | {rule} | {least} | {relaxed} | {level} | {count} | {entries} |")
+        for (layer, rule, least, relaxed, level, where), (count, entries) in sorted(minimum[short].items()):
+            lines.append(f"| {layer} | {rule} | {least} | {relaxed} | {level} | {where} | {count} | {entries} |")
         lines += most(pairs, "minimum_edges pairs")
 
     for library, short in LIBRARIES[1:]:

@@ -307,3 +307,11 @@ fn gate_width_is_measured_across_the_diffusion_and_not_along_it() {
     let relaxed = audit(&[gate_of_width(505)], false);
     assert!(of(&relaxed, "difftap.2").is_empty(), "{}", messages(&relaxed));
 }
+
+#[test]
+fn summarised_band_pairs_across_abutment_have_rows_of_their_own() {
+    let findings = audit(&notch(380), true);
+    let psdm: Vec<&Finding> = of(&findings, "psdm.1");
+    assert!(!psdm.is_empty(), "{}", messages(&findings));
+    assert!(psdm.iter().all(|finding| finding.message.starts_with("merged psdm.1 at the kit minimum") && finding.count.is_some_and(|count| count > 0)), "{}", messages(&findings));
+}

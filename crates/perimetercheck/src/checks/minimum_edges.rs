@@ -183,7 +183,7 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
 
     let mut counts: BTreeMap<Class, usize> = BTreeMap::new();
     let mut findings = Vec::new();
-    let mut rows: BTreeMap<(String, usize, Class), (usize, i64, Box)> = BTreeMap::new();
+    let mut rows: BTreeMap<(String, usize, Class, bool), (usize, i64, Box)> = BTreeMap::new();
     for (cell, pair) in &pairs {
         let judged = &rules[pair.rule];
         let class = Class::of(pair.value, judged.rule);
@@ -204,17 +204,18 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
             }
             findings.push(finding(library, cell, judged, pair.at, message).values(pair.value, judged.rule.relaxed));
         } else {
-            let row = rows.entry((cell.clone(), pair.rule, class)).or_insert((0, pair.value, pair.at));
+            let row = rows.entry((cell.clone(), pair.rule, class, pair.context.is_some())).or_insert((0, pair.value, pair.at));
             row.0 += 1;
             if (pair.value, pair.at) < (row.1, row.2) {
                 (row.1, row.2) = (pair.value, pair.at);
             }
         }
     }
-    for ((cell, rule, class), (count, value, at)) in rows {
+    for ((cell, rule, class, across), (count, value, at)) in rows {
         let judged = &rules[rule];
         let message = format!(
-            "{} {} ({} um, relaxed {} um) on {}: {count} pairs, the least {} um",
+            "{}{} {} ({} um, relaxed {} um) on {}: {count} pairs, the least {} um",
+            if across { "merged " } else { "" },
             judged.title(),
             class.words(),
             um(judged.rule.minimum),
@@ -237,7 +238,7 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
     if located {
         note.push_str(&format!(", {} between it and the relaxed value", count(Class::Relaxed)));
     } else {
-        note.push_str("; one row for each cell, rule and class");
+        note.push_str("; one row for each cell, rule and class, and apart for the pairs that only abutting cells make");
     }
     note.push_str("; bands also measured across abutment at their minimums");
     Ok((findings, note))
