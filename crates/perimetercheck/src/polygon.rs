@@ -339,10 +339,20 @@ pub fn measure(shapes: &[Shape], width: i64, spacing: i64, artificial: &dyn Fn(P
         }
     }
 
-    // facing pairs, and each pair of corners once, since both pairs of edges that meet there see it
+    // facing pairs, and each pair of corners once, since both pairs of edges that meet there see it; only
+    // edges of one direction whose lines lie nearer than the larger limit can face within it
+    let reach = width.max(spacing);
+    let line = |edge: &Edge| if edge.start.1 == edge.end.1 { (0, edge.start.1) } else { (1, edge.start.0) };
+    let mut lines: Vec<((i64, i64), usize)> = real.iter().enumerate().map(|(index, edge)| (line(edge), index)).collect();
+    lines.sort();
     let mut corners = std::collections::HashSet::new();
     for (index, first) in real.iter().enumerate() {
-        for second in &real[index + 1..] {
+        let (direction, level) = line(first);
+        let low = lines.partition_point(|(key, _)| *key < (direction, level - reach + 1));
+        let high = lines.partition_point(|(key, _)| *key < (direction, level + reach));
+        let mut near: Vec<usize> = lines[low..high].iter().map(|(_, other)| *other).filter(|other| *other > index).collect();
+        near.sort();
+        for second in near.into_iter().map(|other| real[other]) {
             if let Some((measure, corner)) = facing(first, second, width, spacing) {
                 if corner.is_some_and(|pair| shielded(shapes, pair, measure.kind == Kind::Spacing)) {
                     continue;
@@ -467,8 +477,7 @@ pub fn separation(first: &[Shape], second: &[Shape], limit: i64) -> Result<Vec<M
             if apart(one.bounds(), other.bounds(), limit) {
                 continue;
             }
-            let joined = merge(&[one.contours.clone(), other.contours.clone()].concat());
-            if joined.len() == 1 {
+            if meets(one, other) {
                 continue;
             }
             let mut corners = std::collections::HashSet::new();
@@ -490,6 +499,29 @@ pub fn separation(first: &[Shape], second: &[Shape], limit: i64) -> Result<Vec<M
     found.sort();
     found.dedup();
     Ok(found)
+}
+
+/// Two shapes that share area or touch: a vertex of one inside or on the other, or two edges that cross.
+fn meets(one: &Shape, other: &Shape) -> bool {
+    if apart(one.bounds(), other.bounds(), 0) {
+        return false;
+    }
+    let inside = |first: &Shape, second: &Shape| first.contours.iter().flatten().any(|&point| second.covers(point));
+    if inside(one, other) || inside(other, one) {
+        return true;
+    }
+    let segments = |shape: &Shape| -> Vec<(Point, Point)> {
+        shape.contours.iter().flat_map(|contour| (0..contour.len()).map(move |index| (contour[index], contour[(index + 1) % contour.len()]))).collect()
+    };
+    let theirs = segments(other);
+    segments(one).iter().any(|&(a, b)| {
+        theirs.iter().any(|&(c, d)| {
+            let (horizontal, vertical) = if a.1 == b.1 { ((a, b), (c, d)) } else { ((c, d), (a, b)) };
+            let ((x0, y), (x1, _)) = horizontal;
+            let ((x, y0), (_, y1)) = vertical;
+            horizontal.0 .1 == horizontal.1 .1 && vertical.0 .0 == vertical.1 .0 && x0.min(x1) <= x && x <= x0.max(x1) && y0.min(y1) <= y && y <= y0.max(y1)
+        })
+    })
 }
 
 /// How `outer` is measured past the edges of `inner`.
@@ -549,6 +581,8 @@ fn level_edges(all: &[Edge], outward: (i64, i64)) -> Vec<(i64, i64, i64)> {
 fn past(outer: &[Shape], inner: &[Shape], butting: &[Shape], reach: Reach) -> Result<Vec<(usize, Past)>, String> {
     let outer_edges = edges(outer)?;
     let butting_edges = edges(butting)?;
+    let directions = [(0, 1), (0, -1), (1, 0), (-1, 0)];
+    let turned: Vec<(Vec<(i64, i64, i64)>, Vec<(i64, i64, i64)>)> = directions.iter().map(|&outward| (level_edges(&outer_edges, outward), level_edges(&butting_edges, outward))).collect();
     let mut found = Vec::new();
     for (index, shape) in inner.iter().enumerate() {
         let own = edges(std::slice::from_ref(shape))?;
@@ -557,10 +591,11 @@ fn past(outer: &[Shape], inner: &[Shape], butting: &[Shape], reach: Reach) -> Re
             let outward = (direction.1, -direction.0);
             let (a, b) = (turn_to_up(outward, edge.start), turn_to_up(outward, edge.end));
             let (low, high, level) = (a.0.min(b.0), a.0.max(b.0), a.1);
-            let above = |pool: &[Edge]| -> Vec<(i64, i64, i64)> { level_edges(pool, outward).into_iter().filter(|&(left, right, y)| y > level && right > low && left < high).collect() };
-            let outer_above = above(&outer_edges);
-            let outer_on: Vec<(i64, i64, i64)> = level_edges(&outer_edges, outward).into_iter().filter(|&(left, right, y)| y == level && right > low && left < high).collect();
-            let butting_above = above(&butting_edges);
+            let (outer_level, butting_level) = &turned[directions.iter().position(|&direction| direction == outward).unwrap_or(0)];
+            let above = |pool: &[(i64, i64, i64)]| -> Vec<(i64, i64, i64)> { pool.iter().copied().filter(|&(left, right, y)| y > level && right > low && left < high).collect() };
+            let outer_above = above(outer_level);
+            let outer_on: Vec<(i64, i64, i64)> = outer_level.iter().copied().filter(|&(left, right, y)| y == level && right > low && left < high).collect();
+            let butting_above = above(butting_level);
             let mut cuts: Vec<i64> = vec![low, high];
             for &(left, right, _) in outer_above.iter().chain(&butting_above).chain(&outer_on) {
                 cuts.extend([left, right].into_iter().filter(|x| *x > low && *x < high));
