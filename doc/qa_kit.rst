@@ -349,7 +349,7 @@ The planted layouts are drawn from the generators in the test that uses them (``
      - missing, garbled and cut GDS, a GDS with an empty library record or in 0.1 nm units, missing and garbled LEF, a character that cannot start a LEF word, a statement that is neither parsed nor stripped, PROPERTY outside a macro, missing and garbled descriptions, an unknown key, rule, rule kind or LEF layer
      - the run fails with a sentence that names the file, the line where there is one, and the fault
 
-``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and the cut of shapes to a window against the boolean clip, and ``report.rs`` loads the report database in KLayout. The context cases are in ``crates/perimetercheck/tests/context.rs``, and those of ``contacts`` and ``minimum_edges`` in ``contacts.rs`` and ``minimum_edges.rs``. The bar heights and enclosures of these cases are worked out by hand from the relaxed values, as the table gives them.
+``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and the cut of shapes to a window against the boolean clip, and ``report.rs`` loads the report database in KLayout. The context cases are in ``crates/perimetercheck/tests/context.rs``, and those of ``contacts`` and ``minimum_edges`` in ``contacts.rs`` and ``minimum_edges.rs``. The expected values of these cases are hand calculations from the relaxed values, which the table gives.
 
 .. list-table::
    :header-rows: 1

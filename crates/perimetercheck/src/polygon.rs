@@ -450,7 +450,8 @@ pub fn contours_of(shapes: &[Shape]) -> Vec<Vec<Point>> {
     shapes.iter().flat_map(|shape| shape.contours.iter().cloned()).collect()
 }
 
-fn apart(first: Box, second: Box, gap: i64) -> bool {
+/// Boxes more than `gap` apart in x or in y.
+pub fn apart(first: Box, second: Box, gap: i64) -> bool {
     first.right + gap < second.left || second.right + gap < first.left || first.top + gap < second.bottom || second.top + gap < first.bottom
 }
 

@@ -1,6 +1,6 @@
 mod common;
 
-use common::{aon33, cell, listed_miss, messages, redrawn, spacer, Case};
+use common::{aon33, listed_miss, messages, neck, notch, redrawn, spacer, Case};
 use geometry::{Cell, Layer, Rect};
 use perimetercheck::report::Finding;
 
@@ -157,13 +157,6 @@ fn endcap_one_step_short_is_found() {
     assert!(findings.is_empty(), "{}", messages(&findings));
 }
 
-/// psdm of the second cell held back `gap` from its left edge, as in the abutment cases.
-fn notch(gap: i64) -> Vec<Cell> {
-    let inverter = cell("aon33__inv_1");
-    let notched = redrawn(&inverter, "aon33__notch", Layer::Psdm, &[(0, 3000, 1920, 4070), (gap, 1850, 1920, 3000)]);
-    vec![inverter, notched]
-}
-
 #[test]
 fn band_spacing_at_the_minimum_is_measured_across_abutment() {
     let at = audit(&notch(380), false);
@@ -172,13 +165,6 @@ fn band_spacing_at_the_minimum_is_measured_across_abutment() {
     assert!(merged.iter().all(|finding| finding.measured == Some(0.38) && finding.message.contains("at the kit minimum") && finding.message.contains(" abutting ")), "{}", messages(&at));
     let above = audit(&notch(385), false);
     assert!(of(&above, "psdm.1").is_empty(), "{}", messages(&above));
-}
-
-/// nsdm of the second cell overlapping the first's by `neck` at the shared edge only, as in the abutment cases.
-fn neck(neck: i64) -> Vec<Cell> {
-    let inverter = cell("aon33__inv_1");
-    let raised = redrawn(&inverter, "aon33__neck", Layer::Nsdm, &[(0, 1850 - neck, 1920, 2900)]);
-    vec![inverter, raised]
 }
 
 #[test]

@@ -1,6 +1,6 @@
 mod common;
 
-use common::{aon33, cell, listed_miss, messages, redrawn, spacer, Case};
+use common::{aon33, cell, listed_miss, messages, neck, notch, redrawn, spacer, Case};
 use geometry::{Cell, Layer, Rect};
 use perimetercheck::report::Finding;
 
@@ -35,14 +35,6 @@ fn tap_junction_with_implant_islands_is_legal() {
     assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
 }
 
-/// psdm of the second cell held back from its left edge below y = 3.0 um, so that abutting any cell on its left
-/// leaves a notch `gap` wide under a psdm band.
-fn notch(gap: i64) -> Vec<Cell> {
-    let inverter = cell("aon33__inv_1");
-    let notched = redrawn(&inverter, "aon33__notch", Layer::Psdm, &[(0, 3000, 1920, 4070), (gap, 1850, 1920, 3000)]);
-    vec![inverter, notched]
-}
-
 #[test]
 fn notch_just_under_relaxed_spacing_is_found() {
     let audit = Case::new(&notch(455)).audit(&["abutment"]).unwrap();
@@ -73,13 +65,6 @@ fn jog_just_under_relaxed_spacing_is_found() {
 fn jog_at_relaxed_spacing_passes() {
     let audit = Case::new(&step(460)).audit(&["abutment"]).unwrap();
     assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
-}
-
-/// nsdm of the second cell overlapping the first's by `neck` at the shared edge only.
-fn neck(neck: i64) -> Vec<Cell> {
-    let inverter = cell("aon33__inv_1");
-    let raised = redrawn(&inverter, "aon33__neck", Layer::Nsdm, &[(0, 1850 - neck, 1920, 2900)]);
-    vec![inverter, raised]
 }
 
 #[test]

@@ -1,5 +1,5 @@
 use crate::description::{Abutment, Context};
-use crate::polygon::{self, mapped, Box, Kind, Measure, Point, Shape};
+use crate::polygon::{self, contours_of, mapped, Box, Kind, Measure, Point, Shape};
 use crate::report::{um, Finding};
 use crate::{parallel, Library};
 use std::collections::BTreeMap;
@@ -76,10 +76,6 @@ fn canonical(mut contours: Profile) -> Profile {
     contours
 }
 
-fn contours(shapes: Vec<Shape>) -> Profile {
-    shapes.into_iter().flat_map(|shape| shape.contours).collect()
-}
-
 fn reaches(bounds: Box, side: Side, width: i64, height: i64) -> bool {
     match side {
         Side::Left => bounds.left <= 0,
@@ -129,13 +125,13 @@ fn edges(polygons: &[Vec<Point>], occurrence: Occurrence, site: i64, halo: i64, 
     let band = Box::new(-FAR, -FAR, halo, FAR);
 
     // left and right edges
-    let left = canonical(contours(polygon::cut(&part(Side::Left), band)));
-    let right = canonical(contours(polygon::cut(&polygon::mapped_shapes(&part(Side::Right), &|(x, y)| (width - x, y)), band)));
+    let left = canonical(contours_of(&polygon::cut(&part(Side::Left), band)));
+    let right = canonical(contours_of(&polygon::cut(&polygon::mapped_shapes(&part(Side::Right), &|(x, y)| (width - x, y)), band)));
 
     // whole cells narrow enough for their two neighbours to meet across them
     let middle = (located && width < 2 * halo).then(|| {
         let all: Profile = shapes.iter().flat_map(|shape| shape.contours.iter().cloned()).collect();
-        [canonical(all.clone()), canonical(contours(polygon::merge(&mapped(&all, &|(x, y)| (width - x, y)))))]
+        [canonical(all.clone()), canonical(contours_of(&polygon::merge(&mapped(&all, &|(x, y)| (width - x, y)))))]
     });
 
     // site columns along the top and bottom edges, inside towards +y, as drawn and flipped; column c of the
@@ -148,7 +144,7 @@ fn edges(polygons: &[Vec<Point>], occurrence: Occurrence, site: i64, halo: i64, 
         let drawn: Vec<Profile> = (0..count)
             .map(|column| {
                 let offset = column * site;
-                let profile = contours(polygon::cut(&inward, Box::new(offset - halo, -FAR, offset + site + halo, halo)));
+                let profile = contours_of(&polygon::cut(&inward, Box::new(offset - halo, -FAR, offset + site + halo, halo)));
                 canonical(mapped(&profile, &|(x, y)| (x - offset, y)))
             })
             .collect();
@@ -229,7 +225,7 @@ fn unshadowed(own: &Profile, shadow: &Touches, window: Box, rows: bool) -> Optio
     }
     let turn = |(x, y): Point| if rows { (y, x) } else { (x, y) };
     let window = if rows { Box::new(window.bottom, window.left, window.top, window.right) } else { window };
-    let own = contours(polygon::clip(&mapped(&mapped(own, &turn), &|(x, y)| (-x, y)), window));
+    let own = contours_of(&polygon::clip(&mapped(&mapped(own, &turn), &|(x, y)| (-x, y)), window));
     let strips: Profile = shadow.iter().map(|&(low, high)| Box::new(-FAR, low, FAR, high).contour()).collect();
     let left = polygon::difference(&own, &strips);
     let reach = left.iter().map(|shape| shape.bounds().right).max()?;

@@ -1,6 +1,6 @@
 use crate::derived;
 use crate::layout::CellLayout;
-use crate::polygon::{self, contours_of, edge_zones, Box, Point, Shape};
+use crate::polygon::{self, apart, contours_of, edge_zones, Box, Point, Shape};
 use crate::report::{um, Finding};
 use crate::{parallel, Library};
 use geometry::layer::Layer;
@@ -118,10 +118,6 @@ fn on_grid(area: Box, half: i64, grid: i64) -> bool {
         2 * centre < high
     };
     first(area.left, area.right) && first(area.bottom, area.top)
-}
-
-fn apart(first: Box, second: Box, gap: i64) -> bool {
-    first.right + gap < second.left || second.right + gap < first.left || first.top + gap < second.bottom || second.top + gap < first.bottom
 }
 
 fn index_of(shapes: &[Shape], point: Point) -> Option<usize> {

@@ -37,6 +37,21 @@ pub fn redrawn(cell: &Cell, name: &str, layer: Layer, rects: &[(i64, i64, i64, i
     copy
 }
 
+/// psdm of the second cell held back from its left edge below y = 3.0 um, so that abutting any cell on its left
+/// leaves a notch `gap` wide under a psdm band.
+pub fn notch(gap: i64) -> Vec<Cell> {
+    let inverter = cell("aon33__inv_1");
+    let notched = redrawn(&inverter, "aon33__notch", Layer::Psdm, &[(0, 3000, 1920, 4070), (gap, 1850, 1920, 3000)]);
+    vec![inverter, notched]
+}
+
+/// nsdm of the second cell overlapping the first's by `neck` at the shared edge only.
+pub fn neck(neck: i64) -> Vec<Cell> {
+    let inverter = cell("aon33__inv_1");
+    let raised = redrawn(&inverter, "aon33__neck", Layer::Nsdm, &[(0, 1850 - neck, 1920, 2900)]);
+    vec![inverter, raised]
+}
+
 /// A cell of `sites` sites with wells, implants and rails but no hvntm.
 pub fn spacer(sites: i64) -> Cell {
     let width = sites * 480;
