@@ -27,13 +27,17 @@ fn of<'a>(findings: &'a [Finding], rule: &str) -> Vec<&'a Finding> {
     findings.iter().filter(|finding| finding.rule.as_deref() == Some(rule)).collect()
 }
 
+/// Two shapes drawn in the order given, or reversed.
+fn pair(mut shapes: [(Layer, (i64, i64, i64, i64)); 2], reversed: bool) -> Cell {
+    if reversed {
+        shapes.reverse();
+    }
+    drawn(&shapes)
+}
+
 /// Two li1 rectangles `gap` apart, in either order.
 fn li1_pair(gap: i64, reversed: bool) -> Cell {
-    let mut pair = [(Layer::Li1, (500, 1500, 800, 2000)), (Layer::Li1, (800 + gap, 1500, 1100 + gap, 2000))];
-    if reversed {
-        pair.reverse();
-    }
-    drawn(&pair)
+    pair([(Layer::Li1, (500, 1500, 800, 2000)), (Layer::Li1, (800 + gap, 1500, 1100 + gap, 2000))], reversed)
 }
 
 #[test]
@@ -123,11 +127,7 @@ fn enclosure_of_two_sides_that_meet_is_found_and_of_two_opposite_sides_is_not() 
 
 /// Diffusion with poly `gap` to its right, in either order.
 fn poly_beside_diffusion(gap: i64, reversed: bool) -> Cell {
-    let mut pair = [(Layer::Diff, (300, 600, 1000, 1300)), (Layer::Poly, (1000 + gap, 600, 1200 + gap, 1300))];
-    if reversed {
-        pair.reverse();
-    }
-    drawn(&pair)
+    pair([(Layer::Diff, (300, 600, 1000, 1300)), (Layer::Poly, (1000 + gap, 600, 1200 + gap, 1300))], reversed)
 }
 
 #[test]
