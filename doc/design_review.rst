@@ -382,7 +382,7 @@ A measurement of every abutment arrangement of the three cells, made outside the
 Redundant contacts and edges at the kit minimum
 -----------------------------------------------
 
-``contacts`` and ``minimum_edges`` were added with the lost-cut fault and the second review's case 4. The first runs of ``minimum_edges`` on hd, compared with the KLayout deck, which finds no poly.2 or li.5 error in hd, showed three faults of the measurement itself before the check was taken into use.
+``contacts`` and ``minimum_edges`` were added with the lost-cut fault and the second review's case 4. The first audits of hd with ``minimum_edges``, made while the check was written and compared with the KLayout deck, which finds no poly.2 or li.5 error in hd (``studies/qa/audit_time.sh``), showed three faults of the measurement itself. The counts in rows M2 to M4 come from those audits, before each fix.
 
 .. list-table::
    :header-rows: 1

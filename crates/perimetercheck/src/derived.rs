@@ -54,13 +54,9 @@ impl Expression {
         Ok(Expression { text: words.join(" "), first: words[0].to_string(), rest })
     }
 
-    /// The shapes of the expression in `layout`, drawn purposes only.
-    pub fn shapes(&self, layout: &CellLayout) -> Vec<Shape> {
-        self.shapes_with(layout, &mut Known::new())
-    }
-
-    /// The same, with the layers and expressions already found in `known`, which keeps what this one finds.
-    pub fn shapes_with(&self, layout: &CellLayout, known: &mut Known) -> Vec<Shape> {
+    /// The shapes of the expression in `layout`, drawn purposes only, with the layers and expressions already
+    /// found in `known`, which keeps what this one finds.
+    pub fn shapes(&self, layout: &CellLayout, known: &mut Known) -> Vec<Shape> {
         if let Some(shapes) = known.get(&self.text) {
             return shapes.clone();
         }

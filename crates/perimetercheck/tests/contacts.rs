@@ -133,12 +133,12 @@ fn cut_with_nothing_under_it_is_a_finding() {
 #[test]
 fn rules_table_without_an_enclosure_of_a_cut_fails() {
     let case = Case::new(&[met1_bar(720)]);
-    let rules = std::fs::read_to_string(common::root().join("tech/rules.toml")).unwrap();
-    let start = rules.find("name = \"via.4a\"").unwrap();
-    let block_start = rules[..start].rfind("[[rule]]").unwrap();
-    let block_end = start + rules[start..].find("[[rule]]").unwrap();
-    std::fs::write(case.path("rules.toml"), format!("{}{}", &rules[..block_start], &rules[block_end..])).unwrap();
-    case.edit("library.toml", "rules = \"tech/rules.toml\"", &format!("rules = \"{}\"", case.path("rules.toml").display()));
+    case.rules(|rules| {
+        let start = rules.find("name = \"via.4a\"").unwrap();
+        let block_start = rules[..start].rfind("[[rule]]").unwrap();
+        let block_end = start + rules[start..].find("[[rule]]").unwrap();
+        format!("{}{}", &rules[..block_start], &rules[block_end..])
+    });
     match case.audit(&["contacts"]) {
         Ok(audit) => panic!("the audit ran, with {} findings", audit.findings.len()),
         Err(message) => assert!(message.contains("no rule named via.4a"), "{message}"),

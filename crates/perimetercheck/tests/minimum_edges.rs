@@ -180,13 +180,11 @@ fn band_width_at_the_minimum_is_measured_across_abutment() {
 /// The rules table with `from` replaced by `to` in the row of `rule`, and the audit's refusal.
 fn refusal(rule: &str, from: &str, to: &str) -> String {
     let case = Case::new(&[li1_pair(200, false)]);
-    let rules = std::fs::read_to_string(common::root().join("tech/rules.toml")).unwrap();
-    let start = rules.find(&format!("name = \"{rule}\"")).unwrap();
-    let end = start + rules[start..].find("[[rule]]").unwrap();
-    let row = rules[start..end].replacen(from, to, 1);
-    assert_ne!(row, rules[start..end], "{from} is in the row of {rule}");
-    std::fs::write(case.path("rules.toml"), format!("{}{row}{}", &rules[..start], &rules[end..])).unwrap();
-    case.edit("library.toml", "rules = \"tech/rules.toml\"", &format!("rules = \"{}\"", case.path("rules.toml").display()));
+    case.rules(|rules| {
+        let start = rules.find(&format!("name = \"{rule}\"")).unwrap();
+        let end = start + rules[start..].find("[[rule]]").unwrap();
+        format!("{}{}{}", &rules[..start], rules[start..end].replacen(from, to, 1), &rules[end..])
+    });
     match case.audit(&["minimum_edges"]) {
         Ok(audit) => panic!("the audit ran, with {} findings", audit.findings.len()),
         Err(message) => message,

@@ -99,14 +99,14 @@ fn lone(layout: &CellLayout, rules: &[Judged], limit: &dyn Fn(&Rule) -> i64) -> 
     for (index, judged) in rules.iter().enumerate() {
         let rule = judged.rule;
         let limit = limit(rule);
-        let shapes: Vec<Vec<Shape>> = judged.on.iter().map(|expression| expression.shapes_with(layout, &mut known)).collect();
+        let shapes: Vec<Vec<Shape>> = judged.on.iter().map(|expression| expression.shapes(layout, &mut known)).collect();
         if shapes.iter().any(Vec::is_empty) {
             continue;
         }
         let none = |_: polygon::Point, _: polygon::Point| false;
         let measures: Vec<Measure> = match (rule.kind, shapes.len()) {
             (RuleKind::Width, _) => {
-                let outline = judged.edges_on.as_ref().map(|expression| expression.shapes_with(layout, &mut known));
+                let outline = judged.edges_on.as_ref().map(|expression| expression.shapes(layout, &mut known));
                 polygon::measure(&shapes[0], limit, 0, &none)?
                     .into_iter()
                     .filter(|measure| measure.kind == Kind::Width)
@@ -122,7 +122,7 @@ fn lone(layout: &CellLayout, rules: &[Judged], limit: &dyn Fn(&Rule) -> i64) -> 
                     (_, Sides::Adjacent) => Reach::Adjacent,
                     _ => Reach::Enclosure,
                 };
-                let butting = judged.butting.as_ref().map(|expression| expression.shapes_with(layout, &mut known)).unwrap_or_default();
+                let butting = judged.butting.as_ref().map(|expression| expression.shapes(layout, &mut known)).unwrap_or_default();
                 polygon::enclosures(&shapes[0], &shapes[1], &butting, limit, reach)?
             }
             _ => Vec::new(),

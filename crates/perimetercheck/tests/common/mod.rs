@@ -113,6 +113,15 @@ impl Case {
         std::fs::write(self.path(name), text.replace(from, to)).expect("the file is written");
     }
 
+    /// Points the description at a copy of the project's rules table passed through `edit`.
+    pub fn rules(&self, edit: impl Fn(&str) -> String) {
+        let rules = std::fs::read_to_string(root().join("tech/rules.toml")).expect("the rules table");
+        let edited = edit(&rules);
+        assert_ne!(edited, rules, "the edit changes the rules table");
+        std::fs::write(self.path("rules.toml"), edited).expect("the rules table is written");
+        self.edit("library.toml", "rules = \"tech/rules.toml\"", &format!("rules = \"{}\"", self.path("rules.toml").display()));
+    }
+
     pub fn audit(&self, checks: &[&str]) -> Result<Audit, String> {
         audit(&self.path("library.toml"), self.directory.path(), checks)
     }
