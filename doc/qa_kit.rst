@@ -461,7 +461,7 @@ The failing cases of ``tests/scripts.sh`` read the planted cells only (``--plant
 Results
 ~~~~~~~
 
-The table comes from a run of ``studies/qa/agreement.py`` at commit 624d0cf, which ``qa_agreement`` in ``tests/scripts.sh`` repeats. It took 16 s on eight cores, and 33 to 44 s on two cores at an earlier commit of the same checks.
+The table comes from a run of ``studies/qa/agreement.py`` at commit 883b841, pinned to two cores, which took 18 s. ``qa_agreement`` in ``tests/scripts.sh`` repeats it.
 
 .. list-table::
    :header-rows: 1
