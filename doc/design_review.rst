@@ -1,7 +1,7 @@
 Design review
 =============
 
-aon33 is a 3.3 V library of always-on cells drawn with the thick-oxide devices. The thirteen findings of the plan's first review were fixed in the plan before design work started. A second review filed four cases against the plan, and all four hold. Cases 1 and 3 were checked with single-device ngspice runs (``reports/review_cases.md``). Cases 2 and 4 were judged by reasoning, because their parts are not built yet. The parts of the plan that changed after the first cells were built were reviewed again (findings 14 to 18), and so was the staged header once it became a pair of row cells (findings 19 to 22). The plan was fixed for each of these findings, and none of them is covered yet, because the parts they concern are not built.
+aon33 is a 3.3 V library of always-on cells drawn with the thick-oxide devices. The thirteen findings of the plan's first review were fixed in the plan before design work started. A second review filed four cases against the plan, and all four hold. Cases 1 and 3 were checked with single-device ngspice runs (``reports/review_cases.md``). Cases 2 and 4 were judged by reasoning, because their parts are not built yet. The parts of the plan that changed after the first cells were built were reviewed again (findings 14 to 18), and so was the staged header once it became a pair of row cells (findings 19 to 22). A later review of the plan took up the row-cell width, the tap distance and the synchronisers (findings 28 to 31). The plan was fixed for each of these findings, and none of them is covered yet, because the parts they concern are not built.
 
 The first slice of release 1 contains the template, the rules table, the geometry core and the cells ``aon33__inv_1``, ``aon33__buf_2`` and ``aon33__tap_1``, with their Liberty at the three corners from the characteriser, and the QA kit's ``grid``, ``lef`` and ``abutment`` checks. Every row whose covering test belongs to a part that is not built yet stands in ``signoff/pending`` until that part is built.
 
@@ -20,7 +20,7 @@ First review
    * - 1
      - Headers sized for a 5% drop at 2 mA need about 130 um of PMOS in 85 fingers. The middle of that band is about 34 um from an n-tap, past the 15 um of LU.3, and no tap spacing fits it.
      - high
-     - Each header drives its own 2 pF and 0.25 mA share at no more than 3% drop at ss. Taps are placed as in the kit's platform (``tapcell -distance 14``), 28 um apart in a row with rows staggered by 14 um, and no row cell is wider than 26.5 um (finding 15).
+     - Each header drives its own 2 pF and 0.25 mA share at no more than 3% drop at ss. Taps are placed as in the kit's platform (``tapcell -distance 14``), 28 um apart in a row with rows staggered by 14 um, and no row cell was to be wider than 26.5 um (finding 15). Finding 28 replaced that cap with a reach bound.
      - ``signoff`` drc of the header cells placed between taps, and ``signoff`` routed on the wake controller. Headers are release 2 and the block release 3, and both stand in ``signoff/pending`` until then.
    * - 2
      - A chain of ordinary buffers turns all four groups of the staged header on within about 0.6 ns, so the peak at ff is about 9.5 times I_max.
@@ -103,7 +103,7 @@ Second review
    * - 2
      - tau is fitted on ``dfxtp_1``, which has no reset, while the first flip-flop of ``sync2_1`` and ``sync3_1`` carries RESET_B devices that change the loop gain and node capacitance.
      - medium
-     - tau is fitted on the extracted first flip-flop of each synchroniser with RESET_B high at every corner, and ``dfxtp_1`` is reported beside it.
+     - tau is fitted on the extracted first flip-flop of each synchroniser with RESET_B high at every corner, and ``dfxtp_1`` is reported beside it. Finding 30 later removed the synchronisers' reset, so the fit is made on the first flip-flop as drawn.
      - Synchroniser study. Release 3, in ``signoff/pending`` until then (``review:case2``).
    * - 3
      - The chain speed is set by long-channel NMOS and the charge of VVPWR by the PMOS switches, and no skewed corner is run. The kit's ``sf`` corner at 3.60 V and -40 C moves the NMOS to PMOS current ratio 1.40 times from tt, against 1.22 at ff, so DONE can come early there.
@@ -138,7 +138,7 @@ After the first cells were built, the plan changed in five places. NMOS diffusio
    * - 15
      - The staged header does not fit 23 um. The 19 switch fingers take 15.7 um of diffusion, and eight delay-element pull-ups and the DONE driver on separate nets add at least 7.6 um with their breaks, 26.6 um with the edges. Their gate pads cannot sit under the switch fingers (0.135 to the switch poly against 0.255 relaxed).
      - high
-     - Taps are placed as in the kit's platform (``tapcell -distance 14``), 28 um apart in a row with rows staggered by 14 um, so a row cell may be 26.5 um wide. The staged header's floorplan is budgeted before drawing, and the chain moves into a companion cell if it does not fit. The schematic pre-study showed that it does not, so the staged header is ``aon33__header_staged4`` with ``aon33__header_chain4`` beside it in the same row.
+     - Taps are placed as in the kit's platform (``tapcell -distance 14``), 28 um apart in a row with rows staggered by 14 um, so a row cell could be 26.5 um wide (replaced by the reach bound of finding 28). The staged header's floorplan is budgeted before drawing, and the chain moves into a companion cell if it does not fit. The schematic pre-study showed that it does not, so the staged header is ``aon33__header_staged4`` with ``aon33__header_chain4`` beside it in the same row.
      - ``signoff`` drc of the header cells placed between taps. Release 2, not built yet, in ``signoff/pending`` (``plan:cell:aon33__header_staged4``, ``plan:cell:aon33__header_chain4``).
    * - 16
      - A wake time over bound of at most 1.5 at tt cannot be met. I_max is held at ff, and the tt current is 0.69 times the ff current (158.8 against 228.9 uA/um by the plan's review, 157.0 against 226.2 uA/um from ``studies/review/run.sh studies/review/on_current.sp`` at tt and ff), so even a flat current gives 1.44 at tt.
@@ -192,6 +192,43 @@ The staged header became a pair of row cells after a schematic pre-study showed 
      - ``signoff`` routed on the wake controller. Release 3, not built yet, in ``signoff/pending`` (``aon33:routed``, ``plan:block:wake_ctrl``).
 
 A quick re-wake, a glitch on SLEEP and a sleep request during a wake were not modelled, because the chain's topology is not drawn yet. They belong to the testbench of ``aon33__header_chain4``.
+
+Review of the row-cell width, the tap distance and the synchronisers
+--------------------------------------------------------------------
+
+A study of the release 3 cells showed that the flip-flop pairs and triples of the synchronisers do not fit the 26.5 um gap that the kit platform's taps leave. The plan was changed to take the width limit from latch-up in a single row and to drop the synchronisers' reset, and the change was reviewed with the kit's 3.3 V flip-flops as the size reference and OpenROAD's own tap placement. The figures are those of the plan's review (Design review of the plan, section Review of the row-cell width, the tap distance and the synchronisers). None of the four findings is covered yet, because the cells and the block that they concern are not built, and each covering run stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A cap of 57 sites still leaves ``sync3_1`` out. Three stages of the size of the kit's 3.3 V ``dfxtp_1`` come to about 63 sites at the kit minimums, even with no reset. The middle of a 61-site cell between two taps lies 15.28 um from the nearer tap contact edge, past the 14.915 um of Magic's latch-up rules, and such a cell fits neither a 55-site nor a 59-site inner gap.
+     - high
+     - The limit is a reach bound. Every diffusion of a row cell lies within 14.2 um of its nearer side, and a wider cell keeps a band free of diffusion in its middle. The block's tap distance is taken from its widest row cell. This replaces the 26.5 um cap of findings 1 and 15.
+     - ``signoff`` drc of each row cell between taps, and the routed block in Magic's full rules. The cells past 28.4 um and the block are release 3, in ``signoff/pending`` (``review:finding28``).
+   * - 29
+     - Wide cells cannot stand in the boundary rows (26-site gaps at a distance of 14 um), and each needs an inner gap of its own. A square block of about 540 um² at 60% utilisation has 7 rows of 66 sites and only three inner gaps wider than 34 sites against four cells that need one, so detailed placement fails. A two-row block has no inner row. The staged pair (34 and about 21 sites) fits no 55-site gap.
+     - medium
+     - The floorplan is sized by counting inner gaps against the cells wider than a boundary gap, and the project's block check reports the count. The chain cell is placed near the switch cell, not beside it.
+     - The project's check of the routed database. Release 3, in ``signoff/pending`` (``review:finding29``, ``plan:block:placement_check``).
+   * - 30
+     - With no reset in the synchronisers, three cycles of reset do not flush ``sync3_1``. With SLEEP taken straight from ``sync2_1``, a power-up state of 0 starts a wake during reset, and two stages of ``sync3_1`` still hold their power-up values when reset is released. Q is X in gate-level simulation, and in silicon DONE can read false for two cycles in the middle of a wake.
+     - medium
+     - A ``dfrtp_1`` that resets to asleep drives SLEEP, reset is held for at least six cycles with the clock running, and the controller's clock is 10 MHz.
+     - The wake controller's testbench, with no X after reset release from power-up states of 0 and 1. Release 3, in ``signoff/pending`` (``review:finding30``).
+   * - 31
+     - Setup and hold of a synchroniser found from push-out cannot be disturbed 30% short of their value, which ``signoff`` asks of every constraint. At a setup of 110 ps and a tau of 60 ps, 77 ps still captures with 71 ps of push-out, and Q, a clock later, is on time. Only a setup above 256 ps would be disturbed, and no hold would.
+     - high
+     - The synchronisers' setup and hold are found by capture (D reaches Q two or three edges later), with a few ps of margin beyond the capture point.
+     - ``signoff`` arcs of ``sync2_1`` and ``sync3_1``. Release 3, in ``signoff/pending`` (``review:finding31``).
+
+The review found that OpenSTA and Yosys read a Liberty cell with two ``ff`` groups. It did not examine the fit of tau or the latch-up margin at row ends (14.725 um against 14.915 um in a quick calculation).
 
 Own findings
 ------------

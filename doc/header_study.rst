@@ -62,7 +62,7 @@ Sizing
 
 Both headers have the same total PMOS width, 19 fingers of ``sky130_fd_pr__pfet_g5v0d10v5`` at W = 1.53 um and L = 0.5 um (29.07 um). The fingers fill the PMOS band. With the device alone at ss, 3.00 V and 100 C the drop at 0.25 mA is 86.7 mV, and 18 fingers give 91.6 mV (``studies/review/run.sh studies/review/steady_drop.sp ss``). That leaves about 13 ohm for the met2 straps and doubled via stacks. If the extracted drop exceeds 90 mV, the headers go to 20 fingers (82.2 mV for the device alone).
 
-Taps stand 28 um apart in a row, so every header cell must fit within 26.5 um. ``aon33__header_staged4`` takes 16.32 um with its four gate pins. The delay elements, the DONE delay and their gate pads would need about 10 um more in the PMOS band, which is why they form a cell of their own.
+Every diffusion of a row cell must lie within 14.2 um of the nearer of its sides, because the cell must meet the latch-up reach between two taps of a single row (design review finding 28), so a header cell of at most 28.4 um meets it as drawn. ``aon33__header_staged4`` takes 16.32 um with its four gate pins. The delay elements, the DONE delay and their gate pads would need about 10 um more in the PMOS band, which is why they form a cell of their own.
 
 The single header's peak sets the reference for the staged one. At ff, 3.60 V and -40 C the switch gives 226 uA/um saturated (``studies/review/run.sh studies/review/on_current.sp ff``), about 6.6 mA for 29.07 um. I_max is 1 mA at ff.
 
