@@ -112,6 +112,48 @@ for scale in ns ps; do
         bash -c "iverilog -gspecify -I $cases/verilog -o $work/inv_1_$scale $cases/verilog/inv_1_$scale.v $model && vvp -n $work/inv_1_$scale"
 done
 
+# SDF from OpenSTA annotated in Icarus: the chain's delays against OpenSTA's
+sdf_delay=(python3 tests/sdf_delay.py)
+sdf=$work/sdf/chain.sdf
+check sdf_chain_delay pass '^sdf_delay: rise and fall within 2 ps of OpenSTA$' "${sdf_delay[@]}" "$work/sdf"
+
+# deliberate test bugs: each line below changes a copy of the SDF that OpenSTA wrote
+check sdf_rise_just_inside_limit pass '^Icarus with SDF +rise +436\.0 fall +447\.0 ps$' bash -c \
+    "sed '/(INSTANCE u3)/,/IOPATH/s/(0\.1263::0\.1263)/(0.1280::0.1280)/' $sdf > $work/sdf_inside.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_inside.sdf"
+check sdf_rise_just_past_limit fail '^rise: Icarus 437\.0 ps, OpenSTA 434\.2 ps, 2\.8 ps apart$' bash -c \
+    "sed '/(INSTANCE u3)/,/IOPATH/s/(0\.1263::0\.1263)/(0.1290::0.1290)/' $sdf > $work/sdf_past.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_past.sdf"
+check sdf_fall_at_limit pass '^Icarus with SDF +rise +434\.0 fall +445\.0 ps$' bash -c \
+    "sed '/(INSTANCE u3)/,/IOPATH/s/(0\.1130::0\.1130)/(0.1110::0.1110)/' $sdf > $work/sdf_limit.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_limit.sdf"
+check sdf_fall_faster_than_opensta fail '^fall: Icarus 444\.0 ps, OpenSTA 447\.0 ps, 3\.0 ps apart$' bash -c \
+    "sed '/(INSTANCE u2)/,/IOPATH/s/(0\.1788::0\.1788)/(0.1760::0.1760)/' $sdf > $work/sdf_fast.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_fast.sdf"
+check sdf_empty_max_keeps_specify_delay fail '^fall: Icarus 500\.0 ps, OpenSTA 447\.0 ps' bash -c \
+    "sed '/(INSTANCE u1)/,/IOPATH/s/(0\.1552::0\.1552)/(0.1552::)/' $sdf > $work/sdf_no_max.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_no_max.sdf"
+check sdf_unknown_instance fail '^SDF ERROR: .*: Unable to find u9 in scope chain_bench\.dut\.$' bash -c \
+    "sed 's/(INSTANCE u2)/(INSTANCE u9)/' $sdf > $work/sdf_u9.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_u9.sdf"
+check sdf_conditional_path fail '^SDF WARNING: .*: COND not supported\.$' bash -c \
+    "sed '/(INSTANCE u2)/,/IOPATH/s/(IOPATH A X \\(.*\\)\$/(COND A (IOPATH A X \\1)/' $sdf > $work/sdf_cond.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_cond.sdf"
+check sdf_time_unit_ps fail '^sdf_delay: the SDF time unit is 1ps, the unit of verilog/aon33__inv_1\.v is 1ns$' bash -c \
+    "sed 's/(TIMESCALE 1ns)/(TIMESCALE 1ps)/' $sdf > $work/sdf_ps.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_ps.sdf"
+check sdf_unreadable_time_unit fail '^sdf_delay: .*sdf_no_number\.sdf: unreadable time unit ns$' bash -c \
+    "sed 's/(TIMESCALE 1ns)/(TIMESCALE ns)/' $sdf > $work/sdf_no_number.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_no_number.sdf"
+check sdf_cut_short fail '^sdf_delay: Icarus did not annotate .*sdf_cut\.sdf cleanly' bash -c \
+    "head -n 30 $sdf > $work/sdf_cut.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_cut.sdf"
+
+# missing inputs and tools
+check sdf_missing fail "^sdf_delay: cannot read SDF $work/absent\.sdf\$" "${sdf_delay[@]}" "$work/sdf_run" --sdf "$work/absent.sdf"
+check sdf_without_opensta fail '^sdf_delay: sta is not on PATH$' env PATH="$work/no_tools" "$PYTHON_EXE" tests/sdf_delay.py "$work/sdf_run"
+
+# deliberate test bug: a copy of the inverter model without its timescale, in a copy of the tree
+tree=$work/sdf_tree
+check sdf_model_without_timescale fail '^sdf_delay: verilog/aon33__inv_1\.v: no `timescale$' bash -c \
+    "mkdir -p $tree/tests/cases $tree/lib && cp -r verilog $tree/ && cp -r tests/cases/sdf $tree/tests/cases/ && cp lib/aon33__tt_025C_3v30.lib $tree/lib/ && sed -i '/^.timescale/d' $tree/verilog/aon33__inv_1.v && cd $tree && python3 $PWD/tests/sdf_delay.py $work/sdf_run"
+
+# deliberate test bugs: copies of the script whose reports have no path, or a second path of one edge
+check sdf_report_without_paths fail '^sdf_delay: the OpenSTA report has no rise path to y' bash -c \
+    "sed 's/ -unconstrained//' tests/sdf_delay.py > $work/sdf_delay_bug.py && python3 $work/sdf_delay_bug.py $work/sdf_run"
+check sdf_report_two_rise_paths fail '^sdf_delay: the OpenSTA report has two rise paths to y$' bash -c \
+    "sed 's/-fall_to y/-rise_to y/' tests/sdf_delay.py > $work/sdf_delay_rise_twice.py && python3 $work/sdf_delay_rise_twice.py $work/sdf_run"
+
 # kit comparison, whose unit tests build their Liberty text inside the test
 check compare_kit_unit_tests pass '^OK$' python3 -m unittest discover -s studies/characterise -p 'test_*.py'
 
