@@ -99,6 +99,40 @@ used.` and `ERROR: ABC script did not complete successfully`, and `dfflibmap` ha
 to. Netlists are written structurally from aon33 instances for now, and Yosys, OpenSTA and OpenROAD read
 them with the Liberty.
 
-The Verilog models carry `` `timescale 1ns / 1ps `` and the typical corner's delays in `specify` blocks
-(0.208 ns from A to Y rising in `verilog/aon33__inv_1.v`). Icarus Verilog applies them only when compiled with
-`-gspecify`. Without the flag, outputs follow their inputs with no delay.
+The Verilog models carry `` `timescale 1ns / 1ps `` and the typical corner's delays in `specify` blocks, read
+from the tables at one point (0.3 ns input transition and 0.01 pF load, 0.208 ns from A to Y rising in
+`verilog/aon33__inv_1.v`). Icarus Verilog applies them only when compiled with `-gspecify`, and without the flag
+outputs follow their inputs with no delay. Delays for the real transitions and loads come from an SDF file that
+OpenSTA writes for the netlist and the testbench annotates with `$sdf_annotate`. For the chain of
+`tests/cases/sdf` (`inv_1`, `buf_2`, `inv_1`), OpenSTA is given
+
+```tcl
+read_liberty lib/aon33__tt_025C_3v30.lib
+read_verilog tests/cases/sdf/chain.v
+link_design chain
+set_input_transition 0.3 [get_ports a]
+set_load 0.01 [get_ports y]
+report_checks -unconstrained -rise_to y
+write_sdf -divider . -no_timestamp build/chain.sdf
+```
+
+and Icarus is run with
+
+```sh
+iverilog -gspecify -ginterconnect -Tmax -o build/chain.vvp tests/cases/sdf/chain_bench.v tests/cases/sdf/chain.v \
+    verilog/aon33__inv_1.v verilog/aon33__buf_2.v
+vvp -n build/chain.vvp -sdf-warn +sdf=build/chain.sdf
+```
+
+OpenSTA leaves the typical value of each SDF triple empty, and Icarus takes the typical value unless `-Tmax` or
+`-Tmin` is given. An empty value leaves the model's own delay in place without a message. Icarus also ignores the
+file's TIMESCALE and reads every value in the unit of the cell's module (1 ns), rounds each cell's delay to the
+models' 1 ps precision, and drops COND paths with a warning that only `-sdf-warn` prints. `-ginterconnect` lets it
+place the INTERCONNECT entries, which are zero without parasitics. `tests/sdf_delay.py` runs both tools and
+requires the annotated delay of each output edge to be within 2 ps of OpenSTA's path delay. With OpenSTA 3.1.0 and
+Icarus Verilog 13.0, `python3 tests/sdf_delay.py build/sdf` gave these delays at tt:
+
+| output edge | OpenSTA path, ps | Icarus with SDF, ps | Icarus with `specify` delays, ps |
+|---|---|---|---|
+| rise | 434.2 | 434.0 | 654.0 |
+| fall | 447.0 | 447.0 | 618.0 |
