@@ -115,11 +115,39 @@ fn lost_input_pin_cut_is_found() {
 
 #[test]
 fn cut_that_is_not_of_exact_size_is_a_finding() {
-    let tall = drawn("aon33__tall_cut", &[(Layer::Li1, (400, 1000, 1100, 3000)), (Layer::Met1, (400, 1000, 1100, 3000)), (Layer::Mcon, (655, 1275, 825, 1450))]);
-    let findings = contacts(&[tall]);
+    for (cut, size) in [((655, 1275, 825, 1450), "0.17 x 0.175"), ((655, 1275, 830, 1445), "0.175 x 0.17")] {
+        let odd = drawn("aon33__odd_cut", &[(Layer::Li1, (400, 1000, 1100, 3000)), (Layer::Met1, (400, 1000, 1100, 3000)), (Layer::Mcon, cut)]);
+        let findings = contacts(&[odd]);
+        assert_eq!(findings.len(), 1, "{}", messages(&findings));
+        assert_eq!(findings[0].message, format!("mcon cut of {size} um is not the exact size of ct.1 (0.17 um)"));
+        assert_eq!(findings[0].rule.as_deref(), Some("ct.1"));
+    }
+}
+
+// One licon1 on the source left of a gate, under a li1 bar. The source is 0.27 um wide from x = 0.53 um, so
+// with licon.5a (0.05 um) the second cut above the first could only lie 0.05 um from the gate, inside
+// licon.11 (0.07 um). The diffusion must reach out to 0.51 um before the second cut clears the gate.
+fn source_beside_gate(diff_left: i64) -> Vec<Finding> {
+    let source = drawn(
+        "aon33__source_beside_gate",
+        &[(Layer::Diff, (diff_left, 600, 1600, 1300)), (Layer::Poly, (800, 440, 1300, 1460)), (Layer::Li1, (400, 500, 790, 1400)), (Layer::Licon1, (580, 675, 750, 845))],
+    );
+    contacts(&[source])
+}
+
+#[test]
+fn second_diffusion_cut_within_the_gate_clearance_is_no_room() {
+    let findings = source_beside_gate(530);
+    assert!(findings.is_empty(), "{}", messages(&findings));
+}
+
+#[test]
+fn second_diffusion_cut_at_the_gate_clearance_is_found() {
+    let findings = source_beside_gate(510);
     assert_eq!(findings.len(), 1, "{}", messages(&findings));
-    assert_eq!(findings[0].message, "mcon cut of 0.17 x 0.175 um is not the exact size of ct.1 (0.17 um)");
-    assert_eq!(findings[0].rule.as_deref(), Some("ct.1"));
+    assert!(findings[0].message.starts_with("licon1 joins diff to li1 with one cut"), "{}", messages(&findings));
+    let short = source_beside_gate(515);
+    assert!(short.is_empty(), "{}", messages(&short));
 }
 
 #[test]
