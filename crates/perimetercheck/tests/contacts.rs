@@ -1,14 +1,14 @@
 mod common;
 
-use common::{aon33, cell, listed_miss, messages, redrawn, spacer, Case};
+use common::{aon33, cases, cell, listed_miss, messages, redrawn, spacer, Case};
 use geometry::{Cell, Layer, Rect};
 use perimetercheck::report::Finding;
+use std::path::Path;
 
 fn contacts(cells: &[Cell]) -> Vec<Finding> {
     Case::new(cells).audit(&["contacts"]).unwrap().findings
 }
 
-/// A three-site cell with the given rectangles, in nm.
 fn drawn(name: &str, shapes: &[(Layer, (i64, i64, i64, i64))]) -> Cell {
     let mut cell = spacer(3);
     cell.name = name.to_string();
@@ -83,7 +83,6 @@ fn cut_of_another_connection_takes_the_room() {
     assert!(blocked.is_empty(), "{}", messages(&blocked));
 }
 
-/// inv_1 with the cut at `position` (lower-left corner, nm) of `layer` removed.
 fn lost(layer: Layer, position: (i64, i64)) -> Vec<Finding> {
     let inverter = cell("aon33__inv_1");
     let kept: Vec<(i64, i64, i64, i64)> = inverter.on(layer).filter(|rect| (rect.left, rect.bottom) != position).map(|rect| (rect.left, rect.bottom, rect.right, rect.top)).collect();
@@ -124,9 +123,9 @@ fn cut_that_is_not_of_exact_size_is_a_finding() {
     }
 }
 
-// One licon1 on the source left of a gate, under a li1 bar. The source is 0.27 um wide from x = 0.53 um, so
-// with licon.5a (0.05 um) the second cut above the first could only lie 0.05 um from the gate, inside
-// licon.11 (0.07 um). The diffusion must reach out to 0.51 um before the second cut clears the gate.
+/// One licon1 on the source left of a gate, under a li1 bar. The source is 0.27 um wide from x = 0.53 um, so
+/// with licon.5a (0.05 um) the second cut above the first could only lie 0.05 um from the gate, inside
+/// licon.11 (0.07 um). The diffusion must reach out to 0.51 um before the second cut clears the gate.
 fn source_beside_gate(diff_left: i64) -> Vec<Finding> {
     let source = drawn(
         "aon33__source_beside_gate",
@@ -204,4 +203,69 @@ fn connection_of_two_cuts_is_not_judged() {
     assert!(findings.is_empty(), "{}", messages(&findings));
     let alone = contacts(&[met1_bar(1500)]);
     assert_eq!(alone.len(), 1, "{}", messages(&alone));
+}
+
+/// The spacer's own shapes on the layers of the case are dropped.
+fn kit_case(path: &Path) -> Cell {
+    let text = std::fs::read_to_string(path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    let mut shapes: Vec<(Layer, Rect)> = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        if line.starts_with('#') || line.trim().is_empty() {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let layer = Layer::from_name(words[0]);
+        let numbers: Vec<i64> = words[1..].iter().filter_map(|word| word.parse().ok()).collect();
+        match (layer, numbers.as_slice()) {
+            (Some(layer), &[left, bottom, right, top]) if words.len() == 5 => shapes.push((layer, Rect::new(left, bottom, right, top))),
+            _ => panic!("{}:{}: expected a layer and four numbers in nm, found '{line}'", path.display(), number + 1),
+        }
+    }
+    assert!(!shapes.is_empty(), "{} holds no shapes", path.display());
+
+    let mut cell = spacer(4);
+    cell.name = "aon33__kit_case".to_string();
+    cell.shapes.retain(|(layer, _)| !shapes.iter().any(|(case_layer, _)| case_layer == layer));
+    for (layer, rect) in shapes {
+        cell.add(layer, rect);
+    }
+    cell
+}
+
+fn dlygate() -> Cell {
+    let case = kit_case(&cases().join("dlygate4sd3_1_poly_contact.txt"));
+    assert_eq!(case.on(Layer::Licon1).map(|rect| (rect.left, rect.bottom)).collect::<Vec<_>>(), [(975, 1075)]);
+    case
+}
+
+#[test]
+fn hd_dlygate_poly_contact_has_no_room_inside_npc() {
+    let findings = contacts(&[dlygate()]);
+    assert!(findings.is_empty(), "{}", messages(&findings));
+}
+
+/// The dlygate4sd3_1 contact with its npc raised to `top`. The second cut above the first lies at
+/// (0.985, 1.450, 1.155, 1.620) um, so it fits inside npc with licon.15 (0.12 um) once the npc reaches 1.74 um.
+fn raised_npc(top: i64) -> Vec<Finding> {
+    let case = dlygate();
+    contacts(&[redrawn(&case, &case.name, Layer::Npc, &[(550, 975, 1530, top)])])
+}
+
+#[test]
+fn second_poly_cut_inside_npc_is_found() {
+    let findings = raised_npc(1740);
+    assert_eq!(findings.len(), 1, "{}", messages(&findings));
+    assert!(findings[0].message.starts_with("licon1 joins poly to li1 with one cut"), "{}", messages(&findings));
+    assert_eq!(findings[0].location, [0.975, 1.075, 1.145, 1.245]);
+    let short = raised_npc(1735);
+    assert!(short.is_empty(), "{}", messages(&short));
+}
+
+#[test]
+#[should_panic(expected = "case.txt:2: expected a layer and four numbers in nm, found 'poly 925 105 1425'")]
+fn case_line_short_of_a_number_fails() {
+    let directory = tempfile::tempdir().unwrap();
+    let path = directory.path().join("case.txt");
+    std::fs::write(&path, "licon1 975 1075 1145 1245\npoly 925 105 1425\n").unwrap();
+    kit_case(&path);
 }

@@ -6,13 +6,14 @@ use crate::{parallel, Library};
 use geometry::layer::Layer;
 use geometry::Rules;
 
-/// A conductor that a cut may join, with the relaxed enclosure of the cut all round and in one direction, and
-/// the other shapes that a second cut must keep clear of.
+/// A conductor that a cut may join, with the relaxed enclosure of the cut all round and in one direction, the
+/// other layers that must enclose a second cut, and the other shapes that a second cut must keep clear of.
 struct Conductor {
     name: &'static str,
     shapes: Vec<Shape>,
     around: i64,
     one_way: i64,
+    inside_of: Vec<(Vec<Shape>, i64)>,
     clear_of: Vec<(Vec<Shape>, i64)>,
 }
 
@@ -38,7 +39,7 @@ fn metal(layout: &CellLayout, layer: Layer) -> Vec<Shape> {
 fn levels(layout: &CellLayout, rules: &Rules) -> Result<Vec<Level>, String> {
     let rule = |name: &str| rules.drawing(name);
     let drawn = |name: &str| derived::drawn(layout, name);
-    let conductor = |name: &'static str, shapes: Vec<Shape>, around: i64, one_way: i64| Conductor { name, shapes, around, one_way, clear_of: Vec::new() };
+    let conductor = |name: &'static str, shapes: Vec<Shape>, around: i64, one_way: i64| Conductor { name, shapes, around, one_way, inside_of: Vec::new(), clear_of: Vec::new() };
     let (diff, tap, poly) = (drawn("diff"), drawn("tap"), drawn("poly"));
     let gates = polygon::intersection(&contours_of(&diff), &contours_of(&poly));
     let sources = polygon::difference(&contours_of(&diff), &contours_of(&poly));
@@ -56,7 +57,11 @@ fn levels(layout: &CellLayout, rules: &Rules) -> Result<Vec<Level>, String> {
             below: vec![
                 Conductor { clear_of: vec![(gates, rule("licon.11")?)], ..conductor("diff", sources, rule("licon.5a")?, rule("licon.5c")?) },
                 conductor("tap", tap, 0, rule("licon.7")?),
-                Conductor { clear_of: vec![(difftap, rule("licon.14")?), (pdifftap, rule("licon.9")?)], ..conductor("poly", poly, rule("licon.8")?, rule("licon.8a")?) },
+                Conductor {
+                    inside_of: vec![(drawn("npc"), rule("licon.15")?)],
+                    clear_of: vec![(difftap, rule("licon.14")?), (pdifftap, rule("licon.9")?)],
+                    ..conductor("poly", poly, rule("licon.8")?, rule("licon.8a")?)
+                },
             ],
             above: conductor("li1", li1.clone(), 0, rule("li.5")?),
         },
@@ -87,16 +92,16 @@ fn doubled(shapes: &[Shape]) -> Vec<Vec<Point>> {
     polygon::mapped(&contours_of(shapes), &|(x, y)| (2 * x, 2 * y))
 }
 
-/// Centres, in doubled coordinates, at which a cut of half size `half` lies in `conductor` with its relaxed
-/// enclosures, all round and in one direction or the other. The region's sides lie on odd coordinates, so
-/// that a centre exactly at an enclosure is kept and the region never shrinks to a line.
-fn centres(conductor: &Conductor, half: i64) -> Result<Vec<Vec<Point>>, String> {
-    let shapes = polygon::merge(&doubled(&conductor.shapes));
+/// Centres, in doubled coordinates, at which a cut of half size `half` lies in `shapes` with the enclosures
+/// `around` all round and `one_way` in one direction or the other. The region's sides lie on odd coordinates,
+/// so that a centre exactly at an enclosure is kept and the region never shrinks to a line.
+fn centres(shapes: &[Shape], half: i64, (around, one_way): (i64, i64)) -> Result<Vec<Vec<Point>>, String> {
+    let shapes = polygon::merge(&doubled(shapes));
     let inside = |reach: (i64, i64)| -> Result<Vec<Vec<Point>>, String> {
         let zones = edge_zones(&shapes, (2 * reach.0 - 1, 2 * reach.1 - 1))?;
         Ok(contours_of(&polygon::difference(&contours_of(&shapes), &zones)))
     };
-    let (around, one_way) = (half + conductor.around, half + conductor.one_way.max(conductor.around));
+    let (around, one_way) = (half + around, half + one_way.max(around));
     let either = [inside((one_way, around))?, inside((around, one_way))?].concat();
     Ok(contours_of(&polygon::merge(&either)))
 }
@@ -179,12 +184,16 @@ fn cell(library: &Library, name: &str, layout: &CellLayout) -> Result<(Vec<Findi
             }
 
             // the conductors cut to the overlap, far enough out that the cut sides take no centre from it
-            let reach = half + [below.around, below.one_way, level.above.around, level.above.one_way].into_iter().max().unwrap_or(0) + grid;
+            let enclosures = [below.around, below.one_way, level.above.around, level.above.one_way].into_iter().chain(below.inside_of.iter().map(|(_, enclosure)| *enclosure));
+            let reach = half + enclosures.max().unwrap_or(0) + grid;
             let near = |bounds: Box, distance: i64| Box::new(bounds.left - distance, bounds.bottom - distance, bounds.right + distance, bounds.top + distance);
             let window = near(common, reach);
-            let lower_conductor = Conductor { shapes: polygon::cut(std::slice::from_ref(lower_shape), window), clear_of: Vec::new(), ..*below };
-            let upper_conductor = Conductor { shapes: polygon::cut(std::slice::from_ref(upper_shape), window), clear_of: Vec::new(), ..level.above };
-            let mut room = polygon::intersection(&centres(&lower_conductor, half)?, &centres(&upper_conductor, half)?);
+            let lower_centres = centres(&polygon::cut(std::slice::from_ref(lower_shape), window), half, (below.around, below.one_way))?;
+            let upper_centres = centres(&polygon::cut(std::slice::from_ref(upper_shape), window), half, (level.above.around, level.above.one_way))?;
+            let mut room = polygon::intersection(&lower_centres, &upper_centres);
+            for (shapes, enclosure) in &below.inside_of {
+                room = polygon::intersection(&contours_of(&room), &centres(&polygon::cut(shapes, window), half, (*enclosure, *enclosure))?);
+            }
             if room.is_empty() {
                 continue;
             }
