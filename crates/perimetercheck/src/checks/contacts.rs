@@ -6,19 +6,19 @@ use crate::{parallel, Library};
 use geometry::layer::Layer;
 use geometry::Rules;
 
-/// A conductor that a cut may join, with the relaxed enclosure of the cut all round and in one direction, the
-/// other layers that must enclose a second cut, and the other shapes that a second cut must keep clear of.
 struct Conductor {
     name: &'static str,
     shapes: Vec<Shape>,
+
+    // relaxed enclosures of the cut
     around: i64,
     one_way: i64,
+
+    // other layers that must enclose a second cut, and those it must clear
     inside_of: Vec<(Vec<Shape>, i64)>,
     clear_of: Vec<(Vec<Shape>, i64)>,
 }
 
-/// One cut layer: its exact size and relaxed spacing, the conductors that may lie under it, in the order that
-/// they are tried, and the one over it.
 struct Level {
     cut: &'static str,
     size_rule: &'static str,
@@ -26,11 +26,13 @@ struct Level {
     size: i64,
     spacing: i64,
     shapes: Vec<Shape>,
+
+    // tried in this order
     below: Vec<Conductor>,
     above: Conductor,
 }
 
-/// A metal with its pin purpose, since a pin shape conducts as its drawing does.
+/// A pin shape conducts as the drawing does, so both purposes are read.
 fn metal(layout: &CellLayout, layer: Layer) -> Vec<Shape> {
     let purposes: Vec<(i16, i16)> = std::iter::once(layer.drawing()).chain(layer.pin()).collect();
     polygon::merge(&layout.on(&purposes))
@@ -92,9 +94,8 @@ fn doubled(shapes: &[Shape]) -> Vec<Vec<Point>> {
     polygon::mapped(&contours_of(shapes), &|(x, y)| (2 * x, 2 * y))
 }
 
-/// Centres, in doubled coordinates, at which a cut of half size `half` lies in `shapes` with the enclosures
-/// `around` all round and `one_way` in one direction or the other. The region's sides lie on odd coordinates,
-/// so that a centre exactly at an enclosure is kept and the region never shrinks to a line.
+/// Centres are in doubled coordinates, and the region's sides lie on odd ones, so that a centre exactly at an
+/// enclosure is kept and the region never shrinks to a line.
 fn centres(shapes: &[Shape], half: i64, (around, one_way): (i64, i64)) -> Result<Vec<Vec<Point>>, String> {
     let shapes = polygon::merge(&doubled(shapes));
     let inside = |reach: (i64, i64)| -> Result<Vec<Vec<Point>>, String> {
@@ -106,16 +107,15 @@ fn centres(shapes: &[Shape], half: i64, (around, one_way): (i64, i64)) -> Result
     Ok(contours_of(&polygon::merge(&either)))
 }
 
-/// Centres, in doubled coordinates, at which a cut of half size `half` comes nearer than `distance` to
-/// `shapes`, taken square about each shape, which keeps a second cut placed on a diagonal out.
+/// The keep-out is square about each shape, so a second cut that would clear it only on a diagonal is not
+/// found.
 fn keep_out(shapes: &[Shape], half: i64, distance: i64) -> Result<Vec<Vec<Point>>, String> {
     let twice = polygon::merge(&doubled(shapes));
     let reach = 2 * (half + distance) - 1;
     Ok([contours_of(&twice), edge_zones(&twice, (reach, reach))?].concat())
 }
 
-/// A centre on the grid, so that the cut's corners lie on it, strictly inside a rectangle in doubled
-/// coordinates.
+/// A centre that puts the cut's corners on the grid, strictly inside a rectangle in doubled coordinates.
 fn on_grid(area: Box, half: i64, grid: i64) -> bool {
     let first = |low: i64, high: i64| {
         let least = low.div_euclid(2) + 1;
@@ -129,13 +129,14 @@ fn index_of(shapes: &[Shape], point: Point) -> Option<usize> {
     shapes.iter().position(|shape| shape.bounds().contains(point) && shape.covers(point))
 }
 
-/// Findings of one cell, and its count of connections and of those made by one cut.
 fn cell(library: &Library, name: &str, layout: &CellLayout) -> Result<(Vec<Finding>, usize, usize), String> {
     let grid = library.description.grid;
     let mut findings = Vec::new();
     let (mut connections, mut single) = (0, 0);
     for level in levels(layout, &library.description.rules)? {
         let half = level.size / 2;
+
+        // cuts of exact size
         let mut cuts = Vec::new();
         for shape in &level.shapes {
             let bounds = shape.bounds();
@@ -183,11 +184,13 @@ fn cell(library: &Library, name: &str, layout: &CellLayout) -> Result<(Vec<Findi
                 continue;
             }
 
-            // the conductors cut to the overlap, far enough out that the cut sides take no centre from it
+            // the shapes are cut to the overlap far enough out that the cut sides take no centre from it
             let enclosures = [below.around, below.one_way, level.above.around, level.above.one_way].into_iter().chain(below.inside_of.iter().map(|(_, enclosure)| *enclosure));
             let reach = half + enclosures.max().unwrap_or(0) + grid;
             let near = |bounds: Box, distance: i64| Box::new(bounds.left - distance, bounds.bottom - distance, bounds.right + distance, bounds.top + distance);
             let window = near(common, reach);
+
+            // centres inside both conductors and every enclosing layer
             let lower_centres = centres(&polygon::cut(std::slice::from_ref(lower_shape), window), half, (below.around, below.one_way))?;
             let upper_centres = centres(&polygon::cut(std::slice::from_ref(upper_shape), window), half, (level.above.around, level.above.one_way))?;
             let mut room = polygon::intersection(&lower_centres, &upper_centres);
@@ -197,6 +200,8 @@ fn cell(library: &Library, name: &str, layout: &CellLayout) -> Result<(Vec<Findi
             if room.is_empty() {
                 continue;
             }
+
+            // less the other cuts and the shapes to clear
             let neighbours: Vec<Shape> = all_cuts.iter().filter(|cut| !apart(cut.bounds(), common, half + level.spacing)).cloned().collect();
             let mut blocked = keep_out(&neighbours, half, level.spacing)?;
             for (shapes, distance) in &below.clear_of {
