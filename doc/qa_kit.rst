@@ -119,7 +119,7 @@ Contacts
      - Over it
      - Kept clear of
    * - licon1
-     - diffusion less poly (licon.5a all round, licon.5c in one direction), tap (licon.7 in one direction), poly (licon.8, licon.8a)
+     - diffusion less poly (licon.5a all round, licon.5c in one direction), tap (licon.7 in one direction), poly (licon.8, licon.8a) inside npc (licon.15 all round)
      - li1 (li.5 in one direction)
      - the gates (licon.11) from a diffusion cut, diffusion and tap (licon.14) and p-type diffusion and tap (licon.9) from a poly cut
    * - mcon
@@ -131,7 +131,9 @@ Contacts
      - met2 (m2.4, m2.5 in one direction)
      -
 
-Every value is the relaxed one, so the second cut is one that aon33 would draw. The places where a cut's centre can lie are the two conductors, each shrunk by its enclosures all round and by the larger one in either direction, less a square about every other cut of the layer one relaxed spacing wide and about every shape that the cut must keep clear of. The shrunk sides are drawn half a nanometre inside the limit, so that a conductor that holds the second cut exactly leaves a place of finite width. A connection is a finding when such a place holds a centre that puts the cut's corners on the grid. The clearance about another cut is a square, so a second cut that would fit only on a diagonal of the first is not sought (``second_cut_that_fits_only_on_a_diagonal``, a listed miss).
+Every value is the relaxed one, so the second cut is one that aon33 would draw. The places where a cut's centre can lie are the two conductors, each shrunk by its enclosures all round and by the larger one in either direction, and for a poly cut the npc shrunk by licon.15 on every side. From these are taken a square about every other cut of the layer one relaxed spacing wide and about every shape that the cut must keep clear of. The shrunk sides are drawn half a nanometre inside the limit, so that a conductor that holds the second cut exactly leaves a place of finite width. A connection is a finding when such a place holds a centre that puts the cut's corners on the grid.
+
+The second cut is held to the enclosures and clearances in the table and to the relaxed spacing to every other cut of its layer (licon.2, ct.2, via.2). It must lie in the same two conductor shapes as the first. The npc enclosure decides cells such as ``sky130_fd_sc_hd__dlygate4sd3_1``, whose poly contact lies in an npc band 0.37 um tall with room for a second cut on its poly and li1 only above the band. The search does not keep licon.4 (a diffusion or tap cut to npc), licon.5b (a tap cut to the butting diffusion of the other type), or any rule between the cut and a layer outside the table, such as an implant. A rule it leaves out can only add a finding. Every clearance is taken as a square about the shape, which can only take a finding away, so a second cut that would fit only on a diagonal of the first is not sought (``second_cut_that_fits_only_on_a_diagonal``, a listed miss).
 
 Minimum edges
 -------------
@@ -295,8 +297,17 @@ The planted layouts are drawn from the generators in the test that uses them (``
      - ``aon33__inv_1`` without one of its two gate cuts, NMOS source cuts or input mcons
      - ``contacts``: one finding for poly, diffusion and li1
    * - ``cut_that_is_not_of_exact_size_is_a_finding``, ``cut_with_nothing_under_it_is_a_finding``
-     - an mcon 0.175 um tall, and an mcon on met1 with no li1
-     - ``contacts`` with rule ct.1, and a cut with no li1 under it
+     - an mcon 0.175 um tall, one 0.175 um wide, and an mcon on met1 with no li1
+     - ``contacts`` with rule ct.1 for each, and a cut with no li1 under it
+   * - ``second_diffusion_cut_within_the_gate_clearance_is_no_room``, ``second_diffusion_cut_at_the_gate_clearance_is_found``
+     - one licon1 on a source 0.27, 0.29 and 0.285 um wide beside a gate, under li1 that holds a second cut above the first; the second cut lies 0.05 um from the gate on the 0.27 um source and 0.07 um (licon.11) on the 0.29 um one
+     - none; one finding; none
+   * - ``hd_dlygate_poly_contact_has_no_room_inside_npc``
+     - the poly contact of ``sky130_fd_sc_hd__dlygate4sd3_1`` at (0.975, 1.075) um with the shapes around it, read from the kit's GDS into ``tests/cases/perimetercheck/dlygate4sd3_1_poly_contact.txt``; its npc ends at 1.345 um
+     - none
+   * - ``second_poly_cut_inside_npc_is_found``
+     - the same contact with its npc raised to 1.740 and 1.735 um; the second cut's top is at 1.620 um
+     - one finding at the cut; none at 1.735
    * - ``rules_table_without_an_enclosure_of_a_cut_fails``
      - the rules table without via.4a
      - the run fails and names the rule
