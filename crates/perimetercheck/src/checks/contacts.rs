@@ -6,18 +6,19 @@ use crate::{parallel, Library};
 use geometry::layer::Layer;
 use geometry::Rules;
 
-/// A conductor that a cut may join, with the relaxed enclosure of the cut all round and in one direction, and
-/// the other shapes that a second cut must keep clear of.
 struct Conductor {
     name: &'static str,
     shapes: Vec<Shape>,
+
+    // relaxed enclosures of the cut
     around: i64,
     one_way: i64,
+
+    // other layers that must enclose a second cut, and those it must clear
+    inside_of: Vec<(Vec<Shape>, i64)>,
     clear_of: Vec<(Vec<Shape>, i64)>,
 }
 
-/// One cut layer: its exact size and relaxed spacing, the conductors that may lie under it, in the order that
-/// they are tried, and the one over it.
 struct Level {
     cut: &'static str,
     size_rule: &'static str,
@@ -25,11 +26,13 @@ struct Level {
     size: i64,
     spacing: i64,
     shapes: Vec<Shape>,
+
+    // tried in this order
     below: Vec<Conductor>,
     above: Conductor,
 }
 
-/// A metal with its pin purpose, since a pin shape conducts as its drawing does.
+/// A pin shape conducts as the drawing does, so both purposes are read.
 fn metal(layout: &CellLayout, layer: Layer) -> Vec<Shape> {
     let purposes: Vec<(i16, i16)> = std::iter::once(layer.drawing()).chain(layer.pin()).collect();
     polygon::merge(&layout.on(&purposes))
@@ -38,7 +41,7 @@ fn metal(layout: &CellLayout, layer: Layer) -> Vec<Shape> {
 fn levels(layout: &CellLayout, rules: &Rules) -> Result<Vec<Level>, String> {
     let rule = |name: &str| rules.drawing(name);
     let drawn = |name: &str| derived::drawn(layout, name);
-    let conductor = |name: &'static str, shapes: Vec<Shape>, around: i64, one_way: i64| Conductor { name, shapes, around, one_way, clear_of: Vec::new() };
+    let conductor = |name: &'static str, shapes: Vec<Shape>, around: i64, one_way: i64| Conductor { name, shapes, around, one_way, inside_of: Vec::new(), clear_of: Vec::new() };
     let (diff, tap, poly) = (drawn("diff"), drawn("tap"), drawn("poly"));
     let gates = polygon::intersection(&contours_of(&diff), &contours_of(&poly));
     let sources = polygon::difference(&contours_of(&diff), &contours_of(&poly));
@@ -56,7 +59,11 @@ fn levels(layout: &CellLayout, rules: &Rules) -> Result<Vec<Level>, String> {
             below: vec![
                 Conductor { clear_of: vec![(gates, rule("licon.11")?)], ..conductor("diff", sources, rule("licon.5a")?, rule("licon.5c")?) },
                 conductor("tap", tap, 0, rule("licon.7")?),
-                Conductor { clear_of: vec![(difftap, rule("licon.14")?), (pdifftap, rule("licon.9")?)], ..conductor("poly", poly, rule("licon.8")?, rule("licon.8a")?) },
+                Conductor {
+                    inside_of: vec![(drawn("npc"), rule("licon.15")?)],
+                    clear_of: vec![(difftap, rule("licon.14")?), (pdifftap, rule("licon.9")?)],
+                    ..conductor("poly", poly, rule("licon.8")?, rule("licon.8a")?)
+                },
             ],
             above: conductor("li1", li1.clone(), 0, rule("li.5")?),
         },
@@ -87,30 +94,28 @@ fn doubled(shapes: &[Shape]) -> Vec<Vec<Point>> {
     polygon::mapped(&contours_of(shapes), &|(x, y)| (2 * x, 2 * y))
 }
 
-/// Centres, in doubled coordinates, at which a cut of half size `half` lies in `conductor` with its relaxed
-/// enclosures, all round and in one direction or the other. The region's sides lie on odd coordinates, so
-/// that a centre exactly at an enclosure is kept and the region never shrinks to a line.
-fn centres(conductor: &Conductor, half: i64) -> Result<Vec<Vec<Point>>, String> {
-    let shapes = polygon::merge(&doubled(&conductor.shapes));
+/// Centres are in doubled coordinates, and the region's sides lie on odd ones, so that a centre exactly at an
+/// enclosure is kept and the region never shrinks to a line.
+fn centres(shapes: &[Shape], half: i64, (around, one_way): (i64, i64)) -> Result<Vec<Vec<Point>>, String> {
+    let shapes = polygon::merge(&doubled(shapes));
     let inside = |reach: (i64, i64)| -> Result<Vec<Vec<Point>>, String> {
         let zones = edge_zones(&shapes, (2 * reach.0 - 1, 2 * reach.1 - 1))?;
         Ok(contours_of(&polygon::difference(&contours_of(&shapes), &zones)))
     };
-    let (around, one_way) = (half + conductor.around, half + conductor.one_way.max(conductor.around));
+    let (around, one_way) = (half + around, half + one_way.max(around));
     let either = [inside((one_way, around))?, inside((around, one_way))?].concat();
     Ok(contours_of(&polygon::merge(&either)))
 }
 
-/// Centres, in doubled coordinates, at which a cut of half size `half` comes nearer than `distance` to
-/// `shapes`, taken square about each shape, which keeps a second cut placed on a diagonal out.
+/// The keep-out is square about each shape, so a second cut that would clear it only on a diagonal is not
+/// found.
 fn keep_out(shapes: &[Shape], half: i64, distance: i64) -> Result<Vec<Vec<Point>>, String> {
     let twice = polygon::merge(&doubled(shapes));
     let reach = 2 * (half + distance) - 1;
     Ok([contours_of(&twice), edge_zones(&twice, (reach, reach))?].concat())
 }
 
-/// A centre on the grid, so that the cut's corners lie on it, strictly inside a rectangle in doubled
-/// coordinates.
+/// A centre that puts the cut's corners on the grid, strictly inside a rectangle in doubled coordinates.
 fn on_grid(area: Box, half: i64, grid: i64) -> bool {
     let first = |low: i64, high: i64| {
         let least = low.div_euclid(2) + 1;
@@ -124,13 +129,14 @@ fn index_of(shapes: &[Shape], point: Point) -> Option<usize> {
     shapes.iter().position(|shape| shape.bounds().contains(point) && shape.covers(point))
 }
 
-/// Findings of one cell, and its count of connections and of those made by one cut.
 fn cell(library: &Library, name: &str, layout: &CellLayout) -> Result<(Vec<Finding>, usize, usize), String> {
     let grid = library.description.grid;
     let mut findings = Vec::new();
     let (mut connections, mut single) = (0, 0);
     for level in levels(layout, &library.description.rules)? {
         let half = level.size / 2;
+
+        // cuts of exact size
         let mut cuts = Vec::new();
         for shape in &level.shapes {
             let bounds = shape.bounds();
@@ -178,16 +184,24 @@ fn cell(library: &Library, name: &str, layout: &CellLayout) -> Result<(Vec<Findi
                 continue;
             }
 
-            // the conductors cut to the overlap, far enough out that the cut sides take no centre from it
-            let reach = half + [below.around, below.one_way, level.above.around, level.above.one_way].into_iter().max().unwrap_or(0) + grid;
+            // the shapes are cut to the overlap far enough out that the cut sides take no centre from it
+            let enclosures = [below.around, below.one_way, level.above.around, level.above.one_way].into_iter().chain(below.inside_of.iter().map(|(_, enclosure)| *enclosure));
+            let reach = half + enclosures.max().unwrap_or(0) + grid;
             let near = |bounds: Box, distance: i64| Box::new(bounds.left - distance, bounds.bottom - distance, bounds.right + distance, bounds.top + distance);
             let window = near(common, reach);
-            let lower_conductor = Conductor { shapes: polygon::cut(std::slice::from_ref(lower_shape), window), clear_of: Vec::new(), ..*below };
-            let upper_conductor = Conductor { shapes: polygon::cut(std::slice::from_ref(upper_shape), window), clear_of: Vec::new(), ..level.above };
-            let mut room = polygon::intersection(&centres(&lower_conductor, half)?, &centres(&upper_conductor, half)?);
+
+            // centres inside both conductors and every enclosing layer
+            let lower_centres = centres(&polygon::cut(std::slice::from_ref(lower_shape), window), half, (below.around, below.one_way))?;
+            let upper_centres = centres(&polygon::cut(std::slice::from_ref(upper_shape), window), half, (level.above.around, level.above.one_way))?;
+            let mut room = polygon::intersection(&lower_centres, &upper_centres);
+            for (shapes, enclosure) in &below.inside_of {
+                room = polygon::intersection(&contours_of(&room), &centres(&polygon::cut(shapes, window), half, (*enclosure, *enclosure))?);
+            }
             if room.is_empty() {
                 continue;
             }
+
+            // less the other cuts and the shapes to clear
             let neighbours: Vec<Shape> = all_cuts.iter().filter(|cut| !apart(cut.bounds(), common, half + level.spacing)).cloned().collect();
             let mut blocked = keep_out(&neighbours, half, level.spacing)?;
             for (shapes, distance) in &below.clear_of {
