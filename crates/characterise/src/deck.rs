@@ -1,7 +1,6 @@
 use crate::config::{Cell, Config, Corner};
 use crate::function::{self, Arc};
 
-/// Node of a port in the session deck: every power port on `vpwr`, every ground port on 0.
 fn node(config: &Config, port: &str) -> String {
     if config.power.iter().any(|name| name == port) {
         "vpwr".into()
@@ -12,12 +11,10 @@ fn node(config: &Config, port: &str) -> String {
     }
 }
 
-/// A held level on an input source, for the side states and the leakage states.
 fn held(level: f64) -> String {
     format!("[ {level} {level} 1e-9 1e-9 1e-9 1e-8 2e-8 ]")
 }
 
-/// Every arc of a cell, in the order of its outputs and inputs.
 pub fn cell_arcs(cell: &Cell) -> Result<Vec<Arc>, String> {
     let mut arcs = Vec::new();
     for (output, expression) in &cell.outputs {
@@ -26,9 +23,6 @@ pub fn cell_arcs(cell: &Cell) -> Result<Vec<Arc>, String> {
     Ok(arcs)
 }
 
-/// One ngspice session for a cell at a corner. Each arc and side state is swept over the whole grid by
-/// control loops, one transient a grid point with the input rising and then falling, and each input
-/// state is held for an operating point. The session echoes `point` and `leakage` rows.
 pub fn session(config: &Config, cell: &Cell, corner: &Corner, netlist: &str) -> Result<String, String> {
     let measure = &config.measure;
     let vdd = corner.vdd;
@@ -36,6 +30,8 @@ pub fn session(config: &Config, cell: &Cell, corner: &Corner, netlist: &str) -> 
     let low = vdd * measure.slew_low_pct / 100.0;
     let high = vdd * measure.slew_high_pct / 100.0;
     let ramp_share = (measure.slew_high_pct - measure.slew_low_pct) / 100.0;
+
+    // circuit
     let mut deck = String::new();
     let mut line = |text: String| {
         deck.push_str(&text);
@@ -59,6 +55,7 @@ pub fn session(config: &Config, cell: &Cell, corner: &Corner, netlist: &str) -> 
         line(format!("cload_{} {} 0 {}", output.to_lowercase(), output.to_lowercase(), config.index.output_load_pf[0] * 1e-12));
     }
 
+    // every arc and side state over the grid
     line(".control".into());
     let slews: Vec<String> = config.index.input_transition_ns.iter().map(|value| format!("{value}e-9")).collect();
     let loads: Vec<String> = config.index.output_load_pf.iter().map(|value| format!("{value}e-12")).collect();
@@ -107,6 +104,7 @@ pub fn session(config: &Config, cell: &Cell, corner: &Corner, netlist: &str) -> 
             line("    meas tran supply_second integ i(vsupply) from=$time_second to=$time_stop".into());
             line(format!("    meas tran input_second integ i(vin_{input}) from=$time_second to=$time_stop"));
             line(format!("    meas tran end_second find v({output}) at=$time_stop"));
+            // fields in the order that results::parse reads
             line(format!(
                 "    echo \"point {} {} {state_number} $slew $load $&delay_first $&slew_first $&supply_first $&input_first $&end_first \
 $&delay_second $&slew_second $&supply_second $&input_second $&end_second $time_first $time_second $time_stop\"",
@@ -131,6 +129,7 @@ $&delay_second $&slew_second $&supply_second $&input_second $&end_second $time_f
         line(format!("echo \"leakage {number} $&supply\""));
         line("destroy all".into());
     }
+
     line("echo \"session end\"".into());
     line(".endc".into());
     line(".end".into());

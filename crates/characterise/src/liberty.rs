@@ -3,7 +3,6 @@ use crate::function;
 use crate::results::{CellResult, Table};
 use std::fmt::Write;
 
-/// A number as Liberty takes it: plain decimals where they keep six significant digits, else an exponent.
 pub fn number(value: f64) -> String {
     if value == 0.0 {
         return "0".into();
@@ -29,7 +28,6 @@ fn table(out: &mut String, indent: &str, name: &str, template: &str, values: &Ta
     let _ = writeln!(out, "{indent}}}");
 }
 
-/// A whole library for one corner, with its header, templates and one cell group for each result.
 pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generator: &str) -> Result<String, String> {
     let name = format!("{}__{}", config.library, corner.name);
     let slews = &config.index.input_transition_ns;
@@ -42,6 +40,8 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
         primary_pin(config, "primary_power")?,
         primary_pin(config, "primary_ground")?
     );
+
+    // header
     let mut out = String::new();
     let mut line = |text: &str| {
         out.push_str(text);
@@ -76,6 +76,8 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
     line(&format!("    default_max_transition : {};", number(largest_slew)));
     line("    default_cell_leakage_power : 0;\n    default_fanout_load : 1;\n    default_inout_pin_cap : 0;");
     line("    default_input_pin_cap : 0;\n    default_output_pin_cap : 0;\n    default_leakage_power_density : 0;");
+
+    // templates
     line("    lu_table_template (\"delay_template\") {");
     line("        variable_1 : input_net_transition;\n        variable_2 : total_output_net_capacitance;");
     line(&format!("        index_1 (\"{}\");\n        index_2 (\"{}\");\n    }}", list(slews), list(loads)));
@@ -83,12 +85,15 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
     line("        variable_1 : input_transition_time;\n        variable_2 : total_output_net_capacitance;");
     line(&format!("        index_1 (\"{}\");\n        index_2 (\"{}\");\n    }}", list(slews), list(loads)));
 
+    // cells
     for cell in &config.cells {
         let result = results
             .iter()
             .find(|result| result.cell == cell.name && result.corner == corner.name)
             .ok_or_else(|| format!("no result for {} at {}", cell.name, corner.name))?;
         line(&format!("    cell (\"{}\") {{", cell.name));
+
+        // area and leakage
         line(&format!("        area : {};", number(cell.area_um2)));
         let mean = result.leakage.iter().map(|(_, value)| value).sum::<f64>() / result.leakage.len() as f64;
         line(&format!("        cell_leakage_power : {};", number(mean)));
@@ -97,6 +102,8 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
                 line(&format!("        leakage_power () {{\n            when : \"{condition}\";\n            value : {};\n        }}", number(*value)));
             }
         }
+
+        // supply pins
         for (pin, kind) in &config.pg_pins {
             if !cell.ports.contains(pin) {
                 continue;
@@ -108,6 +115,8 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
             }
             line("        }");
         }
+
+        // inputs
         for input in &cell.inputs {
             let (rise, fall) = result.capacitance[input];
             line(&format!("        pin (\"{input}\") {{"));
@@ -118,6 +127,8 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
             line(&related);
             line("        }");
         }
+
+        // outputs with their arcs
         for (output, expression) in &cell.outputs {
             line(&format!("        pin (\"{output}\") {{"));
             line("            direction : output;");
@@ -160,7 +171,6 @@ fn primary_pin<'a>(config: &'a Config, kind: &str) -> Result<&'a str, String> {
     }
 }
 
-/// The Liberty spelling of a function.
 pub fn liberty_function(expression: &function::Expression) -> String {
     use function::Expression::*;
     let operand = |inner: &function::Expression| match inner {

@@ -3,7 +3,7 @@ use crate::deck::cell_arcs;
 use crate::function::{self, Sense};
 use std::collections::BTreeMap;
 
-/// A 2-D table by input transition (rows) and output load (columns).
+/// rows by input transition, columns by output load
 pub type Table = Vec<Vec<f64>>;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -74,14 +74,14 @@ fn index_of(value: f64, index: &[f64], scale: f64, line: &str) -> Result<usize, 
         .ok_or_else(|| format!("{value} is not a point of the index, in: {line}"))
 }
 
-/// Reads the log of one session. Every error line, unreadable row, missing or repeated point and a log
-/// that stops before its last row fails.
 pub fn parse(log: &str, config: &Config, cell: &Cell) -> Result<Session, String> {
     let arcs = cell_arcs(cell)?;
     let states = function::states(&cell.inputs).len();
     let mut points = Vec::new();
     let mut leakage: Vec<Option<f64>> = vec![None; states];
     let mut ended = false;
+
+    // rows of the log
     for line in log.lines() {
         let lower = line.trim_start().to_lowercase();
         if lower.starts_with("error") || lower.contains("error:") || lower.starts_with("warning") {
@@ -130,6 +130,8 @@ pub fn parse(log: &str, config: &Config, cell: &Cell) -> Result<Session, String>
     if !ended {
         return Err("the log stops before the session's last row".into());
     }
+
+    // every grid point once
     let slews = config.index.input_transition_ns.len();
     let loads = config.index.output_load_pf.len();
     for arc in &arcs {
@@ -159,6 +161,8 @@ pub fn parse(log: &str, config: &Config, cell: &Cell) -> Result<Session, String>
     if points.len() != arcs.iter().map(|arc| arc.side_states.len()).sum::<usize>() * slews * loads {
         return Err("rows for an arc that the cell does not have".into());
     }
+
+    // every input state
     let leakage_current = leakage
         .into_iter()
         .enumerate()
@@ -167,7 +171,6 @@ pub fn parse(log: &str, config: &Config, cell: &Cell) -> Result<Session, String>
     Ok(Session { points, leakage_current })
 }
 
-/// The largest value at every point of several tables of the same shape.
 pub fn worst(tables: &[Table]) -> Result<Table, String> {
     let first = tables.first().ok_or("no table to take the worst of")?;
     let mut result = first.clone();
@@ -184,7 +187,6 @@ pub fn worst(tables: &[Table]) -> Result<Table, String> {
     Ok(result)
 }
 
-/// Fails when an output ends a half further from its rail than `settle_pct` of VDD.
 pub fn check_settled(end: f64, rail: f64, vdd: f64, settle_pct: f64, what: &str) -> Result<(), String> {
     let allowed = vdd * settle_pct / 100.0;
     if (end - rail).abs() > allowed {
@@ -193,7 +195,6 @@ pub fn check_settled(end: f64, rail: f64, vdd: f64, settle_pct: f64, what: &str)
     Ok(())
 }
 
-/// Fails when a delay row falls as the load grows.
 pub fn check_rising(table: &Table, what: &str) -> Result<(), String> {
     for (slew_index, row) in table.iter().enumerate() {
         for load_index in 1..row.len() {
@@ -211,7 +212,6 @@ pub fn check_rising(table: &Table, what: &str) -> Result<(), String> {
     Ok(())
 }
 
-/// Leakage power in nW from a supply current. A supply that takes in current fails.
 pub fn leakage_nw(current: f64, vdd: f64, what: &str) -> Result<f64, String> {
     if current > 0.0 {
         return Err(format!("{what}: the supply takes in {current:e} A, which a cell at rest cannot give"));
@@ -223,12 +223,13 @@ fn state_number(inputs: &[String], state: &BTreeMap<String, bool>) -> usize {
     inputs.iter().fold(0, |number, pin| number << 1 | usize::from(state[pin]))
 }
 
-/// Tables, capacitances and leakage of one cell at one corner.
 pub fn evaluate(session: &Session, config: &Config, cell: &Cell, corner: &Corner) -> Result<CellResult, String> {
     let vdd = corner.vdd;
     let measure = &config.measure;
     let slews = config.index.input_transition_ns.len();
     let loads = config.index.output_load_pf.len();
+
+    // leakage of every input state
     let mut leakage = Vec::new();
     let mut leakage_power = Vec::new();
     for (number, state) in function::states(&cell.inputs).iter().enumerate() {
@@ -238,6 +239,7 @@ pub fn evaluate(session: &Session, config: &Config, cell: &Cell, corner: &Corner
         leakage.push((function::condition(&cell.inputs, state), power));
     }
 
+    // tables of every arc and side state
     let mut arcs = Vec::new();
     let mut capacitance: BTreeMap<String, (f64, f64)> = BTreeMap::new();
     for arc in cell_arcs(cell)? {
@@ -269,6 +271,8 @@ pub fn evaluate(session: &Session, config: &Config, cell: &Cell, corner: &Corner
                         return Err(format!("{what}: output transition {} is not positive", half.slew));
                     }
                 }
+
+                // energy of each half
                 let [first, second, stop] = point.times;
                 let energy = |half: &Half, length: f64, leak: f64, output_rises: bool| {
                     let from_supply = -half.supply_charge * vdd - leak * length;
@@ -280,12 +284,15 @@ pub fn evaluate(session: &Session, config: &Config, cell: &Cell, corner: &Corner
                 let second_energy = energy(&point.second, stop - second, leak_low, !first_rises);
                 let (rise, fall) = if first_rises { (&point.first, &point.second) } else { (&point.second, &point.first) };
                 let (rise_energy, fall_energy) = if first_rises { (first_energy, second_energy) } else { (second_energy, first_energy) };
+
                 tables[0][row][column] = rise.delay * 1e9;
                 tables[1][row][column] = fall.delay * 1e9;
                 tables[2][row][column] = rise.slew * 1e9;
                 tables[3][row][column] = fall.slew * 1e9;
                 tables[4][row][column] = rise_energy;
                 tables[5][row][column] = fall_energy;
+
+                // pin capacitance at its own grid point
                 if [row, column] == measure.capacitance_point {
                     let rise_capacitance = -point.first.input_charge / vdd * 1e12;
                     let fall_capacitance = point.second.input_charge / vdd * 1e12;
@@ -315,6 +322,8 @@ pub fn evaluate(session: &Session, config: &Config, cell: &Cell, corner: &Corner
             fall_energy: pick(5)?,
         });
     }
+
+    // every input measured
     for input in &cell.inputs {
         if !capacitance.contains_key(input) {
             return Err(format!("{}: input {input} moves no output, so it has no capacitance measured", cell.name));
