@@ -13,9 +13,8 @@ pub struct Outcome {
     pub seconds: f64,
 }
 
-/// Writes the deck of one cell and corner into its own run folder, runs ngspice there on one thread, and
-/// reads the log.
 pub fn run(config: &Config, cell: &Cell, corner: &Corner, folder: &Path) -> Result<CellResult, String> {
+    // deck and options
     std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
     let netlist = cell.netlist.canonicalize().map_err(|error| format!("{}: {error}", cell.netlist.display()))?;
     let deck = deck::session(config, cell, corner, &netlist.display().to_string())?;
@@ -26,6 +25,8 @@ pub fn run(config: &Config, cell: &Cell, corner: &Corner, folder: &Path) -> Resu
     write("session.sp", &deck)?;
     // hsa as in the kit's own spinit
     write(".spiceinit", "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n")?;
+
+    // one thread a session
     let output = Command::new("ngspice")
         .args(["-b", "session.sp"])
         .current_dir(folder)
@@ -34,6 +35,8 @@ pub fn run(config: &Config, cell: &Cell, corner: &Corner, folder: &Path) -> Resu
         .map_err(|error| format!("cannot start ngspice: {error}"))?;
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     write("session.log", &log)?;
+
+    // log
     let place = folder.join("session.log").display().to_string();
     if !output.status.success() {
         return Err(format!("ngspice exited with {}, log in {place}", output.status));
@@ -42,8 +45,13 @@ pub fn run(config: &Config, cell: &Cell, corner: &Corner, folder: &Path) -> Resu
     results::evaluate(&session, config, cell, corner)
 }
 
-/// Runs every cell at every corner, a session to a worker, with as many workers as `workers`.
-pub fn run_all(config: &Config, build: &Path, workers: usize) -> Vec<Outcome> {
+pub fn line(outcome: &Outcome) -> String {
+    let verdict = if outcome.result.is_ok() { "" } else { " failed" };
+    format!("{} {} {:.1} s{verdict}", outcome.cell, outcome.corner, outcome.seconds)
+}
+
+/// `ended` is called on the worker's thread as each session ends, in the order in which they end.
+pub fn run_all(config: &Config, build: &Path, workers: usize, ended: impl Fn(&Outcome) + Sync) -> Vec<Outcome> {
     let mut jobs: Vec<(usize, usize)> = Vec::new();
     for corner in 0..config.corners.len() {
         for cell in 0..config.cells.len() {
@@ -62,15 +70,15 @@ pub fn run_all(config: &Config, build: &Path, workers: usize) -> Vec<Outcome> {
                 let folder: PathBuf = build.join(&cell.name).join(&corner.name);
                 let start = Instant::now();
                 let result = run(config, cell, corner, &folder);
-                outcomes.lock().expect("outcomes").push(Outcome {
-                    cell: cell.name.clone(),
-                    corner: corner.name.clone(),
-                    result,
-                    seconds: start.elapsed().as_secs_f64(),
-                });
+                let outcome =
+                    Outcome { cell: cell.name.clone(), corner: corner.name.clone(), result, seconds: start.elapsed().as_secs_f64() };
+                ended(&outcome);
+                outcomes.lock().expect("outcomes").push(outcome);
             });
         }
     });
+
+    // summary order, corner by corner
     let mut outcomes = outcomes.into_inner().expect("outcomes");
     let position = |outcome: &Outcome| {
         (

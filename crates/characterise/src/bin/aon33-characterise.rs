@@ -28,22 +28,32 @@ fn run(config_path: &Path, build: &Path) -> Result<(), String> {
     let config = Config::load(config_path, Path::new("."))?;
     let workers = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
     let start = std::time::Instant::now();
-    let outcomes = session::run_all(&config, &build.join("characterise"), workers);
-    let mut summary = format!("{} sessions on {workers} workers\n", outcomes.len());
+
+    // sessions, a line as each ends
+    let head = format!("{} sessions on {workers} workers", config.cells.len() * config.corners.len());
+    println!("{head}");
+    let outcomes = session::run_all(&config, &build.join("characterise"), workers, |outcome| println!("{}", session::line(outcome)));
+    let wall = format!("wall {:.1} s", start.elapsed().as_secs_f64());
+    println!("{wall}");
+
+    // summary in corner order
+    let mut summary = format!("{head}\n");
     let mut results = Vec::new();
     let mut failures = Vec::new();
     for outcome in outcomes {
-        summary.push_str(&format!("{} {} {:.1} s\n", outcome.cell, outcome.corner, outcome.seconds));
+        summary.push_str(&format!("{}\n", session::line(&outcome)));
         match outcome.result {
             Ok(result) => results.push(result),
             Err(message) => failures.push(format!("{} at {}: {message}", outcome.cell, outcome.corner)),
         }
     }
-    summary.push_str(&format!("wall {:.1} s\n", start.elapsed().as_secs_f64()));
+    summary.push_str(&format!("{wall}\n"));
     write(&build.join("characterise").join("summary.txt"), &summary)?;
     if !failures.is_empty() {
         return Err(failures.join("\n"));
     }
+
+    // views
     for corner in &config.corners {
         let text = liberty::library(&config, corner, &results, GENERATOR)?;
         write(&build.join("lib").join(format!("{}__{}.lib", config.library, corner.name)), &text)?;
@@ -57,6 +67,5 @@ fn run(config_path: &Path, build: &Path) -> Result<(), String> {
         let text = verilog::model(&config, &cell.name, typical, result, GENERATOR)?;
         write(&build.join("verilog").join(format!("{}.v", cell.name)), &text)?;
     }
-    print!("{summary}");
     Ok(())
 }
