@@ -54,7 +54,7 @@ fn config() -> Config {
     }
 }
 
-/// A session log of the inverter at 3.3 V: the output falls while the input rises.
+// the inverter at 3.3 V, its output falling while its input rises
 fn log() -> String {
     let mut text = String::from("Circuit: aon33__inv_1 at tt_025C_3v30\n");
     for slew in ["0.02e-9", "0.3e-9"] {
@@ -309,6 +309,46 @@ fn output_that_does_not_settle_fails() {
     assert!(error.contains("more than 1% of VDD"), "{error}");
 }
 
+fn with_input_charges(rising: f64, falling: f64) -> String {
+    let row = "point A Y 0 0.3e-9 0.001e-12 ";
+    log()
+        .lines()
+        .map(|line| {
+            if line.starts_with(row) {
+                format!("{row}2e-11 3e-11 -1e-15 {rising:e} 0.001 3e-11 4e-11 -4e-14 {falling:e} 3.299 1e-9 4e-9 8e-9\n")
+            } else {
+                format!("{line}\n")
+            }
+        })
+        .collect()
+}
+
+fn capacitance_from(text: &str) -> Result<(f64, f64), String> {
+    let session = results::parse(text, &config(), &inverter())?;
+    Ok(results::evaluate(&session, &config(), &inverter(), &corner())?.capacitance["A"])
+}
+
+#[test]
+fn negative_input_charge_on_either_edge_at_the_capacitance_point_fails() {
+    let (rise, fall) = capacitance_from(&with_input_charges(-1.65e-14, 1.65e-14)).unwrap();
+    assert!((rise - 0.005).abs() < 1e-9 && (fall - 0.005).abs() < 1e-9, "{rise} {fall}");
+
+    // the input draws charge while it rises and gives it back while it falls
+    for (rising, falling, figures) in [
+        (1.65e-14, 1.65e-14, "-0.005 pF rising, 0.005 pF falling"),
+        (-1.65e-14, -1.65e-14, "0.005 pF rising, -0.005 pF falling"),
+        (-1.65e-14, 0.0, "0.005 pF rising, 0 pF falling"),
+    ] {
+        let error = capacitance_from(&with_input_charges(rising, falling)).unwrap_err();
+        let sentence = format!("input transition 0.3 ns, load 0.001 pF: input capacitance {figures}, is not positive");
+        assert!(error.ends_with(&sentence), "{error}");
+    }
+
+    // just inside the limit on each edge
+    assert!(capacitance_from(&with_input_charges(-1e-20, 1.65e-14)).is_ok());
+    assert!(capacitance_from(&with_input_charges(-1.65e-14, 1e-20)).is_ok());
+}
+
 #[test]
 fn input_charge_of_the_wrong_sign_fails() {
     let mut session: Session = results::parse(&log(), &config(), &inverter()).unwrap();
@@ -378,6 +418,40 @@ fn liberty_numbers_keep_six_digits() {
 }
 
 #[test]
+fn liberty_numbers_round_at_the_sixth_digit_and_take_an_exponent_outside_a_millionth_to_a_million() {
+    for (value, text) in [
+        // areas, corners and indices
+        (7.8144, "7.8144"),
+        (3.3, "3.3"),
+        (-40.0, "-40"),
+        (0.15, "0.15"),
+        // delays, transitions and energies
+        (1.1623949, "1.16239"),
+        (1.1623951, "1.1624"),
+        (0.9999994, "0.999999"),
+        (0.9999996, "1"),
+        (-0.00847123, "-0.00847123"),
+        (-0.008471234, "-0.00847123"),
+        (12345.678, "12345.7"),
+        (99999.96, "100000"),
+        (123456.7, "123457"),
+        (999999.7, "1000000"),
+        // leakage in nW
+        (0.00003129964, "0.0000312996"),
+        (0.00003129966, "0.0000312997"),
+        (0.0000313, "0.0000313"),
+        (0.000001, "0.000001"),
+        (0.0000009999996, "1.00000e-6"),
+        (0.00000012345649, "1.23456e-7"),
+        (-0.00000012345651, "-1.23457e-7"),
+        (1e6, "1.00000e6"),
+        (2.5e7, "2.50000e7"),
+    ] {
+        assert_eq!(liberty::number(value), text, "{value:e}");
+    }
+}
+
+#[test]
 fn verilog_delay_is_the_typical_table_at_its_point() {
     let text = verilog::model(&config(), "aon33__inv_1", &corner(), &evaluated(), "test").unwrap();
     assert!(text.contains("assign Y = ~A;"), "{text}");
@@ -424,8 +498,7 @@ fn missing_or_garbled_configuration_fails() {
 
 const SUPPLIES: &str = "VPWR = \"primary_power\"\nVGND = \"primary_ground\"\nVPB = \"nwell\"\nVNB = \"pwell\"\n";
 
-/// Writes a characterisation file for the inverter into `folder`, with its corners, netlist and LEF, on an
-/// index of three slews and two loads.
+// the inverter on three slews and two loads
 fn write_configuration(folder: &Path, capacitance_point: [usize; 2], verilog_point: [usize; 2], supplies: &str) -> PathBuf {
     let corners = "[[corner]]\nname = \"tt_025C_3v30\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 25\n";
     std::fs::write(folder.join("corners.toml"), corners).unwrap();
