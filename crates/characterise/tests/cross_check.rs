@@ -61,7 +61,6 @@ struct Corner {
     models: PathBuf,
 }
 
-/// The typical corner, models and options as the characteriser reads them.
 fn corner() -> Result<Corner, String> {
     let config = characterise::Config::load(&root().join("tech/characterise.toml"), &root())
         .map_err(|error| format!("{error} (run make library first)"))?;
@@ -807,7 +806,7 @@ fn ngspice(deck: &str) -> Result<String, String> {
     Ok(log)
 }
 
-/// Supply currents keyed by (options, input level, cell), each set of options applied in turn.
+/// keyed by (options, input level, cell)
 fn operating_points(
     cells: &[&str],
     input: &str,
@@ -878,6 +877,39 @@ fn operating_points(
     Ok(currents)
 }
 
+fn off_device(device: &Device, corner: &Corner) -> Result<f64, String> {
+    let sizes: Vec<String> = device.sizes.iter().map(|(name, value)| format!("{name}={value}")).collect();
+    let mut deck = format!("* {} alone, off at {CORNER}\n", device.model);
+    deck.push_str(&format!(".lib \"{}\" {}\n.temp {}\n", corner.models.display(), corner.process, corner.temperature));
+    if !corner.options.is_empty() {
+        deck.push_str(&format!(".options {}\n", corner.options));
+    }
+    deck.push_str(&format!("vdrain drain 0 {}\nxoff drain 0 0 0 {} {}\n", corner.vdd, device.model, sizes.join(" ")));
+    deck.push_str(".control\nop\nlet current = vdrain#branch\necho \"current $&current\"\necho \"checks end\"\n.endc\n.end\n");
+
+    let log = ngspice(&deck)?;
+    let currents: Vec<&str> = log.lines().filter_map(|line| line.strip_prefix("current ")).collect();
+    match currents.as_slice() {
+        [current] if log.lines().any(|line| line.trim() == "checks end") => number(current, "off device current"),
+        _ => Err(format!("the off device's log has {} current rows, not one, or stops short:\n{log}", currents.len())),
+    }
+}
+
+/// This runs the session of the code under test, not the committed Liberty, so that a change of the deck is seen.
+fn characterised(name: &str) -> Result<characterise::CellResult, String> {
+    let config = characterise::Config::load(&root().join("tech/characterise.toml"), &root())
+        .map_err(|error| format!("{error} (run make library first)"))?;
+    let cell = config.cells.iter().find(|cell| cell.name == name).ok_or_else(|| format!("tech/characterise.toml has no cell {name}"))?;
+    let corner = config
+        .corners
+        .iter()
+        .find(|corner| corner.name == CORNER)
+        .ok_or_else(|| format!("signoff/aon33.limits.toml has no corner {CORNER}"))?;
+    let _turn = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let folder = tempfile::tempdir().map_err(|error| format!("cannot make a run folder: {error}"))?;
+    characterise::session::run(&config, cell, corner, folder.path())
+}
+
 // checks
 
 #[test]
@@ -937,6 +969,49 @@ fn leakage_matches_an_operating_point() -> Result<(), String> {
                 ));
             }
         }
+    }
+    Ok(())
+}
+
+#[test]
+fn leakage_of_a_state_matches_its_off_device_alone() -> Result<(), String> {
+    let (cell, when, other) = ("aon33__inv_1", "!A", "A");
+    let corner = corner()?;
+    let layout = extracted(cell)?;
+    let result = characterised(cell)?;
+    let state = |condition: &str| {
+        result
+            .leakage
+            .iter()
+            .find(|(name, _)| name == condition)
+            .map(|(_, value)| *value)
+            .ok_or_else(|| format!("{cell} has no leakage state {condition}"))
+    };
+    let (own, opposite) = (state(when)?, state(other)?);
+
+    // with A low the NMOS is off with VDD across it
+    let found: Vec<&Device> = layout.devices.iter().filter(|device| device.gate == "A" && device.model.contains("nfet")).collect();
+    let [nmos] = found.as_slice() else {
+        return Err(format!("{cell} has {} NMOS devices on A, not one", found.len()));
+    };
+    if !GROUND.contains(&nmos.source.as_str()) {
+        return Err(format!("{cell}: the NMOS on A has its source on {}, not on a ground port", nmos.source));
+    }
+    let alone = -off_device(nmos, &corner)? * corner.vdd * 1e9;
+
+    let ratio = own / alone;
+    report(&format!("{cell} leakage when {when}"), "nW", own, alone, LEAKAGE_TOLERANCE, "leakage_of_a_state_matches_its_off_device_alone");
+    println!("     {cell} when {when}: {own:.7} nW, NMOS alone {alone:.7} nW");
+    println!("     {cell} when {other}: {opposite:.7} nW, {:.5} times the NMOS alone", opposite / alone);
+    if !ratio_within(ratio, LEAKAGE_TOLERANCE) {
+        return Err(format!(
+            "{cell} when {when}: the characteriser gives {own} nW against {alone} nW for its NMOS alone, ratio {ratio:.4}"
+        ));
+    }
+
+    // swapped states must fail
+    if ratio_within(opposite / alone, LEAKAGE_TOLERANCE) {
+        return Err(format!("{cell}: the tolerance would pass the leakage of {other} ({opposite} nW) as that of {when}"));
     }
     Ok(())
 }
