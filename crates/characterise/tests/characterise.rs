@@ -1,7 +1,7 @@
 use characterise::config::{self, CellEntry, Index, Measure, Output};
 use characterise::function::{self, Sense};
 use characterise::results::{self, Half, Point, Session};
-use characterise::{deck, liberty, verilog, Cell, Config, Corner};
+use characterise::{deck, liberty, session, verilog, Cell, Config, Corner};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -456,6 +456,20 @@ fn verilog_delay_is_the_typical_table_at_its_point() {
     let text = verilog::model(&config(), "aon33__inv_1", &corner(), &evaluated(), "test").unwrap();
     assert!(text.contains("assign Y = ~A;"), "{text}");
     assert!(text.contains("(A -=> Y) = (0.090, 0.060);"), "{text}");
+}
+
+// sessions
+
+#[test]
+fn each_session_gives_its_line_as_it_ends() {
+    let folder = tempfile::tempdir().unwrap();
+    let lines = std::sync::Mutex::new(Vec::new());
+    let outcomes = session::run_all(&config(), folder.path(), 2, |outcome| lines.lock().unwrap().push(session::line(outcome)));
+    let lines = lines.into_inner().unwrap();
+    let [line] = lines.as_slice() else { panic!("{lines:?}") };
+    assert!(line.starts_with("aon33__inv_1 tt_025C_3v30 ") && line.ends_with(" s failed"), "{line}");
+    let error = outcomes[0].result.as_ref().unwrap_err();
+    assert!(error.contains("x.spice"), "{error}");
 }
 
 // inputs
