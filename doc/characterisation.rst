@@ -20,6 +20,9 @@ Control loops in the session sweep every arc, side state and grid point, one tra
 then hold every input state for an operating point. Each session runs on one thread in its own folder
 (``build/characterise/CELL/CORNER``), and a pool with one worker for each core that the process may use
 (``nproc``) runs the sessions side by side.
+The characteriser prints a line with the cell, corner and run time of each session as it ends (with
+``failed`` after a session that fails), and writes the same lines in corner order to
+``build/characterise/summary.txt``.
 
 A grid point is one transient. The input is a straight ramp from rail to rail over the input transition
 divided by 0.6, so that its 20% to 80% time equals the index value. The input rises 1 ns into the run,
@@ -260,9 +263,9 @@ Cross-checks
 capacitance, leakage and energy only within a factor of 1.35. Each of these three is therefore compared
 once more, with a first-order estimate that the test computes from the kit's model parameters or with a
 second simulation, tightly enough that a factor of 2 or a swapped edge or state fails. The tests are
-``crates/characterise/tests/cross_check.rs``. They read the committed typical Liberty, the schematics and
-the extracted netlists, and fail with a message that names ``make library`` when an extracted netlist is
-missing.
+``crates/characterise/tests/cross_check.rs``. Apart from the check of a state's leakage against its off
+device, they read the committed typical Liberty, the schematics and the extracted netlists, and fail with
+a message that names ``make library`` when an extracted netlist is missing.
 
 The pin capacitance of A is the gate area (W x L from the schematic, summed over the devices on A) times
 eps_ox / toxe, plus (cgso + cgdo) x W, plus the extracted wiring capacitors on A. The parameters are read
@@ -273,6 +276,16 @@ capacitance to the output.
 The leakage is compared with an operating point that the test writes and runs itself, with the
 characteriser's options, on the extracted netlists at tt, 3.3 V and 25 C. The other state must lie further
 from the Liberty value than the state named by ``when``.
+
+The committed Liberty does not change with the characteriser's code, so the leakage of ``aon33__inv_1``
+with A low is also taken from a session that the test runs with the code under test, and compared within
+5% with a second simulation of the off NMOS alone. That device is the NMOS of the extracted cell with its
+drain at VDD and its gate, source and body at 0, at tt and 25 C with the same models and options. With A
+low the PMOS is on with no voltage across its channel, so the state's leakage is almost all that of the
+NMOS. The leakage with A high is 0.0026 times that of the NMOS alone, so swapped states fail. At commit
+8fe67ac, ``cargo test --release -p characterise --test cross_check leakage_of_a_state -- --nocapture``
+printed 0.0118377 nW for the session with A low, 0.0118375 nW for the NMOS alone (a ratio of 1.0000) and
+0.0000313 nW for the session with A high.
 
 The energy is compared at input transition 0.02 ns and load 0.004 pF, where the load is comparable to the
 cell's own capacitance and the short-circuit current is small. Over one cycle, rise_power + fall_power +
