@@ -36,7 +36,7 @@ pub fn run(config: &Config, cell: &Cell, corner: &Corner, folder: &Path) -> Resu
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     write("session.log", &log)?;
 
-    // log
+    // read the log
     let place = folder.join("session.log").display().to_string();
     if !output.status.success() {
         return Err(format!("ngspice exited with {}, log in {place}", output.status));
