@@ -14,7 +14,7 @@ On a fresh machine of the project's kind, these two commands do all set-up:
 | command | what it does |
 |---|---|
 | `bash tools/setup.sh && make` | installs missing packages, builds the geometry core, writes every cell view to `build/`, characterises the cells into Liberty and Verilog, and audits aon33, hd and hdll with perimetercheck into `build/qa` |
-| `bash tools/setup.sh && make test` | the same, then the Rust tests, the script tests and the whole `signoff run signoff/aon33.toml` |
+| `bash tools/setup.sh && make test` | builds the views and the library as `make` does, runs the Rust tests and the script tests, then the three audits and the whole `signoff run signoff/aon33.toml` |
 
 Both work with an empty HOME, because the Makefile then takes the rustup toolchains that stand beside
 the installed cargo. `make lef-update` copies rebuilt abstracts into `lef/` after a change that moves
@@ -23,7 +23,9 @@ them, and `make library-update` does the same for the Liberty in `lib/` and the 
 empty HOME, which it removes afterwards.
 
 The first `make` downloads and compiles the Rust crates, and cargo runs with `--quiet`, so nothing
-follows the first `cargo run` line for a minute or more. Only the aon33 audit
+follows the first `cargo run` line for a minute or more. cargo compiles again, with nothing printed, at the
+first `cargo run` of the characteriser and of perimetercheck. The characteriser first prints how many sessions it
+runs on how many workers, then a line as each session ends (`aon33__inv_1 tt_025C_3v30 8.9 s`). Only the aon33 audit
 must be clean, and it exits 1 on a finding, which stops `make`. The hd and hdll audits run with
 `--report-only`, so they end in `FINDINGS` and still exit 0. `make test` keeps its output in
 `build/test.log` and closes on one line `tests: N passed, M failed` that adds up the Rust and script tests.
