@@ -198,6 +198,41 @@ fn missing_and_garbled_files_fail_with_their_name_and_line() {
     assert!(error.starts_with(&format!("{}:5: ", garbled.display())), "{error}");
 }
 
+fn reader_error(name: &str, text: &str) -> String {
+    match name {
+        "rules.toml" => rules_error(text),
+        _ => Template::parse(Path::new(name), text).map(|_| ()).unwrap_err(),
+    }
+}
+
+#[test]
+fn files_cut_short_fail_with_a_sentence() {
+    for (name, text) in [("rules.toml", rules_text()), ("template.toml", template_text())] {
+        let text = text.trim_end();
+        let last = text.lines().count();
+        let head = &text[..text.rfind('\n').unwrap() + 1];
+        let key = text.lines().last().unwrap().split('=').next().unwrap();
+        for (tail, says) in [
+            ("=", "the file ends where a value should follow `=`, so it was cut short"),
+            ("= ", "the file ends where a value should follow `=`, so it was cut short"),
+            ("=\n\n# end\n", "the file ends inside a table, key or value (invalid string, expected `\"`, `'`), so it was cut short"),
+            ("= [1,", "the file ends inside a table, key or value (invalid array, expected `]`), so it was cut short"),
+        ] {
+            let error = reader_error(name, &format!("{head}{key}{tail}"));
+            assert_eq!(error, format!("{name}:{last}: {says}"), "{name} cut to {key}{tail:?}");
+        }
+    }
+}
+
+#[test]
+fn empty_files_fail_with_a_sentence() {
+    for name in ["rules.toml", "template.toml"] {
+        for (text, says) in [("", "the file is empty"), (" \n\n", "the file is empty"), ("# rules\n\n  # of sky130\n", "the file holds only comments")] {
+            assert_eq!(reader_error(name, text), format!("{name}: {says}"), "{text:?}");
+        }
+    }
+}
+
 #[test]
 fn missing_template_key_names_its_section() {
     let text = template_text();

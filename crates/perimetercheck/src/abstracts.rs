@@ -1,5 +1,3 @@
-//! LEF macros through lef21, after the statements that lef21 rejects are stripped from a copy.
-
 use crate::polygon::{filled, Box, Point};
 use lef21::{LefGeometry, LefLayerGeometries, LefLibrary, LefPinUse, LefShape};
 use rust_decimal::Decimal;
@@ -41,7 +39,7 @@ pub struct Macro {
     pub site: Option<String>,
     pub pins: Vec<Pin>,
     pub obstructions: Vec<LayerShape>,
-    /// Values that are not whole nanometres, rounded in the shapes above.
+    /// values that are not whole nanometres, which the shapes hold rounded
     pub fractions: Vec<String>,
 }
 
@@ -60,9 +58,8 @@ enum Until {
     EndExtension,
 }
 
-/// The text with every stripped statement blanked line by line, so that line numbers still match, and the
-/// statements stripped: library blocks and statements of technology LEF and PROPERTYDEFINITIONS, and PROPERTY
-/// inside a macro.
+/// Technology statements, PROPERTYDEFINITIONS and a macro's PROPERTY lines are blanked rather than removed, so
+/// that lef21's line numbers still match the file.
 pub fn strip(file: &Path, text: &str) -> (String, Vec<Stripped>) {
     let mut kept = Vec::new();
     let mut stripped = Vec::new();
@@ -148,16 +145,25 @@ fn shapes(groups: &[LefLayerGeometries], fractions: &mut Vec<String>, fail: &dyn
     Ok(found)
 }
 
-/// Every macro of every file. The stripped copies are written to `scratch`.
+/// lef21 reads a stripped copy of each file, written to `scratch`.
 pub fn read(files: &[PathBuf], scratch: &Path) -> Result<Abstracts, String> {
     std::fs::create_dir_all(scratch).map_err(|error| format!("{}: {error}", scratch.display()))?;
     let mut abstracts = Abstracts::default();
     for (number, file) in files.iter().enumerate() {
+        // stripped copy
         let text = std::fs::read_to_string(file).map_err(|error| format!("{}: cannot read LEF: {error}", file.display()))?;
+        if text.trim().is_empty() {
+            return Err(format!("{}: the LEF file is empty", file.display()));
+        }
+        if text.lines().all(|line| line.trim().is_empty() || line.trim_start().starts_with('#')) {
+            return Err(format!("{}: the LEF file holds only comments", file.display()));
+        }
         let (copy, stripped) = strip(file, &text);
         let copy_path = scratch.join(format!("{number}_{}", file.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default()));
-        std::fs::write(&copy_path, copy).map_err(|error| format!("{}: {error}", copy_path.display()))?;
-        let library = LefLibrary::open(&copy_path).map_err(|error| describe(file, &error))?;
+        std::fs::write(&copy_path, &copy).map_err(|error| format!("{}: {error}", copy_path.display()))?;
+
+        // macros
+        let library = LefLibrary::open(&copy_path).map_err(|error| describe(file, &text, &copy, &error))?;
         abstracts.stripped.extend(stripped);
         for lef in &library.macros {
             let fail = |message: String| format!("{}: macro {}: {message}", file.display(), lef.name);
@@ -180,10 +186,14 @@ pub fn read(files: &[PathBuf], scratch: &Path) -> Result<Abstracts, String> {
             }
         }
     }
+    if abstracts.macros.is_empty() {
+        let names: Vec<String> = files.iter().map(|file| file.display().to_string()).collect();
+        return Err(format!("{}: no MACRO in the LEF files", names.join(", ")));
+    }
     Ok(abstracts)
 }
 
-fn describe(file: &Path, error: &lef21::LefError) -> String {
+fn describe(file: &Path, text: &str, copy: &str, error: &lef21::LefError) -> String {
     use lef21::LefError;
     let file = file.display();
     match error {
@@ -194,6 +204,11 @@ fn describe(file: &Path, error: &lef21::LefError) -> String {
             let state = format!("{state:?}");
             let line = state.split("line_num: ").nth(1).and_then(|rest| rest.split(|c: char| !c.is_ascii_digit()).next()).filter(|digits| !digits.is_empty());
             let token = state.split("token: \"").nth(1).and_then(|rest| rest.split('"').next()).unwrap_or("");
+            let position = state.split("pos: ").nth(1).and_then(|rest| rest.split(|c: char| !c.is_ascii_digit()).next()).and_then(|digits| digits.parse::<usize>().ok());
+            if token == "EOF" && position.is_some_and(|position| position >= copy.trim_end().chars().count()) {
+                let last = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty()).last().map_or(1, |(index, _)| index + 1);
+                return format!("{file}:{last}: the LEF file ends before END LIBRARY, so it was cut short or is incomplete");
+            }
             let kind = format!("{tp:?}");
             let expected = kind.split("expected: ").nth(1).unwrap_or("another word").trim_end_matches([' ', '}']).to_lowercase();
             let reason = match kind.split([' ', '{']).next().unwrap_or("") {

@@ -46,6 +46,72 @@ fn property_outside_a_macro_is_not_stripped() {
     assert!(message.contains("library_property.lef:4: lef21 cannot parse the statement at \"PROPERTY\""), "{message}");
 }
 
+fn lef_error(file: &std::path::Path) -> String {
+    let scratch = tempfile::tempdir().unwrap();
+    match abstracts::read(&[file.to_path_buf()], scratch.path()) {
+        Ok(read) => panic!("{} was read, with {} macros", file.display(), read.macros.len()),
+        Err(message) => message,
+    }
+}
+
+#[test]
+fn empty_lef_fails_with_a_sentence() {
+    for (name, says) in [("empty.lef", "the LEF file is empty"), ("blank.lef", "the LEF file is empty"), ("comments.lef", "the LEF file holds only comments")] {
+        let message = lef_error(&cases().join(name));
+        assert!(message.ends_with(&format!("{name}: {says}")), "{message}");
+    }
+}
+
+#[test]
+fn lef_cut_short_fails_with_a_sentence() {
+    let text = std::fs::read_to_string(cases().join("properties.lef")).unwrap();
+    let scratch = tempfile::tempdir().unwrap();
+    for (after, line) in [("VERSION 5.7 ;\n", 1), ("\nMACRO ", 16), ("MACRO maskLayoutSubType", 6), ("    PORT\n", 26), ("END planted_property\n", 34), ("END LIB", 36)] {
+        let cut = &text[..text.find(after).unwrap() + after.len()];
+        let file = scratch.path().join("cut.lef");
+        std::fs::write(&file, cut).unwrap();
+        let message = lef_error(&file);
+        assert!(message.ends_with(&format!("cut.lef:{line}: the LEF file ends before END LIBRARY, so it was cut short or is incomplete")), "cut after {after:?}: {message}");
+    }
+}
+
+#[test]
+fn lef_without_a_macro_fails() {
+    let message = lef_error(&cases().join("no_macro.lef"));
+    assert!(message.ends_with("no_macro.lef: no MACRO in the LEF files"), "{message}");
+}
+
+#[test]
+fn description_cut_short_fails_with_a_sentence() {
+    let text = std::fs::read_to_string(root().join("tech/libraries/aon33.toml")).unwrap();
+    let last = text.trim_end().lines().count();
+    let scratch = tempfile::tempdir().unwrap();
+    let cuts = [
+        ("spacing =", "the file ends where a value should follow `=`, so it was cut short"),
+        ("spacing = ", "the file ends where a value should follow `=`, so it was cut short"),
+        ("spacing =\n", "the file ends inside a table, key or value (invalid string, expected `\"`, `'`), so it was cut short"),
+        ("spacing = \"m2", "the file ends inside a table, key or value (invalid basic string), so it was cut short"),
+    ];
+    for (tail, says) in cuts {
+        let cut = format!("{}{tail}", &text[..text.rfind("spacing = ").unwrap()]);
+        let file = scratch.path().join("aon33.toml");
+        std::fs::write(&file, &cut).unwrap();
+        let message = error(audit(&file, scratch.path(), &["grid"]));
+        assert_eq!(message, format!("{}:{last}: {says}", file.display()), "cut to {tail:?}");
+    }
+}
+
+#[test]
+fn empty_description_fails_with_a_sentence() {
+    let scratch = tempfile::tempdir().unwrap();
+    for (text, says) in [("", "the file is empty"), ("\n  \n", "the file is empty"), ("# aon33\n\n", "the file holds only comments")] {
+        let file = scratch.path().join("aon33.toml");
+        std::fs::write(&file, text).unwrap();
+        let message = error(audit(&file, scratch.path(), &["grid"]));
+        assert_eq!(message, format!("{}: {says}", file.display()), "{text:?}");
+    }
+}
+
 #[test]
 fn hdll_statements_are_stripped() {
     let Ok(pdk) = std::env::var("PDK_ROOT") else { panic!("PDK_ROOT is not set") };

@@ -1,0 +1,3 @@
+# an abstract view of aon33
+
+  # written by make views
