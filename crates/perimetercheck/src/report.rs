@@ -11,20 +11,18 @@ pub struct Finding {
     pub cell: String,
     pub check: String,
     pub layer: String,
-    /// Lower-left and upper-right corners in um, in the coordinates of `cell`.
+    // um, unlike the nm of the readers and checks
     pub location: [f64; 4],
     pub measured: Option<f64>,
     pub limit: Option<f64>,
-    /// Name of the rule of the rules table that the finding measures.
     pub rule: Option<String>,
-    /// The kit minimum of that rule, in um.
     pub minimum: Option<f64>,
     /// Pairs of edges that a summarised row stands for.
     pub count: Option<usize>,
     pub message: String,
 }
 
-/// A category of the report database for each check and layer. KLayout reads a dot as a sub-category.
+/// KLayout reads a dot in a category name as a sub-category, so layer names lose theirs.
 fn category(finding: &Finding) -> String {
     format!("{}_{}", finding.check, finding.layer.replace('.', "_"))
 }
@@ -101,14 +99,23 @@ impl Audit {
         for (kind, count) in &kinds {
             let _ = writeln!(text, "  {kind} {count}");
         }
-        let _ = writeln!(text, "{:<10} {:>8} {:>6}", "check", "findings", "cells");
+
+        // findings and cells of each check
+        let mut rows = vec![("check".to_string(), "findings".to_string(), "cells".to_string())];
         for check in &self.checks {
-            let rows: Vec<&Finding> = self.findings.iter().filter(|finding| &finding.check == check).collect();
-            let mut cells: Vec<&str> = rows.iter().map(|finding| finding.cell.as_str()).collect();
+            let found: Vec<&Finding> = self.findings.iter().filter(|finding| &finding.check == check).collect();
+            let mut cells: Vec<&str> = found.iter().map(|finding| finding.cell.as_str()).collect();
             cells.sort();
             cells.dedup();
-            let _ = writeln!(text, "{:<10} {:>8} {:>6}", check, rows.len(), cells.len());
+            rows.push((check.clone(), found.len().to_string(), cells.len().to_string()));
         }
+        let name = rows.iter().map(|row| row.0.len()).max().unwrap_or(0);
+        let findings = rows.iter().map(|row| row.1.len()).max().unwrap_or(0);
+        let cells = rows.iter().map(|row| row.2.len()).max().unwrap_or(0);
+        for (check, found, holding) in &rows {
+            let _ = writeln!(text, "{check:<name$} {found:>findings$} {holding:>cells$}");
+        }
+
         for note in &self.notes {
             let _ = writeln!(text, "note: {note}");
         }
@@ -116,8 +123,6 @@ impl Audit {
         text
     }
 
-    /// KLayout report database: a category for each check and layer, an item for each finding, drawn as a box
-    /// in the cell that it names.
     pub fn lyrdb(&self) -> String {
         let escape = |text: &str| text.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;").replace('"', "&quot;");
         let mut categories: Vec<String> = self.findings.iter().map(|finding| category(finding)).collect();

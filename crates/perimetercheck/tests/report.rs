@@ -1,6 +1,7 @@
 mod common;
 
 use common::{cell, Case};
+use perimetercheck::report::Finding;
 use std::process::Command;
 
 fn damaged() -> (Case, perimetercheck::report::Audit) {
@@ -24,14 +25,58 @@ fn json_holds_a_row_for_each_finding() {
     assert_eq!(off_track["location"], serde_json::json!([0.675, 1.115, 0.965, 2.955]));
 }
 
+fn table(summary: &str) -> Vec<&str> {
+    summary.lines().skip_while(|line| !line.starts_with("check ")).take_while(|line| !line.starts_with("note: ") && *line != "CLEAN" && *line != "FINDINGS").collect()
+}
+
 #[test]
 fn summary_counts_each_check() {
     let (_, audit) = damaged();
     let summary = audit.summary();
-    assert!(summary.contains("grid              1      1"), "{summary}");
-    assert!(summary.contains("lef               2      1"), "{summary}");
-    assert!(summary.contains("abutment          0      0"), "{summary}");
+    let rows: Vec<Vec<&str>> = table(&summary).iter().map(|row| row.split_whitespace().collect()).collect();
+    assert_eq!(rows, [["check", "findings", "cells"], ["grid", "1", "1"], ["lef", "2", "1"], ["abutment", "0", "0"]], "{summary}");
     assert!(summary.ends_with("FINDINGS\n"), "{summary}");
+}
+
+/// Start and end of each field of a table row.
+fn spans(row: &str) -> Vec<(usize, usize)> {
+    let mut spans = Vec::new();
+    let mut start = None;
+    for (index, character) in row.char_indices().chain([(row.len(), ' ')]) {
+        match (character == ' ', start) {
+            (false, None) => start = Some(index),
+            (true, Some(from)) => {
+                spans.push((from, index));
+                start = None;
+            }
+            _ => {}
+        }
+    }
+    spans
+}
+
+#[test]
+fn summary_columns_line_up_for_any_check_name() {
+    let (_, mut audit) = damaged();
+    let finding = audit.findings[0].clone();
+    for count in [1, 12, 12345] {
+        audit.findings.extend((0..count).map(|index| Finding { check: "a_check_with_a_long_name".into(), cell: format!("cell_{index}"), ..finding.clone() }));
+        for checks in [vec!["grid", "minimum_edges", "lef"], vec!["minimum_edges", "grid", "a_check_with_a_long_name"], vec!["a_check_with_a_long_name", "lef"]] {
+            audit.checks = checks.iter().map(|check| check.to_string()).collect();
+            let summary = audit.summary();
+            let rows = table(&summary);
+            assert_eq!(rows.len(), checks.len() + 1, "{summary}");
+
+            // names start at the left edge, and each count ends under the end of its heading
+            let header = spans(rows[0]);
+            for row in &rows {
+                let fields = spans(row);
+                assert_eq!(fields.len(), 3, "{summary}");
+                assert_eq!(fields[0].0, 0, "{row:?} in\n{summary}");
+                assert_eq!((fields[1].1, fields[2].1), (header[1].1, header[2].1), "{row:?} in\n{summary}");
+            }
+        }
+    }
 }
 
 /// KLayout reads the report database and finds an item for each finding, in the cell that it names.
