@@ -61,6 +61,17 @@ qa=$cases/qa
 check qa_report_missing_audit fail "audit_report: $qa/absent/aon33.json" python3 studies/qa/audit_report.py --build $qa/absent --out "$work/qa_audit.md"
 check qa_report_garbled_audit fail "audit_report: $qa/garbled/sky130_fd_sc_hd.json: no findings" python3 studies/qa/audit_report.py --build $qa/garbled --out "$work/qa_audit.md"
 check qa_report_garbled_timing fail "audit_report: $qa/garbled_timing/time/audit_time.txt:3: unreadable timing row" python3 studies/qa/audit_report.py --build $qa/garbled_timing --out "$work/qa_audit.md"
+check qa_report_timing_without_system_time fail "audit_report: $qa/timing_without_system/time/audit_time.txt:2: unreadable timing row" python3 studies/qa/audit_report.py --build $qa/timing_without_system --out "$work/qa_audit.md"
+run_time=(python3 -c 'import sys; sys.path.insert(0, "studies/qa"); import audit_report; from pathlib import Path
+try:
+    print("\n".join(audit_report.run_time(audit_report.timing(Path(sys.argv[1])))))
+except audit_report.ReportError as error:
+    sys.exit(f"audit_report: {error}")')
+check qa_report_time_rows_in_mib pass '^\| perimetercheck \| 3\.00 \| 5\.10 \| 0\.30 \| 5\.40 \| 237 \| 14013 \|$' "${run_time[@]}" $qa/timing/audit_time.txt
+check qa_report_deck_time_row_in_mib pass '^\| sky130A_mr\.drc \| 21\.00 \| 21\.20 \| 0\.40 \| 21\.60 \| 413 \| 2 \|$' "${run_time[@]}" $qa/timing/audit_time.txt
+check qa_report_wall_and_cpu_ratios pass "^The deck's wall time over the audit's is 7\.0, and its CPU time over the audit's is 4\.0\. The deck kept 1\.0 cores busy on average and the audit 1\.8\. " "${run_time[@]}" $qa/timing/audit_time.txt
+check qa_report_garbled_timing_value fail "^audit_report: $qa/timing/garbled_value\.txt:2: unreadable timing row" "${run_time[@]}" $qa/timing/garbled_value.txt
+check qa_report_no_cpu_time fail '^audit_report: CPU times 21\.60 and 0\.00 give no ratio$' "${run_time[@]}" $qa/timing/no_cpu_time.txt
 check qa_report_abutment_without_rule fail "audit_report: sky130_fd_sc_hd: abutment finding without a rule: poly ends too close" python3 studies/qa/audit_report.py --build $qa/abutment_without_rule --out "$work/qa_audit.md"
 check qa_report_minimum_edges_without_count fail "audit_report: sky130_fd_sc_hd: minimum_edges row without a count: li\.3 at the kit minimum" python3 studies/qa/audit_report.py --build $qa/minimum_edges_without_count --out "$work/qa_audit.md"
 check qa_clearance_crosscheck pass '^430 cells, 0 cell edges differ' bash -c "cargo run --release --quiet --bin perimetercheck -- audit tech/libraries/hd.toml --out $work/crosscheck --checks abutment --report-only > /dev/null && \"\$PYTHON_EXE\" studies/qa/clearance_crosscheck.py $work/crosscheck/sky130_fd_sc_hd.json"
@@ -81,7 +92,7 @@ check qa_minimum_crosscheck_missing fail "^minimum_crosscheck: $qa/absent/sky130
 check lost_cut_keeps_lvs_clean pass '^wrote build/extracted/aon33__inv_1\.spice' bash tests/faults/lost_cut_lvs.sh 1
 check lost_gate_contact_fails_lvs fail 'port A lacks 1 nfet_g5v0d10v5 gate' bash tests/faults/lost_cut_lvs.sh 2
 check qa_time_failing_audit fail '^audit_time: false failed' env OUT="$work/time" AUDIT=false bash studies/qa/audit_time.sh
-check qa_time_absolute_out pass '^sky130A_mr\.drc ' env OUT="$work/time_absolute" AUDIT=true PATH="$PWD/$qa/deck_stub:$PATH" bash studies/qa/audit_time.sh
+check qa_time_absolute_out pass '^sky130A_mr\.drc [0-9.]+ [0-9.]+ [0-9.]+ [0-9]+ 0$' env OUT="$work/time_absolute" AUDIT=true PATH="$PWD/$qa/deck_stub:$PATH" bash studies/qa/audit_time.sh
 
 # QA agreement with the decks
 agreement=tests/cases/agreement

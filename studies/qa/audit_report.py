@@ -54,6 +54,7 @@ def kind(finding):
 
 
 def timing(path):
+    """Rows of audit_time.sh: wall, user and system seconds, peak resident KiB (GNU time's %M) and findings."""
     rows = {}
     try:
         lines = path.read_text().splitlines()
@@ -63,9 +64,13 @@ def timing(path):
         if line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 5:
-            raise ReportError(f"{path}:{number}: unreadable timing row: {line}")
-        rows[fields[0]] = fields[1:]
+        try:
+            if len(fields) != 6:
+                raise ValueError
+            wall, user, system = (float(value) for value in fields[1:4])
+            rows[fields[0]] = {"wall": wall, "user": user, "system": system, "cpu": user + system, "peak": int(fields[4]), "findings": int(fields[5])}
+        except ValueError:
+            raise ReportError(f"{path}:{number}: unreadable timing row, not tool wall_s user_s system_s peak_KiB findings: {line}")
     for tool in ["perimetercheck", "sky130A_mr.drc"]:
         if tool not in rows:
             raise ReportError(f"{path}: no row for {tool}")
@@ -116,11 +121,42 @@ def most(counts, heading):
     return lines
 
 
-def ratio(numerator, denominator):
-    try:
-        return f"{float(numerator) / float(denominator):.1f}"
-    except (ValueError, ZeroDivisionError):
-        raise ReportError(f"wall times {numerator} and {denominator} give no ratio")
+def ratio(numerator, denominator, what):
+    if denominator <= 0:
+        raise ReportError(f"{what} {numerator:.2f} and {denominator:.2f} give no ratio")
+    return numerator / denominator
+
+
+def run_time(times):
+    audit, deck = times["perimetercheck"], times["sky130A_mr.drc"]
+    lines = [
+        "",
+        "## Run time on the hd library",
+        "",
+        "Both tools ran one after the other in one run of `studies/qa/audit_time.sh`, pinned to two cores. The deck ran "
+        "with `feol`, `beol` and `offgrid` on and two threads, on a wrapper cell that places every hd cell once, 5 um apart. "
+        "The two do different work: the deck judges the kit's rules inside each cell, and perimetercheck judges tracks, "
+        "abstracts and abutment between cells. perimetercheck runs a worker a cell and a worker a rule layer on the cores it is given. "
+        "CPU time is user and system time together, and the peak memory is the largest resident set that GNU time gives.",
+        "",
+        "| tool | wall, s | user, s | system, s | CPU, s | peak memory, MiB | findings |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for tool, row in [("perimetercheck", audit), ("sky130A_mr.drc", deck)]:
+        lines.append(f"| {tool} | {row['wall']:.2f} | {row['user']:.2f} | {row['system']:.2f} | {row['cpu']:.2f} | {row['peak'] / 1024:.0f} | {row['findings']} |")
+    wall = ratio(deck["wall"], audit["wall"], "wall times")
+    cpu = ratio(deck["cpu"], audit["cpu"], "CPU times")
+    lines += [
+        "",
+        f"The deck's wall time over the audit's is {wall:.1f}, and its CPU time over the audit's is {cpu:.1f}. The deck kept "
+        f"{ratio(deck['cpu'], deck['wall'], 'deck times'):.1f} cores busy on average and the audit "
+        f"{ratio(audit['cpu'], audit['wall'], 'audit times'):.1f}. The deck's deep mode works on one core even when it is given "
+        "two threads, so the wall-time ratio on two cores counts the audit's use of the second core as well as the work "
+        "that each tool does, and the CPU-time ratio compares the work alone. The goal is a wall-time ratio of at least 10 on two "
+        "cores, a benchmark figure of this run and not a test.",
+        "",
+    ]
+    return lines
 
 
 def report(build):
@@ -228,25 +264,7 @@ def report(build):
             lines.append(f"| {count} | {text} |")
         lines += most(collections.Counter(finding["cell"] for finding in findings), "contacts findings")
 
-    audit_row, deck_row = times["perimetercheck"], times["sky130A_mr.drc"]
-    lines += [
-        "",
-        "## Run time on the hd library",
-        "",
-        "Both tools ran one after the other in one run of `studies/qa/audit_time.sh`, pinned to two cores. The deck ran "
-        "with `feol`, `beol` and `offgrid` on and two threads, on a wrapper cell that places every hd cell once, 5 um apart. "
-        "The two do different work: the deck judges the kit's rules inside each cell, and perimetercheck judges tracks, "
-        "abstracts and abutment between cells. perimetercheck runs a worker a cell and a worker a rule layer on the cores it is given.",
-        "",
-        "| tool | wall, s | user, s | peak memory, MB | findings |",
-        "|---|---|---|---|---|",
-        f"| perimetercheck | {audit_row[0]} | {audit_row[1]} | {int(audit_row[2]) / 1000:.0f} | {audit_row[3]} |",
-        f"| sky130A_mr.drc | {deck_row[0]} | {deck_row[1]} | {int(deck_row[2]) / 1000:.0f} | {deck_row[3]} |",
-        "",
-        f"The deck's wall time over the audit's is {ratio(deck_row[0], audit_row[0])}. The goal is at least 10 on two cores, "
-        "a benchmark figure of this run and not a test.",
-        "",
-    ]
+    lines += run_time(times)
     return "\n".join(lines)
 
 

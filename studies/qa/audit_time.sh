@@ -34,12 +34,12 @@ touch "$out/start"
 # audit
 tool=$(basename "${audit_command[0]}")
 echo "audit_time: ${audit_command[*]}" >&2
-/usr/bin/time -f '%e %U %M' -o "$out/audit.time" taskset -c 0,1 "${audit_command[@]}" > "$out/audit.log" 2>&1 ||
+/usr/bin/time -f '%e %U %S %M' -o "$out/audit.time" taskset -c 0,1 "${audit_command[@]}" > "$out/audit.log" 2>&1 ||
     fail "$tool failed, log in $out/audit.log"
 if [ -n "$AUDIT_REPORT" ] && [ -z "$(find "$AUDIT_REPORT" -type f -newer "$out/start" 2>/dev/null | head -1)" ]; then
     fail "$tool wrote no report in $AUDIT_REPORT, log in $out/audit.log"
 fi
-read -r audit_wall audit_user audit_memory < <(tail -1 "$out/audit.time")
+read -r audit_wall audit_user audit_system audit_memory < <(tail -1 "$out/audit.time")
 audit_findings=-
 if [ -n "$AUDIT_REPORT" ]; then
     audit_findings=$("$PYTHON_EXE" -c 'import glob, json, sys; print(sum(len(json.load(open(path))["findings"]) for path in glob.glob(sys.argv[1] + "/*.json")))' "$AUDIT_REPORT") ||
@@ -54,10 +54,10 @@ deck_command=(klayout -b
     -rd thr=2 -rd feol=1 -rd beol=1 -rd offgrid=1
     -r "$deck")
 echo "audit_time: ${deck_command[*]}" >&2
-/usr/bin/time -f '%e %U %M' -o "$out/deck.time" taskset -c 0,1 "${deck_command[@]}" > "$out/deck.log" 2>&1 ||
+/usr/bin/time -f '%e %U %S %M' -o "$out/deck.time" taskset -c 0,1 "${deck_command[@]}" > "$out/deck.log" 2>&1 ||
     fail "the deck failed, log in $out/deck.log"
 [ -s "$out/deck.lyrdb" ] || fail "the deck wrote no report, log in $out/deck.log"
-read -r deck_wall deck_user deck_memory < <(tail -1 "$out/deck.time")
+read -r deck_wall deck_user deck_system deck_memory < <(tail -1 "$out/deck.time")
 
 # violations by rule
 "$PYTHON_EXE" - "$out/deck.lyrdb" "$out/deck_rules.txt" <<'EOF' || fail "cannot read $out/deck.lyrdb"
@@ -82,9 +82,9 @@ if [ "$warnings" -gt 0 ]; then
 fi
 
 {
-    echo "# tool wall_s user_s peak_kB findings"
-    echo "$tool $audit_wall $audit_user $audit_memory $audit_findings"
-    echo "sky130A_mr.drc $deck_wall $deck_user $deck_memory $deck_violations"
+    echo "# tool wall_s user_s system_s peak_KiB findings"
+    echo "$tool $audit_wall $audit_user $audit_system $audit_memory $audit_findings"
+    echo "sky130A_mr.drc $deck_wall $deck_user $deck_system $deck_memory $deck_violations"
 } > "$out/audit_time.tmp"
 mv "$out/audit_time.tmp" "$out/audit_time.txt"
 cat "$out/audit_time.txt"
