@@ -20,7 +20,6 @@ fn um(nm: i64) -> String {
     format!("{}", nm as f64 / 1000.0)
 }
 
-/// Line number, counted from 1, of the first line at or after `from` that starts with `prefix`.
 fn line_starting(text: &str, from: usize, prefix: &str) -> usize {
     text.lines().enumerate().skip(from - 1).find(|(_, line)| line.trim_start().starts_with(prefix)).unwrap_or_else(|| panic!("no line {prefix}")).0 + 1
 }
@@ -49,7 +48,7 @@ fn template_result(text: &str) -> Result<(), String> {
     template.check_budget(&common::technology().rules)
 }
 
-/// Each edit, applied alone to the committed template, must fail on the line it changed with the given words.
+/// The edits, applied together to the committed template, must fail on the line of the last one with the given words.
 fn assert_fails(edits: &[(&str, &str, &str)], says: &str) {
     let mut text = template_text();
     let mut line = 0;

@@ -92,6 +92,8 @@ impl Audit {
         let _ = writeln!(text, "library {} from {}", self.library, self.description);
         let _ = writeln!(text, "cells {}", self.cells);
         let _ = writeln!(text, "LEF statements stripped {}", self.stripped.len());
+
+        // stripped statements by keyword
         let mut kinds: BTreeMap<&str, usize> = BTreeMap::new();
         for entry in &self.stripped {
             *kinds.entry(entry.statement.split_whitespace().next().unwrap_or("")).or_default() += 1;
@@ -132,6 +134,7 @@ impl Audit {
         cells.sort();
         cells.dedup();
 
+        // header, categories and cells
         let mut text = String::from("<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n");
         let _ = writeln!(text, " <description>perimetercheck audit of {}</description>", escape(&self.library));
         let _ = writeln!(text, " <original-file>{}</original-file>", escape(&self.description));
@@ -144,6 +147,8 @@ impl Audit {
             let _ = writeln!(text, "  <cell>\n   <name>{}</name>\n   <variant/>\n   <references/>\n  </cell>", escape(cell));
         }
         text.push_str(" </cells>\n <items>\n");
+
+        // one item a finding
         for finding in &self.findings {
             let [left, bottom, right, top] = finding.location;
             let mut values = format!("    <value>box: ({left},{bottom};{right},{top})</value>\n");

@@ -38,7 +38,6 @@ fn summary_counts_each_check() {
     assert!(summary.ends_with("FINDINGS\n"), "{summary}");
 }
 
-/// Start and end of each field of a table row.
 fn spans(row: &str) -> Vec<(usize, usize)> {
     let mut spans = Vec::new();
     let mut start = None;
