@@ -1,4 +1,5 @@
 use crate::function::{self, Expression};
+use geometry::source::parse_error;
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -121,7 +122,7 @@ impl Config {
     /// cell's extracted netlist and LEF, with paths relative to `root`.
     pub fn load(path: &Path, root: &Path) -> Result<Config, String> {
         let text = read(path)?;
-        let file: File = toml::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))?;
+        let file: File = toml::from_str(&text).map_err(|error| parse_error(path, &text, error))?;
         let corners = read_corners(&root.join(&file.corners))?;
         let index = &file.index;
         for (name, values) in [("input_transition_ns", &index.input_transition_ns), ("output_load_pf", &index.output_load_pf)] {
@@ -225,7 +226,7 @@ impl Cell {
 /// The [[corner]] tables of a sign-off configuration: name, process, vdd and temp.
 pub fn read_corners(path: &Path) -> Result<Vec<Corner>, String> {
     let text = read(path)?;
-    let value: toml::Value = text.parse().map_err(|error| format!("{}: {error}", path.display()))?;
+    let value: toml::Value = text.parse().map_err(|error| parse_error(path, &text, error))?;
     let tables = value
         .get("corner")
         .and_then(toml::Value::as_array)

@@ -510,6 +510,26 @@ fn missing_or_garbled_configuration_fails() {
     assert!(config::read_corners(&folder.path().join("corners.toml")).unwrap_err().contains("not a number"));
 }
 
+#[test]
+fn configuration_cut_short_or_empty_fails_with_a_sentence() {
+    let folder = tempfile::tempdir().unwrap();
+    let path = write_configuration(folder.path(), [0, 0], [0, 0], SUPPLIES);
+    let whole = std::fs::read_to_string(&path).unwrap();
+    let cut = &whole[..whole.rfind('=').unwrap() + 1];
+    std::fs::write(&path, cut).unwrap();
+    let error = Config::load(&path, folder.path()).unwrap_err();
+    assert!(error.ends_with("the file ends where a value should follow `=`, so it was cut short"), "{error}");
+
+    std::fs::write(&path, "\n\n").unwrap();
+    let error = Config::load(&path, folder.path()).unwrap_err();
+    assert_eq!(error, format!("{}: the file is empty", path.display()));
+
+    let corners = folder.path().join("corners.toml");
+    std::fs::write(&corners, "[[corner]]\nname = \"tt\"\nprocess =").unwrap();
+    let error = config::read_corners(&corners).unwrap_err();
+    assert!(error.ends_with("so it was cut short"), "{error}");
+}
+
 const SUPPLIES: &str = "VPWR = \"primary_power\"\nVGND = \"primary_ground\"\nVPB = \"nwell\"\nVNB = \"pwell\"\n";
 
 // the inverter on three slews and two loads
