@@ -128,25 +128,23 @@ sdf_delay=(python3 tests/sdf_delay.py)
 sdf=$work/sdf/chain.sdf
 check sdf_chain_delay pass '^sdf_delay: rise and fall within 2 ps of OpenSTA$' "${sdf_delay[@]}" "$work/sdf"
 
-# deliberate test bugs: each line below changes a copy of the SDF that OpenSTA wrote
-check sdf_rise_just_inside_limit pass '^Icarus with SDF +rise +436\.0 fall +447\.0 ps$' bash -c \
-    "sed '/(INSTANCE u3)/,/IOPATH/s/(0\.1263::0\.1263)/(0.1280::0.1280)/' $sdf > $work/sdf_inside.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_inside.sdf"
-check sdf_rise_just_past_limit fail '^rise: Icarus 437\.0 ps, OpenSTA 434\.2 ps, 2\.8 ps apart$' bash -c \
-    "sed '/(INSTANCE u3)/,/IOPATH/s/(0\.1263::0\.1263)/(0.1290::0.1290)/' $sdf > $work/sdf_past.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_past.sdf"
-check sdf_fall_at_limit pass '^Icarus with SDF +rise +434\.0 fall +445\.0 ps$' bash -c \
-    "sed '/(INSTANCE u3)/,/IOPATH/s/(0\.1130::0\.1130)/(0.1110::0.1110)/' $sdf > $work/sdf_limit.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_limit.sdf"
-check sdf_fall_faster_than_opensta fail '^fall: Icarus 444\.0 ps, OpenSTA 447\.0 ps, 3\.0 ps apart$' bash -c \
-    "sed '/(INSTANCE u2)/,/IOPATH/s/(0\.1788::0\.1788)/(0.1760::0.1760)/' $sdf > $work/sdf_fast.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_fast.sdf"
-check sdf_empty_max_keeps_specify_delay fail '^fall: Icarus 500\.0 ps, OpenSTA 447\.0 ps' bash -c \
-    "sed '/(INSTANCE u1)/,/IOPATH/s/(0\.1552::0\.1552)/(0.1552::)/' $sdf > $work/sdf_no_max.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_no_max.sdf"
-check sdf_unknown_instance fail '^SDF ERROR: .*: Unable to find u9 in scope chain_bench\.dut\.$' bash -c \
-    "sed 's/(INSTANCE u2)/(INSTANCE u9)/' $sdf > $work/sdf_u9.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_u9.sdf"
-check sdf_conditional_path fail '^SDF WARNING: .*: COND not supported\.$' bash -c \
-    "sed '/(INSTANCE u2)/,/IOPATH/s/(IOPATH A X \\(.*\\)\$/(COND A (IOPATH A X \\1)/' $sdf > $work/sdf_cond.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_cond.sdf"
-check sdf_time_unit_ps fail '^sdf_delay: the SDF time unit is 1ps, the unit of verilog/aon33__inv_1\.v is 1ns$' bash -c \
-    "sed 's/(TIMESCALE 1ns)/(TIMESCALE 1ps)/' $sdf > $work/sdf_ps.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_ps.sdf"
-check sdf_unreadable_time_unit fail '^sdf_delay: .*sdf_no_number\.sdf: unreadable time unit ns$' bash -c \
-    "sed 's/(TIMESCALE 1ns)/(TIMESCALE ns)/' $sdf > $work/sdf_no_number.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_no_number.sdf"
+# sdf_edit NAME pass|fail PATTERN SED_SCRIPT: the comparison on a copy of the SDF edited by SED_SCRIPT
+sdf_edit() {
+    local name=$1 expected=$2 pattern=$3 script=$4
+    sed "$script" "$sdf" > "$work/$name.sdf"
+    check "$name" "$expected" "$pattern" "${sdf_delay[@]}" "$work/sdf_run" --sdf "$work/$name.sdf"
+}
+
+# deliberate test bugs: each edit below changes a copy of the SDF that OpenSTA wrote
+sdf_edit sdf_rise_just_inside_limit pass '^Icarus with SDF +rise +436\.0 fall +447\.0 ps$' '/(INSTANCE u3)/,/IOPATH/s/(0\.1263::0\.1263)/(0.1280::0.1280)/'
+sdf_edit sdf_rise_just_past_limit fail '^rise: Icarus 437\.0 ps, OpenSTA 434\.2 ps, 2\.8 ps apart$' '/(INSTANCE u3)/,/IOPATH/s/(0\.1263::0\.1263)/(0.1290::0.1290)/'
+sdf_edit sdf_fall_at_limit pass '^Icarus with SDF +rise +434\.0 fall +445\.0 ps$' '/(INSTANCE u3)/,/IOPATH/s/(0\.1130::0\.1130)/(0.1110::0.1110)/'
+sdf_edit sdf_fall_faster_than_opensta fail '^fall: Icarus 444\.0 ps, OpenSTA 447\.0 ps, 3\.0 ps apart$' '/(INSTANCE u2)/,/IOPATH/s/(0\.1788::0\.1788)/(0.1760::0.1760)/'
+sdf_edit sdf_empty_max_keeps_specify_delay fail '^fall: Icarus 500\.0 ps, OpenSTA 447\.0 ps' '/(INSTANCE u1)/,/IOPATH/s/(0\.1552::0\.1552)/(0.1552::)/'
+sdf_edit sdf_unknown_instance fail '^SDF ERROR: .*: Unable to find u9 in scope chain_bench\.dut\.$' 's/(INSTANCE u2)/(INSTANCE u9)/'
+sdf_edit sdf_conditional_path fail '^SDF WARNING: .*: COND not supported\.$' '/(INSTANCE u2)/,/IOPATH/s/(IOPATH A X \(.*\)$/(COND A (IOPATH A X \1)/'
+sdf_edit sdf_time_unit_ps fail '^sdf_delay: the SDF time unit is 1ps, the unit of verilog/aon33__inv_1\.v is 1ns$' 's/(TIMESCALE 1ns)/(TIMESCALE 1ps)/'
+sdf_edit sdf_unreadable_time_unit fail '^sdf_delay: .*sdf_unreadable_time_unit\.sdf: unreadable time unit ns$' 's/(TIMESCALE 1ns)/(TIMESCALE ns)/'
 check sdf_cut_short fail '^sdf_delay: Icarus did not annotate .*sdf_cut\.sdf cleanly' bash -c \
     "head -n 30 $sdf > $work/sdf_cut.sdf && ${sdf_delay[*]} $work/sdf_run --sdf $work/sdf_cut.sdf"
 
