@@ -95,3 +95,29 @@ fn cut_to_a_window_covers_what_the_boolean_clip_covers() {
     assert!(perimetercheck::polygon::cut(&merge(&[Box::new(-500, 0, 0, 500).contour()]), window).is_empty());
     assert!(perimetercheck::polygon::cut(&merge(&[Box::new(0, 1000, 500, 1500).contour()]), window).is_empty());
 }
+
+/// A square beside one at the origin, `dx` and `dy` clear of it towards each of the four diagonals, drawn after
+/// it and before it.
+fn diagonals(dx: i64, dy: i64, spacing: i64) -> Vec<Vec<(Kind, i64)>> {
+    let near = (0, 0, 1000, 1000);
+    let mut measured = Vec::new();
+    for far in [(1000 + dx, 1000 + dy, 2000 + dx, 2000 + dy), (1000 + dx, -1000 - dy, 2000 + dx, -dy), (-1000 - dx, 1000 + dy, -dx, 2000 + dy), (-1000 - dx, -1000 - dy, -dx, -dy)] {
+        measured.push(found(&[near, far], 100, spacing));
+        measured.push(found(&[far, near], 100, spacing));
+    }
+    measured
+}
+
+#[test]
+fn corner_to_corner_distance_is_rounded_down() {
+    // 120 by 120 is 169.7: 169, found under a limit of 170 and never 170
+    assert!(diagonals(120, 120, 171).iter().all(|measures| measures == &[(Kind::Spacing, 169)]), "{:?}", diagonals(120, 120, 171));
+    assert!(diagonals(120, 120, 170).iter().all(|measures| measures == &[(Kind::Spacing, 169)]), "{:?}", diagonals(120, 120, 170));
+    // 115 by 125 is 169.85
+    assert!(diagonals(115, 125, 170).iter().all(|measures| measures == &[(Kind::Spacing, 169)]), "{:?}", diagonals(115, 125, 170));
+    // 80 by 150 is exactly 170, and 110 by 130 is 170.3
+    assert!(diagonals(80, 150, 171).iter().all(|measures| measures == &[(Kind::Spacing, 170)]), "{:?}", diagonals(80, 150, 171));
+    assert!(diagonals(80, 150, 170).iter().all(Vec::is_empty), "{:?}", diagonals(80, 150, 170));
+    assert!(diagonals(110, 130, 171).iter().all(|measures| measures == &[(Kind::Spacing, 170)]), "{:?}", diagonals(110, 130, 171));
+    assert!(diagonals(110, 130, 170).iter().all(Vec::is_empty), "{:?}", diagonals(110, 130, 170));
+}

@@ -299,3 +299,47 @@ fn summarised_band_pairs_across_abutment_have_rows_of_their_own() {
     assert!(!psdm.is_empty(), "{}", messages(&findings));
     assert!(psdm.iter().all(|finding| finding.message.starts_with("merged psdm.1 at the kit minimum") && finding.count.is_some_and(|count| count > 0)), "{}", messages(&findings));
 }
+
+/// A gate on diffusion 0.5 um tall with an arm 0.1 um tall on the right of its top edge, or on the left when
+/// `mirrored`, where the diffusion steps up beside the poly. The arm is 0.3 um across, from the step to the poly
+/// edge, which is no diffusion width.
+fn stepped_gate(mirrored: bool) -> Cell {
+    let arm = if mirrored { (300, 1100, 1100, 1200) } else { (1000, 1100, 1600, 1200) };
+    drawn(&[(Layer::Diff, (300, 600, 1600, 1100)), (Layer::Diff, arm), (Layer::Poly, (800, 440, 1300, 1360))])
+}
+
+#[test]
+fn gate_width_from_a_diffusion_step_to_a_poly_edge_is_not_measured() {
+    for mirrored in [false, true] {
+        let findings = audit(&[stepped_gate(mirrored)], false);
+        let width = of(&findings, "difftap.2");
+        assert_eq!(width.iter().map(|finding| finding.measured).collect::<Vec<_>>(), [Some(0.5)], "{}", messages(&findings));
+        assert_eq!(width[0].location, [0.8, 0.6, 1.3, 1.1]);
+    }
+}
+
+/// Two li1 squares 0.3 um wide, `dx` and `dy` apart corner to corner, up or down to the right, in either order.
+fn li1_diagonal(dx: i64, dy: i64, down: bool, reversed: bool) -> Cell {
+    let far = if down { (800 + dx, 1500 - dy - 300, 1100 + dx, 1500 - dy) } else { (800 + dx, 1800 + dy, 1100 + dx, 2100 + dy) };
+    pair([(Layer::Li1, (500, 1500, 800, 1800)), (Layer::Li1, far)], reversed)
+}
+
+#[test]
+fn li1_squares_corner_to_corner_are_classed_by_the_distance_rounded_down() {
+    for (down, reversed) in [(false, false), (false, true), (true, false), (true, true)] {
+        // 0.12 by 0.12 um is 0.1697 um, below 0.17
+        let below = audit(&[li1_diagonal(120, 120, down, reversed)], false);
+        assert_eq!(below.len(), 1, "{}", messages(&below));
+        assert!(below[0].message.starts_with("li.3 spacing of 0.169 um below the kit minimum"), "{}", messages(&below));
+        let rows = audit(&[li1_diagonal(120, 120, down, reversed)], true);
+        assert_eq!(rows.len(), 1, "{}", messages(&rows));
+        assert!(rows[0].message.starts_with("li.3 below the kit minimum (0.17 um, relaxed 0.205 um) on li1: 1 pairs, the least 0.169 um"), "{}", messages(&rows));
+
+        // 0.08 by 0.15 um is 0.17 um exactly, and 0.11 by 0.13 um is 0.1703 um
+        for (dx, dy) in [(80, 150), (110, 130)] {
+            let at = audit(&[li1_diagonal(dx, dy, down, reversed)], false);
+            assert_eq!(at.len(), 1, "{}", messages(&at));
+            assert!(at[0].message.starts_with("li.3 spacing of 0.17 um at the kit minimum"), "{}", messages(&at));
+        }
+    }
+}
