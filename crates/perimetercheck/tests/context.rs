@@ -298,3 +298,73 @@ fn rail_one_step_short_leaves_the_partner_rail_unshadowed() {
     let rows = li1_findings(&[spacer(2), short], true);
     assert!(rows.iter().any(|row| row.cell == "aon33__short_rail" && row.message.contains("at its top edge") && row.measured == Some(0.0)), "{}", messages(&rows));
 }
+
+/// li1 0.1 um from one edge of a cell, against li1 that crosses the facing edge of another by 0.15 um and of a
+/// third by 0.05 um. With `right` the clear li1 lies at the right edge.
+fn crossing_past(right: bool) -> [Cell; 3] {
+    let clear = if right { (560, 1500, 860, 2000) } else { (100, 1500, 400, 2000) };
+    let crossing = |by: i64| if right { (-by, 1500, 300, 2000) } else { (660, 1500, 960 + by, 2000) };
+    [with("aon33__clear", 2, Layer::Li1, &[clear]), with("aon33__far", 2, Layer::Li1, &[crossing(150)]), with("aon33__near", 2, Layer::Li1, &[crossing(50)])]
+}
+
+#[test]
+fn partner_crossing_past_the_clearance_gives_a_row_of_zero() {
+    for right in [false, true] {
+        let [clear, far, near] = crossing_past(right);
+        let (edge, partner_edge) = if right { ("right", "left") } else { ("left", "right") };
+        for cells in [[clear.clone(), far.clone(), near.clone()], [near.clone(), far.clone(), clear.clone()]] {
+            let found = li1_findings(&cells, true);
+            assert_eq!(found.len(), 1, "{}", messages(&found));
+            assert_eq!((found[0].cell.as_str(), found[0].measured), ("aon33__clear", Some(0.0)), "{}", found[0].message);
+            assert!(found[0].message.contains(&format!("aon33__clear at its {edge} edge clears it by 0.1 um")), "{}", found[0].message);
+            let reach = format!("the unshadowed edge shapes of aon33__far at its {partner_edge} edge come within 0 um, and the arrangements of partner edge shapes within the limit number 2");
+            assert!(found[0].message.contains(&reach), "{}", found[0].message);
+        }
+    }
+}
+
+/// Poly `top` under the top edge of a cell, or `bottom` over its bottom edge, and 0.15 um or more from its sides.
+fn poly_clear_of(name: &str, top: i64, bottom: i64) -> Cell {
+    with(name, 2, Layer::Poly, &[(150, bottom, 300, 4070 - top)])
+}
+
+/// A top edge meets only a top edge, across the shared VPWR rail of mirrored rows, and a bottom edge only a bottom
+/// edge: poly 0.15 um under one top and 0.05 um over another cell's bottom sum to 0.2 um but never meet.
+#[test]
+fn clearances_are_summed_top_with_top_and_bottom_with_bottom() {
+    let under_top = poly_clear_of("aon33__under_top", 150, 2000);
+    let over_bottom = poly_clear_of("aon33__over_bottom", 2000, 50);
+    for cells in [[under_top.clone(), over_bottom.clone()], [over_bottom.clone(), under_top.clone()]] {
+        let rows = poly_rows(&cells, true);
+        assert_eq!(rows.len(), 1, "{}", messages(&rows));
+        assert_eq!((rows[0].cell.as_str(), rows[0].measured), ("aon33__over_bottom", Some(0.1)), "{}", rows[0].message);
+        assert!(rows[0].message.contains("summed with the clearance of aon33__over_bottom at its bottom edge it is 0.1 um, and the partner edges that sum below number 1"), "{}", rows[0].message);
+    }
+
+    let top_partner = poly_clear_of("aon33__top_partner", 100, 2000);
+    for cells in [[under_top.clone(), top_partner.clone()], [top_partner.clone(), under_top.clone()]] {
+        let rows = poly_rows(&cells, true);
+        let row = |cell: &str| rows.iter().find(|row| row.cell == cell).unwrap_or_else(|| panic!("{}", messages(&rows)));
+        assert_eq!(rows.len(), 2, "{}", messages(&rows));
+        assert_eq!(row("aon33__under_top").measured, Some(0.25));
+        assert!(row("aon33__under_top").message.contains("aon33__under_top at its top edge clears it by 0.15 um; summed with the clearance of aon33__top_partner at its top edge it is 0.25 um, and the partner edges that sum below number 1"), "{}", row("aon33__under_top").message);
+        assert_eq!(row("aon33__top_partner").measured, Some(0.2));
+    }
+}
+
+/// A left edge meets a right edge beside it, and a left edge of a flipped cell: poly 0.13 um from the left of one
+/// cell and 0.12 um from the right of another sum to 0.25 um.
+#[test]
+fn clearances_are_summed_left_with_right() {
+    let from_left = with("aon33__from_left", 2, Layer::Poly, &[(130, 1500, 280, 2500)]);
+    let from_right = with("aon33__from_right", 2, Layer::Poly, &[(690, 1500, 840, 2500)]);
+    for cells in [[from_left.clone(), from_right.clone()], [from_right.clone(), from_left.clone()]] {
+        let rows = poly_rows(&cells, true);
+        let row = |cell: &str| rows.iter().find(|row| row.cell == cell).unwrap_or_else(|| panic!("{}", messages(&rows)));
+        assert_eq!(rows.len(), 2, "{}", messages(&rows));
+        assert_eq!(row("aon33__from_left").measured, Some(0.25));
+        assert!(row("aon33__from_left").message.contains("aon33__from_left at its left edge clears it by 0.13 um; summed with the clearance of aon33__from_right at its right edge it is 0.25 um, and the partner edges that sum below number 1"), "{}", row("aon33__from_left").message);
+        assert_eq!(row("aon33__from_right").measured, Some(0.24));
+        assert!(row("aon33__from_right").message.contains("the partner edges that sum below number 2"), "{}", row("aon33__from_right").message);
+    }
+}
