@@ -1,10 +1,10 @@
-use crate::description::{Abutment, Context};
+use crate::description::{Abutment, Context, Site};
 use crate::polygon::{self, contours_of, mapped, Box, Kind, Measure, Point, Shape};
 use crate::report::{um, Finding};
 use crate::{parallel, Library};
 use std::collections::BTreeMap;
 
-/// Far enough to hold any cell and its overhangs.
+// past any cell and its overhangs, and inside the i32 range that the overlay works in
 const FAR: i64 = 1_000_000_000 / 4;
 
 type Profile = Vec<Vec<Point>>;
@@ -33,37 +33,39 @@ struct Occurrence {
     cell: String,
     width: i64,
     height: i64,
-    /// Edge at which the profile was taken: "left", "right", "middle", or the site column of "top" or "bottom".
+    // "left", "right", "middle", or "top" or "bottom" at a site column
     edge: &'static str,
     column: i64,
     flipped: bool,
 }
 
-/// The least clearance to one edge of the shapes that do not reach it, and the bounds of the nearest.
+// nearest shape that reaches no edge
 #[derive(Clone, Copy, Debug)]
 struct Near {
     value: i64,
     at: Box,
 }
 
-/// Intervals along an edge at which a cell's edge shapes touch or cross it.
+// spans along an edge where edge shapes touch or cross it
 type Touches = Vec<(i64, i64)>;
 
-/// One cell on one rule layer, in the frame of each edge with the inside towards +x or +y.
+// extent from the column's left edge, profile, column, flipped
+type Column = ((i64, i64, Profile), i64, bool);
+
+// one cell on one rule layer, each edge turned so that the inside lies towards +x or +y
 struct Edges {
     occurrence: Occurrence,
     left: Profile,
     right: Profile,
-    /// The whole cell as drawn and flipped, when its two neighbours can meet across it.
+    // as drawn and flipped
     middle: Option<[Profile; 2]>,
-    /// Column profiles with the cell's extent from the column's left edge, as drawn and flipped.
-    top: Vec<((i64, i64, Profile), i64, bool)>,
-    bottom: Vec<((i64, i64, Profile), i64, bool)>,
-    /// Where the edge shapes touch each edge: left, right, and the columns of top and bottom as above.
+    top: Vec<Column>,
+    bottom: Vec<Column>,
+
+    // summarised layers only
     touches: [Touches; 2],
     top_touches: Vec<(i64, i64, Touches)>,
     bottom_touches: Vec<(i64, i64, Touches)>,
-    /// Left, right, top and bottom, for a summarised layer.
     near: [Option<Near>; 4],
 }
 
@@ -94,7 +96,7 @@ fn clearance(bounds: Box, side: Side, width: i64, height: i64) -> i64 {
     }
 }
 
-/// The intervals along the edge x = 0, or y = 0 when `rows`, at which `profile` touches or crosses it.
+// along x = 0, or y = 0 for rows
 fn touches(profile: &Profile, rows: bool) -> Touches {
     if profile.is_empty() {
         return Vec::new();
@@ -105,23 +107,12 @@ fn touches(profile: &Profile, rows: bool) -> Touches {
     found
 }
 
-/// A located layer puts every shape into its profiles. A summarised layer puts only the shapes that reach each
+/// A located layer puts every shape into its profiles. A summarised layer puts in only the shapes that reach each
 /// edge, and keeps the least clearance of the others.
 fn edges(polygons: &[Vec<Point>], occurrence: Occurrence, site: i64, halo: i64, located: bool) -> Edges {
     let (width, height) = (occurrence.width, occurrence.height);
     let shapes = polygon::merge(polygons);
     let part = |side: Side| -> Vec<Shape> { shapes.iter().filter(|shape| located || reaches(shape.bounds(), side, width, height)).cloned().collect() };
-    let near = |side: Side| -> Option<Near> {
-        if located {
-            return None;
-        }
-        shapes
-            .iter()
-            .map(Shape::bounds)
-            .filter(|bounds| !reaches(*bounds, side, width, height))
-            .map(|bounds| Near { value: clearance(bounds, side, width, height), at: bounds })
-            .min_by_key(|near| (near.value, near.at))
-    };
     let band = Box::new(-FAR, -FAR, halo, FAR);
 
     // left and right edges
@@ -134,35 +125,12 @@ fn edges(polygons: &[Vec<Point>], occurrence: Occurrence, site: i64, halo: i64, 
         [canonical(all.clone()), canonical(contours_of(&polygon::merge(&mapped(&all, &|(x, y)| (width - x, y)))))]
     });
 
-    // site columns along the top and bottom edges, inside towards +y, as drawn and flipped; column c of the
-    // flipped cell is column n - 1 - c as drawn, mirrored within the site
-    let columns = |side: Side| {
-        let inward = if side == Side::Top { polygon::mapped_shapes(&part(side), &|(x, y)| (x, height - y)) } else { part(side) };
-        let inward = polygon::cut(&inward, Box::new(-FAR, -FAR, FAR, halo));
-        let count = width / site;
-        let extent = |column: i64| ((-column * site).max(-halo), (width - column * site).min(site + halo));
-        let drawn: Vec<Profile> = (0..count)
-            .map(|column| {
-                let offset = column * site;
-                let profile = contours_of(&polygon::cut(&inward, Box::new(offset - halo, -FAR, offset + site + halo, halo)));
-                canonical(mapped(&profile, &|(x, y)| (x - offset, y)))
-            })
-            .collect();
-        let mut found = Vec::new();
-        for (column, profile) in drawn.iter().enumerate() {
-            let column = column as i64;
-            let (start, end) = extent(column);
-            found.push(((start, end, profile.clone()), column, false));
-        }
-        for column in 0..count {
-            let (start, end) = extent(column);
-            let mirrored = canonical(mapped(&drawn[(count - 1 - column) as usize], &|(x, y)| (site - x, y)));
-            found.push(((start, end, mirrored), column, true));
-        }
-        found
-    };
-    let (top, bottom) = (columns(Side::Top), columns(Side::Bottom));
-    let column_touches = |columns: &Vec<((i64, i64, Profile), i64, bool)>| -> Vec<(i64, i64, Touches)> {
+    // top and bottom edges
+    let top = columns(part(Side::Top), Side::Top, width, height, site, halo);
+    let bottom = columns(part(Side::Bottom), Side::Bottom, width, height, site, halo);
+
+    // where edge shapes touch, and the nearest of the others
+    let column_touches = |columns: &[Column]| -> Vec<(i64, i64, Touches)> {
         if located {
             return Vec::new();
         }
@@ -170,14 +138,53 @@ fn edges(polygons: &[Vec<Point>], occurrence: Occurrence, site: i64, halo: i64, 
     };
     let (top_touches, bottom_touches) = (column_touches(&top), column_touches(&bottom));
     let touches = if located { [Vec::new(), Vec::new()] } else { [touches(&left, false), touches(&right, false)] };
+    let near = |side: Side| -> Option<Near> {
+        if located {
+            return None;
+        }
+        shapes
+            .iter()
+            .map(Shape::bounds)
+            .filter(|bounds| !reaches(*bounds, side, width, height))
+            .map(|bounds| Near { value: clearance(bounds, side, width, height), at: bounds })
+            .min_by_key(|near| (near.value, near.at))
+    };
     let near = [near(Side::Left), near(Side::Right), near(Side::Top), near(Side::Bottom)];
     Edges { occurrence, left, right, middle, top, bottom, touches, top_touches, bottom_touches, near }
 }
 
-/// Profiles with the cells that give them.
+/// Site columns of a top or bottom edge with the inside towards +y, as drawn and then flipped. Column c of the
+/// flipped cell is column n - 1 - c as drawn, mirrored within its site.
+fn columns(shapes: Vec<Shape>, side: Side, width: i64, height: i64, site: i64, halo: i64) -> Vec<Column> {
+    let inward = if side == Side::Top { polygon::mapped_shapes(&shapes, &|(x, y)| (x, height - y)) } else { shapes };
+    let inward = polygon::cut(&inward, Box::new(-FAR, -FAR, FAR, halo));
+    let count = width / site;
+    let extent = |column: i64| ((-column * site).max(-halo), (width - column * site).min(site + halo));
+    let drawn: Vec<Profile> = (0..count)
+        .map(|column| {
+            let offset = column * site;
+            let profile = contours_of(&polygon::cut(&inward, Box::new(offset - halo, -FAR, offset + site + halo, halo)));
+            canonical(mapped(&profile, &|(x, y)| (x - offset, y)))
+        })
+        .collect();
+    let mut found = Vec::new();
+    for (column, profile) in drawn.iter().enumerate() {
+        let column = column as i64;
+        let (start, end) = extent(column);
+        found.push(((start, end, profile.clone()), column, false));
+    }
+    for column in 0..count {
+        let (start, end) = extent(column);
+        let mirrored = canonical(mapped(&drawn[(count - 1 - column) as usize], &|(x, y)| (site - x, y)));
+        found.push(((start, end, mirrored), column, true));
+    }
+    found
+}
+
+// profiles with the cells that give them
 type Groups<K> = BTreeMap<K, Vec<Occurrence>>;
 
-/// Measurements of the union of `parts` in `window` that no union of the parts listed in `alone` shows.
+/// Measurements of the union of `parts` that no union of the parts listed in `alone` shows.
 fn new_measures(parts: &[Profile], alone: &[&[usize]], window: Box, rule: &Abutment) -> Result<Vec<Measure>, String> {
     let artificial = |a: Point, b: Point| {
         (a.0 == window.left && b.0 == window.left) || (a.0 == window.right && b.0 == window.right) || (a.1 == window.bottom && b.1 == window.bottom) || (a.1 == window.top && b.1 == window.top)
@@ -215,10 +222,9 @@ fn explains(alone: &Measure, merged: &Measure) -> bool {
         && ((overlaps(alone.first, merged.first) && overlaps(alone.second, merged.second)) || (overlaps(alone.first, merged.second) && overlaps(alone.second, merged.first)))
 }
 
-/// The edge shapes of `own`, mirrored across the shared edge, less every line across the edge on which the
-/// partner's edge shapes touch it: how far they reach towards the partner, and how near along the edge those
-/// that touch it come to the partner's. Both frames have the inside towards +x, or +y when `rows`. None when the
-/// partner shadows them all.
+/// `own` mirrored across the shared edge, less every strip across the edge in which the partner's edge shapes
+/// touch it: how far the rest reaches towards the partner, and how near along the edge the pieces that touch it
+/// come to the partner's. None when the partner shadows it all.
 fn unshadowed(own: &Profile, shadow: &Touches, window: Box, rows: bool) -> Option<(i64, Option<i64>)> {
     if own.is_empty() {
         return None;
@@ -238,10 +244,9 @@ fn unshadowed(own: &Profile, shadow: &Touches, window: Box, rows: bool) -> Optio
     Some((reach, along))
 }
 
-/// The worst of one kind of partner of a cell edge: the value, the partner, the count, and where in the cell.
+// value, partner, count and place
 type Worst = Option<(i64, String, usize, Box)>;
 
-/// A cell edge below the relaxed spacing in a summarised layer.
 #[derive(Default)]
 struct Row {
     sums: Worst,
@@ -262,11 +267,11 @@ fn keep(slot: &mut Worst, value: i64, partner: String, count: usize, at: Box) {
     }
 }
 
-/// A candidate of a partner's unshadowed edge shapes against one cell edge.
+// cell edge, value, partner, count and place
 type Reached = (Occurrence, i64, String, usize, Box);
 
-/// The partner cells of `shadowed` that the unshadowed part of `own` comes within the spacing of: through the
-/// least clearance of their shapes that reach no edge, or along the edge to their own edge shapes.
+/// The partners in `shadowed` that the unshadowed part of `own` comes within the spacing of, either through the
+/// nearest of their shapes that reach no edge or along the edge to their own edge shapes.
 fn reached(own: (&Profile, &[Occurrence]), shadowed: (&Touches, &[Occurrence]), window: Box, rows: bool, spacing: i64, near: &dyn Fn(&Occurrence) -> Option<Near>) -> Vec<Reached> {
     let mut found = Vec::new();
     let Some((reach, along)) = unshadowed(own.0, shadowed.0, window, rows) else { return found };
@@ -274,6 +279,7 @@ fn reached(own: (&Profile, &[Occurrence]), shadowed: (&Touches, &[Occurrence]), 
         let edge_line = edge_box(occurrence);
         let mut best: Option<(i64, Box)> = along.map(|value| (value, edge_line));
         if let Some(near) = near(occurrence) {
+            // a reach past the partner's clearance overlaps its shape, which is a spacing of 0
             let value = (near.value - reach).max(0);
             if best.is_none_or(|(worst, _)| value < worst) {
                 best = Some((value, near.at));
@@ -288,7 +294,6 @@ fn reached(own: (&Profile, &[Occurrence]), shadowed: (&Touches, &[Occurrence]), 
     found
 }
 
-/// The edge of a cell that an occurrence names, in the cell's coordinates.
 fn edge_box(occurrence: &Occurrence) -> Box {
     let (width, height) = (occurrence.width, occurrence.height);
     match occurrence.edge {
@@ -315,11 +320,11 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
     Ok((findings, note))
 }
 
-/// The findings of `rules` over every pair of cell edges, the profile groups of each rule, and the cells left
-/// out for want of a SIZE or for their size.
 pub fn measured(library: &Library, rules: &[Abutment]) -> Result<(Vec<Finding>, Vec<String>, Vec<String>, Vec<String>), String> {
     let description = &library.description;
     let row = &description.sites[0];
+
+    // cells one row high and whole sites wide
     let mut skipped = Vec::new();
     let mut without_size = Vec::new();
     let mut laid = Vec::new();
@@ -364,147 +369,205 @@ pub fn measured(library: &Library, rules: &[Abutment]) -> Result<(Vec<Finding>, 
     Ok((findings, counts, without_size, skipped))
 }
 
-/// How far into a cell its profiles reach: one grid step past the larger limit, so that a spacing or width one
-/// step below it is seen whole.
+/// One grid step past the larger limit, so that a spacing or width one step below it is seen whole.
 fn halo(rule: &Abutment, grid: i64) -> i64 {
     rule.width.max(rule.spacing) + grid
 }
 
-/// The findings of one rule layer over every pair of cell edges, and its count of profile groups.
 fn judge(library: &Library, rule: &Abutment, cells: &[&Edges], located: bool) -> Result<(Vec<Finding>, String), String> {
     let description = &library.description;
-    let row = &description.sites[0];
-    let mut findings = Vec::new();
-    let halo = halo(rule, description.grid);
-    let mut sides: Groups<Profile> = BTreeMap::new();
-    let mut tops: Groups<(i64, i64, Profile)> = BTreeMap::new();
-    let mut bottoms: Groups<(i64, i64, Profile)> = BTreeMap::new();
-    let mut narrow: Groups<(i64, Profile)> = BTreeMap::new();
-    let mut side_touches: Groups<Touches> = BTreeMap::new();
-    let mut top_touches: Groups<(i64, i64, Touches)> = BTreeMap::new();
-    let mut bottom_touches: Groups<(i64, i64, Touches)> = BTreeMap::new();
-    for edges in cells {
-        let at = |edge: &'static str, column: i64, flipped: bool| Occurrence { edge, column, flipped, ..edges.occurrence.clone() };
-        sides.entry(edges.left.clone()).or_default().push(at("left", 0, false));
-        sides.entry(edges.right.clone()).or_default().push(at("right", 0, false));
-        if let Some(middle) = &edges.middle {
-            for (flipped, profile) in [false, true].into_iter().zip(middle) {
-                narrow.entry((edges.occurrence.width, profile.clone())).or_default().push(at("middle", 0, flipped));
+    let junctions = Junctions { library, rule, halo: halo(rule, description.grid), row: &description.sites[0] };
+    let pools = Pools::of(cells, located);
+    let count = format!("{} {}/{}/{}/{}", rule.layer, pools.sides.len(), pools.narrow.len(), pools.tops.len(), pools.bottoms.len());
+    let findings = if located {
+        let mut findings = junctions.beside(&pools)?;
+        findings.extend(junctions.across_narrow(&pools)?);
+        findings.extend(junctions.mirrored_rows(&pools)?);
+        findings
+    } else {
+        junctions.summarised(cells, &pools)?
+    };
+    Ok((findings, count))
+}
+
+// the profiles of every cell of one rule layer, grouped
+struct Pools {
+    sides: Groups<Profile>,
+    narrow: Groups<(i64, Profile)>,
+    tops: Groups<(i64, i64, Profile)>,
+    bottoms: Groups<(i64, i64, Profile)>,
+
+    // summarised layers only
+    side_touches: Groups<Touches>,
+    top_touches: Groups<(i64, i64, Touches)>,
+    bottom_touches: Groups<(i64, i64, Touches)>,
+}
+
+impl Pools {
+    fn of(cells: &[&Edges], located: bool) -> Pools {
+        let mut pools = Pools {
+            sides: BTreeMap::new(),
+            narrow: BTreeMap::new(),
+            tops: BTreeMap::new(),
+            bottoms: BTreeMap::new(),
+            side_touches: BTreeMap::new(),
+            top_touches: BTreeMap::new(),
+            bottom_touches: BTreeMap::new(),
+        };
+        for edges in cells {
+            let at = |edge: &'static str, column: i64, flipped: bool| Occurrence { edge, column, flipped, ..edges.occurrence.clone() };
+            pools.sides.entry(edges.left.clone()).or_default().push(at("left", 0, false));
+            pools.sides.entry(edges.right.clone()).or_default().push(at("right", 0, false));
+            if let Some(middle) = &edges.middle {
+                for (flipped, profile) in [false, true].into_iter().zip(middle) {
+                    pools.narrow.entry((edges.occurrence.width, profile.clone())).or_default().push(at("middle", 0, flipped));
+                }
             }
-        }
-        for (pool, edge, columns) in [(&mut tops, "top", &edges.top), (&mut bottoms, "bottom", &edges.bottom)] {
-            for (key, column, flipped) in columns {
-                pool.entry(key.clone()).or_default().push(at(edge, *column, *flipped));
-            }
-        }
-        if !located {
-            side_touches.entry(edges.touches[0].clone()).or_default().push(at("left", 0, false));
-            side_touches.entry(edges.touches[1].clone()).or_default().push(at("right", 0, false));
-            for (pool, edge, columns, touches) in [(&mut top_touches, "top", &edges.top, &edges.top_touches), (&mut bottom_touches, "bottom", &edges.bottom, &edges.bottom_touches)] {
-                for ((_, column, flipped), key) in columns.iter().zip(touches) {
+            for (pool, edge, columns) in [(&mut pools.tops, "top", &edges.top), (&mut pools.bottoms, "bottom", &edges.bottom)] {
+                for (key, column, flipped) in columns {
                     pool.entry(key.clone()).or_default().push(at(edge, *column, *flipped));
                 }
             }
+            if !located {
+                pools.side_touches.entry(edges.touches[0].clone()).or_default().push(at("left", 0, false));
+                pools.side_touches.entry(edges.touches[1].clone()).or_default().push(at("right", 0, false));
+                for (pool, edge, columns, touches) in [(&mut pools.top_touches, "top", &edges.top, &edges.top_touches), (&mut pools.bottom_touches, "bottom", &edges.bottom, &edges.bottom_touches)] {
+                    for ((_, column, flipped), key) in columns.iter().zip(touches) {
+                        pool.entry(key.clone()).or_default().push(at(edge, *column, *flipped));
+                    }
+                }
+            }
         }
+        pools
     }
-    let count = format!("{} {}/{}/{}/{}", rule.layer, sides.len(), narrow.len(), tops.len(), bottoms.len());
-    let by_name: BTreeMap<&str, &Edges> = cells.iter().map(|edges| (edges.occurrence.cell.as_str(), *edges)).collect();
-    let near = |occurrence: &Occurrence| -> Option<Near> { by_name.get(occurrence.cell.as_str()).and_then(|edges| edges.near[side_index(occurrence.edge)]) };
-    let side_window = Box::new(-halo, 0, halo, row.height);
-    let groups: Vec<(&Profile, &Vec<Occurrence>)> = sides.iter().collect();
+}
 
-    if located {
-        // left cell mirrored onto the left of x = 0, right cell as it is, within the row
-        let measured = parallel(&groups, |(left_profile, left_cells)| -> Result<Vec<Finding>, String> {
+// one rule layer where cells meet
+struct Junctions<'a> {
+    library: &'a Library,
+    rule: &'a Abutment,
+    halo: i64,
+    row: &'a Site,
+}
+
+impl Junctions<'_> {
+    fn side_window(&self) -> Box {
+        Box::new(-self.halo, 0, self.halo, self.row.height)
+    }
+
+    // left cell mirrored onto the left of x = 0, right cell as it is
+    fn beside(&self, pools: &Pools) -> Result<Vec<Finding>, String> {
+        let groups: Vec<(&Profile, &Vec<Occurrence>)> = pools.sides.iter().collect();
+        gathered(parallel(&groups, |(left_profile, left_cells)| -> Result<Vec<Finding>, String> {
             let mut found = Vec::new();
             for (right_profile, right_cells) in &groups {
                 let parts = [mapped(left_profile, &|(x, y)| (-x, y)), (*right_profile).clone()];
-                for measure in new_measures(&parts, &[&[0], &[1]], side_window, rule)? {
-                    found.push(finding(library, rule, &measure, &left_cells[0], &right_cells[0], left_cells.len() * right_cells.len()));
+                for measure in new_measures(&parts, &[&[0], &[1]], self.side_window(), self.rule)? {
+                    found.push(finding(self.library, self.rule, &measure, &left_cells[0], &right_cells[0], left_cells.len() * right_cells.len()));
                 }
             }
             Ok(found)
-        });
-        for result in measured {
-            findings.extend(result?);
-        }
+        }))
+    }
 
-        // left cell, a narrow cell from x = 0, and right cell, with what each pair shows left out
-        let middles: Vec<(&(i64, Profile), &Vec<Occurrence>)> = narrow.iter().collect();
-        let measured = parallel(&middles, |((middle_width, middle_profile), middle_cells)| -> Result<Vec<Finding>, String> {
+    // left cell, narrow cell from x = 0, right cell, less what each pair shows
+    fn across_narrow(&self, pools: &Pools) -> Result<Vec<Finding>, String> {
+        let groups: Vec<(&Profile, &Vec<Occurrence>)> = pools.sides.iter().collect();
+        let middles: Vec<(&(i64, Profile), &Vec<Occurrence>)> = pools.narrow.iter().collect();
+        gathered(parallel(&middles, |((middle_width, middle_profile), middle_cells)| -> Result<Vec<Finding>, String> {
             let mut found = Vec::new();
-            let window = Box::new(-halo, 0, middle_width + halo, row.height);
+            let window = Box::new(-self.halo, 0, middle_width + self.halo, self.row.height);
             for (left_profile, left_cells) in &groups {
                 for (right_profile, right_cells) in &groups {
                     let parts = [mapped(left_profile, &|(x, y)| (-x, y)), middle_profile.clone(), mapped(right_profile, &|(x, y)| (x + middle_width, y))];
-                    for measure in new_measures(&parts, &[&[0, 1], &[1, 2]], window, rule)? {
+                    for measure in new_measures(&parts, &[&[0, 1], &[1, 2]], window, self.rule)? {
                         let triples = left_cells.len() * middle_cells.len() * right_cells.len();
-                        found.push(between(library, rule, &measure, &middle_cells[0], &left_cells[0], &right_cells[0], triples));
+                        found.push(between(self.library, self.rule, &measure, &middle_cells[0], &left_cells[0], &right_cells[0], triples));
                     }
                 }
             }
             Ok(found)
-        });
-        for result in measured {
-            findings.extend(result?);
-        }
+        }))
+    }
 
-        // lower cell mirrored below y = 0, upper cell as it is, in the site column from x = 0 and where both reach
-        for pool in [&tops, &bottoms] {
+    // lower cell mirrored below y = 0, upper cell as it is, in a site column from x = 0
+    fn mirrored_rows(&self, pools: &Pools) -> Result<Vec<Finding>, String> {
+        let mut findings = Vec::new();
+        for pool in [&pools.tops, &pools.bottoms] {
             let groups: Vec<(&(i64, i64, Profile), &Vec<Occurrence>)> = pool.iter().collect();
             let indices: Vec<usize> = (0..groups.len()).collect();
-            let measured = parallel(&indices, |&index| -> Result<Vec<Finding>, String> {
+            findings.extend(gathered(parallel(&indices, |&index| -> Result<Vec<Finding>, String> {
                 let ((lower_start, lower_end, lower_profile), lower_cells) = groups[index];
                 let mut found = Vec::new();
                 for ((upper_start, upper_end, upper_profile), upper_cells) in &groups[index..] {
-                    let column_window = Box::new(*lower_start.max(upper_start), -halo, *lower_end.min(upper_end), halo);
+                    let column_window = Box::new(*lower_start.max(upper_start), -self.halo, *lower_end.min(upper_end), self.halo);
                     let parts = [mapped(lower_profile, &|(x, y)| (x, -y)), upper_profile.clone()];
-                    for measure in new_measures(&parts, &[&[0], &[1]], column_window, rule)? {
+                    for measure in new_measures(&parts, &[&[0], &[1]], column_window, self.rule)? {
                         let bounds = measure.bounds();
-                        if bounds.right >= 0 && bounds.left < row.width {
-                            found.push(finding(library, rule, &measure, &lower_cells[0], &upper_cells[0], lower_cells.len() * upper_cells.len()));
+                        if bounds.right >= 0 && bounds.left < self.row.width {
+                            found.push(finding(self.library, self.rule, &measure, &lower_cells[0], &upper_cells[0], lower_cells.len() * upper_cells.len()));
                         }
                     }
                 }
                 Ok(found)
-            });
-            for result in measured {
-                findings.extend(result?);
-            }
+            }))?);
         }
-        return Ok((findings, count));
+        Ok(findings)
     }
 
-    // summarised: the edge shapes of one cell that the other's do not shadow, in every pair of edges that meet
-    let mut rows: BTreeMap<(String, &'static str), Row> = BTreeMap::new();
-    let shadows: Vec<(&Touches, &Vec<Occurrence>)> = side_touches.iter().collect();
-    let mut candidates: Vec<Reached> = parallel(&groups, |(profile, cells)| {
-        shadows.iter().flat_map(|(shadow, partners)| reached((profile, cells), (shadow, partners), side_window, false, rule.spacing, &near)).collect::<Vec<_>>()
-    })
-    .into_iter()
-    .flatten()
-    .collect();
-    for (pool, shadow_pool) in [(&tops, &top_touches), (&bottoms, &bottom_touches)] {
-        let groups: Vec<(&(i64, i64, Profile), &Vec<Occurrence>)> = pool.iter().collect();
-        let shadows: Vec<(&(i64, i64, Touches), &Vec<Occurrence>)> = shadow_pool.iter().collect();
-        candidates.extend(
-            parallel(&groups, |((start, end, profile), cells)| {
-                let mut found = Vec::new();
-                for ((shadow_start, shadow_end, shadow), partners) in &shadows {
-                    let window = Box::new(*start.max(shadow_start), -halo, *end.min(shadow_end), halo);
-                    found.extend(reached((profile, cells), (shadow, partners), window, true, rule.spacing, &near));
-                }
-                found
-            })
+    // one row for each cell edge
+    fn summarised(&self, cells: &[&Edges], pools: &Pools) -> Result<Vec<Finding>, String> {
+        let by_name: BTreeMap<&str, &Edges> = cells.iter().map(|edges| (edges.occurrence.cell.as_str(), *edges)).collect();
+        let near = |occurrence: &Occurrence| -> Option<Near> { by_name.get(occurrence.cell.as_str()).and_then(|edges| edges.near[side_index(occurrence.edge)]) };
+        let mut rows: BTreeMap<(String, &'static str), Row> = BTreeMap::new();
+        for (occurrence, value, partner, count, at) in self.unshadowed(pools, &near) {
+            keep(&mut rows.entry((occurrence.cell.clone(), occurrence.edge)).or_default().reaches, value, partner, count, at);
+        }
+        clearance_sums(self.rule, cells, &mut rows);
+        Ok(rows
             .into_iter()
-            .flatten(),
-        );
-    }
-    for (occurrence, value, partner, count, at) in candidates {
-        keep(&mut rows.entry((occurrence.cell.clone(), occurrence.edge)).or_default().reaches, value, partner, count, at);
+            .map(|((cell, side), row)| {
+                let clear = by_name.get(cell.as_str()).and_then(|edges| edges.near[side_index(side)]);
+                summarised(self.library, self.rule, &cell, side, clear, &row)
+            })
+            .collect())
     }
 
-    // the least clearances of the shapes that reach no edge, summed over every pair of cell edges that meet
+    // edge shapes of one cell that the other's do not shadow
+    fn unshadowed(&self, pools: &Pools, near: &(dyn Fn(&Occurrence) -> Option<Near> + Sync)) -> Vec<Reached> {
+        let spacing = self.rule.spacing;
+        let groups: Vec<(&Profile, &Vec<Occurrence>)> = pools.sides.iter().collect();
+        let shadows: Vec<(&Touches, &Vec<Occurrence>)> = pools.side_touches.iter().collect();
+        let mut candidates: Vec<Reached> = parallel(&groups, |(profile, cells)| {
+            shadows.iter().flat_map(|(shadow, partners)| reached((profile, cells), (shadow, partners), self.side_window(), false, spacing, near)).collect::<Vec<_>>()
+        })
+        .into_iter()
+        .flatten()
+        .collect();
+        for (pool, shadow_pool) in [(&pools.tops, &pools.top_touches), (&pools.bottoms, &pools.bottom_touches)] {
+            let groups: Vec<(&(i64, i64, Profile), &Vec<Occurrence>)> = pool.iter().collect();
+            let shadows: Vec<(&(i64, i64, Touches), &Vec<Occurrence>)> = shadow_pool.iter().collect();
+            candidates.extend(
+                parallel(&groups, |((start, end, profile), cells)| {
+                    let mut found = Vec::new();
+                    for ((shadow_start, shadow_end, shadow), partners) in &shadows {
+                        let window = Box::new(*start.max(shadow_start), -self.halo, *end.min(shadow_end), self.halo);
+                        found.extend(reached((profile, cells), (shadow, partners), window, true, spacing, near));
+                    }
+                    found
+                })
+                .into_iter()
+                .flatten(),
+            );
+        }
+        candidates
+    }
+}
+
+/// Sums the least clearances of the shapes that reach no edge over the cell edges that can meet. Left and right
+/// edges are summed together, since either cell can be flipped. A top edge meets only a top edge, across the
+/// shared VPWR rail of mirrored rows, and a bottom edge only a bottom edge, so the two are never summed.
+fn clearance_sums(rule: &Abutment, cells: &[&Edges], rows: &mut BTreeMap<(String, &'static str), Row>) {
     for sides in [&[Side::Left, Side::Right][..], &[Side::Top], &[Side::Bottom]] {
         let mut edges: Vec<(i64, &str, Side, Box)> = Vec::new();
         for cell in cells {
@@ -524,15 +587,16 @@ fn judge(library: &Library, rule: &Abutment, cells: &[&Edges], located: bool) ->
             }
         }
     }
-    for ((cell, side), summary) in rows {
-        let clear = by_name.get(cell.as_str()).and_then(|edges| edges.near[side_index(side)]);
-        findings.push(summarised(library, rule, &cell, side, clear, &summary));
-    }
-    Ok((findings, count))
 }
 
-/// The summarised row of one cell edge: the worst of its clearance sums and of its partners' unshadowed edge
-/// shapes.
+fn gathered(results: Vec<Result<Vec<Finding>, String>>) -> Result<Vec<Finding>, String> {
+    let mut findings = Vec::new();
+    for result in results {
+        findings.extend(result?);
+    }
+    Ok(findings)
+}
+
 fn summarised(library: &Library, rule: &Abutment, cell: &str, side: &str, clear: Option<Near>, row: &Row) -> Finding {
     let mut parts = Vec::new();
     let mut worst: Option<(i64, Box)> = None;
@@ -568,7 +632,6 @@ fn describe(occurrence: &Occurrence) -> String {
     }
 }
 
-/// A finding across a narrow cell, in its coordinates, with the three cells that show it.
 fn between(library: &Library, rule: &Abutment, measure: &Measure, middle: &Occurrence, left: &Occurrence, right: &Occurrence, triples: usize) -> Finding {
     let at = measure.bounds();
     let at = if middle.flipped { Box::new(middle.width - at.right, at.bottom, middle.width - at.left, at.top) } else { at };
@@ -584,7 +647,6 @@ fn between(library: &Library, rule: &Abutment, measure: &Measure, middle: &Occur
     library.finding(&middle.cell, "abutment", &rule.layer, at, message).values(measure.value, limit).rule(name)
 }
 
-/// The measurement against its rule, the rule's limit and its name.
 fn headline<'a>(rule: &'a Abutment, measure: &Measure) -> (String, i64, &'a str) {
     let (limit, name) = match measure.kind {
         Kind::Width => (rule.width, &rule.width_rule),
@@ -593,7 +655,6 @@ fn headline<'a>(rule: &'a Abutment, measure: &Measure) -> (String, i64, &'a str)
     (format!("merged {} {} of {} um below {name} relaxed {} um", rule.layer, measure.kind.name(), um(measure.value), um(limit)), limit, name)
 }
 
-/// A finding in the coordinates of the first cell, with the pair that shows it.
 fn finding(library: &Library, rule: &Abutment, measure: &Measure, first: &Occurrence, second: &Occurrence, pairs: usize) -> Finding {
     let at = measure.bounds();
     // back from the junction frame to the first cell
