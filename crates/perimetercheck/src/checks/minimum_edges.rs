@@ -8,13 +8,13 @@ use crate::{parallel, Library};
 use geometry::rules::{Deck, Kind as RuleKind, Rule, Sides};
 use std::collections::BTreeMap;
 
-/// A rule of the table with a relaxed value above its minimum, and the parts of its layers that it judges.
+// a rule with a relaxed value above its minimum
 struct Judged<'a> {
     rule: &'a Rule,
     on: Vec<Expression>,
     edges_on: Option<Expression>,
     butting: Option<Expression>,
-    /// Another row of the table has the same name.
+    // another row has the same name
     shared: bool,
 }
 
@@ -63,13 +63,12 @@ impl Class {
     }
 }
 
-/// A pair of edges of one cell: the rule, its measurement and where, and a text that names the partner of a
-/// pair across abutment.
 struct Pair {
     rule: usize,
     kind: Kind,
     value: i64,
     at: Box,
+    // the partner cells of a pair across abutment
     context: Option<String>,
 }
 
@@ -92,7 +91,6 @@ fn judged(library: &Library) -> Result<Vec<Judged<'_>>, String> {
     Ok(found)
 }
 
-/// Every pair of edges of `layout` below `limit(rule)` on each rule.
 fn lone(layout: &CellLayout, rules: &[Judged], limit: &dyn Fn(&Rule) -> i64) -> Result<Vec<Pair>, String> {
     let mut pairs = Vec::new();
     let mut known = Known::new();
@@ -132,13 +130,13 @@ fn lone(layout: &CellLayout, rules: &[Judged], limit: &dyn Fn(&Rule) -> i64) -> 
     Ok(pairs)
 }
 
-/// Both edges of a measurement on the outline of `shapes`.
+// judged at the middle of the edge
 fn on_outline(shapes: &[Shape], (start, end): (polygon::Point, polygon::Point)) -> bool {
     let middle = ((start.0 + end.0) / 2, (start.1 + end.1) / 2);
     shapes.iter().any(|shape| shape.on_edge(middle))
 }
 
-/// Bands measured across abutment at their kit minimums, with the rows of `rules` that they use.
+// bands across abutment at their kit minimums
 fn merged(library: &Library, rules: &[Judged]) -> Result<Vec<(String, Pair)>, String> {
     let description = &library.description;
     let index = |name: &str, layer: &str| {
@@ -169,48 +167,60 @@ fn merged(library: &Library, rules: &[Judged]) -> Result<Vec<(String, Pair)>, St
 }
 
 pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
-    let description = &library.description;
     let rules = judged(library)?;
-    let located = description.context == Context::Located;
+    let located = library.description.context == Context::Located;
+    let pairs = pairs(library, &rules, located)?;
+    let findings = if located { located_findings(library, &rules, &pairs) } else { summarised_rows(library, &rules, &pairs) };
+    Ok((findings, note(&rules, &pairs, located)))
+}
+
+fn pairs(library: &Library, rules: &[Judged], located: bool) -> Result<Vec<(String, Pair)>, String> {
     // a located library is measured to the relaxed value, a summarised one to the minimum
     let limit = |rule: &Rule| if located { rule.relaxed } else { rule.minimum + 1 };
     let cells: Vec<(&str, &CellLayout)> = library.cells().map(|(lef, layout)| (lef.name.as_str(), layout)).collect();
     let mut pairs: Vec<(String, Pair)> = Vec::new();
-    for (cell, result) in cells.iter().zip(parallel(&cells, |(_, layout)| lone(layout, &rules, &limit))) {
+    for (cell, result) in cells.iter().zip(parallel(&cells, |(_, layout)| lone(layout, rules, &limit))) {
         pairs.extend(result?.into_iter().map(|pair| (cell.0.to_string(), pair)));
     }
-    pairs.extend(merged(library, &rules)?);
+    pairs.extend(merged(library, rules)?);
+    Ok(pairs)
+}
 
-    let mut counts: BTreeMap<Class, usize> = BTreeMap::new();
+fn located_findings(library: &Library, rules: &[Judged], pairs: &[(String, Pair)]) -> Vec<Finding> {
     let mut findings = Vec::new();
-    let mut rows: BTreeMap<(String, usize, Class, bool), (usize, i64, Box)> = BTreeMap::new();
-    for (cell, pair) in &pairs {
+    for (cell, pair) in pairs {
         let judged = &rules[pair.rule];
         let class = Class::of(pair.value, judged.rule);
-        *counts.entry(class).or_default() += 1;
-        if located {
-            let mut message = format!(
-                "{} {} of {} um {} ({} um, relaxed {} um) on {}",
-                judged.title(),
-                pair.kind.name(),
-                um(pair.value),
-                class.words(),
-                um(judged.rule.minimum),
-                um(judged.rule.relaxed),
-                judged.layers()
-            );
-            if let Some(context) = &pair.context {
-                message = format!("merged {message}: {context}");
-            }
-            findings.push(finding(library, cell, judged, pair.at, message).values(pair.value, judged.rule.relaxed));
-        } else {
-            let row = rows.entry((cell.clone(), pair.rule, class, pair.context.is_some())).or_insert((0, pair.value, pair.at));
-            row.0 += 1;
-            if (pair.value, pair.at) < (row.1, row.2) {
-                (row.1, row.2) = (pair.value, pair.at);
-            }
+        let mut message = format!(
+            "{} {} of {} um {} ({} um, relaxed {} um) on {}",
+            judged.title(),
+            pair.kind.name(),
+            um(pair.value),
+            class.words(),
+            um(judged.rule.minimum),
+            um(judged.rule.relaxed),
+            judged.layers()
+        );
+        if let Some(context) = &pair.context {
+            message = format!("merged {message}: {context}");
+        }
+        findings.push(finding(library, cell, judged, pair.at, message).values(pair.value, judged.rule.relaxed));
+    }
+    findings
+}
+
+// one row for each cell, rule and class, and apart for pairs across abutment
+fn summarised_rows(library: &Library, rules: &[Judged], pairs: &[(String, Pair)]) -> Vec<Finding> {
+    let mut rows: BTreeMap<(String, usize, Class, bool), (usize, i64, Box)> = BTreeMap::new();
+    for (cell, pair) in pairs {
+        let class = Class::of(pair.value, rules[pair.rule].rule);
+        let row = rows.entry((cell.clone(), pair.rule, class, pair.context.is_some())).or_insert((0, pair.value, pair.at));
+        row.0 += 1;
+        if (pair.value, pair.at) < (row.1, row.2) {
+            (row.1, row.2) = (pair.value, pair.at);
         }
     }
+    let mut findings = Vec::new();
     for ((cell, rule, class, across), (count, value, at)) in rows {
         let judged = &rules[rule];
         let message = format!(
@@ -227,7 +237,14 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
         row.count = Some(count);
         findings.push(row);
     }
+    findings
+}
 
+fn note(rules: &[Judged], pairs: &[(String, Pair)], located: bool) -> String {
+    let mut counts: BTreeMap<Class, usize> = BTreeMap::new();
+    for (_, pair) in pairs {
+        *counts.entry(Class::of(pair.value, rules[pair.rule].rule)).or_default() += 1;
+    }
     let count = |class: Class| counts.get(&class).copied().unwrap_or(0);
     let mut note = format!(
         "minimum_edges over {} rules whose relaxed value is above the kit minimum: {} pairs below the kit minimum and {} at it",
@@ -241,7 +258,7 @@ pub fn run(library: &Library) -> Result<(Vec<Finding>, String), String> {
         note.push_str("; one row for each cell, rule and class, and apart for the pairs that only abutting cells make");
     }
     note.push_str("; bands also measured across abutment at their minimums");
-    Ok((findings, note))
+    note
 }
 
 fn finding(library: &Library, cell: &str, judged: &Judged, at: Box, message: String) -> Finding {
