@@ -75,7 +75,6 @@ impl Shape {
         inside
     }
 
-    /// On the outline or on the outline of a hole.
     pub fn on_edge(&self, point: Point) -> bool {
         self.contours.iter().any(|contour| on_outline(contour, point))
     }
@@ -149,7 +148,6 @@ fn winds(contour: &[Point], (x, y): Point) -> bool {
     inside
 }
 
-/// Collinear and repeated points removed.
 fn simplify(contour: Vec<Point>) -> Vec<Point> {
     let mut points = contour;
     loop {
@@ -196,7 +194,6 @@ fn from_overlay(shapes: Vec<Vec<Vec<IntPoint<i32>>>>) -> Vec<Shape> {
     found
 }
 
-/// Union of contours: outlines counter-clockwise, holes clockwise, as `filled` and `Shape` give them.
 pub fn merge(polygons: &[Vec<Point>]) -> Vec<Shape> {
     if polygons.is_empty() {
         return Vec::new();
@@ -205,7 +202,6 @@ pub fn merge(polygons: &[Vec<Point>]) -> Vec<Shape> {
     from_overlay(Overlay::from_subj_and_clip(&subject, &Vec::<Vec<IntPoint<i32>>>::new()).overlay(OverlayRule::Subject, FillRule::NonZero))
 }
 
-/// Union of `polygons` cut to `window`.
 pub fn clip(polygons: &[Vec<Point>], window: Box) -> Vec<Shape> {
     if polygons.is_empty() {
         return Vec::new();
@@ -215,9 +211,8 @@ pub fn clip(polygons: &[Vec<Point>], window: Box) -> Vec<Shape> {
     from_overlay(Overlay::from_subj_and_clip(&subject, &window).overlay(OverlayRule::Intersect, FillRule::NonZero))
 }
 
-/// Separate shapes, as `merge` gives them, cut to `window`. A shape wholly inside is kept, one wholly outside
-/// dropped, and a rectangle cut as a box, so that only the other shapes that cross the window's sides need a
-/// boolean.
+/// Takes separate shapes, as `merge` gives them, and does not merge them again. Only the shapes that cross the
+/// window and are not rectangles go through the boolean.
 pub fn cut(shapes: &[Shape], window: Box) -> Vec<Shape> {
     let mut found = Vec::new();
     let mut crossing = Vec::new();
@@ -242,12 +237,10 @@ pub fn cut(shapes: &[Shape], window: Box) -> Vec<Shape> {
     found
 }
 
-/// Shapes through a map of the plane, as `mapped` turns their contours.
 pub fn mapped_shapes(shapes: &[Shape], map: &dyn Fn(Point) -> Point) -> Vec<Shape> {
     shapes.iter().map(|shape| Shape { contours: mapped(&shape.contours, map) }).collect()
 }
 
-/// Parts of the union of `subject` outside the union of `cover`.
 pub fn difference(subject: &[Vec<Point>], cover: &[Vec<Point>]) -> Vec<Shape> {
     if subject.is_empty() {
         return Vec::new();
@@ -278,12 +271,12 @@ impl Kind {
     }
 }
 
-/// A measurement below its limit: the edge or pair of edges, and the distance in nanometres.
 #[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Measure {
     pub kind: Kind,
     pub first: (Point, Point),
     pub second: (Point, Point),
+    // nanometres
     pub value: i64,
 }
 
@@ -297,7 +290,7 @@ impl Measure {
 struct Edge {
     start: Point,
     end: Point,
-    /// Turn at the start and at the end: positive is convex, negative concave.
+    // positive is convex, negative concave
     turn_start: i64,
     turn_end: i64,
 }
@@ -324,8 +317,9 @@ fn edges(shapes: &[Shape]) -> Result<Vec<Edge>, String> {
 }
 
 /// Jogs shorter than `spacing`, and pairs of facing edges closer than `width` across the inside or closer than
-/// `spacing` across the outside, measured corner to corner where the edges do not overlap. Edges for which `artificial` holds, such as the sides of a
-/// clipping window, take no part. Every edge must be horizontal or vertical.
+/// `spacing` across the outside, measured corner to corner where the edges do not overlap. Edges for which
+/// `artificial` holds, such as the sides of a clipping window, take no part. Every edge must be horizontal or
+/// vertical.
 pub fn measure(shapes: &[Shape], width: i64, spacing: i64, artificial: &dyn Fn(Point, Point) -> bool) -> Result<Vec<Measure>, String> {
     let all = edges(shapes)?;
     let real: Vec<&Edge> = all.iter().filter(|edge| !artificial(edge.start, edge.end)).collect();
@@ -427,6 +421,7 @@ fn facing(first: &Edge, second: &Edge, width: i64, spacing: i64) -> Option<(Meas
         if euclidean >= limit as f64 {
             return None;
         }
+        // rounded down, so that a corner 169.7 nm away stays below a 170 nm minimum
         euclidean.floor() as i64
     };
     if value >= limit {
@@ -436,7 +431,6 @@ fn facing(first: &Edge, second: &Edge, width: i64, spacing: i64) -> Option<(Meas
     Some((Measure { kind, first: (first.start, first.end), second: (second.start, second.end), value }, corner))
 }
 
-/// Intersection of the union of `subject` with the union of `cover`.
 pub fn intersection(subject: &[Vec<Point>], cover: &[Vec<Point>]) -> Vec<Shape> {
     if subject.is_empty() || cover.is_empty() {
         return Vec::new();
@@ -450,7 +444,6 @@ pub fn contours_of(shapes: &[Shape]) -> Vec<Vec<Point>> {
     shapes.iter().flat_map(|shape| shape.contours.iter().cloned()).collect()
 }
 
-/// Boxes more than `gap` apart in x or in y.
 pub fn apart(first: Box, second: Box, gap: i64) -> bool {
     first.right + gap < second.left || second.right + gap < first.left || first.top + gap < second.bottom || second.top + gap < first.bottom
 }
@@ -525,7 +518,6 @@ fn meets(one: &Shape, other: &Shape) -> bool {
     })
 }
 
-/// How `outer` is measured past the edges of `inner`.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Reach {
     /// Every edge, to the edge of `outer`; an edge on or outside `outer` gives 0.
@@ -539,17 +531,17 @@ pub enum Reach {
     Extension,
 }
 
-/// A piece of an inner edge and what lies past it: the distance, and the edge that ends it.
+// a piece of an inner edge and what lies past it
 struct Past {
     piece: (Point, Point),
     outward: (i64, i64),
     value: i64,
     stop: (Point, Point),
-    /// The whole edge of `outer` that ends the piece, if any.
+    // whole edge of outer that ends the piece
     edge: Option<(Point, Point)>,
 }
 
-/// Quarter turns that carry the outward direction `outward` onto +y, and back.
+// quarter turns that carry outward onto +y, and back
 fn turn_to_up(outward: (i64, i64), (x, y): Point) -> Point {
     match outward {
         (0, 1) => (x, y),
@@ -568,7 +560,7 @@ fn turn_back(outward: (i64, i64), (x, y): Point) -> Point {
     }
 }
 
-/// Horizontal edges after the turn, as (left, right, y).
+// horizontal after the turn, as (left, right, y)
 fn level_edges(all: &[Edge], outward: (i64, i64)) -> Vec<(i64, i64, i64)> {
     all.iter()
         .filter_map(|edge| {
@@ -578,16 +570,19 @@ fn level_edges(all: &[Edge], outward: (i64, i64)) -> Vec<(i64, i64, i64)> {
         .collect()
 }
 
-/// Pieces of every edge of `inner` with what lies past them in `outer`. Pieces that butt `butting` are left out.
+/// Pieces of an inner edge that butt `butting` are left out.
 fn past(outer: &[Shape], inner: &[Shape], butting: &[Shape], reach: Reach) -> Result<Vec<(usize, Past)>, String> {
+    // outer and butting edges turned for each outward direction
     let outer_edges = edges(outer)?;
     let butting_edges = edges(butting)?;
     let directions = [(0, 1), (0, -1), (1, 0), (-1, 0)];
     let turned: Vec<(Vec<(i64, i64, i64)>, Vec<(i64, i64, i64)>)> = directions.iter().map(|&outward| (level_edges(&outer_edges, outward), level_edges(&butting_edges, outward))).collect();
+
     let mut found = Vec::new();
     for (index, shape) in inner.iter().enumerate() {
         let own = edges(std::slice::from_ref(shape))?;
         for edge in &own {
+            // edges above this one once it faces +y
             let direction = ((edge.end.0 - edge.start.0).signum(), (edge.end.1 - edge.start.1).signum());
             let outward = (direction.1, -direction.0);
             let (a, b) = (turn_to_up(outward, edge.start), turn_to_up(outward, edge.end));
@@ -597,6 +592,8 @@ fn past(outer: &[Shape], inner: &[Shape], butting: &[Shape], reach: Reach) -> Re
             let outer_above = above(outer_level);
             let outer_on: Vec<(i64, i64, i64)> = outer_level.iter().copied().filter(|&(left, right, y)| y == level && right > low && left < high).collect();
             let butting_above = above(butting_level);
+
+            // pieces between the ends of the edges above
             let mut cuts: Vec<i64> = vec![low, high];
             for &(left, right, _) in outer_above.iter().chain(&butting_above).chain(&outer_on) {
                 cuts.extend([left, right].into_iter().filter(|x| *x > low && *x < high));
@@ -610,6 +607,8 @@ fn past(outer: &[Shape], inner: &[Shape], butting: &[Shape], reach: Reach) -> Re
                 if covering(&butting_above).len() % 2 == 1 {
                     continue;
                 }
+
+                // on or outside outer, or up to its nearest edge above
                 let over = covering(&outer_above);
                 let inside = over.len() % 2 == 1;
                 let piece = (turn_back(outward, (pair[0], level)), turn_back(outward, (pair[1], level)));
@@ -630,12 +629,14 @@ fn past(outer: &[Shape], inner: &[Shape], butting: &[Shape], reach: Reach) -> Re
     Ok(found)
 }
 
-/// Enclosures or extensions of `inner` by `outer` below `limit`, one for each run of pieces of an inner edge
-/// with the same value and the same far edge, or one for each inner shape when `reach` is Opposite.
+/// One measurement for each run of pieces of an inner edge with the same value and the same far edge, or one for
+/// each inner shape when `reach` is Opposite or Adjacent.
 pub fn enclosures(outer: &[Shape], inner: &[Shape], butting: &[Shape], limit: i64, reach: Reach) -> Result<Vec<Measure>, String> {
     let kind = if reach == Reach::Extension { Kind::Extension } else { Kind::Enclosure };
     let pieces = past(outer, inner, butting, reach)?;
     let mut found = Vec::new();
+
+    // one for each inner shape
     if matches!(reach, Reach::Opposite | Reach::Adjacent) {
         for (index, shape) in inner.iter().enumerate() {
             let side = |outward: (i64, i64)| pieces.iter().filter(|(owner, piece)| *owner == index && piece.outward == outward).map(|(_, piece)| piece.value).min();
@@ -653,6 +654,8 @@ pub fn enclosures(outer: &[Shape], inner: &[Shape], butting: &[Shape], limit: i6
         }
         return Ok(found);
     }
+
+    // runs along each edge
     let mut runs: Vec<Measure> = Vec::new();
     for (_, piece) in pieces.into_iter().filter(|(_, piece)| piece.value < limit) {
         if let Some(last) = runs.last_mut() {
@@ -695,7 +698,7 @@ fn corner<'a>(pieces: impl Iterator<Item = &'a Past>) -> Option<i64> {
     least
 }
 
-/// The rectangles of a slab decomposition of `shapes`, whose edges must be horizontal or vertical.
+// slab decomposition
 pub fn rectangles(shapes: &[Shape]) -> Result<Vec<Box>, String> {
     let mut found = Vec::new();
     for shape in shapes {
@@ -721,7 +724,6 @@ pub fn rectangles(shapes: &[Shape]) -> Result<Vec<Box>, String> {
     Ok(found)
 }
 
-/// Zones around every edge of `shapes`, each the edge grown by `grow`, as contours.
 pub fn edge_zones(shapes: &[Shape], grow: (i64, i64)) -> Result<Vec<Vec<Point>>, String> {
     Ok(edges(shapes)?
         .iter()

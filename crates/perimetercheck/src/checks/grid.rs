@@ -39,12 +39,19 @@ pub fn run(library: &Library) -> Result<Vec<Finding>, String> {
 }
 
 fn cell(library: &Library, lef: &Macro, layout: &CellLayout) -> Vec<Finding> {
+    let mut findings = vertices(library, lef, layout);
+    let Some(site) = site(library, lef, &mut findings) else { return findings };
+    findings.extend(size(library, lef, layout, site));
+    findings.extend(lef_pins(library, lef, site));
+    findings.extend(gds_pins(library, lef, layout, site));
+    findings
+}
+
+fn vertices(library: &Library, lef: &Macro, layout: &CellLayout) -> Vec<Finding> {
     let description = &library.description;
     let grid = description.grid;
     let mut findings = Vec::new();
     let mut find = |layer: &str, at: Box, message: String| findings.push(library.finding(&lef.name, "grid", layer, at, message));
-
-    // vertices
     for (purpose, polygons) in &layout.polygons {
         for polygon in polygons {
             if let Some(&(x, y)) = polygon.iter().find(|(x, y)| x.rem_euclid(grid) != 0 || y.rem_euclid(grid) != 0) {
@@ -61,21 +68,26 @@ fn cell(library: &Library, lef: &Macro, layout: &CellLayout) -> Vec<Finding> {
             find(&shape.layer, Box::new(x, y, x, y), format!("LEF vertex ({}, {}) is off the {} um grid", um(x), um(y), um(grid)));
         }
     }
+    findings
+}
 
-    // size in sites and rows
-    let site = match lef.site.as_deref() {
-        None => {
-            find("", Box::new(0, 0, 0, 0), "the macro names no SITE".into());
-            return findings;
-        }
-        Some(name) => match description.site(name) {
-            None => {
-                find("", Box::new(0, 0, 0, 0), format!("SITE {name} is not in the library description"));
-                return findings;
-            }
-            Some(site) => site,
-        },
+fn site<'a>(library: &'a Library, lef: &Macro, findings: &mut Vec<Finding>) -> Option<&'a Site> {
+    let nowhere = Box::new(0, 0, 0, 0);
+    let Some(name) = lef.site.as_deref() else {
+        findings.push(library.finding(&lef.name, "grid", "", nowhere, "the macro names no SITE".into()));
+        return None;
     };
+    let site = library.description.site(name);
+    if site.is_none() {
+        findings.push(library.finding(&lef.name, "grid", "", nowhere, format!("SITE {name} is not in the library description")));
+    }
+    site
+}
+
+// LEF SIZE and GDS boundary, in whole sites and one row
+fn size(library: &Library, lef: &Macro, layout: &CellLayout, site: &Site) -> Vec<Finding> {
+    let description = &library.description;
+    let grid = description.grid;
     let mut outlines = Vec::new();
     if let Some((width, height)) = lef.size {
         outlines.push(("LEF SIZE", width, height));
@@ -86,36 +98,44 @@ fn cell(library: &Library, lef: &Macro, layout: &CellLayout) -> Vec<Finding> {
             outlines.push(("GDS boundary", bounds.width(), bounds.height()));
         }
     }
+    let mut findings = Vec::new();
     let mut sized = Vec::new();
     for (what, width, height) in outlines {
+        let outline = Box::new(0, 0, width, height);
         if width.rem_euclid(grid) != 0 || height.rem_euclid(grid) != 0 {
-            find("", Box::new(0, 0, width, height), format!("{what} {} x {} is off the {} um grid", um(width), um(height), um(grid)));
+            findings.push(library.finding(&lef.name, "grid", "", outline, format!("{what} {} x {} is off the {} um grid", um(width), um(height), um(grid))));
         }
         if width.rem_euclid(site.width) != 0 {
-            let finding = library.finding(&lef.name, "grid", "", Box::new(0, 0, width, height), format!("{what} width {} is not a whole number of {} sites", um(width), site.name));
+            let finding = library.finding(&lef.name, "grid", "", outline, format!("{what} width {} is not a whole number of {} sites", um(width), site.name));
             sized.push(finding.values(width, site.width));
         }
         if height != site.height {
-            let finding = library.finding(&lef.name, "grid", "", Box::new(0, 0, width, height), format!("{what} height {} is not the row height of {}", um(height), site.name));
+            let finding = library.finding(&lef.name, "grid", "", outline, format!("{what} height {} is not the row height of {}", um(height), site.name));
             sized.push(finding.values(height, site.height));
         }
     }
-
     findings.extend(sized);
+    findings
+}
 
-    // LEF pins
+fn lef_pins(library: &Library, lef: &Macro, site: &Site) -> Vec<Finding> {
+    let mut findings = Vec::new();
     for pin in &lef.pins {
         let mut judged = Vec::new();
         for shape in &pin.shapes {
-            if let Some(layer) = description.layer(&shape.layer).filter(|layer| layer.pin_layer()) {
+            if let Some(layer) = library.description.layer(&shape.layer).filter(|layer| layer.pin_layer()) {
                 judged.push((layer, shape.bounds()));
             }
         }
         findings.extend(pin_findings(library, &lef.name, &pin.name, pin.supply, site, &judged, "LEF"));
     }
+    findings
+}
 
-    // GDS pins, grouped by the labels that they carry
-    for layer in description.layers.iter().filter(|layer| layer.pin_layer()) {
+// grouped by the labels that they carry
+fn gds_pins(library: &Library, lef: &Macro, layout: &CellLayout, site: &Site) -> Vec<Finding> {
+    let mut findings = Vec::new();
+    for layer in library.description.layers.iter().filter(|layer| layer.pin_layer()) {
         let shapes: Vec<Box> = layout.on(&layer.pin).iter().map(|polygon| Box::of(polygon)).collect();
         let labels: Vec<_> = layout.labels.iter().filter(|label| layer.label.contains(&label.purpose) || layer.pin.contains(&label.purpose)).collect();
         for pin in &lef.pins {

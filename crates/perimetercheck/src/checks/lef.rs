@@ -39,7 +39,6 @@ impl Conductor {
         Conductor { shapes, labels: RTree::bulk_load(labels) }
     }
 
-    /// Pieces of the layer that carry a label `name`.
     fn labelled(&self, name: &str) -> Vec<&Shape> {
         self.shapes
             .iter()
@@ -57,11 +56,16 @@ fn contours(shapes: &[&Shape]) -> Vec<Vec<Point>> {
 }
 
 fn cell(library: &Library, lef: &Macro, layout: &CellLayout) -> Result<Vec<Finding>, String> {
+    let mut findings = outline(library, lef, layout);
+    findings.extend(pins(library, lef, layout)?);
+    findings.extend(uncovered(library, lef, layout));
+    Ok(findings)
+}
+
+fn outline(library: &Library, lef: &Macro, layout: &CellLayout) -> Vec<Finding> {
     let description = &library.description;
     let mut findings = Vec::new();
     let nowhere = Box::new(0, 0, 0, 0);
-
-    // outline
     if lef.origin != (0, 0) {
         findings.push(library.finding(&lef.name, "lef", "", nowhere, format!("ORIGIN is ({}, {}), not (0, 0)", um(lef.origin.0), um(lef.origin.1))));
     }
@@ -84,8 +88,13 @@ fn cell(library: &Library, lef: &Macro, layout: &CellLayout) -> Result<Vec<Findi
         }
         (Some(_), _) => findings.push(library.finding(&lef.name, "lef", &boundary_layer, nowhere, format!("the layout has {} boundaries", boundaries.len()))),
     }
+    findings
+}
 
-    // pins inside labelled metal
+// pins inside labelled metal
+fn pins(library: &Library, lef: &Macro, layout: &CellLayout) -> Result<Vec<Finding>, String> {
+    let description = &library.description;
+    let mut findings = Vec::new();
     let mut conductors: HashMap<&str, Conductor> = HashMap::new();
     let layer_of = |name: &str| description.layer(name).ok_or_else(|| format!("{}: macro {}: LEF layer {name} is not in {}", lef.file.display(), lef.name, description.path.display()));
     for pin in &lef.pins {
@@ -106,9 +115,13 @@ fn cell(library: &Library, lef: &Macro, layout: &CellLayout) -> Result<Vec<Findi
     for shape in &lef.obstructions {
         layer_of(&shape.layer)?;
     }
+    Ok(findings)
+}
 
-    // metal under a pin or OBS
-    for layer in description.layers.iter().filter(|layer| layer.metal) {
+// metal under no pin or OBS
+fn uncovered(library: &Library, lef: &Macro, layout: &CellLayout) -> Vec<Finding> {
+    let mut findings = Vec::new();
+    for layer in library.description.layers.iter().filter(|layer| layer.metal) {
         let metal = layout.on(&layer.drawing);
         if metal.is_empty() {
             continue;
@@ -120,5 +133,5 @@ fn cell(library: &Library, lef: &Macro, layout: &CellLayout) -> Result<Vec<Findi
             findings.push(library.finding(&lef.name, "lef", &layer.name, piece.bounds(), format!("GDS {} of {area:.4} um2 lies under no pin or OBS", layer.name)));
         }
     }
-    Ok(findings)
+    findings
 }
