@@ -39,7 +39,7 @@ struct Occurrence {
     flipped: bool,
 }
 
-// nearest shape that reaches no edge
+// nearest shape clear of an edge
 #[derive(Clone, Copy, Debug)]
 struct Near {
     value: i64,
@@ -57,7 +57,7 @@ struct Edges {
     occurrence: Occurrence,
     left: Profile,
     right: Profile,
-    // as drawn and flipped
+    // a narrow cell whole, as drawn and flipped
     middle: Option<[Profile; 2]>,
     top: Vec<Column>,
     bottom: Vec<Column>,
