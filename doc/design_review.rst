@@ -455,3 +455,88 @@ Redundant contacts and edges at the kit minimum
      - low
      - ``sides = "adjacent"`` judges them as the deck does. The generators still draw the larger enclosure on two opposite sides, which meets it.
      - ``enclosure_of_two_sides_that_meet_is_found_and_of_two_opposite_sides_is_not``.
+
+Repairs of the checks and the views
+-----------------------------------
+
+A third review of the built slice applied small mutations to the newest product code, damaged copies of the inputs, compared the hd and hdll ``contacts`` and ``minimum_edges`` findings with the geometry, and used the README and the views as a new user would. Every harmful damage was caught, 8 of 9 hd and hdll ``contacts`` findings and 8 of 10 sampled ``minimum_edges`` rows were true, and the README's two commands worked with an empty HOME. The faults below are what it found. The tests of U1 to U9 pass on the code before the repair, because the code was right and only the test was missing, so each change was applied to a copy of the code, one at a time, and its tests failed on every one. The tests of U10 and U11 were run on the code before the repair and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``contacts`` without the width term of its exact-size test judged a 0.175 x 0.17 um mcon for a second cut instead of reporting its size. Only a cut that is too tall was tested.
+     - low
+     - A test of a cut too wide and of one too tall.
+     - ``cut_that_is_not_of_exact_size_is_a_finding``.
+   * - U2
+     - ``contacts`` without the gate clearance (licon.11) of a diffusion cut found room for a second cut 0.05 um from a gate. hd's findings went from 5 to 13.
+     - medium
+     - Tests of a source beside a gate that holds a second cut only within licon.11 of it, one that holds it exactly at licon.11 (0.07 um), and one a grid step narrower.
+     - ``second_diffusion_cut_within_the_gate_clearance_is_no_room`` and ``second_diffusion_cut_at_the_gate_clearance_is_found``.
+   * - U3
+     - ``minimum_edges`` with either edge on the diffusion outline, not both, gave an L-shaped gate a difftap.2 width of 0.3 um from the diffusion step to the poly edge.
+     - medium
+     - A test of the L-shaped gate with the step on either side, in which only the 0.5 um gate width is measured.
+     - ``gate_width_from_a_diffusion_step_to_a_poly_edge_is_not_measured``.
+   * - U4
+     - ``abutment`` without the clamp at 0 of a partner's reach gave a row of -0.05 um for a li1 that crosses the shared edge by 0.15 um (hd's ``probec_p_8`` via row went to -0.125).
+     - low
+     - A test of two partners that cross by 0.15 and 0.05 um, at the left and at the right edge and with the cells in both orders.
+     - ``partner_crossing_past_the_clearance_gives_a_row_of_zero``.
+   * - U5
+     - ``abutment`` with top and bottom clearances summed in one group gave a 0.2 um poly row for a top edge and a bottom edge, which never meet, and changed 835 hd rows. Summing left and right apart was not tested either.
+     - medium
+     - Tests that top is summed with top and bottom with bottom, and left with right, each with the cells in both orders.
+     - ``clearances_are_summed_top_with_top_and_bottom_with_bottom`` and ``clearances_are_summed_left_with_right``.
+   * - U6
+     - A corner-to-corner distance rounded to the nearest nanometre instead of down put two li1 squares 0.1697 um apart at the 0.17 um minimum (hd's pairs at the minimum went from 81,563 to 81,388).
+     - medium
+     - Tests of distances of 0.1697, 0.16985, 0.17 and 0.1703 um towards all four diagonals with the shapes in both orders, in a located and a summarised library.
+     - ``corner_to_corner_distance_is_rounded_down`` and ``li1_squares_corner_to_corner_are_classed_by_the_distance_rounded_down``.
+   * - U7
+     - The characteriser's leakage states could be swapped in the session deck, and ``when "!A"`` of the inverter then carried the leakage of A high. The cross-checks read the committed Liberty, so no test saw it.
+     - medium
+     - A cross-check runs a session of ``aon33__inv_1`` at tt with the code under test and compares its leakage with A low with a second simulation of the off NMOS alone, within 5%. The leakage with A high is 0.0026 times that of the NMOS, so swapped states fail (``doc/characterisation.rst``, section Cross-checks).
+     - ``leakage_of_a_state_matches_its_off_device_alone``.
+   * - U8
+     - Without its fall term, the characteriser took a negative input charge at the capacitance point as a fall capacitance of 0 with no word.
+     - medium
+     - Tests of a log with only the rise side negative, only the fall side negative and the fall side at zero, each of which must fail with a sentence.
+     - ``negative_input_charge_on_either_edge_at_the_capacitance_point_fails``.
+   * - U9
+     - A change of the Liberty number precision was seen only by ``signoff``'s ``rebuilt`` check, because the cross-checks read the committed ``lib/``.
+     - low
+     - A unit test of the number format at the rounding edges and over the magnitudes that the writer meets.
+     - ``liberty_numbers_round_at_the_sixth_digit_and_take_an_exponent_outside_a_millionth_to_a_million``.
+   * - U10
+     - ``contacts`` reported the poly contact of ``sky130_fd_sc_hd__dlygate4sd3_1`` at (0.975, 1.075) um. Its npc runs from y = 0.975 to 1.345 um, and the only place for a second cut, (0.985, 1.450, 1.155, 1.620), lies outside it.
+     - medium
+     - A second poly cut must lie inside npc by licon.15 relaxed (0.12 um). hd's findings went from 5 to 4 and hdll's stayed at 4 (``reports/qa_audit.md``). ``doc/qa_kit.rst`` says which enclosures and clearances the search keeps and which it does not.
+     - ``hd_dlygate_poly_contact_has_no_room_inside_npc``, on the shapes about the contact read from the kit's GDS into ``tests/cases/perimetercheck``, and ``second_poly_cut_inside_npc_is_found``, with npc raised to 1.740 um (one finding) and 1.735 um (none).
+   * - U11
+     - A library description cut short at its tail printed ``perimetercheck: aon33.toml:156:`` and no reason, and an empty LEF printed ``lef21 cannot parse the statement at "EOF"``. The characteriser's configuration printed the TOML parser's position with no reason.
+     - low
+     - The TOML readers of the geometry core, perimetercheck and the characteriser say when a file is empty, holds only comments or ends where a value should follow. The LEF reader says when a file is empty, holds only comments or ends before ``END LIBRARY``, and a set of LEF files with no macro fails.
+     - ``files_cut_short_fail_with_a_sentence``, ``empty_files_fail_with_a_sentence``, ``description_cut_short_fails_with_a_sentence``, ``empty_description_fails_with_a_sentence``, ``configuration_cut_short_or_empty_fails_with_a_sentence``, ``empty_lef_fails_with_a_sentence``, ``lef_cut_short_fails_with_a_sentence`` and ``lef_without_a_macro_fails``.
+   * - U12
+     - The QA report divided GNU time's KiB by 1000 and printed MB. Its ratio of wall times on two cores did not say that the KLayout deck runs on one core in its deep mode while the audit uses about 1.7. The audit log printed the ``minimum_edges`` row of its summary three columns to the right.
+     - low
+     - ``studies/qa/audit_time.sh`` records system time, and the report gives peak memory in MiB, the CPU time of each tool, the cores that each kept busy and the ratios of wall and CPU time. The summary's columns are sized to their longest entry.
+     - ``qa_report_time_rows_in_mib``, ``qa_report_deck_time_row_in_mib``, ``qa_report_wall_and_cpu_ratios``, ``qa_report_timing_without_system_time``, ``qa_report_garbled_timing_value``, ``qa_report_no_cpu_time`` and ``summary_columns_line_up_for_any_check_name``.
+   * - U13
+     - The characteriser printed nothing until all its sessions were done (about 55 s in the review's run), and perimetercheck compiled for about 35 s with nothing printed, where the README warned only of the first compile. The README said that ``make test`` ran the same as ``make`` and then the tests, though it runs the unit and script tests before the audits. The Verilog models' ``specify`` delays are taken at one point of the tables (0.3 ns and 0.01 pF), so the review's chain in Icarus ran 26 to 35% slower than OpenSTA with the same Liberty, and the chain of the test below 51% on its rising output and 38% on its falling one.
+     - low
+     - The characteriser prints a line as each session ends. The README names the silent compiles, gives the order of ``make test``, and shows OpenSTA's ``write_sdf`` annotated in Icarus with ``$sdf_annotate``, with the flags that Icarus needs.
+     - ``each_session_gives_its_line_as_it_ends``, and ``sdf_chain_delay``, which requires the annotated delay of each output edge of an ``inv_1``, ``buf_2``, ``inv_1`` chain to lie within 2 ps of OpenSTA's path delay at tt, with planted SDF edits on both sides of the limit and missing, cut and unreadable inputs (``tests/scripts.sh``). No test covers the README text.
+   * - U14
+     - Of 330 comment lines in ``crates/*/src``, 271 were ``///`` doc comments, most of them sentences on routine items.
+     - low
+     - In the files of this repair and in ``crates/perimetercheck/src/checks/``, doc comments stand only for hazards and unusual values, and long functions are split into steps with short labels. The hd and hdll audit outputs were byte-identical before and after the split of ``abutment``, ``minimum_edges``, ``grid``, ``lef`` and the polygon module, and the Liberty and Verilog that ``make library`` writes before and after that of the characteriser.
+     - The Rust tests, and the outputs compared with ``cmp``.
