@@ -353,14 +353,26 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``band_width_at_the_minimum_is_measured_across_abutment``
      - nsdm overlapping the neighbour's by 0.380 and 0.385 um at the shared edge
      - a merged nsdm.2 width at the kit minimum; none at 0.385
+   * - ``gate_width_from_a_diffusion_step_to_a_poly_edge_is_not_measured``
+     - an L-shaped diffusion that steps up 0.1 um beside a gate, with the step on the right and mirrored
+     - difftap.2 of 0.5 across the gate only, never 0.3 from the step to the poly edge
+   * - ``li1_squares_corner_to_corner_are_classed_by_the_distance_rounded_down``
+     - two li1 squares whose corners lie 0.12 x 0.12 um (0.1697 um) and 0.08 x 0.15 um (0.17 um) apart, towards each diagonal and in either order
+     - li.3 below the kit minimum; at the kit minimum
+   * - ``partner_crossing_past_the_clearance_gives_a_row_of_zero``
+     - li1 0.1 um from one edge, against partners whose li1 crosses the shared edge by 0.15 and 0.05 um, at the left and the right edge and in either order
+     - one row of 0 um with two partner arrangements, never a negative value
+   * - ``clearances_are_summed_top_with_top_and_bottom_with_bottom``, ``clearances_are_summed_left_with_right``
+     - poly 0.15 um under one cell's top and 0.05 um over another's bottom, a top partner 0.10 um under its top, and poly 0.13 and 0.12 um from a left and a right edge, in either order
+     - only the bottom-with-bottom row of 0.1 for the first pair, 0.25 top with top, 0.25 left with right
    * - ``expression_naming_no_layer_fails``, ``expression_without_a_layer_after_its_operator_fails``, ``sides_that_are_neither_opposite_nor_adjacent_fail``
      - a rules table with ``diffusion`` in licon.11, ``nwell over`` in nwell.8, and ``sides = "sideways"`` in m1.5
      - the run fails and names the rule
    * - ``crates/perimetercheck/tests/readers.rs``
-     - missing, garbled and cut GDS, a GDS with an empty library record or in 0.1 nm units, missing and garbled LEF, a character that cannot start a LEF word, a statement that is neither parsed nor stripped, PROPERTY outside a macro, missing and garbled descriptions, an unknown key, rule, rule kind or LEF layer
+     - missing, garbled and cut GDS, a GDS with an empty library record or in 0.1 nm units, missing and garbled LEF, a character that cannot start a LEF word, a statement that is neither parsed nor stripped, PROPERTY outside a macro, missing and garbled descriptions, an unknown key, rule, rule kind or LEF layer, empty and comment-only descriptions and LEF files, descriptions and LEF files cut short, and a set of LEF files with no macro
      - the run fails with a sentence that names the file, the line where there is one, and the fault
 
-``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and the cut of shapes to a window against the boolean clip, and ``report.rs`` loads the report database in KLayout. The context cases are in ``crates/perimetercheck/tests/context.rs``, and those of ``contacts`` and ``minimum_edges`` in ``contacts.rs`` and ``minimum_edges.rs``. The expected values of these cases are hand calculations from the relaxed values, which the table gives.
+``crates/perimetercheck/tests/measure.rs`` holds the measurements to spacings, widths, jogs and corner distances just under and at each limit, and the cut of shapes to a window against the boolean clip, with corner distances rounded down (``corner_to_corner_distance_is_rounded_down``), and ``report.rs`` loads the report database in KLayout and holds the summary's columns in line for any check name. The context cases are in ``crates/perimetercheck/tests/context.rs``, and those of ``contacts`` and ``minimum_edges`` in ``contacts.rs`` and ``minimum_edges.rs``. The expected values of these cases are hand calculations from the relaxed values, which the table gives.
 
 .. list-table::
    :header-rows: 1
