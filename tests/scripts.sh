@@ -69,7 +69,7 @@ except audit_report.ReportError as error:
     sys.exit(f"audit_report: {error}")')
 check qa_report_time_rows_in_mib pass '^\| perimetercheck \| 3\.00 \| 5\.10 \| 0\.30 \| 5\.40 \| 237 \| 14013 \|$' "${run_time[@]}" $qa/timing/audit_time.txt
 check qa_report_deck_time_row_in_mib pass '^\| sky130A_mr\.drc \| 21\.00 \| 21\.20 \| 0\.40 \| 21\.60 \| 413 \| 2 \|$' "${run_time[@]}" $qa/timing/audit_time.txt
-check qa_report_wall_and_cpu_ratios pass "^The deck's wall time over the audit's is 7\.0, and its CPU time over the audit's is 4\.0\. The deck kept 1\.0 cores busy on average and the audit 1\.8\. " "${run_time[@]}" $qa/timing/audit_time.txt
+check qa_report_wall_and_cpu_ratios pass "^The deck's wall time over the audit's is 7\.0, and its CPU time over the audit's is 4\.0\. The deck kept 1\.0 cores busy on average and the audit 1\.8, each given two cores and the deck two threads\. " "${run_time[@]}" $qa/timing/audit_time.txt
 check qa_report_garbled_timing_value fail "^audit_report: $qa/timing/garbled_value\.txt:2: unreadable timing row" "${run_time[@]}" $qa/timing/garbled_value.txt
 check qa_report_no_cpu_time fail '^audit_report: CPU times 21\.60 and 0\.00 give no ratio$' "${run_time[@]}" $qa/timing/no_cpu_time.txt
 check qa_report_abutment_without_rule fail "audit_report: sky130_fd_sc_hd: abutment finding without a rule: poly ends too close" python3 studies/qa/audit_report.py --build $qa/abutment_without_rule --out "$work/qa_audit.md"

@@ -150,9 +150,9 @@ def run_time(times):
         "",
         f"The deck's wall time over the audit's is {wall:.1f}, and its CPU time over the audit's is {cpu:.1f}. The deck kept "
         f"{ratio(deck['cpu'], deck['wall'], 'deck times'):.1f} cores busy on average and the audit "
-        f"{ratio(audit['cpu'], audit['wall'], 'audit times'):.1f}. The deck's deep mode works on one core even when it is given "
-        "two threads, so the wall-time ratio on two cores counts the audit's use of the second core as well as the work "
-        "that each tool does, and the CPU-time ratio compares the work alone. The goal is a wall-time ratio of at least 10 on two "
+        f"{ratio(audit['cpu'], audit['wall'], 'audit times'):.1f}, each given two cores and the deck two threads. The wall-time "
+        "ratio counts how many of those cores each tool keeps busy as well as the work that it does, and the CPU-time ratio "
+        "compares the work alone. The goal is a wall-time ratio of at least 10 on two "
         "cores, a benchmark figure of this run and not a test.",
         "",
     ]

@@ -8,7 +8,8 @@ pub fn read(path: &Path) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|error| format!("{}: cannot read: {error}", path.display()))
 }
 
-fn blank(text: &str) -> bool {
+/// `#` opens a comment in TOML and in LEF alike.
+pub fn blank(text: &str) -> bool {
     text.lines().all(|line| line.trim().is_empty() || line.trim_start().starts_with('#'))
 }
 

@@ -155,7 +155,7 @@ pub fn read(files: &[PathBuf], scratch: &Path) -> Result<Abstracts, String> {
         if text.trim().is_empty() {
             return Err(format!("{}: the LEF file is empty", file.display()));
         }
-        if text.lines().all(|line| line.trim().is_empty() || line.trim_start().starts_with('#')) {
+        if geometry::source::blank(&text) {
             return Err(format!("{}: the LEF file holds only comments", file.display()));
         }
         let (copy, stripped) = strip(file, &text);
