@@ -419,7 +419,7 @@ Results
 
 ``reports/qa_audit.md`` holds the counts of the last audit of the three libraries by check and by kind, the ``abutment`` findings of hd and hdll by layer and rule, their ``minimum_edges`` pairs by rule and class, their ``contacts`` findings by kind, the ten cells that hold the most of each, and the run time on the hd library beside that of the KLayout deck ``sky130A_mr.drc`` with the ratios of their wall and CPU times, with the commit that it was run at. aon33 has no finding. Most hd and hdll findings are li1 pins off the platform's tracks, pwell pins, which the kit's GDS draws only as small pin squares, and merged psdm widths of 0.380 to 0.458 um, almost all at the shared VPWR edge of mirrored rows, which the kit's 0.38 um minimum allows and the 0.46 um relaxed value does not. In the ``make audit`` run of the report's commit, the largest groups of summarised rows are poly 0.105 um from an edge (959 of 1,097 poly rows in hd, 680 of 778 in hdll; 0.21 um across a rail, poly.2 relaxed 0.255), diffusion 0.135 um from an edge (549 of 669 and 324 of 432; 0.27, difftap.3 relaxed 0.325) and li1 0.085 um from an edge (447 of 653 and 174 of 408; 0.17, li.3 relaxed 0.205). Each of those sums is the kit minimum of its rule.
 
-In the report's run (commit 7f0b216), hd has 81,563 pairs of edges at the kit minimum, in every one of its 437 cells, and hdll 61,519. The largest groups are li1 spacing (li.3, 15,950 pairs in hd), li1 width (li.1, 10,778), li1 enclosure of licon (li.5, 10,099) and poly width (poly.1a, 9,375). hd has 40 pairs below a minimum as ``minimum_edges`` reads the rules. 36 are npc spacings of 0.16 to 0.255 um that only abutting cells make (npc.2, 0.27 um). The other 4 are poly enclosures of a contact that fall below 0.08 um on one side in each direction along some piece of an edge (licon.8a), a Magic rule that no run here repeats. hdll has 10, of which 3 are nwell spacings across abutment (nwell.2a). ``contacts`` finds 4 connections in 3 hd cells and 4 in 3 hdll cells with room for a second cut at the relaxed values, among some 8,400 and 6,200 connections made by one cut. All five checks together took 2.1 s on two cores on hd, against 15.2 s for the KLayout deck, a wall-time ratio of 7.1 against the goal of 10, which the audit met with three checks (12.1). The deck's deep mode keeps one core busy and the audit about two, and their CPU times stand at a ratio of 4.0. The shortfall stands in ``signoff/pending``.
+In the report's run (commit 42f65f6), hd has 81,563 pairs of edges at the kit minimum, in every one of its 437 cells, and hdll 61,519. The largest groups are li1 spacing (li.3, 15,950 pairs in hd), li1 width (li.1, 10,778), li1 enclosure of licon (li.5, 10,099) and poly width (poly.1a, 9,375). hd has 40 pairs below a minimum as ``minimum_edges`` reads the rules. 36 are npc spacings of 0.16 to 0.255 um that only abutting cells make (npc.2, 0.27 um). The other 4 are poly enclosures of a contact that fall below 0.08 um on one side in each direction along some piece of an edge (licon.8a), a Magic rule that no run here repeats. hdll has 10, of which 3 are nwell spacings across abutment (nwell.2a). ``contacts`` finds 4 connections in 3 hd cells and 4 in 3 hdll cells with room for a second cut at the relaxed values, among some 8,400 and 6,200 connections made by one cut. All five checks together took 1.5 s on two cores on hd, against 10.6 s for the KLayout deck, a wall-time ratio of 7.0 against the goal of 10, which the audit met with three checks (12.1). The deck kept 1.1 cores busy with two threads and the audit 1.8, and their CPU times stand at a ratio of 4.1. The shortfall stands in ``signoff/pending``.
 
 Agreement
 ---------
