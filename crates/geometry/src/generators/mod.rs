@@ -1,13 +1,15 @@
 mod buf;
+mod conb;
 mod inv;
 mod tap;
 
 use crate::cell::{BodyLabel, Cell, Class, Direction, Use};
 use crate::layer::{Layer, PWELL_LABEL, PWELL_PIN};
-use crate::shape::{cut_positions, snap_up, Rect};
+use crate::shape::{cut_positions, snap_down, snap_up, Rect};
 use crate::Technology;
 
 pub use buf::buf;
+pub use conb::conb;
 pub use inv::inv;
 pub use tap::tap;
 
@@ -15,8 +17,10 @@ pub use tap::tap;
 pub fn library(technology: &Technology) -> Result<Vec<Cell>, String> {
     let values = Values::new(technology)?;
     Ok(vec![
-        inv(technology, &values, "aon33__inv_1", 750, 1500),
+        inv(technology, &values, "aon33__inv_1", 750, 1500, 1),
+        inv(technology, &values, "aon33__inv_4", 3000, 6000, 4),
         buf(technology, &values, "aon33__buf_2", (750, 1500), (750, 1500)),
+        conb(technology, &values, "aon33__conb_1", 750, 1500),
         tap(technology, &values, "aon33__tap_1"),
     ])
 }

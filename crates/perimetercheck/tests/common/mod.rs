@@ -17,7 +17,7 @@ pub fn technology() -> Technology {
     Technology::load(&root().join("tech")).expect("the project's technology loads")
 }
 
-/// inv_1, buf_2 and tap_1 as the generators draw them.
+/// Every cell of the library as the generators draw them.
 pub fn aon33() -> Vec<Cell> {
     generators::library(&technology()).expect("the generators run")
 }

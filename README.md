@@ -66,7 +66,9 @@ line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | cell | function | size, um | NMOS / PMOS, um |
 |---|---|---|---|
 | `aon33__inv_1` | Y = !A | 1.92 x 4.07 | 0.75 / 1.5 |
+| `aon33__inv_4` | Y = !A | 4.32 x 4.07 | 4 x 0.75 / 4 x 1.5 |
 | `aon33__buf_2` | X = A | 4.32 x 4.07 | 0.75 / 1.5, then 2 x 0.75 / 2 x 1.5 |
+| `aon33__conb_1` | HI = 1, LO = 0 | 2.40 x 4.07 | 0.75 / 1.5 for each output and for each bias diode |
 | `aon33__tap_1` | n-tap to VPWR, p-tap to VGND | 1.44 x 4.07 | |
 
 All gates are 0.5 um long.
@@ -94,12 +96,13 @@ make_tracks met1 -x_offset 0.185 -x_pitch 0.37 -y_offset 0.185 -y_pitch 0.37
 make_tracks met2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.24 -y_pitch 0.48
 ```
 
-Yosys cannot map to aon33. ABC's `read_lib` takes a Liberty only with at least three cell classes (the
-cells of one logic function form a class). aon33 has two, the inverter and the buffer, because the tap
-cell has no function. `abc -liberty` therefore stops with `Library with only 2 cell classes cannot be
-used.` and `ERROR: ABC script did not complete successfully`, and `dfflibmap` has no flip-flop to map
-to. Netlists are written structurally from aon33 instances for now, and Yosys, OpenSTA and OpenROAD read
-them with the Liberty.
+Yosys cannot map logic to aon33 yet. ABC's `read_lib` reads the typical Liberty as three cell classes (the
+cells of one logic function form a class): the constant of `conb_1`, the buffer, and the inverters `inv_1` and
+`inv_4`. No cell has two inputs, so `abc -liberty` maps a netlist of inverters and buffers alone, but stops on any
+two-input function with `Assertion 'pDp->D < SCL_INFINITY || pDn->D < SCL_INFINITY' failed` in `giaNf.c` and
+`ERROR: ABC failed with status 6` (Yosys 0.69). `hilomap -hicell aon33__conb_1 HI -locell aon33__conb_1 LO` ties
+constants to `conb_1`, and `dfflibmap` has no flip-flop to map to. Netlists are written structurally from aon33
+instances for now, and Yosys, OpenSTA and OpenROAD read them with the Liberty.
 
 The Verilog models carry `` `timescale 1ns / 1ps `` and the typical corner's delays in `specify` blocks, read
 from the tables at one point (0.3 ns input transition and 0.01 pF load, 0.208 ns from A to Y rising in
