@@ -11,6 +11,7 @@ const GROUND: [&str; 2] = ["VGND", "VNB"];
 const PIN_TOLERANCE: f64 = 0.25;
 const LEAKAGE_TOLERANCE: f64 = 0.05;
 const ENERGY_TOLERANCE: f64 = 0.10;
+const DRIVE_TOLERANCE: f64 = 0.15;
 
 static NGSPICE: Mutex<()> = Mutex::new(());
 
@@ -248,6 +249,45 @@ fn energy(library: &Group, cell: &str, output: &str, input: &str, slew: f64, loa
             .ok_or_else(|| format!("{cell} {kind} is smaller than its template {}", template.name))
     };
     Ok((pick("rise_power")?, pick("fall_power")?))
+}
+
+/// `cell_rise` and `cell_fall` of the arc from `input` to `output` at an index point of the input transition,
+/// and at a load anywhere inside the load index, taken linearly between its two neighbouring points.
+fn delays(library: &Group, cell: &str, output: &str, input: &str, slew: f64, load: f64) -> Result<(f64, f64), String> {
+    let pin = library.group("cell", cell)?.group("pin", output)?;
+    let found: Vec<&Group> = pin.all("timing").into_iter().filter(|group| group.text("related_pin").ok() == Some(input)).collect();
+    let [timing] = found.as_slice() else {
+        return Err(format!("{cell} pin {output} has {} timing groups related to {input}, not one", found.len()));
+    };
+    let pick = |kind: &str| -> Result<f64, String> {
+        let found = timing.all(kind);
+        let [table] = found.as_slice() else {
+            return Err(format!("{cell} {input} to {output} has {} {kind} tables, not one", found.len()));
+        };
+        let template = library.group("lu_table_template", &table.name)?;
+        let row = position(&template.list("index_1")?, slew, "index_1")?;
+        let loads = template.list("index_2")?;
+        let above = loads
+            .iter()
+            .position(|&point| point >= load)
+            .filter(|&column| column > 0 || (loads[0] - load).abs() <= 1e-9 * load)
+            .ok_or_else(|| format!("{load} pF lies outside the load index {loads:?} of {cell}"))?;
+        let below = above.saturating_sub(1);
+        let values = table.rows("values")?;
+        let value = |column: usize| {
+            values
+                .get(row)
+                .and_then(|row| row.get(column))
+                .copied()
+                .ok_or_else(|| format!("{cell} {kind} is smaller than its template {}", template.name))
+        };
+        if below == above {
+            return value(above);
+        }
+        let share = (load - loads[below]) / (loads[above] - loads[below]);
+        Ok(value(below)? + share * (value(above)? - value(below)?))
+    };
+    Ok((pick("cell_rise")?, pick("cell_fall")?))
 }
 
 // netlists
@@ -917,7 +957,7 @@ fn pin_capacitance_matches_gate_area() -> Result<(), String> {
     let corner = corner()?;
     let kit = kit(&corner)?;
     let library = library()?;
-    for cell in ["aon33__inv_1", "aon33__buf_2"] {
+    for cell in ["aon33__inv_1", "aon33__inv_4", "aon33__buf_2"] {
         let estimate = pin_estimate(&schematic(cell)?, &extracted(cell)?, &kit, "A")?;
         let hand = (estimate.gate + estimate.overlap + estimate.wiring) * 1e12;
         let liberty = library.group("cell", cell)?.group("pin", "A")?.number("capacitance")?;
@@ -944,7 +984,7 @@ fn pin_capacitance_matches_gate_area() -> Result<(), String> {
 fn leakage_matches_an_operating_point() -> Result<(), String> {
     let corner = corner()?;
     let library = library()?;
-    let cells = ["aon33__inv_1", "aon33__buf_2"];
+    let cells = ["aon33__inv_1", "aon33__inv_4", "aon33__buf_2"];
     // the characteriser's options, then ngspice's default gmin for contrast
     let default_gmin = "gmin=1e-12".to_string();
     let currents = operating_points(&cells, "A", &corner, &[corner.options.clone(), default_gmin.clone()])?;
@@ -1065,11 +1105,42 @@ fn switching_energy_matches_charged_capacitance() -> Result<(), String> {
     Ok(())
 }
 
+#[test]
+fn inv_4_drives_four_times_the_load_of_inv_1() -> Result<(), String> {
+    let (slew, load) = (0.3, 0.01);
+    let library = library()?;
+    let single = delays(&library, "aon33__inv_1", "Y", "A", slew, load)?;
+    let quadruple = delays(&library, "aon33__inv_4", "Y", "A", slew, 4.0 * load)?;
+    for (edge, one, four) in [("rise", single.0, quadruple.0), ("fall", single.1, quadruple.1)] {
+        let figure = format!("aon33__inv_4 cell_{edge} at {slew} ns, {} pF, against aon33__inv_1 at {load} pF", 4.0 * load);
+        report(&figure, "ns", four, one, DRIVE_TOLERANCE, "inv_4_drives_four_times_the_load_of_inv_1");
+        if ratio_within(2.0 * four / one, DRIVE_TOLERANCE) || ratio_within(0.5 * four / one, DRIVE_TOLERANCE) {
+            return Err(format!("{figure}: the tolerance would pass twice or half the delay"));
+        }
+        if !ratio_within(four / one, DRIVE_TOLERANCE) {
+            return Err(format!("{figure}: {four} ns against {one} ns, ratio {:.3}", four / one));
+        }
+    }
+
+    let capacitance = |cell: &str| library.group("cell", cell)?.group("pin", "A")?.number("capacitance");
+    let (one, four) = (capacitance("aon33__inv_1")?, capacitance("aon33__inv_4")?);
+    report("aon33__inv_4 A capacitance against 4 x aon33__inv_1", "pF", four, 4.0 * one, DRIVE_TOLERANCE, "inv_4_drives_four_times_the_load_of_inv_1");
+    if !ratio_within(four / (4.0 * one), DRIVE_TOLERANCE) {
+        return Err(format!("aon33__inv_4 A: {four} pF against four times the {one} pF of aon33__inv_1, ratio {:.3}", four / (4.0 * one)));
+    }
+    Ok(())
+}
+
 // the helpers
 
 const SMALL_LIBERTY: &str = r#"/* generated */
 library ("small") {
     nom_voltage : 3.3;
+    lu_table_template ("delay_template") {
+        variable_1 : input_net_transition;
+        index_1 ("0.02, 0.3");
+        index_2 ("0.001, 0.004");
+    }
     power_lut_template ("energy_template") {
         variable_1 : input_transition_time;
         index_1 ("0.02, 0.3");
@@ -1088,6 +1159,17 @@ library ("small") {
             capacitance : 0.0049;
         }
         pin ("Y") {
+            timing () {
+                related_pin : "A";
+                cell_rise ("delay_template") {
+                    values ("0.1, 0.4", \
+                            "0.2, 0.5");
+                }
+                cell_fall ("delay_template") {
+                    values ("0.05, 0.35", \
+                            "0.15, 0.45");
+                }
+            }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_template") {
@@ -1114,6 +1196,25 @@ fn liberty_reader_picks_values_by_name_and_index() -> Result<(), String> {
     assert_eq!(energy(&library, "aon33__inv_1", "Y", "A", 0.3, 0.001)?, (3.0, -3.0));
     assert!(energy(&library, "aon33__inv_1", "Y", "A", 0.05, 0.004).is_err());
     assert!(energy(&library, "aon33__inv_1", "Y", "B", 0.02, 0.004).is_err());
+    Ok(())
+}
+
+#[test]
+fn delays_are_read_at_index_points_and_between_loads() -> Result<(), String> {
+    let library = parse_liberty(SMALL_LIBERTY)?;
+    let close = |(rise, fall): (f64, f64), expected: (f64, f64)| (rise - expected.0).abs() < 1e-12 && (fall - expected.1).abs() < 1e-12;
+    assert!(close(delays(&library, "aon33__inv_1", "Y", "A", 0.02, 0.001)?, (0.1, 0.05)));
+    assert!(close(delays(&library, "aon33__inv_1", "Y", "A", 0.3, 0.004)?, (0.5, 0.45)));
+    // a third of the way from 0.001 to 0.004 pF
+    assert!(close(delays(&library, "aon33__inv_1", "Y", "A", 0.3, 0.002)?, (0.3, 0.25)));
+
+    // loads just outside the index, a transition between points, another input
+    assert!(delays(&library, "aon33__inv_1", "Y", "A", 0.3, 0.00401).is_err());
+    assert!(delays(&library, "aon33__inv_1", "Y", "A", 0.3, 0.00099).is_err());
+    assert!(delays(&library, "aon33__inv_1", "Y", "A", 0.05, 0.002).is_err());
+    assert!(delays(&library, "aon33__inv_1", "Y", "B", 0.3, 0.002).is_err());
+    let garbled = parse_liberty(&SMALL_LIBERTY.replace("\"0.2, 0.5\"", "\"0.2, 0.5x\""))?;
+    assert!(delays(&garbled, "aon33__inv_1", "Y", "A", 0.3, 0.002).is_err());
     Ok(())
 }
 
