@@ -89,6 +89,11 @@ Cells with no logic
 ramps VPWR from 0 to VDD and reports the current between the rails at rest (at most 1 pA) and the
 capacitance between them.
 
+``aon33__conb_1`` has two outputs of constant function (HI is "1" and LO is "0") and no input. The
+characteriser writes its area, pins and the leakage of its one state, and no arc. ``signoff`` logic holds each
+output within 10% of its rail, and the bench ``benches/aon33__conb_1.sp`` holds them within 1% after power-up
+(``doc/datasheet.rst``).
+
 Run time
 --------
 
