@@ -132,6 +132,12 @@ the models. That leaves 0.096 s a transient for the 2 devices of ``aon33__inv_1`
 the first trial below, 0.87 s a transient, so the time of a transient grows about in proportion to the
 devices, at about 0.037 s for each.
 
+The same command at commit a13b380, after ``aon33__inv_4`` and ``aon33__conb_1`` were added, ran fifteen
+sessions in 42.0 s of wall clock and 80 s of CPU. ``aon33__inv_4`` took 10.0, 8.5 and 8.1 s and
+``aon33__conb_1`` 3.5, 3.3 and 2.4 s at tt, ss and ff. The tap cell's sessions took 2.4 to 3.2 s in that run,
+so the loading of the models was about three times faster than in the run of the table, and the two runs
+are not compared cell by cell.
+
 Extrapolation to the plan
 -------------------------
 
@@ -148,7 +154,7 @@ for each edge of the data. A bisection transient is taken at half the length of 
      - transients a corner
      - s a corner
    * - ``tap_1``, ``fill_1``, ``fill_2``, ``fill_4``, ``fill_8``, ``conb_1``
-     - 0 to 2
+     - 0 to 4
      - 0
      - 57
    * - ``inv_1``, ``buf_2`` (measured)
