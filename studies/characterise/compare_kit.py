@@ -25,17 +25,23 @@ LOAD_PF = 0.01
 class Pair:
     own: str
     kit: str
-    input_pin: str
-    output_pin: str
+    input_pin: str | None
+    output_pin: str | None
 
 
+# a tie cell is named with neither pin
 PAIRS = [
     Pair("aon33__inv_1", "sky130_fd_sc_hd__inv_1", "A", "Y"),
+    Pair("aon33__inv_4", "sky130_fd_sc_hd__inv_4", "A", "Y"),
     Pair("aon33__buf_2", "sky130_fd_sc_hd__buf_2", "A", "X"),
+    Pair("aon33__conb_1", "sky130_fd_sc_hd__conb_1", None, None),
 ]
 
 TRANSITION_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLE = "total_output_net_capacitance"
+
+POWER_PREFIXES = {"": 1e9, "m": 1e6, "u": 1e3, "n": 1, "p": 1e-3, "f": 1e-6}
+POWER_UNIT = re.compile(r"(?P<scale>[0-9.]+)\s*(?P<prefix>[munpf]?)[Ww]")
 
 
 class LibertyError(Exception):
@@ -256,19 +262,20 @@ def read_table(library, parent, kind, source):
 @dataclass
 class Figures:
     area: float
-    input_capacitance: float
-    rise: float
-    fall: float
-    internal_energy: float
-    load_energy: float
+    leakage: float
+    input_capacitance: float | None = None
+    rise: float | None = None
+    fall: float | None = None
+    internal_energy: float | None = None
+    load_energy: float | None = None
 
     @property
     def delay(self):
-        return (self.rise + self.fall) / 2
+        return None if self.rise is None else (self.rise + self.fall) / 2
 
     @property
     def total_energy(self):
-        return self.internal_energy + self.load_energy
+        return None if self.internal_energy is None else self.internal_energy + self.load_energy
 
 
 def check_units(library, source):
@@ -291,6 +298,16 @@ def supply_voltage(library, source):
     return number(conditions.attributes["voltage"], f"{source} voltage")
 
 
+def leakage_scale(library, source):
+    unit = library.attributes.get("leakage_power_unit")
+    if unit is None:
+        raise LibertyError(f"{source}: no leakage_power_unit")
+    match = POWER_UNIT.fullmatch(unit.strip())
+    if match is None:
+        raise LibertyError(f"{source}: cannot read leakage_power_unit '{unit}'")
+    return number(match["scale"], f"{source} leakage_power_unit") * POWER_PREFIXES[match["prefix"]]
+
+
 def related(groups, pin, kind, where):
     found = [group for group in groups if group.attributes.get("related_pin") == pin]
     if len(found) != 1:
@@ -298,12 +315,32 @@ def related(groups, pin, kind, where):
     return found[0]
 
 
+def check_tie(cell, where):
+    if not cell.groups("pin"):
+        raise LibertyError(f"{where}: no output pin, so the cell is not a tie cell")
+    for pin in cell.groups("pin"):
+        if pin.attributes.get("direction") != "output":
+            raise LibertyError(f"{where}: pin {pin.name} is not an output, so the cell is not a tie cell")
+        if pin.groups("timing") or pin.groups("internal_power"):
+            raise LibertyError(f"{where}: pin {pin.name} has an arc, so the cell is not a tie cell")
+
+
 def cell_figures(library, source, cell_name, input_pin, output_pin, transition, load, voltage):
     cell = library.only("cell", cell_name, where=f"{source}: ")
     where = f"{source}: {cell_name}"
-    if "area" not in cell.attributes:
-        raise LibertyError(f"{where}: no area")
+    for name in ("area", "cell_leakage_power"):
+        if name not in cell.attributes:
+            raise LibertyError(f"{where}: no {name}")
     area = number(cell.attributes["area"], f"{where} area")
+    leakage = number(cell.attributes["cell_leakage_power"], f"{where} cell_leakage_power") \
+        * leakage_scale(library, source)
+
+    # tie cell
+    if input_pin is None and output_pin is None:
+        check_tie(cell, where)
+        return Figures(area, leakage)
+    if input_pin is None or output_pin is None:
+        raise LibertyError(f"{where}: the pair names one pin, expected both or, for a tie cell, neither")
 
     pin = cell.only("pin", input_pin, where=f"{source}: ")
     if "capacitance" not in pin.attributes:
@@ -320,7 +357,7 @@ def cell_figures(library, source, cell_name, input_pin, output_pin, transition, 
     # aon33 takes it out of rise alone, so only the sum of the two edges means the same in both.
     internal = sum(read_table(library, power, kind, source).at(transition, load)
                    for kind in ("rise_power", "fall_power"))
-    return Figures(area, capacitance, rise, fall, internal, load * voltage ** 2)
+    return Figures(area, leakage, capacitance, rise, fall, internal, load * voltage ** 2)
 
 
 def read_library(path, source):
@@ -373,23 +410,42 @@ def rst_table(header, rows):
     return "\n".join([rule, line(header), rule, *map(line, rows), rule])
 
 
+def scaled(value, places):
+    return "n/a" if value is None else f"{value * 1e3:.{places}f}"
+
+
 def row(cell, voltage, figures, source):
     return [
         f"``{cell}``",
         f"{voltage:g}",
         f"{figures.area:.2f}",
-        f"{figures.input_capacitance * 1e3:.2f}",
-        f"{figures.rise * 1e3:.1f}",
-        f"{figures.fall * 1e3:.1f}",
-        f"{figures.delay * 1e3:.1f}",
-        f"{figures.internal_energy * 1e3:.1f}",
-        f"{figures.total_energy * 1e3:.1f}",
+        scaled(figures.input_capacitance, 2),
+        scaled(figures.rise, 1),
+        scaled(figures.fall, 1),
+        scaled(figures.delay, 1),
+        scaled(figures.internal_energy, 1),
+        scaled(figures.total_energy, 1),
+        f"{figures.leakage:.3g}",
         source,
     ]
 
 
 HEADER = ["Cell", "VDD (V)", "Area (um2)", "Cin (fF)", "Rise (ps)", "Fall (ps)", "Delay (ps)",
-          "Internal (fJ)", "With load (fJ)", "Source"]
+          "Internal (fJ)", "With load (fJ)", "Leakage (nW)", "Source"]
+
+
+def figures_table(pairs, sides, transition, load):
+    rows = []
+    for pair in pairs:
+        for (library, source, voltage, label), cell in zip(sides, (pair.own, pair.kit)):
+            figures = cell_figures(library, source, cell, pair.input_pin, pair.output_pin,
+                                   transition, load, voltage)
+            rows.append(row(cell, voltage, figures, label))
+
+    notes = [f"Input transition {transition:g} ns and output load {load:g} pF for every cell."]
+    if any(pair.input_pin is None and pair.output_pin is None for pair in pairs):
+        notes.append("A tie cell has no input and no timing arc, so its Cin, delay and energy are n/a.")
+    return "\n".join([rst_table(HEADER, rows), "", " ".join(notes)])
 
 
 def report(transition, load, pdk_root):
@@ -405,21 +461,12 @@ def report(transition, load, pdk_root):
         (kit, kit_source, supply_voltage(kit, kit_source), kit_label),
     ]
 
-    rows = []
-    for pair in PAIRS:
-        for (library, source, voltage, label), cell in zip(sides, (pair.own, pair.kit)):
-            figures = cell_figures(library, source, cell, pair.input_pin, pair.output_pin,
-                                   transition, load, voltage)
-            rows.append(row(cell, voltage, figures, label))
-
     sources = [
         [own_label, f"``{own_source}``, written by ``make library`` at commit {commit}"],
         [kit_label, f"``{kit_source}``"],
     ]
     return "\n".join([
-        rst_table(HEADER, rows),
-        "",
-        f"Input transition {transition:g} ns and output load {load:g} pF for every cell.",
+        figures_table(PAIRS, sides, transition, load),
         "",
         rst_table(["Source", "Liberty"], sources),
     ])
