@@ -71,6 +71,7 @@ The tie cell ``aon33__conb_1`` takes 2.6 times the area of ``sky130_fd_sc_hd__co
 cells the table compares only supply, area and leakage. They have no input, no timing arc and no internal
 power table, so there is no input capacitance, delay or switching energy to set side by side. The table does
 not compare how firmly HI and LO hold the nets they drive, nor the load that each Liberty allows on them.
+For ``aon33__conb_1`` the first is in the bench ``tie`` of ``doc/datasheet.rst``.
 
 Reproducing the table
 ---------------------
