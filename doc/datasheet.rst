@@ -173,14 +173,15 @@ Choice of device
 ~~~~~~~~~~~~~~~~
 
 The ties are thick-oxide transistors and not the kit's poly resistor ``sky130_fd_pr__res_generic_po``. A poly
-resistor would bring a resistor marker that no other cell draws, and Magic's rules would keep its body
-0.48 um (poly.9) from every poly and diffusion, including those of neighbouring cells across abutment, and
-at least 0.33 um wide (poly.3), so it needs more room than the five sites of the transistor ties. The
-transistors are the library's own two devices, so the kit's rules, the abutment and QA checks and the
-characteriser judge the cell as they judge the logic cells. A pair of ties that hold each other's gates
-(HI on the NMOS gate, LO on the PMOS gate) would need two devices fewer, but a step coupled onto one output
-would turn its partner's device off and leave both outputs floating. The diode-connected bias devices hold
-each gate from its own rail whatever the outputs do.
+resistor would bring a resistor marker that no other cell draws and that the rules table and the QA checks do
+not know. Magic's rules would also hold its body 0.48 um (poly.9) from every poly and diffusion, including
+those of the neighbouring cells across abutment, where the other cells keep their poly only half the poly
+spacing (0.13 um) from the shared edge, so the body would need an inset of 0.35 um on each side that no other
+cell keeps. The transistors are the library's own two devices, so the kit's rules, the abutment and QA checks
+and the characteriser judge the cell as they judge the logic cells. In a pair of ties that hold each other's
+gates (HI on the NMOS gate, LO on the PMOS gate), two devices fewer, a step coupled onto one output also moves
+the gate of the other output's device, and one that takes LO within a PMOS threshold of VDD turns the HI
+device off. The diode-connected bias devices hold each gate from its own rail whatever the outputs do.
 
 Power-up and disturbance
 ~~~~~~~~~~~~~~~~~~~~~~~~

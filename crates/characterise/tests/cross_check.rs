@@ -1200,6 +1200,12 @@ fn liberty_reader_picks_values_by_name_and_index() -> Result<(), String> {
 }
 
 #[test]
+fn drive_tolerance_is_fifteen_percent() {
+    assert!(ratio_within(1.1499, DRIVE_TOLERANCE) && ratio_within(0.8501, DRIVE_TOLERANCE));
+    assert!(!ratio_within(1.1501, DRIVE_TOLERANCE) && !ratio_within(0.8499, DRIVE_TOLERANCE));
+}
+
+#[test]
 fn delays_are_read_at_index_points_and_between_loads() -> Result<(), String> {
     let library = parse_liberty(SMALL_LIBERTY)?;
     let close = |(rise, fall): (f64, f64), expected: (f64, f64)| (rise - expected.0).abs() < 1e-12 && (fall - expected.1).abs() < 1e-12;

@@ -20,8 +20,9 @@ fn measured(findings: &[Finding], layer: &str, kind: &str) -> Vec<f64> {
 
 #[test]
 fn aon33_cells_have_no_finding() {
-    let audit = Case::new(&aon33()).audit(&ALL).unwrap();
-    assert_eq!(audit.cells, 3);
+    let cells = aon33();
+    let audit = Case::new(&cells).audit(&ALL).unwrap();
+    assert_eq!(audit.cells, cells.len());
     assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
 }
 
