@@ -68,20 +68,20 @@ two mcons.
      - 0.01 pF
      - 0.06 pF
    * - A to Y rise delay, ps
-     - 81.9
-     - 179.2
+     - 117.9
+     - 243.3
    * - A to Y fall delay, ps
-     - 66.4
-     - 155.9
+     - 78.5
+     - 202.1
    * - Y rise transition, ps
-     - 60.0
-     - 177.9
+     - 90.3
+     - 202.9
    * - Y fall transition, ps
-     - 52.5
-     - 141.7
+     - 84.5
+     - 176.5
    * - internal energy of a cycle (rise_power plus fall_power), fJ
-     - 105.5
-     - 116.3
+     - 158.8
+     - 136.7
 
 .. list-table:: Typical corner, static figures
    :header-rows: 1
