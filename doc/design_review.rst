@@ -540,3 +540,31 @@ A third review of the built slice applied small mutations to the newest product 
      - low
      - In the files of this repair and in ``crates/perimetercheck/src/checks/``, doc comments stand only for hazards and unusual values, and long functions are split into steps with short labels. The hd and hdll audit outputs were byte-identical before and after the split of ``abutment``, ``minimum_edges``, ``grid``, ``lef`` and the polygon module, and the Liberty and Verilog that ``make library`` writes before and after that of the characteriser.
      - The Rust tests, and the outputs compared with ``cmp``.
+
+
+The last logic cells of release 1
+---------------------------------
+
+``aon33__inv_4`` and ``aon33__conb_1`` were added with their Liberty, Verilog, LEF and the benches ``drive`` and
+``tie`` (``doc/datasheet.rst``). The whole ``signoff run`` passed for both cells at the three corners, and
+``make audit`` found nothing in either. Adding them showed the two faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``aon33_cells_have_no_finding`` required the audit to see exactly three cells, so it failed once the library held five, although the audit was clean.
+     - low
+     - The test requires the audit to see as many cells as the generators draw.
+     - ``aon33_cells_have_no_finding`` in ``make test``.
+   * - L2
+     - ABC no longer stops with ``Library with only 2 cell classes``: with ``conb_1`` it reads three classes and stops instead on any two-input function with an assertion in ``giaNf.c``, so the README's account of mapping was wrong.
+     - low
+     - The README gives the new classes, the assertion, and ``hilomap`` for the tie cell.
+     - Yosys 0.69 run by hand on a NAND and on an inverter with a constant output, not in CI.

@@ -73,3 +73,17 @@ fn pins_cover_the_template_minimum_of_tracks() {
     let message = panic.downcast_ref::<String>().unwrap();
     assert!(message.contains(&format!("covers {fewest} met1 tracks")), "{message}");
 }
+
+#[test]
+fn inverter_widths_must_split_into_whole_fingers() {
+    let technology = common::technology();
+    let values = generators::Values::new(&technology).unwrap();
+    let cell = generators::inv(&technology, &values, "aon33__inv_4", 3000, 6000, 4);
+    assert_eq!(cell.on(Layer::Poly).filter(|poly| poly.height() > 2000).count(), 4);
+
+    for (nmos, pmos) in [(3005, 6000), (3000, 6005)] {
+        let panic = std::panic::catch_unwind(|| generators::inv(&technology, &values, "aon33__inv_4", nmos, pmos, 4)).unwrap_err();
+        let message = panic.downcast_ref::<String>().unwrap();
+        assert!(message.contains("do not split into 4 fingers"), "{message}");
+    }
+}
