@@ -567,4 +567,4 @@ The last logic cells of release 1
      - ABC no longer stops with ``Library with only 2 cell classes``: with ``conb_1`` it reads three classes and stops instead on any two-input function with an assertion in ``giaNf.c``, so the README's account of mapping was wrong.
      - low
      - The README gives the new classes, the assertion, and ``hilomap`` for the tie cell.
-     - Yosys 0.69 run by hand on a NAND and on an inverter with a constant output, not in CI.
+     - ``mapping_inverter``, ``mapping_ties`` and ``mapping_two_input_function`` in ``tests/scripts.sh``, with Yosys 0.69.

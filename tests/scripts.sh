@@ -48,6 +48,14 @@ check count_ignored_test fail '1 tests ignored' bash tools/count_tests.sh $count
 check count_failed_test fail '^tests: 22 passed, 1 failed$' bash tools/count_tests.sh $count/failed.txt
 check count_missing_log fail 'cannot read' bash tools/count_tests.sh $count/absent.txt
 
+# mapping with Yosys and ABC: inverters and ties map, a two-input function has no cell
+liberty=lib/aon33__tt_025C_3v30.lib
+tie="hilomap -hicell aon33__conb_1 HI -locell aon33__conb_1 LO"
+map_tied=(yosys -p "read_verilog tests/cases/mapping/tied_inverter.v; synth -top tied_inverter; abc -liberty $liberty; $tie; stat")
+check mapping_inverter pass '^ +1 +aon33__inv_1$' "${map_tied[@]}"
+check mapping_ties pass '^ +2 +aon33__conb_1$' "${map_tied[@]}"
+check mapping_two_input_function fail 'ERROR: ABC failed with status' yosys -p "read_verilog tests/cases/mapping/nand.v; synth -top nand_gate; abc -liberty $liberty"
+
 # review study runner, on decks that load no models
 study=studies/review/run.sh
 check study_divider pass '^tt divider 1k/2k vb_V 2\.2 i_mA 1\.1$' bash $study $cases/divider.sp tt

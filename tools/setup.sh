@@ -18,7 +18,7 @@ fi
 python3 -c 'import klayout.db' 2>/dev/null || python3 -m pip install --quiet klayout
 
 missing=()
-for tool in cargo rustup signoff magic netgen klayout ngspice sta; do
+for tool in cargo rustup signoff magic netgen klayout ngspice sta yosys; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then

@@ -32,8 +32,8 @@ must be clean, and it exits 1 on a finding, which stops `make`. The hd and hdll 
 
 ## Tools
 
-The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, ngspice and Icarus Verilog, the
-SKY130 kit under `PDK_ROOT`, and a Rust toolchain. `signoff` is the project's sign-off. Only its last
+The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA and
+Yosys, the SKY130 kit under `PDK_ROOT`, and a Rust toolchain. `signoff` is the project's sign-off. Only its last
 line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason.
 
@@ -101,7 +101,8 @@ cells of one logic function form a class): the constant of `conb_1`, the buffer,
 `inv_4`. No cell has two inputs, so `abc -liberty` maps a netlist of inverters and buffers alone, but stops on any
 two-input function with `Assertion 'pDp->D < SCL_INFINITY || pDn->D < SCL_INFINITY' failed` in `giaNf.c` and
 `ERROR: ABC failed with status 6` (Yosys 0.69). `hilomap -hicell aon33__conb_1 HI -locell aon33__conb_1 LO` ties
-constants to `conb_1`, and `dfflibmap` has no flip-flop to map to. Netlists are written structurally from aon33
+constants to `conb_1`, and `dfflibmap` has no flip-flop to map to. The `mapping_*` cases of `tests/scripts.sh` run
+these three commands. Netlists are written structurally from aon33
 instances for now, and Yosys, OpenSTA and OpenROAD read them with the Liberty.
 
 The Verilog models carry `` `timescale 1ns / 1ps `` and the typical corner's delays in `specify` blocks, read
