@@ -101,8 +101,8 @@ cells of one logic function form a class): the constant of `conb_1`, the buffer,
 `inv_4`. No cell has two inputs, so `abc -liberty` maps a netlist of inverters and buffers alone, but stops on any
 two-input function with `Assertion 'pDp->D < SCL_INFINITY || pDn->D < SCL_INFINITY' failed` in `giaNf.c` and
 `ERROR: ABC failed with status 6` (Yosys 0.69). `hilomap -hicell aon33__conb_1 HI -locell aon33__conb_1 LO` ties
-constants to `conb_1`, and `dfflibmap` has no flip-flop to map to. The `mapping_*` cases of `tests/scripts.sh` run
-these three commands. Netlists are written structurally from aon33
+constants to `conb_1`, and `dfflibmap` has no flip-flop to map to. The `mapping_*` cases of `tests/scripts.sh` run `abc
+-liberty` and `hilomap` as above. Netlists are written structurally from aon33
 instances for now, and Yosys, OpenSTA and OpenROAD read them with the Liberty.
 
 The Verilog models carry `` `timescale 1ns / 1ps `` and the typical corner's delays in `specify` blocks, read
