@@ -228,43 +228,40 @@ fn leakage(library: &Group, cell: &str, when: &str) -> Result<f64, String> {
 }
 
 fn energy(library: &Group, cell: &str, output: &str, input: &str, slew: f64, load: f64) -> Result<(f64, f64), String> {
-    let pin = library.group("cell", cell)?.group("pin", output)?;
-    let found: Vec<&Group> = pin.all("internal_power").into_iter().filter(|group| group.text("related_pin").ok() == Some(input)).collect();
-    let [power] = found.as_slice() else {
-        return Err(format!("{cell} pin {output} has {} internal_power groups related to {input}, not one", found.len()));
-    };
-    let pick = |kind: &str| -> Result<f64, String> {
-        let found = power.all(kind);
-        let [table] = found.as_slice() else {
-            return Err(format!("{cell} {input} to {output} has {} {kind} tables, not one", found.len()));
-        };
-        let template = library.group("power_lut_template", &table.name)?;
-        let row = position(&template.list("index_1")?, slew, "index_1")?;
-        let column = position(&template.list("index_2")?, load, "index_2")?;
-        table
-            .rows("values")?
-            .get(row)
-            .and_then(|values| values.get(column))
-            .copied()
-            .ok_or_else(|| format!("{cell} {kind} is smaller than its template {}", template.name))
-    };
-    Ok((pick("rise_power")?, pick("fall_power")?))
+    let arc = Arc { library, cell, output, input, group: "internal_power", template: "power_lut_template" };
+    Ok((arc.table("rise_power", slew, load)?, arc.table("fall_power", slew, load)?))
 }
 
-/// `cell_rise` and `cell_fall` of the arc from `input` to `output` at an index point of the input transition,
-/// and at a load anywhere inside the load index, taken linearly between its two neighbouring points.
 fn delays(library: &Group, cell: &str, output: &str, input: &str, slew: f64, load: f64) -> Result<(f64, f64), String> {
-    let pin = library.group("cell", cell)?.group("pin", output)?;
-    let found: Vec<&Group> = pin.all("timing").into_iter().filter(|group| group.text("related_pin").ok() == Some(input)).collect();
-    let [timing] = found.as_slice() else {
-        return Err(format!("{cell} pin {output} has {} timing groups related to {input}, not one", found.len()));
-    };
-    let pick = |kind: &str| -> Result<f64, String> {
-        let found = timing.all(kind);
+    let arc = Arc { library, cell, output, input, group: "timing", template: "lu_table_template" };
+    Ok((arc.table("cell_rise", slew, load)?, arc.table("cell_fall", slew, load)?))
+}
+
+/// The tables of one arc, in the `timing` or the `internal_power` group of its output pin.
+struct Arc<'a> {
+    library: &'a Group,
+    cell: &'a str,
+    output: &'a str,
+    input: &'a str,
+    group: &'a str,
+    template: &'a str,
+}
+
+impl Arc<'_> {
+    /// A table's value at an index point of the input transition and at a load anywhere inside the load
+    /// index, taken linearly between its two neighbouring points.
+    fn table(&self, kind: &str, slew: f64, load: f64) -> Result<f64, String> {
+        let Arc { library, cell, output, input, group, template } = *self;
+        let pin = library.group("cell", cell)?.group("pin", output)?;
+        let found: Vec<&Group> = pin.all(group).into_iter().filter(|entry| entry.text("related_pin").ok() == Some(input)).collect();
+        let [arc] = found.as_slice() else {
+            return Err(format!("{cell} pin {output} has {} {group} groups related to {input}, not one", found.len()));
+        };
+        let found = arc.all(kind);
         let [table] = found.as_slice() else {
             return Err(format!("{cell} {input} to {output} has {} {kind} tables, not one", found.len()));
         };
-        let template = library.group("lu_table_template", &table.name)?;
+        let template = library.group(template, &table.name)?;
         let row = position(&template.list("index_1")?, slew, "index_1")?;
         let loads = template.list("index_2")?;
         let above = loads
@@ -286,8 +283,7 @@ fn delays(library: &Group, cell: &str, output: &str, input: &str, slew: f64, loa
         }
         let share = (load - loads[below]) / (loads[above] - loads[below]);
         Ok(value(below)? + share * (value(above)? - value(below)?))
-    };
-    Ok((pick("cell_rise")?, pick("cell_fall")?))
+    }
 }
 
 // netlists
