@@ -31,10 +31,9 @@ aon33__inv_4
 ------------
 
 Inverter, Y = !A, with four times the devices of ``aon33__inv_1``. Four fingers a side share their sources,
-which alternate with the two drains along one diffusion (source, drain, source, drain, source). Every
-source and drain strip carries two licon1 cuts in the NMOS and four in the PMOS. The output pin lands on
-the first drain, and two met1 straps, 0.65 um wide, join the second drain to it on each band, each through
-two mcons.
+which alternate with the two drains along one diffusion (source, drain, source, drain, source). Every source
+and drain strip carries two licon1 cuts in the NMOS and four in the PMOS. The output pin lands on the first
+drain, and a met1 strap 0.65 um wide on each band joins the second drain to it through two mcons.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +94,7 @@ two mcons.
    * - leakage with A high
      - 0.000126 nW
 
-The drive is four times that of ``aon33__inv_1``. At 0.3 ns and four times the load (0.04 pF, taken linearly
+The drive is about four times that of ``aon33__inv_1``. At 0.3 ns and four times the load (0.04 pF, taken linearly
 between the index points 0.025 and 0.06 pF), the delays are 0.950 (rise) and 0.937 (fall) of those of
 ``aon33__inv_1`` at 0.01 pF, and the input capacitance is 0.933 of four times that of ``aon33__inv_1``. The
 test ``inv_4_drives_four_times_the_load_of_inv_1`` of ``crates/characterise/tests/cross_check.rs`` holds
