@@ -5,7 +5,7 @@ vnb vnb 0 0
 vpwr vpwr 0 pwl(0 0 1u {vdd})
 vpb vpb 0 pwl(0 0 1u {vdd})
 
-* ten inputs of inv_4 on each output, and an aggressor coupled to both
+* ten inputs of inv_1 on each output, and an aggressor coupled to both
 chi hi 0 50f
 clo lo 0 50f
 vaggressor aggressor 0 pwl(0 0 2u 0 2.0001u {vdd} 3u {vdd} 3.0001u 0)

@@ -60,10 +60,8 @@ pub fn inv(technology: &Technology, values: &Values, name: &str, nmos_width: i64
             let strap = Rect::new(bar.left, low, strip.centre_x() + values.mcon / 2 + values.met1_enclosure_opposite, low + height);
             cell.add(Layer::Met1, strap);
             let window = strap.grow(-values.met1_enclosure_opposite, -values.met1_enclosure);
-            let region = window.intersection(&strip).expect("a strap reaches its drain");
-            let cuts = cut_array(values, region, values.mcon, values.mcon_space);
-            assert!(cuts.len() >= 2, "{name}: a drain strap holds {} mcons", cuts.len());
-            cell.add_all(Layer::Mcon, cuts);
+            let placed = land_mcons(&mut cell, values, window, &[strip]);
+            assert!(placed >= 2, "{name}: a drain strap holds {placed} mcons");
         }
     }
     cell

@@ -370,6 +370,12 @@ pub fn pin_bar(technology: &Technology, cell: &mut Cell, values: &Values, name: 
     let bar = Rect::new(x - width / 2, bottom, x - width / 2 + width, top);
     cell.add_pin(name, direction, Use::Signal, Layer::Met1, bar);
     let window = bar.grow(-values.met1_enclosure, -values.met1_enclosure_opposite);
+    let placed = land_mcons(cell, values, window, li);
+    assert!(placed > 0, "{}: pin {name} reaches no li1", cell.name);
+}
+
+/// mcons wherever the met1 window crosses the given li1 shapes; returns how many.
+pub fn land_mcons(cell: &mut Cell, values: &Values, window: Rect, li: &[Rect]) -> usize {
     let mut placed = 0;
     for strip in li {
         if let Some(region) = window.intersection(strip) {
@@ -378,7 +384,7 @@ pub fn pin_bar(technology: &Technology, cell: &mut Cell, values: &Values, name: 
             cell.add_all(Layer::Mcon, cuts);
         }
     }
-    assert!(placed > 0, "{}: pin {name} reaches no li1", cell.name);
+    placed
 }
 
 /// y range of a pin bar covering met1 tracks `first` to `last`, with room for a via at each end track.
