@@ -45,6 +45,14 @@ pub struct Output {
     pub function: String,
 }
 
+/// a power switch: `function` is Liberty's switch_function, true while the switch is off
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Switch {
+    pub pin: String,
+    pub function: String,
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellEntry {
@@ -53,6 +61,7 @@ pub struct CellEntry {
     pub outputs: Vec<Output>,
     /// a cell with no logic says why
     pub reason: Option<String>,
+    pub switch: Option<Switch>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -77,6 +86,8 @@ pub struct Cell {
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub outputs: Vec<(String, Expression)>,
+    /// the switched supply pin and the condition under which it is cut off
+    pub switch: Option<(String, Expression)>,
     pub reason: Option<String>,
     pub netlist: PathBuf,
     pub area_um2: f64,
@@ -208,9 +219,15 @@ impl Cell {
             let expression = function::parse(&output.function).map_err(|error| format!("{name}: {error}"))?;
             outputs.push((output.pin.clone(), expression));
         }
+        let switched = entry.switch.as_ref().map(|switch| switch.pin.as_str());
         let inputs: Vec<String> = ports
             .iter()
-            .filter(|port| !power.contains(port) && !ground.contains(port) && !entry.outputs.iter().any(|output| &output.pin == *port))
+            .filter(|port| {
+                !power.contains(port)
+                    && !ground.contains(port)
+                    && !entry.outputs.iter().any(|output| &output.pin == *port)
+                    && switched != Some(port.as_str())
+            })
             .cloned()
             .collect();
         if outputs.is_empty() && entry.reason.is_none() {
@@ -219,8 +236,46 @@ impl Cell {
         if !outputs.is_empty() && entry.reason.is_some() {
             return Err(format!("{name}: a cell with outputs takes no reason"));
         }
-        Ok(Cell { name: name.clone(), ports, inputs, outputs, reason: entry.reason.clone(), netlist, area_um2 })
+        let switch = match &entry.switch {
+            Some(switch) => Some(switch_of(name, switch, &ports, &inputs, power, ground, !outputs.is_empty())?),
+            None => None,
+        };
+        Ok(Cell { name: name.clone(), ports, inputs, outputs, switch, reason: entry.reason.clone(), netlist, area_um2 })
     }
+}
+
+fn switch_of(
+    name: &str,
+    switch: &Switch,
+    ports: &[String],
+    inputs: &[String],
+    power: &[String],
+    ground: &[String],
+    has_outputs: bool,
+) -> Result<(String, Expression), String> {
+    let pin = &switch.pin;
+    if has_outputs {
+        return Err(format!("{name}: a switch cell has no logic output"));
+    }
+    if power.contains(pin) || ground.contains(pin) {
+        return Err(format!("{name}: switch pin {pin} is a supply of [pg_pin], not a switched one"));
+    }
+    if !ports.contains(pin) {
+        return Err(format!("{name}: the netlist has no switch pin {pin}"));
+    }
+    let expression = function::parse(&switch.function).map_err(|error| format!("{name}: switch {error}"))?;
+    let low = function::states(inputs).swap_remove(0);
+    expression.evaluate(&low).map_err(|error| format!("{name}: switch {error}"))?;
+    let arcs = function::arcs(pin, &expression, inputs).map_err(|error| format!("{name}: switch function: {error}"))?;
+    if arcs.is_empty() {
+        return Err(format!("{name}: the switch of {pin} moves with no input"));
+    }
+    for input in inputs {
+        if !arcs.iter().any(|arc| &arc.input == input) {
+            return Err(format!("{name}: input {input} does not move the switch of {pin}"));
+        }
+    }
+    Ok((pin.clone(), expression))
 }
 
 /// The [[corner]] tables of a sign-off configuration: name, process, vdd and temp.

@@ -49,6 +49,9 @@ pub fn session(config: &Config, cell: &Cell, corner: &Corner, netlist: &str) -> 
     for input in &cell.inputs {
         line(format!("vin_{} {} 0 pulse(0 0 1e-9 1e-9 1e-9 1e-8 2e-8)", input.to_lowercase(), input.to_lowercase()));
     }
+    if let Some((pin, _)) = &cell.switch {
+        line(format!("vswitched_{} {} 0 {vdd}", pin.to_lowercase(), pin.to_lowercase()));
+    }
     let nodes: Vec<String> = cell.ports.iter().map(|port| node(config, port)).collect();
     line(format!("xdut {} {}", nodes.join(" "), cell.name));
     for (output, _) in &cell.outputs {
@@ -119,10 +122,44 @@ $&delay_second $&slew_second $&supply_second $&input_second $&end_second $time_f
         }
     }
 
-    // leakage of every input state
+    // charge of each switch input, the switched pin held at VDD
+    if cell.switch.is_some() {
+        let slew = config.index.input_transition_ns[measure.capacitance_point[0]];
+        for input in &cell.inputs {
+            let name = input.to_lowercase();
+            line(format!("* {input} charge"));
+            line(format!("let ramp = {slew}e-9 / {ramp_share}"));
+            line(format!("let hold = {} + 2 * ramp", measure.hold_ns * 1e-9));
+            line("let first = 1e-9".into());
+            line("let second = first + ramp + hold".into());
+            line("let stop = second + ramp + hold".into());
+            line("let period = 4 * stop".into());
+            line(format!("let step = ramp / {}", measure.steps_per_ramp));
+            line(format!("if step > {}", measure.largest_step_ps * 1e-12));
+            line(format!("  let step = {}", measure.largest_step_ps * 1e-12));
+            line("end".into());
+            line("set time_first = $&first".into());
+            line("set time_second = $&second".into());
+            line("set time_stop = $&stop".into());
+            line(format!("alter @vin_{name}[pulse] = [ 0 {vdd} $&first $&ramp $&ramp $&hold $&period ]"));
+            line("let run = stop + 10 * step".into());
+            line("tran $&step $&run 0 $&step".into());
+            line(format!("meas tran input_first integ i(vin_{name}) from=$time_first to=$time_second"));
+            line(format!("meas tran input_second integ i(vin_{name}) from=$time_second to=$time_stop"));
+            line(format!("echo \"charge {input} {slew}e-9 $&input_first $&input_second\""));
+            line("destroy all".into());
+            line(format!("alter @vin_{name}[pulse] = {}", held(0.0)));
+        }
+    }
+
+    // leakage of every input state, a switched pin at 0 V while cut off and at VDD while on
     for (number, state) in function::states(&cell.inputs).iter().enumerate() {
         for (pin, level) in state {
             line(format!("alter @vin_{}[pulse] = {}", pin.to_lowercase(), held(if *level { vdd } else { 0.0 })));
+        }
+        if let Some((pin, function)) = &cell.switch {
+            let off = function.evaluate(state)?;
+            line(format!("alter vswitched_{} dc = {}", pin.to_lowercase(), if off { 0.0 } else { vdd }));
         }
         line("op".into());
         line("let supply = vsupply#branch".into());

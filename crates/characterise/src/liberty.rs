@@ -95,6 +95,9 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
 
         // area and leakage
         line(&format!("        area : {};", number(cell.area_um2)));
+        if cell.switch.is_some() {
+            line("        switch_cell_type : coarse_grain;");
+        }
         let mean = result.leakage.iter().map(|(_, value)| value).sum::<f64>() / result.leakage.len() as f64;
         line(&format!("        cell_leakage_power : {};", number(mean)));
         if !cell.inputs.is_empty() {
@@ -115,12 +118,22 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
             }
             line("        }");
         }
+        if let Some((pin, function)) = &cell.switch {
+            line(&format!("        pg_pin (\"{pin}\") {{"));
+            line(&format!("            pg_type : internal_power;\n            voltage_name : \"{pin}\";\n            direction : output;"));
+            line(&format!("            pg_function : \"{}\";", primary_pin(config, "primary_power")?));
+            line(&format!("            switch_function : \"{}\";", liberty_function(function)));
+            line("        }");
+        }
 
         // inputs
         for input in &cell.inputs {
-            let (rise, fall) = result.capacitance[input];
+            let (rise, fall) = *result.capacitance.get(input).ok_or_else(|| format!("{}: no capacitance of {input}", cell.name))?;
             line(&format!("        pin (\"{input}\") {{"));
             line("            direction : input;");
+            if cell.switch.is_some() {
+                line("            switch_pin : true;");
+            }
             line(&format!("            capacitance : {};", number((rise + fall) / 2.0)));
             line(&format!("            rise_capacitance : {};\n            fall_capacitance : {};", number(rise), number(fall)));
             line(&format!("            max_transition : {};", number(largest_slew)));
@@ -162,7 +175,7 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
     Ok(out)
 }
 
-fn primary_pin<'a>(config: &'a Config, kind: &str) -> Result<&'a str, String> {
+pub fn primary_pin<'a>(config: &'a Config, kind: &str) -> Result<&'a str, String> {
     let pins: Vec<&str> = config.pg_pins.iter().filter(|(_, value)| *value == kind).map(|(pin, _)| pin.as_str()).collect();
     match pins.as_slice() {
         [pin] => Ok(pin),

@@ -33,6 +33,8 @@ pub struct Session {
     pub points: Vec<Point>,
     /// supply current of each input state, as ngspice gives it (negative while the supply drives)
     pub leakage_current: Vec<f64>,
+    /// charge from the source of each switch input while it rises and while it falls
+    pub charges: BTreeMap<String, (f64, f64)>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -79,6 +81,7 @@ pub fn parse(log: &str, config: &Config, cell: &Cell) -> Result<Session, String>
     let states = function::states(&cell.inputs).len();
     let mut points = Vec::new();
     let mut leakage: Vec<Option<f64>> = vec![None; states];
+    let mut charges = BTreeMap::new();
     let mut ended = false;
 
     // rows of the log
@@ -123,6 +126,22 @@ pub fn parse(log: &str, config: &Config, cell: &Cell) -> Result<Session, String>
                     return Err(format!("leakage of state {state} given twice"));
                 }
             }
+            Some(&"charge") => {
+                if words.len() != 5 {
+                    return Err(format!("a charge row has {} fields, not 5: {line}", words.len()));
+                }
+                let input = words[1];
+                if cell.switch.is_none() || !cell.inputs.iter().any(|pin| pin == input) {
+                    return Err(format!("a charge row for {input}, which is not a switch input of {}: {line}", cell.name));
+                }
+                let values: Vec<f64> = words[2..].iter().map(|word| number(word, line)).collect::<Result<_, _>>()?;
+                if index_of(values[0], &config.index.input_transition_ns, 1e-9, line)? != config.measure.capacitance_point[0] {
+                    return Err(format!("a charge row at another input transition than the capacitance point: {line}"));
+                }
+                if charges.insert(input.to_string(), (values[1], values[2])).is_some() {
+                    return Err(format!("charge of {input} given twice"));
+                }
+            }
             Some(&"session") if words.get(1) == Some(&"end") => ended = true,
             _ => {}
         }
@@ -162,13 +181,18 @@ pub fn parse(log: &str, config: &Config, cell: &Cell) -> Result<Session, String>
         return Err("rows for an arc that the cell does not have".into());
     }
 
+    // every switch input charged
+    if let Some(input) = cell.inputs.iter().find(|input| cell.switch.is_some() && !charges.contains_key(*input)) {
+        return Err(format!("no charge row for switch input {input}"));
+    }
+
     // every input state
     let leakage_current = leakage
         .into_iter()
         .enumerate()
         .map(|(state, value)| value.ok_or_else(|| format!("no leakage row for input state {state}")))
         .collect::<Result<_, _>>()?;
-    Ok(Session { points, leakage_current })
+    Ok(Session { points, leakage_current, charges })
 }
 
 pub fn worst(tables: &[Table]) -> Result<Table, String> {
@@ -217,6 +241,16 @@ pub fn leakage_nw(current: f64, vdd: f64, what: &str) -> Result<f64, String> {
         return Err(format!("{what}: the supply takes in {current:e} A, which a cell at rest cannot give"));
     }
     Ok(-current * vdd * 1e9)
+}
+
+/// (rise, fall) in pF from the input source's charge while the input rises and while it falls
+pub fn pin_capacitance(rising_charge: f64, falling_charge: f64, vdd: f64, what: &str) -> Result<(f64, f64), String> {
+    let rise = -rising_charge / vdd * 1e12;
+    let fall = falling_charge / vdd * 1e12;
+    if rise <= 0.0 || fall <= 0.0 {
+        return Err(format!("{what}: input capacitance {rise} pF rising, {fall} pF falling, is not positive"));
+    }
+    Ok((rise, fall))
 }
 
 fn state_number(inputs: &[String], state: &BTreeMap<String, bool>) -> usize {
@@ -294,11 +328,7 @@ pub fn evaluate(session: &Session, config: &Config, cell: &Cell, corner: &Corner
 
                 // pin capacitance at its own grid point
                 if [row, column] == measure.capacitance_point {
-                    let rise_capacitance = -point.first.input_charge / vdd * 1e12;
-                    let fall_capacitance = point.second.input_charge / vdd * 1e12;
-                    if rise_capacitance <= 0.0 || fall_capacitance <= 0.0 {
-                        return Err(format!("{what}: input capacitance {rise_capacitance} pF rising, {fall_capacitance} pF falling, is not positive"));
-                    }
+                    let (rise_capacitance, fall_capacitance) = pin_capacitance(point.first.input_charge, point.second.input_charge, vdd, &what)?;
                     let entry = capacitance.entry(arc.input.clone()).or_insert((0.0, 0.0));
                     entry.0 = entry.0.max(rise_capacitance);
                     entry.1 = entry.1.max(fall_capacitance);
@@ -321,6 +351,15 @@ pub fn evaluate(session: &Session, config: &Config, cell: &Cell, corner: &Corner
             rise_energy: pick(4)?,
             fall_energy: pick(5)?,
         });
+    }
+
+    // switch inputs at the capacitance point's input transition
+    for (input, (rising, falling)) in &session.charges {
+        let what = format!(
+            "{} {input} at {}, input transition {} ns",
+            cell.name, corner.name, config.index.input_transition_ns[measure.capacitance_point[0]]
+        );
+        capacitance.insert(input.clone(), pin_capacitance(*rising, *falling, vdd, &what)?);
     }
 
     // every input measured

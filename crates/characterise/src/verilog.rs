@@ -1,5 +1,6 @@
 use crate::config::{Config, Corner};
 use crate::function::Sense;
+use crate::liberty;
 use crate::results::CellResult;
 
 /// A functional model of one cell. Each arc gets a `specify` path whose rise and fall delays are the
@@ -20,12 +21,17 @@ pub fn model(config: &Config, cell_name: &str, typical: &Corner, result: &CellRe
     for input in &cell.inputs {
         ports.push(format!("    input  wire {input}"));
     }
-    for supply in cell.ports.iter().filter(|port| config.is_supply(port)) {
+    let switched = cell.switch.as_ref().map(|(pin, _)| pin.as_str());
+    for supply in cell.ports.iter().filter(|port| config.is_supply(port) || switched == Some(port.as_str())) {
         ports.push(format!("    inout  wire {supply}"));
     }
     out.push_str(&format!("module {} (\n{}\n);\n", cell.name, ports.join(",\n")));
     for (output, expression) in &cell.outputs {
         out.push_str(&format!("    assign {output} = {};\n", expression.verilog()));
+    }
+    if let Some((pin, function)) = &cell.switch {
+        let power = liberty::primary_pin(config, "primary_power")?;
+        out.push_str(&format!("    assign {pin} = {} ? 1'bz : {power};\n", function.verilog()));
     }
     if !result.arcs.is_empty() {
         out.push_str("\n    specify\n");

@@ -1,9 +1,10 @@
-use characterise::config::{self, CellEntry, Index, Measure, Output};
+use characterise::config::{self, CellEntry, Index, Measure, Output, Switch};
 use characterise::function::{self, Sense};
 use characterise::results::{self, Half, Point, Session};
 use characterise::{deck, liberty, session, verilog, Cell, Config, Corner};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 fn measure() -> Measure {
     Measure {
@@ -25,13 +26,13 @@ fn corner() -> Corner {
 }
 
 fn inverter() -> Cell {
-    let entry = CellEntry { name: "aon33__inv_1".into(), outputs: vec![Output { pin: "Y".into(), function: "!A".into() }], reason: None };
+    let entry = CellEntry { name: "aon33__inv_1".into(), outputs: vec![Output { pin: "Y".into(), function: "!A".into() }], reason: None, switch: None };
     let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
     Cell::new(&entry, ports, &["VPWR".into(), "VPB".into()], &["VGND".into(), "VNB".into()], PathBuf::from("x.spice"), 7.8144).unwrap()
 }
 
 fn buffer() -> Cell {
-    let entry = CellEntry { name: "aon33__buf_2".into(), outputs: vec![Output { pin: "X".into(), function: "A".into() }], reason: None };
+    let entry = CellEntry { name: "aon33__buf_2".into(), outputs: vec![Output { pin: "X".into(), function: "A".into() }], reason: None, switch: None };
     let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "X"].map(String::from).to_vec();
     Cell::new(&entry, ports, &["VPWR".into(), "VPB".into()], &["VGND".into(), "VNB".into()], PathBuf::from("x.spice"), 11.7216).unwrap()
 }
@@ -487,7 +488,7 @@ fn lef_area_and_ports_are_read() {
 
 #[test]
 fn cell_without_output_needs_a_reason() {
-    let entry = CellEntry { name: "aon33__tap_1".into(), outputs: vec![], reason: None };
+    let entry = CellEntry { name: "aon33__tap_1".into(), outputs: vec![], reason: None, switch: None };
     let ports = ["VGND", "VNB", "VPB", "VPWR"].map(String::from).to_vec();
     let power = ["VPWR".to_string(), "VPB".to_string()];
     let ground = ["VGND".to_string(), "VNB".to_string()];
@@ -586,4 +587,417 @@ fn supplies_without_exactly_one_primary_power_and_one_primary_ground_fail_to_loa
         let error = Config::load(&path, folder.path()).unwrap_err();
         assert!(error.starts_with(&format!("{}: [pg_pin]", path.display())) && error.contains(fault), "{error}");
     }
+}
+
+// switch cells
+
+const HEADER_PORTS: [&str; 6] = ["SLEEP", "VGND", "VNB", "VPB", "VPWR", "VVPWR"];
+
+fn header_entry(pin: &str, function: &str) -> CellEntry {
+    CellEntry {
+        name: "aon33__header_single".into(),
+        outputs: vec![],
+        reason: Some("it switches VPWR onto VVPWR".into()),
+        switch: Some(Switch { pin: pin.into(), function: function.into() }),
+    }
+}
+
+fn new_header(entry: &CellEntry, ports: &[&str]) -> Result<Cell, String> {
+    let ports = ports.iter().map(|port| port.to_string()).collect();
+    let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/characterise/aon33__header_single.spice");
+    Cell::new(entry, ports, &["VPWR".into(), "VPB".into()], &["VGND".into(), "VNB".into()], netlist, 41.0256)
+}
+
+fn header() -> Cell {
+    new_header(&header_entry("VVPWR", "SLEEP"), &HEADER_PORTS).unwrap()
+}
+
+fn switch_config() -> Config {
+    Config { cells: vec![inverter(), header()], ..config() }
+}
+
+// 40 fF rising and 50 fF falling at 3.3 V, 2 fA awake and 370 fA asleep
+const HEADER_ROWS: [&str; 4] = ["charge SLEEP 0.3e-9 -1.32e-13 1.65e-13", "leakage 0 -2e-15", "leakage 1 -3.7e-13", "session end"];
+
+fn header_log(rows: &[&str]) -> String {
+    let mut text = String::from("Circuit: aon33__header_single at tt_025C_3v30\n");
+    for row in rows {
+        text.push_str(row);
+        text.push('\n');
+    }
+    text
+}
+
+fn header_result(rows: &[&str]) -> Result<results::CellResult, String> {
+    let session = results::parse(&header_log(rows), &switch_config(), &header())?;
+    results::evaluate(&session, &switch_config(), &header(), &corner())
+}
+
+#[test]
+fn switch_pin_is_neither_an_input_nor_a_supply() {
+    let cell = header();
+    assert_eq!(cell.inputs, ["SLEEP"]);
+    let (pin, function) = cell.switch.as_ref().unwrap();
+    assert_eq!((pin.as_str(), liberty::liberty_function(function).as_str()), ("VVPWR", "SLEEP"));
+    assert!(!switch_config().is_supply("VVPWR"));
+}
+
+#[test]
+fn switch_entry_faults_fail_with_a_sentence() {
+    let with_enable = [&HEADER_PORTS[..], &["EN"]].concat();
+    let with_output = [&HEADER_PORTS[..], &["Y"]].concat();
+    let mut with_logic = header_entry("VVPWR", "SLEEP");
+    with_logic.outputs = vec![Output { pin: "Y".into(), function: "!SLEEP".into() }];
+    with_logic.reason = None;
+    let without_reason = CellEntry { reason: None, ..header_entry("VVPWR", "SLEEP") };
+    for (entry, ports, fault) in [
+        (header_entry("VVPWR", "SLEEP"), &HEADER_PORTS[..5], "the netlist has no switch pin VVPWR"),
+        (header_entry("VVPWR", "SLEEP_N"), &HEADER_PORTS[..], "switch function names SLEEP_N, which is not an input"),
+        (header_entry("VVPWR", "SLEEP"), &HEADER_PORTS[1..], "switch function names SLEEP, which is not an input"),
+        (header_entry("VVPWR", "VVPWR"), &HEADER_PORTS[..], "switch function names VVPWR, which is not an input"),
+        (header_entry("VVPWR", "VPWR"), &HEADER_PORTS[..], "switch function names VPWR, which is not an input"),
+        (header_entry("VPWR", "SLEEP"), &HEADER_PORTS[..], "switch pin VPWR is a supply of [pg_pin], not a switched one"),
+        (header_entry("VVPWR", "SLEEP &"), &HEADER_PORTS[..], "switch function: ends early"),
+        (header_entry("VVPWR", ""), &HEADER_PORTS[..], "switch function is empty"),
+        (header_entry("VVPWR", "1"), &HEADER_PORTS[..], "the switch of VVPWR moves with no input"),
+        (header_entry("VVPWR", "SLEEP ^ EN"), &with_enable[..], "is not unate"),
+        (header_entry("VVPWR", "SLEEP"), &with_enable[..], "input EN does not move the switch of VVPWR"),
+        (with_logic, &with_output[..], "a switch cell has no logic output"),
+        (without_reason, &HEADER_PORTS[..], "a cell with no output needs a reason"),
+    ] {
+        let error = new_header(&entry, ports).unwrap_err();
+        assert!(error.starts_with("aon33__header_single: ") && error.contains(fault), "{fault}: {error}");
+    }
+    assert_eq!(new_header(&header_entry("VVPWR", "SLEEP & EN"), &with_enable).unwrap().inputs, ["SLEEP", "EN"]);
+}
+
+#[test]
+fn switch_entry_is_read_and_a_garbled_one_fails_to_load() {
+    let folder = tempfile::tempdir().unwrap();
+    let path = write_configuration(folder.path(), [0, 0], [0, 0], SUPPLIES);
+    let inverter_only = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(folder.path().join("aon33__header_single.spice"), format!(".subckt aon33__header_single {}\n.ends\n", HEADER_PORTS.join(" ")))
+        .unwrap();
+    std::fs::write(folder.path().join("aon33__header_single.lef"), "MACRO aon33__header_single\n  SIZE 10.08 BY 4.07 ;\nEND aon33__header_single\n")
+        .unwrap();
+    let load = |switch: &str| {
+        let text = format!("{inverter_only}\n[[cell]]\nname = \"aon33__header_single\"\n{switch}\nreason = \"a power switch\"\n");
+        std::fs::write(&path, text).unwrap();
+        Config::load(&path, folder.path())
+    };
+
+    let config = load("switch = { pin = \"VVPWR\", function = \"SLEEP\" }").unwrap();
+    assert_eq!(config.cells[1].inputs, ["SLEEP"]);
+    assert_eq!(config.cells[1].switch.as_ref().map(|(pin, _)| pin.as_str()), Some("VVPWR"));
+    for (switch, fault) in [
+        ("switch = \"VVPWR\"", "invalid type: string \"VVPWR\""),
+        ("switch = { pin = \"VVPWR\" }", "missing field `function`"),
+        ("switch = { pin = \"VVPWR\", function = \"SLEEP\", kind = \"header\" }", "unknown field `kind`"),
+        ("switch = { pin = \"VVPWR\", function = 1 }", "invalid type: integer `1`"),
+        ("switch = { pin = \"VVPWR\", function = \"SLEEP\"", "invalid inline table, expected `}`"),
+        ("switch = { pin = \"VVPWR\", function = \"SLEEP + \" }", "aon33__header_single: switch function: ends early"),
+    ] {
+        let error = load(switch).unwrap_err();
+        assert!(error.starts_with(&path.display().to_string()) || error.starts_with("aon33__header_single"), "{error}");
+        assert!(error.contains(fault), "{switch}: {error}");
+    }
+}
+
+#[test]
+fn switch_deck_holds_the_switched_pin_at_vdd_for_the_charge_and_by_state_for_leakage() {
+    let deck = deck::session(&switch_config(), &header(), &corner(), "cell.spice").unwrap();
+    let steps: Vec<&str> = deck
+        .lines()
+        .map(str::trim)
+        .filter(|line| ["vswitched", "alter", "tran", "meas", "echo", "let ramp", "op"].iter().any(|start| line.starts_with(start)))
+        .collect();
+    assert_eq!(
+        steps,
+        [
+            "vswitched_vvpwr vvpwr 0 3.3",
+            "let ramp = 0.3e-9 / 0.6",
+            "alter @vin_sleep[pulse] = [ 0 3.3 $&first $&ramp $&ramp $&hold $&period ]",
+            "tran $&step $&run 0 $&step",
+            "meas tran input_first integ i(vin_sleep) from=$time_first to=$time_second",
+            "meas tran input_second integ i(vin_sleep) from=$time_second to=$time_stop",
+            "echo \"charge SLEEP 0.3e-9 $&input_first $&input_second\"",
+            "alter @vin_sleep[pulse] = [ 0 0 1e-9 1e-9 1e-9 1e-8 2e-8 ]",
+            "alter @vin_sleep[pulse] = [ 0 0 1e-9 1e-9 1e-9 1e-8 2e-8 ]",
+            "alter vswitched_vvpwr dc = 3.3",
+            "op",
+            "echo \"leakage 0 $&supply\"",
+            "alter @vin_sleep[pulse] = [ 3.3 3.3 1e-9 1e-9 1e-9 1e-8 2e-8 ]",
+            "alter vswitched_vvpwr dc = 0",
+            "op",
+            "echo \"leakage 1 $&supply\"",
+            "echo \"session end\"",
+        ]
+    );
+    assert!(deck.contains("xdut sleep 0 0 vpwr vpwr vvpwr aon33__header_single\n"), "{deck}");
+
+    let logic = deck::session(&switch_config(), &inverter(), &corner(), "cell.spice").unwrap();
+    assert!(!logic.contains("vswitched") && !logic.contains("charge"), "{logic}");
+}
+
+#[test]
+fn whole_switch_log_is_read() {
+    let session = results::parse(&header_log(&HEADER_ROWS), &switch_config(), &header()).unwrap();
+    assert!(session.points.is_empty());
+    assert_eq!(session.charges, BTreeMap::from([("SLEEP".to_string(), (-1.32e-13, 1.65e-13))]));
+    assert_eq!(session.leakage_current, [-2e-15, -3.7e-13]);
+}
+
+#[test]
+fn switch_log_with_a_row_missing_fails() {
+    for (missing, fault) in [
+        (0, "no charge row for switch input SLEEP"),
+        (1, "no leakage row for input state 0"),
+        (2, "no leakage row for input state 1"),
+        (3, "the log stops before the session's last row"),
+    ] {
+        let rows: Vec<&str> = HEADER_ROWS.iter().enumerate().filter(|(number, _)| *number != missing).map(|(_, row)| *row).collect();
+        let error = results::parse(&header_log(&rows), &switch_config(), &header()).unwrap_err();
+        assert_eq!(error, fault);
+    }
+}
+
+#[test]
+fn garbled_switch_row_fails() {
+    let charge = HEADER_ROWS[0];
+    for (row, fault) in [
+        ("charge SLEEP 0.3e-9 -1.32e-13 1.65e-1x", "unreadable value \"1.65e-1x\""),
+        ("charge SLEEP 0.3e-9 -1.32e-13", "a charge row has 4 fields, not 5"),
+        ("charge SLEEP 0.3e-9 -1.32e-13 1.65e-13 0", "a charge row has 6 fields, not 5"),
+        ("charge SLEEP 0.02e-9 -1.32e-13 1.65e-13", "a charge row at another input transition than the capacitance point"),
+        ("charge SLEEP 0.31e-9 -1.32e-13 1.65e-13", "is not a point of the index"),
+        ("charge EN 0.3e-9 -1.32e-13 1.65e-13", "a charge row for EN, which is not a switch input of aon33__header_single"),
+        ("charge VVPWR 0.3e-9 -1.32e-13 1.65e-13", "a charge row for VVPWR, which is not a switch input"),
+    ] {
+        let rows = [row, HEADER_ROWS[1], HEADER_ROWS[2], HEADER_ROWS[3]];
+        let error = results::parse(&header_log(&rows), &switch_config(), &header()).unwrap_err();
+        assert!(error.contains(fault), "{row}: {error}");
+    }
+    let repeated = [charge, charge, HEADER_ROWS[1], HEADER_ROWS[2], HEADER_ROWS[3]];
+    assert_eq!(results::parse(&header_log(&repeated), &switch_config(), &header()).unwrap_err(), "charge of SLEEP given twice");
+
+    // a charge row in the log of a logic cell
+    let text = log().replace("session end", &format!("{charge}\nsession end"));
+    let error = results::parse(&text, &switch_config(), &inverter()).unwrap_err();
+    assert!(error.contains("a charge row for SLEEP, which is not a switch input of aon33__inv_1"), "{error}");
+}
+
+#[test]
+fn switch_capacitance_is_charge_over_swing_on_each_edge() {
+    let result = header_result(&HEADER_ROWS).unwrap();
+    assert!(result.arcs.is_empty());
+    let (rise, fall) = result.capacitance["SLEEP"];
+    assert!((rise - 0.04).abs() < 1e-12 && (fall - 0.05).abs() < 1e-12, "{rise} {fall}");
+}
+
+#[test]
+fn switch_charge_of_the_wrong_sign_on_either_edge_fails() {
+    for (charge, figures) in [
+        ("charge SLEEP 0.3e-9 1.32e-13 1.65e-13", "-0.04 pF rising, 0.05 pF falling"),
+        ("charge SLEEP 0.3e-9 -1.32e-13 -1.65e-13", "0.04 pF rising, -0.05 pF falling"),
+        ("charge SLEEP 0.3e-9 0 1.65e-13", "-0 pF rising, 0.05 pF falling"),
+    ] {
+        let error = header_result(&[charge, HEADER_ROWS[1], HEADER_ROWS[2], HEADER_ROWS[3]]).unwrap_err();
+        let sentence = format!("aon33__header_single SLEEP at tt_025C_3v30, input transition 0.3 ns: input capacitance {figures}, is not positive");
+        assert_eq!(error, sentence);
+    }
+    assert!(header_result(&["charge SLEEP 0.3e-9 -1e-25 1e-25", HEADER_ROWS[1], HEADER_ROWS[2], HEADER_ROWS[3]]).is_ok());
+}
+
+#[test]
+fn switch_leakage_follows_the_state_number_in_either_order() {
+    let vdd = 3.3;
+    let (awake, asleep) = (2e-15 * vdd * 1e9, 3.7e-13 * vdd * 1e9);
+    let [charge, first, second, end] = HEADER_ROWS;
+    let swapped = ["leakage 0 -3.7e-13", "leakage 1 -2e-15"];
+    for (rows, expected) in [
+        ([charge, first, second, end], [awake, asleep]),
+        ([charge, second, first, end], [awake, asleep]),
+        ([charge, swapped[0], swapped[1], end], [asleep, awake]),
+        ([charge, swapped[1], swapped[0], end], [asleep, awake]),
+    ] {
+        let result = header_result(&rows).unwrap();
+        let conditions: Vec<&str> = result.leakage.iter().map(|(when, _)| when.as_str()).collect();
+        assert_eq!(conditions, ["!SLEEP", "SLEEP"]);
+        for ((_, value), expected) in result.leakage.iter().zip(expected) {
+            assert!((value - expected).abs() < 1e-12, "{rows:?}: {value} against {expected}");
+        }
+
+        // the mean of the two states
+        let text = liberty::library(&switch_config(), &corner(), &[evaluated(), result], "test").unwrap();
+        let mean = liberty::number((awake + asleep) / 2.0);
+        assert!(group(&text, "cell (\"aon33__header_single\")").contains(&format!("\n        cell_leakage_power : {mean};\n")), "{text}");
+    }
+}
+
+#[test]
+fn switch_supply_that_takes_in_current_in_either_state_fails() {
+    let [charge, first, second, end] = HEADER_ROWS;
+    for (rows, state) in [([charge, "leakage 0 2e-15", second, end], "state !SLEEP"), ([charge, first, "leakage 1 3.7e-13", end], "state SLEEP")] {
+        let error = header_result(&rows).unwrap_err();
+        assert!(error.contains(state) && error.contains("which a cell at rest cannot give"), "{error}");
+    }
+}
+
+/// The text of the group that opens with `head`, to its closing brace.
+fn group<'a>(text: &'a str, head: &str) -> &'a str {
+    let start = text.find(&format!("{head} {{")).unwrap_or_else(|| panic!("no {head} in {text}"));
+    let mut depth = 0;
+    for (offset, character) in text[start..].char_indices() {
+        match character {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    return &text[start..start + offset + 1];
+                }
+            }
+            _ => {}
+        }
+    }
+    panic!("{head} is not closed");
+}
+
+fn body(group: &str) -> Vec<&str> {
+    let lines: Vec<&str> = group.lines().map(str::trim).collect();
+    lines[1..lines.len() - 1].to_vec()
+}
+
+#[test]
+fn liberty_of_a_switch_cell_holds_every_attribute() {
+    let text = liberty::library(&switch_config(), &corner(), &[evaluated(), header_result(&HEADER_ROWS).unwrap()], "test").unwrap();
+    let cell = group(&text, "cell (\"aon33__header_single\")");
+    assert_eq!(cell.matches("switch_cell_type : coarse_grain;").count(), 1, "{cell}");
+    assert!(!group(&text, "cell (\"aon33__inv_1\")").contains("switch"), "{text}");
+    assert_eq!(
+        body(group(cell, "pg_pin (\"VVPWR\")")),
+        ["pg_type : internal_power;", "voltage_name : \"VVPWR\";", "direction : output;", "pg_function : \"VPWR\";", "switch_function : \"SLEEP\";"]
+    );
+    assert_eq!(
+        body(group(cell, "pin (\"SLEEP\")")),
+        [
+            "direction : input;",
+            "switch_pin : true;",
+            "capacitance : 0.045;",
+            "rise_capacitance : 0.04;",
+            "fall_capacitance : 0.05;",
+            "max_transition : 0.3;",
+            "related_power_pin : \"VPWR\";",
+            "related_ground_pin : \"VGND\";",
+        ]
+    );
+    for (pin, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
+        assert_eq!(body(group(cell, &format!("pg_pin (\"{pin}\")")))[..2], [format!("pg_type : {kind};"), format!("voltage_name : \"{pin}\";")]);
+    }
+    assert_eq!(body(group(cell, "leakage_power ()")), ["when : \"!SLEEP\";", "value : 0.0000066;"]);
+    assert!(cell.contains("when : \"SLEEP\";\n            value : 0.001221;"), "{cell}");
+    assert!(!cell.contains("\n        pin (\"VVPWR\")") && !cell.contains("timing ()"), "{cell}");
+    assert_eq!(text.matches('{').count(), text.matches('}').count());
+}
+
+#[test]
+fn verilog_of_a_switch_cell_passes_the_supply_while_awake_in_icarus() -> Result<(), String> {
+    let text = verilog::model(&switch_config(), "aon33__header_single", &corner(), &header_result(&HEADER_ROWS)?, "test")?;
+    assert!(
+        text.contains(
+            "module aon33__header_single (\n    input  wire SLEEP,\n    inout  wire VGND,\n    inout  wire VNB,\n    inout  wire VPB,\n    \
+inout  wire VPWR,\n    inout  wire VVPWR\n);\n    assign VVPWR = SLEEP ? 1'bz : VPWR;\nendmodule\n"
+        ),
+        "{text}"
+    );
+
+    let folder = tempfile::tempdir().map_err(|error| error.to_string())?;
+    let model = folder.path().join("aon33__header_single.v");
+    std::fs::write(&model, &text).map_err(|error| error.to_string())?;
+    let bench = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/characterise/header_bench.v");
+    let program = folder.path().join("header.vvp");
+    let compiled = Command::new("iverilog")
+        .arg("-Wall")
+        .arg("-o")
+        .args([&program, &bench, &model])
+        .output()
+        .map_err(|error| format!("cannot start iverilog: {error}"))?;
+    let messages = format!("{}{}", String::from_utf8_lossy(&compiled.stdout), String::from_utf8_lossy(&compiled.stderr));
+    if !compiled.status.success() || !messages.trim().is_empty() {
+        return Err(format!("iverilog exited with {}:\n{messages}", compiled.status));
+    }
+    let run = Command::new("vvp").arg("-n").arg(&program).output().map_err(|error| format!("cannot start vvp: {error}"))?;
+    let printed = String::from_utf8_lossy(&run.stdout);
+    let lines: Vec<&str> = printed.lines().filter(|line| line.starts_with("SLEEP")).collect();
+    assert!(run.status.success(), "{printed}");
+    assert_eq!(lines, ["SLEEP 1 VVPWR z", "SLEEP 0 VVPWR 1", "SLEEP x VVPWR x"]);
+    Ok(())
+}
+
+/// What a tool printed while it read `text` as a Liberty file.
+fn read_by(tool: &str, text: &str) -> Result<String, String> {
+    let folder = tempfile::tempdir().map_err(|error| error.to_string())?;
+    let liberty = folder.path().join("aon33.lib");
+    std::fs::write(&liberty, text).map_err(|error| error.to_string())?;
+    let mut command = match tool {
+        "sta" => {
+            let script = folder.path().join("read.tcl");
+            let commands = format!("read_liberty {}\nreport_lib_cell aon33__tt_025C_3v30/aon33__header_single\nexit\n", liberty.display());
+            std::fs::write(&script, commands).map_err(|error| error.to_string())?;
+            let mut command = Command::new("sta");
+            command.args(["-no_init", "-no_splash", "-exit"]).arg(&script);
+            command
+        }
+        _ => {
+            let mut command = Command::new("yosys");
+            command.arg("-p").arg(format!("read_liberty -lib {}", liberty.display()));
+            command
+        }
+    };
+    let output = command.current_dir(folder.path()).output().map_err(|error| format!("cannot start {tool}: {error}"))?;
+    let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    if !output.status.success() {
+        return Err(format!("{tool} exited with {}:\n{printed}", output.status));
+    }
+    Ok(printed)
+}
+
+fn warned(printed: &str) -> bool {
+    printed.lines().any(|line| {
+        let lower = line.to_lowercase();
+        lower.contains("warning") || lower.contains("error")
+    })
+}
+
+#[test]
+fn opensta_and_yosys_read_a_library_with_a_switch_cell_without_a_warning() -> Result<(), String> {
+    let text = liberty::library(&switch_config(), &corner(), &[evaluated(), header_result(&HEADER_ROWS)?], "test")?;
+    let printed = read_by("sta", &text)?;
+    assert!(!warned(&printed), "{printed}");
+    for pin in [" VVPWR power", " VPWR power", " VGND ground", " SLEEP input"] {
+        assert!(printed.lines().any(|line| line.starts_with(pin)), "no {pin}: {printed}");
+    }
+    let printed = read_by("yosys", &text)?;
+    assert!(!warned(&printed), "{printed}");
+    assert!(printed.contains("Imported 2 cell types from liberty file."), "{printed}");
+
+    // a switch attribute that OpenSTA does not accept must show
+    let printed = read_by("sta", &text.replace("switch_pin : true", "switch_pin : maybe"))?;
+    assert!(warned(&printed), "{printed}");
+    Ok(())
+}
+
+#[test]
+fn switch_session_on_the_schematic_switch_runs_and_tells_the_states_apart() -> Result<(), String> {
+    let kit = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let config = Config { models: Path::new(&kit).join("sky130A/libs.tech/combined/sky130.lib.spice"), ..switch_config() };
+    let folder = tempfile::tempdir().map_err(|error| error.to_string())?;
+    let result = session::run(&config, &header(), &corner(), folder.path())?;
+    let (rise, fall) = result.capacitance["SLEEP"];
+    let leakage: BTreeMap<&str, f64> = result.leakage.iter().map(|(when, value)| (when.as_str(), *value)).collect();
+    println!("SLEEP {rise} pF rising, {fall} pF falling; leakage {leakage:?} nW");
+
+    // a quasi-static gate gives back on the fall what it took on the rise
+    assert!((rise / fall - 1.0).abs() < 0.01, "{rise} against {fall}");
+    assert!(leakage["SLEEP"] > 100.0 * leakage["!SLEEP"], "{leakage:?}");
+    Ok(())
 }
