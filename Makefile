@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 CARGO ?= cargo
-CELLS := aon33__inv_1 aon33__inv_4 aon33__buf_2 aon33__conb_1 aon33__tap_1
+CELLS := aon33__inv_1 aon33__inv_4 aon33__buf_2 aon33__conb_1 aon33__tap_1 aon33__header_single
 CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)

@@ -42,10 +42,9 @@ pub fn structure(cell: &Cell) -> GdsStruct {
         for (layer, rect) in &pin.shapes {
             let purpose = layer.pin().unwrap_or_else(|| panic!("{}: pin {} on {} has no pin purpose", cell.name, pin.name, layer.name()));
             structure.elems.push(boundary(purpose, rect));
+            let label = layer.label().expect("pin layers have a label purpose");
+            structure.elems.push(text(label, &pin.name, rect.centre_x(), rect.centre_y()));
         }
-        let (layer, rect) = pin.shapes[0];
-        let label = layer.label().expect("pin layers have a label purpose");
-        structure.elems.push(text(label, &pin.name, rect.centre_x(), rect.centre_y()));
     }
     for body in &cell.body_labels {
         structure.elems.push(boundary(body.pin, &body.shape));

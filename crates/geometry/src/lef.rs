@@ -61,6 +61,8 @@ pub fn macro_of(cell: &Cell, template: &Template) -> LefMacro {
             }
         }
         pin_shapes.extend(pin.shapes.iter().copied());
+        let on_edge = |rect: &Rect| rect.bottom + rect.top == 0 || rect.bottom + rect.top == 2 * template.row_height;
+        let rail = matches!(pin.use_, Use::Power | Use::Ground) && pin.shapes.iter().all(|(_, rect)| on_edge(rect));
         lef.pins.push(LefPin {
             name: pin.name.clone(),
             ports: vec![LefPort { class: None, layers: port_layers }],
@@ -74,7 +76,7 @@ pub fn macro_of(cell: &Cell, template: &Template) -> LefMacro {
                 Use::Power => LefPinUse::Power,
                 Use::Ground => LefPinUse::Ground,
             }),
-            shape: matches!(pin.use_, Use::Power | Use::Ground).then_some(LefPinShape::Abutment),
+            shape: rail.then_some(LefPinShape::Abutment),
             ..Default::default()
         });
     }

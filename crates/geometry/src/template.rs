@@ -86,6 +86,7 @@ struct DeviceRow {
 struct TapRow {
     ptap_bottom: f64,
     ntap_island_bottom: f64,
+    ntap_island_top: f64,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -139,6 +140,7 @@ pub struct Template {
     pub pmos_top: i64,
     pub ptap_bottom: i64,
     pub ntap_island_bottom: i64,
+    pub ntap_island_top: i64,
 }
 
 // fixed by the specification
@@ -360,8 +362,12 @@ impl Template {
         // tap
         let ptap_bottom = reader.length("tap", "ptap_bottom", file.tap.ptap_bottom)?;
         let ntap_island_bottom = reader.length("tap", "ntap_island_bottom", file.tap.ntap_island_bottom)?;
+        let ntap_island_top = reader.length("tap", "ntap_island_top", file.tap.ntap_island_top)?;
         if ntap_island_bottom <= psdm.bottom || ntap_island_bottom >= psdm.top {
             return Err(reader.fail("tap", "ntap_island_bottom", "the n-tap island must lie in the psdm band".into()));
+        }
+        if ntap_island_top <= ntap_island_bottom || ntap_island_top >= psdm.top {
+            return Err(reader.fail("tap", "ntap_island_top", "the n-tap island must lie in the psdm band".into()));
         }
 
         Ok(Template {
@@ -391,6 +397,7 @@ impl Template {
             pmos_top,
             ptap_bottom,
             ntap_island_bottom,
+            ntap_island_top,
         })
     }
 
@@ -405,7 +412,6 @@ impl Template {
             ("devices", "nmos_top", self.hvntm.top - self.nmos_top, "hvntm.3", "hvntm enclosure of the NMOS band"),
             ("devices", "nmos_top", self.nwell.bottom - self.nmos_top, "difftap.9", "NMOS band to nwell"),
             ("devices", "pmos_bottom", self.pmos_bottom - self.nwell.bottom, "difftap.17", "nwell enclosure of the PMOS band"),
-            ("tap", "ptap_bottom", self.ptap_bottom - self.ground, "hvntm.3", "p-tap to the hvntm of the mirrored row"),
         ];
         for (section, key, value, name, what) in checks {
             let rule = rules.drawing_rule(name)?;
@@ -414,6 +420,30 @@ impl Template {
                     "{}: {what} is {} um, under the relaxed {name} of {} um ({})",
                     self.at(section, key),
                     um(value),
+                    um(rule.relaxed),
+                    rules.at(rule)
+                ));
+            }
+        }
+
+        // tap cell: the hvntm strip under the p-tap, a p-tap one cut high below the PMOS of its neighbours, and
+        // the n-tap island inside the nwell and below a psdm strip along VPWR
+        let value = |name: &str| rules.drawing_rule(name).map(|rule| rule.relaxed);
+        let strip = self.ptap_bottom - self.ground - value("hvntm.3")?;
+        let ptap_top = self.ptap_bottom + value("licon.1")? + 2 * value("licon.5a")?;
+        let tap_checks = [
+            ("ptap_bottom", strip, "hvntm.1", "hvntm strip under the p-tap"),
+            ("ptap_bottom", self.pmos_bottom - ptap_top, "difftap.20", "p-tap one cut high to the PMOS band"),
+            ("ntap_island_bottom", self.ntap_island_bottom + value("nsd.5b")? - self.nwell.bottom, "difftap.19", "nwell enclosure of the n-tap"),
+            ("ntap_island_top", self.power - self.ntap_island_top, "psdm.2", "psdm strip above the n-tap island"),
+        ];
+        for (key, measured, name, what) in tap_checks {
+            let rule = rules.drawing_rule(name)?;
+            if measured < rule.relaxed {
+                return Err(format!(
+                    "{}: {what} is {} um, under the relaxed {name} of {} um ({})",
+                    self.at("tap", key),
+                    um(measured),
                     um(rule.relaxed),
                     rules.at(rule)
                 ));

@@ -1,6 +1,6 @@
 mod common;
 
-use geometry::{generators, Layer, Rules, Technology, Template};
+use geometry::{generators, Layer, Rules, Technology, Template, Use};
 use std::path::Path;
 
 fn technology_with(rules: &str, template: &str) -> Result<Technology, String> {
@@ -56,7 +56,7 @@ fn pins_cover_the_template_minimum_of_tracks() {
     let reach = values.via_reach();
     let mut fewest = i64::MAX;
     for cell in &cells {
-        for pin in cell.pins.iter().filter(|pin| pin.name != "VGND" && pin.name != "VPWR") {
+        for pin in cell.pins.iter().filter(|pin| pin.use_ == Use::Signal) {
             for (layer, bar) in &pin.shapes {
                 assert_eq!(*layer, Layer::Met1);
                 let covered = (0..template.horizontal_count).map(|index| template.track_y(index)).filter(|&y| y - reach >= bar.bottom && y + reach <= bar.top).count();

@@ -321,16 +321,27 @@ fn budget_one_step_past_each_relaxed_rule_fails() {
     assert_passes(&[("devices", "pmos_top", &um(limit))]);
     assert_fails(&[("devices", "pmos_top", &um(limit + grid))], "poly end cap");
 
-    // the p-tap of the tap cell against the hvntm of the mirrored row
-    let limit = relaxed("hvntm.3");
-    assert_passes(&[("tap", "ptap_bottom", &um(limit))]);
-    assert_fails(&[("tap", "ptap_bottom", &um(limit - grid))], "hvntm.3");
+    // tap cell: the hvntm strip under the p-tap, a p-tap one cut high under the PMOS band, and the n-tap island
+    // inside the nwell and under the psdm strip along VPWR
+    let lowest = relaxed("hvntm.1") + relaxed("hvntm.3");
+    assert_passes(&[("tap", "ptap_bottom", &um(lowest))]);
+    assert_fails(&[("tap", "ptap_bottom", &um(lowest - grid))], "hvntm.1");
+    let highest = get("devices", "pmos_bottom") - relaxed("difftap.20") - relaxed("licon.1") - 2 * relaxed("licon.5a");
+    assert_passes(&[("tap", "ptap_bottom", &um(highest))]);
+    assert_fails(&[("tap", "ptap_bottom", &um(highest + grid))], "difftap.20");
+    let lowest = nwell_bottom + relaxed("difftap.19") - relaxed("nsd.5b");
+    assert_passes(&[("tap", "ntap_island_bottom", &um(lowest))]);
+    assert_fails(&[("tap", "ntap_island_bottom", &um(lowest - grid))], "difftap.19");
+    let highest = power - relaxed("psdm.2");
+    assert_passes(&[("tap", "ntap_island_top", &um(highest))]);
+    assert_fails(&[("tap", "ntap_island_top", &um(highest + grid))], "psdm.2");
 }
 
 #[test]
 fn budget_error_names_both_files_and_lines() {
     let text = template_text();
-    let (text, line) = set(&text, "devices", "nmos_top", &um(get("devices", "nmos_top") + get("", "grid")));
+    let (text, _) = set(&text, "bands.hvntm", "top", &um(get("devices", "nmos_top") + common::technology().rules.drawing("hvntm.3").unwrap() - get("", "grid")));
+    let (text, line) = set(&text, "devices", "nmos_top", &um(get("devices", "nmos_top")));
     let error = template_result(&text).unwrap_err();
     let rules = rules_text();
     assert!(error.starts_with(&format!("template.toml:{line}: hvntm enclosure")), "{error}");

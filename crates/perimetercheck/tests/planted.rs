@@ -31,7 +31,7 @@ fn tap_junction_with_implant_islands_is_legal() {
     let tap = cell("aon33__tap_1");
     let islands = tap.on(Layer::Nsdm).count() + tap.on(Layer::Psdm).count();
     assert_eq!(islands, 4, "the tap draws an nsdm and a psdm island in each band");
-    assert_eq!(tap.on(Layer::Hvntm).count(), 0);
+    assert_eq!(tap.on(Layer::Hvntm).count(), 1, "the tap draws one hvntm strip along VGND");
     let audit = Case::new(&[cell("aon33__inv_1"), tap]).audit(&["abutment"]).unwrap();
     assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
 }
@@ -182,7 +182,7 @@ fn hvntm_gap_over_two_narrow_cells() {
 fn cell_ends_over_the_mirrored_row_give_no_finding() {
     let inverter = redrawn(&cell("aon33__inv_1"), "aon33__short_overhang", Layer::Nwell, &[(-190, 1850, 2110, 4260)]);
     let mut one_site = redrawn(&spacer(1), "aon33__one_site", Layer::Nwell, &[(-190, 1850, 670, 4260)]);
-    one_site.add(Layer::Hvntm, Rect::new(-265, 0, 745, 1665));
+    one_site.add(Layer::Hvntm, Rect::new(-265, 0, 745, 1850));
     let audit = Case::new(&[inverter, one_site]).audit(&["abutment"]).unwrap();
     assert!(audit.findings.is_empty(), "{}", messages(&audit.findings));
 }

@@ -1,5 +1,6 @@
 mod buf;
 mod conb;
+mod header;
 mod inv;
 mod tap;
 
@@ -10,6 +11,7 @@ use crate::Technology;
 
 pub use buf::buf;
 pub use conb::conb;
+pub use header::header;
 pub use inv::inv;
 pub use tap::tap;
 
@@ -22,6 +24,7 @@ pub fn library(technology: &Technology) -> Result<Vec<Cell>, String> {
         buf(technology, &values, "aon33__buf_2", (750, 1500), (750, 1500)),
         conb(technology, &values, "aon33__conb_1", 750, 1500),
         tap(technology, &values, "aon33__tap_1"),
+        header(technology, &values, "aon33__header_single", 21),
     ])
 }
 
@@ -55,11 +58,15 @@ pub struct Values {
     pub via: i64,
     pub via_enclosure: i64,
     pub via_enclosure_opposite: i64,
+    pub via_space: i64,
+    pub met2_enclosure: i64,
+    pub met2_enclosure_opposite: i64,
     pub implant_enclosure: i64,
     pub ndiff_to_ptap: i64,
     pub diff_to_tap: i64,
     pub nwell_tap_enclosure: i64,
-    pub tap_width: i64,
+    pub hvntm_enclosure: i64,
+    pub p_tap_to_pdiff: i64,
 }
 
 impl Values {
@@ -95,11 +102,15 @@ impl Values {
             via: rule("via.1a")?,
             via_enclosure: rule("via.4a")?,
             via_enclosure_opposite: rule("via.5a")?,
+            via_space: rule("via.2")?,
+            met2_enclosure: rule("m2.4")?,
+            met2_enclosure_opposite: rule("m2.5")?,
             implant_enclosure: rule("nsd.5a")?.max(rule("psd.5a")?),
             ndiff_to_ptap: rule("difftap.15b")?,
             diff_to_tap: rule("difftap.3")?,
             nwell_tap_enclosure: rule("difftap.19")?,
-            tap_width: rule("difftap.1")?,
+            hvntm_enclosure: rule("hvntm.3")?,
+            p_tap_to_pdiff: rule("difftap.20")?,
         })
     }
 
