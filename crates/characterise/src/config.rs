@@ -27,6 +27,8 @@ pub struct Measure {
     pub steps_per_ramp: f64,
     /// grid point (slew index, load index) of the pin capacitance
     pub capacitance_point: [usize; 2],
+    /// supply current of a switch that is on, in fA, within which it is taken as none
+    pub switch_on_residue_fa: f64,
     /// grid point (slew index, load index) of the Verilog specify delays
     pub verilog_point: [usize; 2],
 }
@@ -145,6 +147,9 @@ impl Config {
             if point[0] >= index.input_transition_ns.len() || point[1] >= index.output_load_pf.len() {
                 return Err(format!("{}: {name} lies outside the index", path.display()));
             }
+        }
+        if !(file.measure.switch_on_residue_fa >= 0.0 && file.measure.switch_on_residue_fa.is_finite()) {
+            return Err(format!("{}: switch_on_residue_fa must be a finite number of fA, at least 0", path.display()));
         }
         let mut power = Vec::new();
         let mut ground = Vec::new();

@@ -1,6 +1,7 @@
 use crate::config::{Config, Corner};
 use crate::function;
 use crate::results::{CellResult, Table};
+use std::collections::BTreeSet;
 use std::fmt::Write;
 
 pub fn number(value: f64) -> String {
@@ -65,6 +66,10 @@ pub fn library(config: &Config, corner: &Corner, results: &[CellResult], generat
     for pin in config.pg_pins.keys() {
         let level = if config.power.contains(pin) { corner.vdd } else { 0.0 };
         line(&format!("    voltage_map (\"{pin}\", {});", number(level)));
+    }
+    let switched: BTreeSet<&str> = config.cells.iter().filter_map(|cell| cell.switch.as_ref()).map(|(pin, _)| pin.as_str()).collect();
+    for pin in switched {
+        line(&format!("    voltage_map (\"{pin}\", {});", number(corner.vdd)));
     }
     for edge in ["rise", "fall"] {
         line(&format!("    input_threshold_pct_{edge} : {};", number(measure.delay_threshold_pct)));

@@ -243,6 +243,14 @@ pub fn leakage_nw(current: f64, vdd: f64, what: &str) -> Result<f64, String> {
     Ok(-current * vdd * 1e9)
 }
 
+/// A switch that is on has no voltage across its channel or junctions, so a current within the residue is taken as none.
+pub fn switch_on_leakage_nw(current: f64, vdd: f64, residue_fa: f64, what: &str) -> Result<f64, String> {
+    if current.abs() <= residue_fa * 1e-15 {
+        return Ok(0.0);
+    }
+    leakage_nw(current, vdd, what)
+}
+
 /// (rise, fall) in pF from the input source's charge while the input rises and while it falls
 pub fn pin_capacitance(rising_charge: f64, falling_charge: f64, vdd: f64, what: &str) -> Result<(f64, f64), String> {
     let rise = -rising_charge / vdd * 1e12;
@@ -268,7 +276,12 @@ pub fn evaluate(session: &Session, config: &Config, cell: &Cell, corner: &Corner
     let mut leakage_power = Vec::new();
     for (number, state) in function::states(&cell.inputs).iter().enumerate() {
         let what = format!("{} at {}, state {}", cell.name, corner.name, function::condition(&cell.inputs, state));
-        let power = leakage_nw(session.leakage_current[number], vdd, &what)?;
+        let current = session.leakage_current[number];
+        let switch_on = match &cell.switch {
+            Some((_, function)) => !function.evaluate(state)?,
+            None => false,
+        };
+        let power = if switch_on { switch_on_leakage_nw(current, vdd, measure.switch_on_residue_fa, &what)? } else { leakage_nw(current, vdd, &what)? };
         leakage_power.push(power);
         leakage.push((function::condition(&cell.inputs, state), power));
     }

@@ -17,6 +17,7 @@ fn measure() -> Measure {
         largest_step_ps: 5.0,
         steps_per_ramp: 10.0,
         capacitance_point: [1, 0],
+        switch_on_residue_fa: 20.0,
         verilog_point: [1, 1],
     }
 }
@@ -543,7 +544,7 @@ fn write_configuration(folder: &Path, capacitance_point: [usize; 2], verilog_poi
     let head = "library = \"aon33\"\ncorners = \"corners.toml\"\nmodels = \"models.spice\"\nspice_options = \"\"\n\
                 extracted = \"{cell}.spice\"\nlef = \"{cell}.lef\"\n";
     let measure = "delay_threshold_pct = 50\nslew_low_pct = 20\nslew_high_pct = 80\nsettle_pct = 1\nhold_ns = 2\n\
-                   hold_ns_per_pf = 100\nlargest_step_ps = 5\nsteps_per_ramp = 10\n";
+                   hold_ns_per_pf = 100\nlargest_step_ps = 5\nsteps_per_ramp = 10\nswitch_on_residue_fa = 20\n";
     let index = "input_transition_ns = [0.02, 0.3, 1.5]\noutput_load_pf = [0.001, 0.01]\n";
     let cell = "name = \"aon33__inv_1\"\noutputs = [{ pin = \"Y\", function = \"!A\" }]\n";
     let text = format!(
@@ -571,6 +572,20 @@ fn grid_point_on_the_last_index_passes_and_one_past_fails() {
     ] {
         let error = load(capacitance_point, verilog_point).unwrap_err();
         assert!(error.contains(&format!("{name} lies outside the index")), "{error}");
+    }
+}
+
+#[test]
+fn switch_residue_below_zero_or_not_a_number_fails_to_load() {
+    let folder = tempfile::tempdir().unwrap();
+    let path = write_configuration(folder.path(), [0, 0], [0, 0], SUPPLIES);
+    let text = std::fs::read_to_string(&path).unwrap();
+    for (value, loads) in [("0", true), ("-0.001", false), ("nan", false), ("inf", false)] {
+        std::fs::write(&path, text.replace("switch_on_residue_fa = 20", &format!("switch_on_residue_fa = {value}"))).unwrap();
+        match Config::load(&path, folder.path()) {
+            Ok(_) => assert!(loads, "{value} was taken"),
+            Err(error) => assert!(!loads && error.ends_with("switch_on_residue_fa must be a finite number of fA, at least 0"), "{value}: {error}"),
+        }
     }
 }
 
@@ -616,8 +631,8 @@ fn switch_config() -> Config {
     Config { cells: vec![inverter(), header()], ..config() }
 }
 
-// 40 fF rising and 50 fF falling at 3.3 V, 2 fA awake and 370 fA asleep
-const HEADER_ROWS: [&str; 4] = ["charge SLEEP 0.3e-9 -1.32e-13 1.65e-13", "leakage 0 -2e-15", "leakage 1 -3.7e-13", "session end"];
+// 40 fF rising and 50 fF falling at 3.3 V, 30 fA awake and 370 fA asleep
+const HEADER_ROWS: [&str; 4] = ["charge SLEEP 0.3e-9 -1.32e-13 1.65e-13", "leakage 0 -3e-14", "leakage 1 -3.7e-13", "session end"];
 
 fn header_log(rows: &[&str]) -> String {
     let mut text = String::from("Circuit: aon33__header_single at tt_025C_3v30\n");
@@ -744,7 +759,7 @@ fn whole_switch_log_is_read() {
     let session = results::parse(&header_log(&HEADER_ROWS), &switch_config(), &header()).unwrap();
     assert!(session.points.is_empty());
     assert_eq!(session.charges, BTreeMap::from([("SLEEP".to_string(), (-1.32e-13, 1.65e-13))]));
-    assert_eq!(session.leakage_current, [-2e-15, -3.7e-13]);
+    assert_eq!(session.leakage_current, [-3e-14, -3.7e-13]);
 }
 
 #[test]
@@ -811,9 +826,9 @@ fn switch_charge_of_the_wrong_sign_on_either_edge_fails() {
 #[test]
 fn switch_leakage_follows_the_state_number_in_either_order() {
     let vdd = 3.3;
-    let (awake, asleep) = (2e-15 * vdd * 1e9, 3.7e-13 * vdd * 1e9);
+    let (awake, asleep) = (3e-14 * vdd * 1e9, 3.7e-13 * vdd * 1e9);
     let [charge, first, second, end] = HEADER_ROWS;
-    let swapped = ["leakage 0 -3.7e-13", "leakage 1 -2e-15"];
+    let swapped = ["leakage 0 -3.7e-13", "leakage 1 -3e-14"];
     for (rows, expected) in [
         ([charge, first, second, end], [awake, asleep]),
         ([charge, second, first, end], [awake, asleep]),
@@ -837,10 +852,34 @@ fn switch_leakage_follows_the_state_number_in_either_order() {
 #[test]
 fn switch_supply_that_takes_in_current_in_either_state_fails() {
     let [charge, first, second, end] = HEADER_ROWS;
-    for (rows, state) in [([charge, "leakage 0 2e-15", second, end], "state !SLEEP"), ([charge, first, "leakage 1 3.7e-13", end], "state SLEEP")] {
+    for (rows, state) in [
+        ([charge, "leakage 0 3e-14", second, end], "state !SLEEP"),
+        ([charge, first, "leakage 1 3.7e-13", end], "state SLEEP"),
+        ([charge, first, "leakage 1 1e-16", end], "state SLEEP"),
+    ] {
         let error = header_result(&rows).unwrap_err();
-        assert!(error.contains(state) && error.contains("which a cell at rest cannot give"), "{error}");
+        assert!(error.contains(&format!("{state}: the supply takes in")) && error.contains("which a cell at rest cannot give"), "{error}");
     }
+}
+
+#[test]
+fn switch_on_current_within_the_residue_is_no_leakage_and_one_past_it_counts() {
+    let residue = measure().switch_on_residue_fa * 1e-15;
+    let [charge, _, second, end] = HEADER_ROWS;
+    for (current, expected) in [
+        (residue, Some(0.0)),
+        (-residue, Some(0.0)),
+        (-residue * 1.001, Some(residue * 1.001 * 3.3e9)),
+        (residue * 1.001, None),
+    ] {
+        let row = format!("leakage 0 {current:e}");
+        match (header_result(&[charge, &row, second, end]), expected) {
+            (Ok(result), Some(value)) => assert!((result.leakage[0].1 - value).abs() < 1e-15, "{row}: {:?}", result.leakage),
+            (Err(error), None) => assert!(error.contains("state !SLEEP: the supply takes in"), "{row}: {error}"),
+            (outcome, _) => panic!("{row}: {outcome:?}"),
+        }
+    }
+    assert_eq!(results::switch_on_leakage_nw(-1e-15, 3.3, 0.0, "on").unwrap(), 3.3e-6);
 }
 
 /// The text of the group that opens with `head`, to its closing brace.
@@ -872,6 +911,9 @@ fn liberty_of_a_switch_cell_holds_every_attribute() {
     let text = liberty::library(&switch_config(), &corner(), &[evaluated(), header_result(&HEADER_ROWS).unwrap()], "test").unwrap();
     let cell = group(&text, "cell (\"aon33__header_single\")");
     assert_eq!(cell.matches("switch_cell_type : coarse_grain;").count(), 1, "{cell}");
+    assert_eq!(text.lines().filter(|line| line.starts_with("    voltage_map (\"VVPWR\"")).collect::<Vec<_>>(), ["    voltage_map (\"VVPWR\", 3.3);"]);
+    let logic_only = liberty::library(&config(), &corner(), &[evaluated()], "test").unwrap();
+    assert!(!logic_only.contains("VVPWR"), "{logic_only}");
     assert!(!group(&text, "cell (\"aon33__inv_1\")").contains("switch"), "{text}");
     assert_eq!(
         body(group(cell, "pg_pin (\"VVPWR\")")),
@@ -893,7 +935,7 @@ fn liberty_of_a_switch_cell_holds_every_attribute() {
     for (pin, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
         assert_eq!(body(group(cell, &format!("pg_pin (\"{pin}\")")))[..2], [format!("pg_type : {kind};"), format!("voltage_name : \"{pin}\";")]);
     }
-    assert_eq!(body(group(cell, "leakage_power ()")), ["when : \"!SLEEP\";", "value : 0.0000066;"]);
+    assert_eq!(body(group(cell, "leakage_power ()")), ["when : \"!SLEEP\";", "value : 0.000099;"]);
     assert!(cell.contains("when : \"SLEEP\";\n            value : 0.001221;"), "{cell}");
     assert!(!cell.contains("\n        pin (\"VVPWR\")") && !cell.contains("timing ()"), "{cell}");
     assert_eq!(text.matches('{').count(), text.matches('}').count());

@@ -12,6 +12,12 @@ const PIN_TOLERANCE: f64 = 0.25;
 const LEAKAGE_TOLERANCE: f64 = 0.05;
 const ENERGY_TOLERANCE: f64 = 0.10;
 const DRIVE_TOLERANCE: f64 = 0.15;
+const SWITCH_CAPACITANCE_TOLERANCE: f64 = 0.03;
+
+const HEADER: &str = "aon33__header_single";
+const SWITCHED: &str = "VVPWR";
+const SWITCH_INPUT: &str = "SLEEP";
+const SWEEP_STEPS: usize = 66;
 
 static NGSPICE: Mutex<()> = Mutex::new(());
 
@@ -293,6 +299,7 @@ struct Device {
     drain: String,
     gate: String,
     source: String,
+    body: String,
     model: String,
     sizes: BTreeMap<String, f64>,
 }
@@ -317,6 +324,7 @@ struct Netlist {
 impl Netlist {
     fn parse(text: &str, cell: &str) -> Result<Netlist, String> {
         let mut netlist = Netlist::default();
+        let mut resistors = Vec::new();
         let mut inside = false;
         for line in text.lines() {
             let words: Vec<&str> = line.split_whitespace().collect();
@@ -353,6 +361,7 @@ impl Netlist {
                     drain: words[1].into(),
                     gate: words[2].into(),
                     source: words[3].into(),
+                    body: words[4].into(),
                     model: words[5].to_lowercase(),
                     sizes,
                 });
@@ -361,14 +370,53 @@ impl Netlist {
                     return Err(format!("{what}: a capacitor needs two nodes and a value"));
                 }
                 netlist.capacitors.push((words[1].into(), words[2].into(), number(words[3], &what)?));
+            } else if keyword.starts_with('r') {
+                if words.len() != 4 {
+                    return Err(format!("{what}: a resistor needs two nodes and a value"));
+                }
+                number(words[3], &what)?;
+                resistors.push((words[1].to_string(), words[2].to_string()));
             } else {
-                return Err(format!("{what}: not a device or a capacitor"));
+                return Err(format!("{what}: not a device, a capacitor or a resistor"));
             }
         }
         if netlist.ports.is_empty() {
             return Err(format!("no subcircuit {cell}"));
         }
+        netlist.join_nets(&resistors, cell)?;
         Ok(netlist)
+    }
+
+    /// Renames the nodes of an RC extraction to the port that their resistors reach, and drops the
+    /// capacitors inside one net, because these checks take each net at one voltage.
+    fn join_nets(&mut self, resistors: &[(String, String)], cell: &str) -> Result<(), String> {
+        let mut nets: BTreeMap<String, String> = BTreeMap::new();
+        fn root(nets: &BTreeMap<String, String>, node: &str) -> String {
+            let mut node = node.to_string();
+            while let Some(next) = nets.get(&node).filter(|next| **next != node) {
+                node = next.clone();
+            }
+            node
+        }
+        for (first, second) in resistors {
+            let (first, second) = (root(&nets, first), root(&nets, second));
+            match (self.ports.contains(&first), self.ports.contains(&second)) {
+                (true, true) if first != second => return Err(format!("{cell}: resistors join ports {first} and {second}")),
+                (false, true) => nets.insert(first, second),
+                _ => nets.insert(second, first),
+            };
+        }
+        for device in &mut self.devices {
+            for node in [&mut device.drain, &mut device.gate, &mut device.source, &mut device.body] {
+                *node = root(&nets, node);
+            }
+        }
+        for capacitor in &mut self.capacitors {
+            capacitor.0 = root(&nets, &capacitor.0);
+            capacitor.1 = root(&nets, &capacitor.1);
+        }
+        self.capacitors.retain(|(first, second, _)| first != second);
+        Ok(())
     }
 }
 
@@ -1124,6 +1172,186 @@ fn inv_4_drives_four_times_the_load_of_inv_1() -> Result<(), String> {
     Ok(())
 }
 
+// power switch
+
+/// The supply, ground or gate node of each port in a deck of the switch alone.
+fn switch_node(port: &str, switched: &str, gate: &str) -> Result<String, String> {
+    if POWER.contains(&port) {
+        Ok("supply".into())
+    } else if GROUND.contains(&port) {
+        Ok("0".into())
+    } else if port == SWITCHED {
+        Ok(switched.into())
+    } else if port == SWITCH_INPUT {
+        Ok(gate.into())
+    } else {
+        Err(format!("{HEADER}: a device on {port}, which this check does not cover"))
+    }
+}
+
+/// The devices of `netlist` whose gate is SLEEP, as X lines with each port on the node that `switch_node` gives.
+fn switch_devices(netlist: &Netlist, switched: &str, gate: &str) -> Result<String, String> {
+    let mut lines = String::new();
+    for (number, device) in netlist.devices.iter().enumerate() {
+        if device.gate != SWITCH_INPUT {
+            return Err(format!("{HEADER}: a device has its gate on {}, not {SWITCH_INPUT}", device.gate));
+        }
+        let nodes = [&device.drain, &device.gate, &device.source, &device.body]
+            .map(|port| switch_node(port, switched, gate))
+            .into_iter()
+            .collect::<Result<Vec<_>, _>>()?;
+        let sizes: Vec<String> = device.sizes.iter().map(|(name, value)| format!("{name}={value}")).collect();
+        lines.push_str(&format!("xswitch{number} {} {} {}\n", nodes.join(" "), device.model, sizes.join(" ")));
+    }
+    if lines.is_empty() {
+        return Err(format!("{HEADER} has no device"));
+    }
+    Ok(lines)
+}
+
+fn deck_head(title: &str, corner: &Corner) -> String {
+    let mut deck = format!("* {title} at {CORNER}\n");
+    deck.push_str(&format!(".lib \"{}\" {}\n.temp {}\n", corner.models.display(), corner.process, corner.temperature));
+    if !corner.options.is_empty() {
+        deck.push_str(&format!(".options {}\n", corner.options));
+    }
+    deck
+}
+
+/// Gate capacitance of the schematic switch at each SLEEP level from 0 to VDD, by a small-signal run at 1 MHz with
+/// VPWR and VVPWR at VDD, as (level, farads).
+fn gate_sweep(schematic: &Netlist, corner: &Corner) -> Result<Vec<(f64, f64)>, String> {
+    let mut deck = deck_head("SLEEP capacitance of the schematic switch", corner);
+    deck.push_str(&format!("vsupply supply 0 {}\nvgate gate 0 dc 0 ac 1\n", corner.vdd));
+    deck.push_str(&switch_devices(schematic, "supply", "gate")?);
+    deck.push_str(&format!(".control\nlet index = 0\nwhile index <= {SWEEP_STEPS}\n"));
+    deck.push_str(&format!("  let level = {} * index / {SWEEP_STEPS}\n  alter vgate dc = $&level\n  ac lin 1 1e6 1e6\n", corner.vdd));
+    deck.push_str("  let capacitance = -imag(vgate#branch) / (2 * pi * 1e6)\n  echo \"point $&index $&level $&capacitance\"\n");
+    deck.push_str("  destroy all\n  let index = index + 1\nend\necho \"checks end\"\n.endc\n.end\n");
+
+    sweep_points(&ngspice(&deck)?)
+}
+
+fn sweep_points(log: &str) -> Result<Vec<(f64, f64)>, String> {
+    let mut points = Vec::new();
+    for line in log.lines().filter(|line| line.starts_with("point ")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() != 4 || words[1] != points.len().to_string() {
+            return Err(format!("unreadable row: {line}"));
+        }
+        points.push((number(words[2], line)?, number(words[3], line)?));
+    }
+    if points.len() != SWEEP_STEPS + 1 || !log.lines().any(|line| line.trim() == "checks end") {
+        return Err(format!("the sweep has {} points, not {}:\n{log}", points.len(), SWEEP_STEPS + 1));
+    }
+    Ok(points)
+}
+
+/// charge over swing of a capacitance curve, by the trapezoid rule
+fn swing_capacitance(points: &[(f64, f64)]) -> Result<f64, String> {
+    let (Some(first), Some(last)) = (points.first(), points.last()) else {
+        return Err("no sweep points".into());
+    };
+    let swing = last.0 - first.0;
+    if swing <= 0.0 {
+        return Err(format!("the sweep runs from {} V to {} V", first.0, last.0));
+    }
+    let charge: f64 = points.windows(2).map(|pair| (pair[1].0 - pair[0].0) * (pair[0].1 + pair[1].1) / 2.0).sum();
+    Ok(charge / swing)
+}
+
+#[test]
+fn switch_pin_capacitance_matches_a_small_signal_sweep() -> Result<(), String> {
+    let corner = corner()?;
+    let kit = kit(&corner)?;
+    let schematic = schematic(HEADER)?;
+    let layout = extracted(HEADER)?;
+    let result = characterised(HEADER)?;
+    let (rise, fall) = *result.capacitance.get(SWITCH_INPUT).ok_or_else(|| format!("{HEADER} has no capacitance of {SWITCH_INPUT}"))?;
+
+    // the gate by the sweep, the wiring from the extraction
+    let estimate = pin_estimate(&schematic, &layout, &kit, SWITCH_INPUT)?;
+    let points = gate_sweep(&schematic, &corner)?;
+    let gate = swing_capacitance(&points)?;
+    let check = (gate + estimate.wiring) * 1e12;
+    for (edge, liberty) in [("rising", rise), ("falling", fall)] {
+        let figure = format!("{HEADER} {SWITCH_INPUT} capacitance {edge}");
+        report(&figure, "pF", liberty, check, SWITCH_CAPACITANCE_TOLERANCE, "switch_pin_capacitance_matches_a_small_signal_sweep");
+        if !ratio_within(liberty / check, SWITCH_CAPACITANCE_TOLERANCE) {
+            return Err(format!("{figure}: {liberty} pF against {check} pF from the sweep, ratio {:.4}", liberty / check));
+        }
+    }
+    let lowest = points.iter().map(|point| point.1).fold(f64::INFINITY, f64::min);
+    let highest = points.iter().map(|point| point.1).fold(0.0, f64::max);
+    println!(
+        "     {HEADER} {SWITCH_INPUT}: sweep {:.6} pF ({:.6} to {:.6} pF), wiring {:.6} pF",
+        gate * 1e12,
+        lowest * 1e12,
+        highest * 1e12,
+        estimate.wiring * 1e12
+    );
+    for factor in [2.0, 0.5] {
+        if ratio_within(factor * rise / check, SWITCH_CAPACITANCE_TOLERANCE) {
+            return Err(format!("{HEADER}: the tolerance would pass {factor} times the capacitance"));
+        }
+    }
+
+    // between the overlap alone, with the channel gone, and the whole gate area at eps_ox / toxe
+    let floor = (estimate.overlap + estimate.wiring) * 1e12;
+    let ceiling = (estimate.gate + estimate.overlap + estimate.wiring) * 1e12;
+    println!("     {HEADER} {SWITCH_INPUT}: gate area {:.6} pF, overlap {:.6} pF", estimate.gate * 1e12, estimate.overlap * 1e12);
+    for liberty in [rise, fall] {
+        if liberty <= floor || liberty >= ceiling {
+            return Err(format!("{HEADER} {SWITCH_INPUT}: {liberty} pF lies outside {floor} to {ceiling} pF from the gate area"));
+        }
+    }
+    Ok(())
+}
+
+/// Supply current of the extracted switch alone, cut off with SLEEP at VDD and VVPWR at 0 V.
+fn switch_off_current(layout: &Netlist, corner: &Corner) -> Result<f64, String> {
+    let mut deck = deck_head("switch alone, cut off", corner);
+    deck.push_str(&format!("vsupply supply 0 {}\n", corner.vdd));
+    deck.push_str(&switch_devices(layout, "0", "supply")?);
+    deck.push_str(".control\nop\nlet current = vsupply#branch\necho \"current $&current\"\necho \"checks end\"\n.endc\n.end\n");
+    let log = ngspice(&deck)?;
+    let currents: Vec<&str> = log.lines().filter_map(|line| line.strip_prefix("current ")).collect();
+    match currents.as_slice() {
+        [current] if log.lines().any(|line| line.trim() == "checks end") => number(current, "switch current"),
+        _ => Err(format!("the switch's log has {} current rows, not one, or stops short:\n{log}", currents.len())),
+    }
+}
+
+#[test]
+fn switch_leakage_asleep_matches_the_switch_alone() -> Result<(), String> {
+    let corner = corner()?;
+    let layout = extracted(HEADER)?;
+    let result = characterised(HEADER)?;
+    let state = |condition: &str| {
+        result
+            .leakage
+            .iter()
+            .find(|(name, _)| name == condition)
+            .map(|(_, value)| *value)
+            .ok_or_else(|| format!("{HEADER} has no leakage state {condition}"))
+    };
+    let (asleep, awake) = (state(SWITCH_INPUT)?, state(&format!("!{SWITCH_INPUT}"))?);
+    let alone = -switch_off_current(&layout, &corner)? * corner.vdd * 1e9;
+    let ratio = asleep / alone;
+    report(&format!("{HEADER} leakage when {SWITCH_INPUT}"), "nW", asleep, alone, LEAKAGE_TOLERANCE, "switch_leakage_asleep_matches_the_switch_alone");
+    println!("     {HEADER} when {SWITCH_INPUT}: {asleep:.7} nW, switch alone {alone:.7} nW");
+    println!("     {HEADER} when !{SWITCH_INPUT}: {awake:.9} nW, {:.6} times the switch alone", awake / alone);
+    if !ratio_within(ratio, LEAKAGE_TOLERANCE) {
+        return Err(format!("{HEADER} when {SWITCH_INPUT}: {asleep} nW against {alone} nW for the switch alone, ratio {ratio:.4}"));
+    }
+
+    // swapped states must fail
+    if ratio_within(awake / alone, LEAKAGE_TOLERANCE) {
+        return Err(format!("{HEADER}: the tolerance would pass the awake leakage ({awake} nW) as the asleep one"));
+    }
+    Ok(())
+}
+
 // the helpers
 
 const SMALL_LIBERTY: &str = r#"/* generated */
@@ -1259,6 +1487,23 @@ Cw0 A Y 2.8756e-16\n.ends aon33__inv_1\n";
 }
 
 #[test]
+fn netlist_reader_joins_the_nodes_of_a_net_through_its_resistors() -> Result<(), String> {
+    let text = ".subckt aon33__header_single SLEEP VPB VPWR VVPWR\n\
+X0 VVPWR__3 SLEEP__2 VPWR__1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.53 l=0.5\n\
+R0 SLEEP__2 SLEEP__4 300\nR1 SLEEP__4 SLEEP 5\nR2 VPWR__1 VPWR 0.1\nR3 VVPWR VVPWR__3 1.5\n\
+C0 SLEEP__4 VPWR__1 4e-16\nC1 SLEEP__2 SLEEP__4 1e-16\nC2 VVPWR__3 INNER 1e-17\n.ends\n";
+    let netlist = Netlist::parse(text, HEADER)?;
+    let device = &netlist.devices[0];
+    assert_eq!([&device.drain, &device.gate, &device.source, &device.body], ["VVPWR", "SLEEP", "VPWR", "VPB"]);
+    assert_eq!(netlist.capacitors, [("SLEEP".to_string(), "VPWR".to_string(), 4e-16), ("VVPWR".to_string(), "INNER".to_string(), 1e-17)]);
+    let error = Netlist::parse(&text.replace("R3 VVPWR VVPWR__3", "R3 VVPWR VPWR__1"), HEADER).unwrap_err();
+    assert!(error.contains("resistors join ports"), "{error}");
+    assert!(Netlist::parse(&text.replace("SLEEP 5\n", "SLEEP 5x\n"), HEADER).is_err());
+    assert!(Netlist::parse(&text.replace("R0 SLEEP__2 SLEEP__4 300", "R0 SLEEP__2 300"), HEADER).is_err());
+    Ok(())
+}
+
+#[test]
 fn missing_extracted_netlist_names_make_library() {
     let error = extracted("aon33__none_1").unwrap_err();
     assert!(error.contains("make library"), "{error}");
@@ -1301,4 +1546,52 @@ fn junction_average_is_charge_over_swing() {
     let expected = 1e-15 * 2.0 * 0.7 * ((1.0f64 + 3.3 / 0.7).sqrt() - 1.0) / 3.3;
     assert!((graded - expected).abs() < 1e-27);
     assert!(graded < 1e-15);
+}
+
+#[test]
+fn sweep_rows_are_read_in_order_and_averaged_over_the_swing() -> Result<(), String> {
+    let rows: String = (0..=SWEEP_STEPS)
+        .map(|index| {
+            let level = 3.3 * index as f64 / SWEEP_STEPS as f64;
+            let capacitance = if level < 1.125 { 4e-14 } else { 2e-14 };
+            format!("point {index} {level} {capacitance:e}\n")
+        })
+        .collect();
+    let log = format!("{rows}checks end\n");
+    let points = sweep_points(&log)?;
+    assert_eq!(points.len(), SWEEP_STEPS + 1);
+
+    // a step from 40 to 20 fF between 1.1 and 1.15 V, which the trapezoid rule takes at 30 fF
+    let step = 3.3 / SWEEP_STEPS as f64;
+    let expected = (4e-14 * 1.1 + 3e-14 * step + 2e-14 * (3.3 - 1.1 - step)) / 3.3;
+    assert!((swing_capacitance(&points)? - expected).abs() < 1e-20, "{} against {expected}", swing_capacitance(&points)?);
+    assert!((swing_capacitance(&[(0.0, 1e-14), (3.3, 1e-14)])? - 1e-14).abs() < 1e-26);
+
+    assert!(sweep_points(&log.replace("point 5 ", "point 50 ")).unwrap_err().contains("unreadable row"));
+    assert!(sweep_points(&log.replacen("point 7 ", "point 7 x", 1)).is_err());
+    assert!(sweep_points(&log.replace("checks end\n", "")).unwrap_err().contains("not 67"));
+    let short: String = log.lines().filter(|line| !line.starts_with(&format!("point {SWEEP_STEPS} "))).map(|line| format!("{line}\n")).collect();
+    assert!(sweep_points(&short).unwrap_err().contains("the sweep has 66 points, not 67"));
+    assert!(swing_capacitance(&[]).is_err());
+    assert!(swing_capacitance(&[(3.3, 1e-14), (0.0, 1e-14)]).is_err());
+    Ok(())
+}
+
+#[test]
+fn switch_devices_take_the_bias_of_their_ports_and_refuse_another_net() -> Result<(), String> {
+    let text = ".subckt aon33__header_single SLEEP VGND VNB VPB VPWR VVPWR\n\
+X0 VVPWR SLEEP VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.2 w=1.53 l=0.5\n\
+X1 VPWR SLEEP VVPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.53 l=0.5\nC0 SLEEP VPWR 1e-16\n.ends\n";
+    let netlist = Netlist::parse(text, HEADER)?;
+    assert_eq!(
+        switch_devices(&netlist, "0", "supply")?,
+        "xswitch0 0 supply supply supply sky130_fd_pr__pfet_g5v0d10v5 ad=0.2 l=0.5 w=1.53\n\
+xswitch1 supply supply 0 supply sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1.53\n"
+    );
+    let other_gate = Netlist::parse(&text.replacen("VVPWR SLEEP", "VVPWR EN", 1), HEADER)?;
+    assert!(switch_devices(&other_gate, "0", "supply").unwrap_err().contains("gate on EN"));
+    let other_net = Netlist::parse(&text.replacen("VPWR VPB", "VPWR INNER", 1), HEADER)?;
+    assert!(switch_devices(&other_net, "0", "supply").unwrap_err().contains("a device on INNER"));
+    assert!(switch_devices(&Netlist::parse(".subckt aon33__header_single SLEEP\n.ends\n", HEADER)?, "0", "supply").is_err());
+    Ok(())
 }
