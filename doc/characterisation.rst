@@ -94,6 +94,109 @@ characteriser writes its area, pins and the leakage of its one state, and no arc
 output within 10% of its rail, and the bench ``benches/aon33__conb_1.sp`` holds them within 1% after power-up
 (``doc/datasheet.rst``).
 
+Power switches
+--------------
+
+``aon33__header_single`` is one PMOS switch of 21 fingers from VPWR to VVPWR, the virtual supply of a gated
+domain, with its gate on SLEEP. Its entry in ``tech/characterise.toml`` names the switched pin and Liberty's
+``switch_function``, the condition under which the switch is off.
+
+.. code-block:: toml
+
+   switch = { pin = "VVPWR", function = "SLEEP" }
+
+The switched pin is a supply of the cell and not an input. The characteriser refuses a switch pin that the
+netlist lacks or that ``[pg_pin]`` already names, a function that names a pin other than an input of the cell,
+a function that no input moves or that leaves an input out, and a switch cell with a logic output. Like every
+cell without a logic output, the entry needs a ``reason``.
+
+The Liberty of a switch cell carries these attributes beside the area, the leakage and the four supply pins of
+every cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - attributes
+   * - ``cell``
+     - ``switch_cell_type : coarse_grain``
+   * - ``pg_pin ("VVPWR")``
+     - ``pg_type : internal_power``, ``voltage_name : "VVPWR"``, ``direction : output``, ``pg_function : "VPWR"``,
+       ``switch_function : "SLEEP"``
+   * - ``pin ("SLEEP")``
+     - ``direction : input``, ``switch_pin : true``, the capacitances, ``max_transition``, and VPWR and VGND as
+       related pins
+   * - ``library``
+     - ``voltage_map ("VVPWR", VDD)``
+
+OpenSTA 3.1.0 and Yosys 0.69 read the library without a warning with or without the voltage map of VVPWR.
+``signoff`` liberty takes a port that is no Liberty pin as a supply only through the voltage map of its
+``voltage_name``, and without it fails the cell with "the port VVPWR is not in Liberty".
+
+The Verilog model has SLEEP as an input and every supply, VVPWR among them, as an inout. Its body is
+``assign VVPWR = SLEEP ? 1'bz : VPWR;`` with no ``specify`` block, so VVPWR floats while SLEEP is high and
+follows VPWR while it is low. ``signoff`` runs a bench in place of the logic and arcs of the cell.
+
+The session of a switch cell holds the switched pin with a source of its own. It runs one transient for each
+switch input and one operating point for each input state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - SLEEP capacitance
+     - charge drawn from the SLEEP source while it rises and while it falls, divided by VDD, at input
+       transition 0.3 ns, with VPWR and VVPWR held at VDD
+   * - leakage when SLEEP (asleep)
+     - VDD times the current from VPWR (with VPB) at an operating point with SLEEP at VDD and VVPWR held at 0 V,
+       the domain discharged
+   * - leakage when !SLEEP (awake)
+     - the same with SLEEP at 0 V and VVPWR held at VDD
+   * - ``cell_leakage_power``
+     - the mean of the two states
+
+In the awake state no channel or junction of the switch has a voltage across it, so the model gives no
+current and the session gives the rounding residue of the currents through the extracted straps. The
+extraction carries resistors of 0.13 to 0.16 ohm between VPWR and VVPWR and their pins, and one unit of double
+precision at VDD in such a resistor is about 5 fA. The awake supply current came out at -2.9, +4.7 and -0.8 fA
+at tt, ss and ff. A current into the supply fails every other state, so a current of a switch that is on is
+taken as no leakage when it lies within ``switch_on_residue_fa`` (20 fA) of zero. A larger current of either
+sign is reckoned as in every other state. The same residue lies on the asleep figures, about 2.5% of the one at
+tt and 7% of the one at ff.
+
+``make library`` at commit 17deb7e wrote these figures, which are committed in ``lib/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SLEEP rise / fall capacitance, pF
+     - leakage asleep, nW
+     - leakage awake, nW
+     - ``cell_leakage_power``, nW
+   * - tt_025C_3v30
+     - 0.0517091 / 0.0516742
+     - 0.000645734
+     - 0
+     - 0.000322867
+   * - ss_100C_3v00
+     - 0.050889 / 0.0508537
+     - 0.0439857
+     - 0
+     - 0.0219928
+   * - ff_n40C_3v60
+     - 0.0527003 / 0.0526667
+     - 0.000272582
+     - 0
+     - 0.000136291
+
+The asleep leakage at ss is 14.66 pA from VPWR. The header study gives 13.1 pA for 19 fingers of the
+schematic at ss (``studies/header/switch_leakage.sp``), which is 14.5 pA for 21 fingers. At tt the extracted
+fingers leak about half as much as the schematic ones, because with the drain and source areas and perimeters of
+the extraction the kit's model gives 9.45 fA for one finger cut off at 3.3 V and 25 C, against 19.5 fA without
+them.
+
 Run time
 --------
 
@@ -359,3 +462,48 @@ over the check.
 The estimate of the energy leaves out the short-circuit current and the channel charge of the gates,
 so it falls short of the Liberty. ``aon33__buf_2`` has no energy row, because the charge drawn through the
 capacitance between its two stages depends on how far their edges overlap.
+
+The header's SLEEP capacitance and asleep leakage are compared once more in the same way, each with a
+session of the code under test at tt, 3.3 V and 25 C on the extracted cell. ``signoff`` runs a bench in place
+of the header's arcs, so it simulates neither figure. The test's netlist reader joins the nodes of the RC
+extraction that resistors connect into the net of their pin.
+
+The SLEEP capacitance is compared within 3% with a small-signal run of the schematic switch (21 fingers of W =
+1.53 um, L = 0.5 um) with VPWR and VVPWR at VDD. The gate capacitance at 1 MHz is taken at 67 SLEEP levels from
+0 to VDD and averaged over the swing by the trapezoid rule, and the extracted wiring capacitors on SLEEP are
+added. Twice or half the figure fails. The capacitance must also lie between the overlap and wiring alone and
+the whole gate area at eps_ox / toxe with them, because the channel forms only while SLEEP is more than a
+threshold below VDD.
+
+The asleep leakage is compared within 5% with an operating point of the extracted switch alone, each finger
+with its own sizes, the terminals on VVPWR at 0 V and those on SLEEP, VPWR and VPB at VDD. The awake leakage must
+lie outside the same tolerance. At commit 17deb7e,
+``cargo test --release -p characterise --test cross_check switch -- --nocapture`` printed these rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Liberty
+     - check
+     - ratio
+     - tolerance
+   * - ``aon33__header_single`` SLEEP capacitance rising
+     - 51.709 fF
+     - 51.693 fF (sweep 43.163, wiring 8.530)
+     - 1.0003
+     - 3%
+   * - ``aon33__header_single`` SLEEP capacitance falling
+     - 51.674 fF
+     - 51.693 fF
+     - 0.9996
+     - 3%
+   * - ``aon33__header_single`` leakage when SLEEP
+     - 0.0006457 nW
+     - 0.0006574 nW, switch alone
+     - 0.982
+     - 5%
+
+The sweep ran from 25.7 fF with SLEEP at VDD to 51.3 fF with SLEEP at 0 V. The bounds from the gate area are
+21.0 fF (overlap 12.48 fF and wiring 8.53 fF) and 68.2 fF (with 47.21 fF of gate area at eps_ox / toxe). The asleep session lies 1.8%
+below the switch alone, which is within the residue of the straps.
