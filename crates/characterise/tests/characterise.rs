@@ -672,6 +672,7 @@ fn switch_entry_faults_fail_with_a_sentence() {
         (header_entry("VVPWR", "VVPWR"), &HEADER_PORTS[..], "switch function names VVPWR, which is not an input"),
         (header_entry("VVPWR", "VPWR"), &HEADER_PORTS[..], "switch function names VPWR, which is not an input"),
         (header_entry("VPWR", "SLEEP"), &HEADER_PORTS[..], "switch pin VPWR is a supply of [pg_pin], not a switched one"),
+        (header_entry("VGND", "SLEEP"), &HEADER_PORTS[..], "switch pin VGND is a supply of [pg_pin], not a switched one"),
         (header_entry("VVPWR", "SLEEP &"), &HEADER_PORTS[..], "switch function: ends early"),
         (header_entry("VVPWR", ""), &HEADER_PORTS[..], "switch function is empty"),
         (header_entry("VVPWR", "1"), &HEADER_PORTS[..], "the switch of VVPWR moves with no input"),
@@ -795,10 +796,13 @@ fn garbled_switch_row_fails() {
     let repeated = [charge, charge, HEADER_ROWS[1], HEADER_ROWS[2], HEADER_ROWS[3]];
     assert_eq!(results::parse(&header_log(&repeated), &switch_config(), &header()).unwrap_err(), "charge of SLEEP given twice");
 
-    // a charge row in the log of a logic cell
-    let text = log().replace("session end", &format!("{charge}\nsession end"));
-    let error = results::parse(&text, &switch_config(), &inverter()).unwrap_err();
-    assert!(error.contains("a charge row for SLEEP, which is not a switch input of aon33__inv_1"), "{error}");
+    // a charge row in the log of a logic cell, for its own input too
+    for row in [charge, "charge A 0.3e-9 -1.32e-13 1.65e-13"] {
+        let text = log().replace("session end", &format!("{row}\nsession end"));
+        let error = results::parse(&text, &switch_config(), &inverter()).unwrap_err();
+        let input = row.split_whitespace().nth(1).unwrap();
+        assert!(error.contains(&format!("a charge row for {input}, which is not a switch input of aon33__inv_1")), "{error}");
+    }
 }
 
 #[test]

@@ -1301,11 +1301,15 @@ fn switch_pin_capacitance_matches_a_small_signal_sweep() -> Result<(), String> {
     let ceiling = (estimate.gate + estimate.overlap + estimate.wiring) * 1e12;
     println!("     {HEADER} {SWITCH_INPUT}: gate area {:.6} pF, overlap {:.6} pF", estimate.gate * 1e12, estimate.overlap * 1e12);
     for liberty in [rise, fall] {
-        if liberty <= floor || liberty >= ceiling {
+        if !strictly_between(liberty, floor, ceiling) {
             return Err(format!("{HEADER} {SWITCH_INPUT}: {liberty} pF lies outside {floor} to {ceiling} pF from the gate area"));
         }
     }
     Ok(())
+}
+
+fn strictly_between(value: f64, low: f64, high: f64) -> bool {
+    value > low && value < high
 }
 
 /// Supply current of the extracted switch alone, cut off with SLEEP at VDD and VVPWR at 0 V.
@@ -1424,6 +1428,15 @@ fn liberty_reader_picks_values_by_name_and_index() -> Result<(), String> {
 fn drive_tolerance_is_fifteen_percent() {
     assert!(ratio_within(1.1499, DRIVE_TOLERANCE) && ratio_within(0.8501, DRIVE_TOLERANCE));
     assert!(!ratio_within(1.1501, DRIVE_TOLERANCE) && !ratio_within(0.8499, DRIVE_TOLERANCE));
+}
+
+#[test]
+fn switch_capacitance_tolerance_is_three_percent_and_its_bounds_exclusive() {
+    assert!(ratio_within(1.0299, SWITCH_CAPACITANCE_TOLERANCE) && ratio_within(0.9701, SWITCH_CAPACITANCE_TOLERANCE));
+    assert!(!ratio_within(1.0301, SWITCH_CAPACITANCE_TOLERANCE) && !ratio_within(0.9699, SWITCH_CAPACITANCE_TOLERANCE));
+    assert!(strictly_between(21.01, 21.0, 68.2) && strictly_between(68.19, 21.0, 68.2));
+    assert!(!strictly_between(21.0, 21.0, 68.2) && !strictly_between(68.2, 21.0, 68.2));
+    assert!(!strictly_between(20.99, 21.0, 68.2) && !strictly_between(68.21, 21.0, 68.2));
 }
 
 #[test]
