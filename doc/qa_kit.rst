@@ -67,7 +67,7 @@ Checks
    * - Check
      - Finding
    * - ``grid``
-     - A GDS or LEF vertex off the grid. A LEF SIZE or GDS boundary whose width is not a whole number of sites or whose height is not the height of its site. A signal pin none of whose rectangles has its centre line on a track of its own direction (the long side, either for a square), in LEF and in the GDS pin shapes that carry its label. A supply pin not centred on the bottom or top edge of the row.
+     - A GDS or LEF vertex off the grid. A LEF SIZE or GDS boundary whose width is not a whole number of sites or whose height is not the height of its site. A signal pin none of whose rectangles has its centre line on a track of its own direction (the long side, either for a square), in LEF and in the GDS pin shapes that carry its label. A supply pin not centred on the bottom or top edge of the row, except on a layer that the description marks ``virtual_supply``, where a supply pin is a switched supply such as a header's VVPWR and each of its rectangles must have its centre line on a track of its direction and must not be centred on a row edge.
    * - ``lef``
      - ORIGIN other than (0, 0), no SIZE, no boundary or a boundary unequal to SIZE, a macro without a GDS structure. A LEF pin rectangle not wholly inside the GDS shapes of its layer that carry a label of its name. GDS metal that no LEF pin or OBS of its layer covers.
    * - ``abutment``
@@ -177,8 +177,8 @@ The planted layouts are drawn from the generators in the test that uses them (``
      - none
      - no finding of any check
    * - ``tap_junction_with_implant_islands_is_legal``
-     - ``aon33__tap_1`` beside ``aon33__inv_1``, with its four implant islands and no hvntm
-     - no finding; the 0.91 um hvntm gap over the tap is measured as a narrow cell and passes 0.84
+     - ``aon33__tap_1`` beside ``aon33__inv_1``, with its four implant regions and its hvntm strip along VGND
+     - no finding; over the p-tap the neighbours' hvntm leaves a notch 1.39 um wide and 1.01 um deep above the tap's own strip, both above 0.84
    * - ``notch_just_under_relaxed_spacing_is_found``, ``notch_at_relaxed_spacing_passes``
      - psdm held back 0.455 and 0.460 um from the left edge under a psdm band
      - psdm spacing 0.455 (psdm.1, 0.46); none at 0.460
@@ -203,6 +203,12 @@ The planted layouts are drawn from the generators in the test that uses them (``
    * - ``pin_moved_by_a_whole_pitch_stays_on_track_and_leaves_its_metal``
      - the same pin moved 0.48 um, onto the Y bar
      - ``lef`` only
+   * - ``virtual_supply_strap_off_its_track_is_found``, ``virtual_supply_strap_a_whole_pitch_along_stays_on_track``
+     - the first VVPWR strap of ``aon33__header_single`` moved 5 nm and 0.48 um in its LEF
+     - ``grid`` for the 5 nm move; none for the whole pitch
+   * - ``virtual_supply_strap_on_a_rail_is_found``
+     - the same strap centred on the top edge of the row
+     - ``grid``
    * - ``off_grid_vertex_is_found_in_gds_and_lef``
      - an li1 rectangle ending 2 nm off the grid
      - ``grid`` in GDS and LEF
@@ -412,7 +418,17 @@ These cases stay in the tests and pass while the kit gets them wrong. Each test 
    * - ``poly_to_diffusion_across_abutment``
      - Poly 0.04 um from the right edge of one cell faces diffusion 0.04 um from the left edge of the next, 0.08 um apart, below poly.4 (0.075 minimum, 0.09 relaxed). ``abutment`` measures each layer against itself, and no rule that joins two layers.
 
-A cell in the mirrored row is measured against one cell below at a time, so a gap that needs the two cells below and one above together is not measured either. No case of it is drawn yet.
+A cell in the mirrored row is measured against one cell below at a time, and only over the x extent that both share, so a gap that needs the two cells below and one above together is not measured either, nor are shapes that meet only at a corner on the shared edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Miss
+   * - ``islands_meeting_at_a_corner_across_the_shared_edge``
+     - A psdm island 0.5 um high over the left half of a two-site cell touches VGND. In the mirrored row two sites along, the flipped island starts where the one below ends, and the two meet at a point on the shared edge, which the kit's deck reports as psdm.1. The pair shares an x extent, but the merged shapes touch, so no spacing is measured.
+   * - ``taps_meeting_at_a_corner_across_the_shared_edge``
+     - The tap cell's implants as they were drawn before the single-stage header landed, a psdm island over the whole cell width from VGND, meet the same island of a tap one cell width along in the mirrored row at a point. The two cells share no x extent, so they are never measured together. ``signoff`` abutment found this arrangement in its array.
 
 Results
 -------

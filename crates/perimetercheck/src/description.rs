@@ -37,6 +37,8 @@ pub struct Layer {
     /// Vertical tracks by their x positions and horizontal tracks by their y positions, on pin layers only.
     pub tracks_x: Option<Tracks>,
     pub tracks_y: Option<Tracks>,
+    /// Supply pins on this layer are switched supplies, which lie on tracks and never on a rail.
+    pub virtual_supply: bool,
 }
 
 impl Layer {
@@ -160,6 +162,8 @@ struct LayerRow {
     metal: bool,
     tracks_x: Option<TracksRow>,
     tracks_y: Option<TracksRow>,
+    #[serde(default)]
+    virtual_supply: bool,
 }
 
 #[derive(Deserialize)]
@@ -211,6 +215,9 @@ impl Description {
             if row.drawing.is_empty() && row.pin.is_empty() {
                 return Err(fail(format!("layer {} has neither drawing nor pin purposes", row.name)));
             }
+            if row.virtual_supply && row.tracks_x.is_none() && row.tracks_y.is_none() {
+                return Err(fail(format!("layer {} carries virtual supplies but has no tracks", row.name)));
+            }
             layers.push(Layer {
                 name: row.name.clone(),
                 drawing: row.drawing.iter().map(purpose).collect(),
@@ -219,6 +226,7 @@ impl Description {
                 metal: row.metal,
                 tracks_x: tracks(&row.tracks_x)?,
                 tracks_y: tracks(&row.tracks_y)?,
+                virtual_supply: row.virtual_supply,
             });
         }
 

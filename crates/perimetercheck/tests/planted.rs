@@ -91,6 +91,31 @@ fn islands_across_the_shared_edge_of_mirrored_rows() {
     assert!(audit.findings.iter().all(|finding| finding.message.contains("mirrored row")));
 }
 
+/// A psdm island 0.5 um high under the left half of an inverter's NMOS, touching VGND. Flipped over the mirrored row
+/// two sites along, the island of the cell above starts where the one below ends, so the two meet at a corner
+/// on the shared edge, where the kit's deck reports psdm.1.
+#[test]
+fn islands_meeting_at_a_corner_across_the_shared_edge() {
+    let inverter = cell("aon33__inv_1");
+    let island = redrawn(&inverter, "aon33__corner_island", Layer::Psdm, &[(0, 0, 960, 500), (0, 1850, 1920, 4070)]);
+    let island = redrawn(&island, "aon33__corner_island", Layer::Nsdm, &[(960, 0, 1920, 500), (0, 500, 1920, 1850)]);
+    let audit = Case::new(&[island]).audit(&["abutment"]).unwrap();
+    listed_miss("islands_meeting_at_a_corner_across_the_shared_edge", audit.findings.iter().any(|finding| finding.layer == "psdm" || finding.layer == "nsdm"));
+}
+
+/// The tap cell's implants as they were before the header landed: a psdm island over the whole cell width from
+/// VGND to 1.02 um, without hvntm. Two such taps in mirrored rows, one cell width apart, meet at a corner on the
+/// shared edge.
+#[test]
+fn taps_meeting_at_a_corner_across_the_shared_edge() {
+    let tap = cell("aon33__tap_1");
+    let island = redrawn(&tap, "aon33__island_tap", Layer::Psdm, &[(0, 0, 1920, 1020), (0, 1850, 1920, 2665), (0, 3610, 1920, 4070)]);
+    let island = redrawn(&island, "aon33__island_tap", Layer::Nsdm, &[(0, 1020, 1920, 1850), (0, 2665, 1920, 3610)]);
+    let island = redrawn(&island, "aon33__island_tap", Layer::Hvntm, &[]);
+    let audit = Case::new(&[island, cell("aon33__inv_1")]).audit(&["abutment"]).unwrap();
+    listed_miss("taps_meeting_at_a_corner_across_the_shared_edge", audit.findings.iter().any(|finding| finding.message.contains("mirrored row") && finding.layer == "psdm"));
+}
+
 #[test]
 fn pin_moved_by_a_tenth_of_a_micron_is_off_track() {
     let case = Case::new(&[cell("aon33__inv_1")]);
@@ -100,6 +125,29 @@ fn pin_moved_by_a_tenth_of_a_micron_is_off_track() {
     assert_eq!(grid.len(), 1, "{}", messages(&audit.findings));
     assert!(grid[0].message.contains("LEF pin A has no rectangle whose centre line lies on a track"));
     assert!(of(&audit.findings, "lef").iter().any(|finding| finding.message.contains("pin A reaches outside the GDS met1 labelled A")));
+}
+
+/// The header's first VVPWR strap, at x 1.055 to 1.345 on the met2 track at 1.2 um, moved in its LEF.
+fn header_with_strap(rect: &str) -> Vec<String> {
+    let case = Case::new(&[cell("aon33__header_single")]);
+    case.edit("cells.lef", "RECT 1.055 2.385 1.345 3.66", rect);
+    let audit = case.audit(&["grid"]).unwrap();
+    audit.findings.iter().map(|finding| finding.message.clone()).collect()
+}
+
+#[test]
+fn virtual_supply_strap_off_its_track_is_found() {
+    assert_eq!(header_with_strap("RECT 1.06 2.385 1.35 3.66"), ["LEF virtual supply pin VVPWR has a rectangle whose centre line lies on no track of its direction"]);
+}
+
+#[test]
+fn virtual_supply_strap_a_whole_pitch_along_stays_on_track() {
+    assert!(header_with_strap("RECT 1.535 2.385 1.825 3.66").is_empty());
+}
+
+#[test]
+fn virtual_supply_strap_on_a_rail_is_found() {
+    assert_eq!(header_with_strap("RECT 1.055 3.83 1.345 4.31"), ["LEF virtual supply pin VVPWR lies on a rail"]);
 }
 
 #[test]

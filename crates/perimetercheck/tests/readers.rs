@@ -151,6 +151,11 @@ fn description_naming_a_width_rule_as_spacing_fails() {
 }
 
 #[test]
+fn virtual_supply_layer_without_tracks_fails() {
+    assert!(error(planted("virtual_supply_without_tracks")).contains("layer met2 carries virtual supplies but has no tracks"));
+}
+
+#[test]
 fn missing_gds_fails() {
     assert!(error(planted("missing_gds")).contains("GDS tests/cases/perimetercheck/absent/*.gds matches no file"));
 }

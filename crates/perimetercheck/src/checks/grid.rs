@@ -162,7 +162,11 @@ fn pin_findings(library: &Library, cell: &str, pin: &str, supply: bool, site: &S
     let mut findings = Vec::new();
     if supply {
         for (layer, shape) in shapes {
-            if !on_rail(site, *shape) {
+            if layer.virtual_supply && on_rail(site, *shape) {
+                findings.push(library.finding(cell, "grid", &layer.name, *shape, format!("{view} virtual supply pin {pin} lies on a rail")));
+            } else if layer.virtual_supply && !on_track(layer, *shape) {
+                findings.push(library.finding(cell, "grid", &layer.name, *shape, format!("{view} virtual supply pin {pin} has a rectangle whose centre line lies on no track of its direction")));
+            } else if !layer.virtual_supply && !on_rail(site, *shape) {
                 findings.push(library.finding(cell, "grid", &layer.name, *shape, format!("{view} supply pin {pin} is not centred on the bottom or top edge of the row")));
             }
         }

@@ -69,9 +69,11 @@ line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | `aon33__inv_4` | Y = !A | 4.32 x 4.07 | 4 x 0.75 / 4 x 1.5 |
 | `aon33__buf_2` | X = A | 4.32 x 4.07 | 0.75 / 1.5, then 2 x 0.75 / 2 x 1.5 |
 | `aon33__conb_1` | HI = 1, LO = 0 | 2.40 x 4.07 | 0.75 / 1.5 for each output and for each bias diode |
-| `aon33__tap_1` | n-tap to VPWR, p-tap to VGND | 1.44 x 4.07 | |
+| `aon33__tap_1` | n-tap to VPWR, p-tap to VGND | 1.92 x 4.07 | |
+| `aon33__header_single` | VVPWR = VPWR while SLEEP is low | 17.76 x 4.07 | / 21 x 1.53 |
 
-All gates are 0.5 um long.
+All gates are 0.5 um long. The header is a coarse-grain power switch. Its VVPWR is a LEF power pin of eleven met2
+straps on met2 tracks, one over each drain, which a block joins with a strap on met3. SLEEP high turns it off.
 
 ## Using the views
 
