@@ -1,6 +1,6 @@
 mod common;
 
-use geometry::{generators, Layer, Rules, Technology, Template, Use};
+use geometry::{generators, lef, Layer, Rules, Technology, Template, Use};
 use std::path::Path;
 
 fn technology_with(rules: &str, template: &str) -> Result<Technology, String> {
@@ -86,4 +86,22 @@ fn inverter_widths_must_split_into_whole_fingers() {
         let message = panic.downcast_ref::<String>().unwrap();
         assert!(message.contains("do not split into 4 fingers"), "{message}");
     }
+}
+
+/// SHAPE ABUTMENT marks a rail: a power or ground pin whose every rectangle is centred on a row edge.
+#[test]
+fn only_rails_abut_in_lef() {
+    let technology = common::technology();
+    let header = generators::library(&technology).unwrap().into_iter().find(|cell| cell.name == "aon33__header_single").unwrap();
+    let mut odd = header.clone();
+    odd.add_pin("EDGE", geometry::Direction::Input, Use::Signal, Layer::Met1, geometry::Rect::new(960, -240, 1440, 240));
+    let text = lef::library(&[odd], &technology.template).to_string().unwrap();
+    let pin = |name: &str| {
+        let start = text.find(&format!("PIN {name} ")).unwrap();
+        text[start..start + text[start..].find(&format!("END {name} ")).unwrap()].to_string()
+    };
+    assert!(pin("VPWR").contains("SHAPE ABUTMENT"));
+    assert!(pin("VGND").contains("SHAPE ABUTMENT"));
+    assert!(!pin("VVPWR").contains("SHAPE ABUTMENT"));
+    assert!(!pin("EDGE").contains("SHAPE ABUTMENT"));
 }
