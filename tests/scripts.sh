@@ -64,6 +64,10 @@ check study_invalid_vector fail 'Error: RHS "-1000\*i\(vq\)" invalid' bash $stud
 check study_missing_figure fail 'figure i_mA has no value' bash $study $cases/missing_figure.sp tt
 check study_missing_deck fail '^run.sh: cannot read tests/cases/scripts/absent.sp' bash $study $cases/absent.sp tt
 
+# header sizing study, refused before it draws anything
+check sizing_without_a_finger_count fail '^usage: sizing.sh FINGERS' bash studies/header/sizing.sh
+check sizing_garbled_finger_count fail '^sizing.sh: finger count 2x is not a whole number' bash studies/header/sizing.sh 2x
+
 # QA audit report and timing
 qa=$cases/qa
 check qa_report_missing_audit fail "audit_report: $qa/absent/aon33.json" python3 studies/qa/audit_report.py --build $qa/absent --out "$work/qa_audit.md"
