@@ -568,3 +568,40 @@ The last logic cells of release 1
      - low
      - The README gives the new classes, the assertion, and ``hilomap`` for the tie cell.
      - ``mapping_inverter``, ``mapping_ties`` and ``mapping_two_input_function`` in ``tests/scripts.sh``, with Yosys 0.69.
+
+
+The single-stage header
+-----------------------
+
+``aon33__header_single`` opened release 2 (``doc/header_study.rst``). Drawing it and adding it to the
+sign-off configuration showed the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With the header in the library, the abutment array of ``signoff`` placed two tap cells in mirrored rows one cell width apart and 0.48 um apart. The taps' psdm islands met at a point on the shared VGND edge (psdm.1, psdm.2, nsdm.1 and nsdm.2 in the kit's deck), and the hvntm gaps over the two p-taps, offset along the edge, left 0.43 um of hvntm spacing (hvntm.2) and a 0.53 um neck (hvntm.1). Any two taps in mirrored rows at an offset from 0.48 to 1.44 um failed, because the gap and the islands reached the shared edge. The array had not held that arrangement before.
+     - high
+     - The hvntm band reaches the nwell edge (1.85 um). The tap cell keeps its own strip of hvntm along VGND, 0.84 um high, under a p-tap raised to 1.065 um, which is one cut high and two wide and keeps difftap.20 (0.915 um) to the PMOS of its neighbours. Its psdm joins that of the PMOS band, and its n-tap island lies between 2.665 and 3.61 um, under a psdm strip along VPWR. The cell is four sites (1.92 um) wide. Only the hvntm notch over the p-tap (1.39 um wide, 1.01 um deep) remains, and it lies away from the edge.
+     - ``signoff`` abutment, and the template budget (``budget_one_step_past_each_relaxed_rule_fails``: hvntm.1, difftap.20, difftap.19 and psdm.2, one grid step past each). The QA kit's ``abutment`` does not see shapes that meet at a corner across the shared edge: ``islands_meeting_at_a_corner_across_the_shared_edge`` and ``taps_meeting_at_a_corner_across_the_shared_edge`` are listed misses, and ``plan:qa:abutment_corners`` stands in ``signoff/pending``.
+   * - H2
+     - The plan sized the switch at 19 fingers (20 if the wiring needs it). Magic extracts 585 ohm for each licon on thick-oxide p-diffusion, and each source and drain column holds four, so the wiring of the 19-finger switch added 38 ohm (9.6 mV). The extracted header dropped 96.25 mV at 0.25 mA at ss, 3.00 V, 100 C with 19 fingers and 91.39 mV with 20, against 90 mV (``studies/header/sizing.sh 19 20 21`` at 20af7c5).
+     - high
+     - 21 fingers (32.13 um), 86.96 mV extracted and 78.21 mV for the devices alone in the same run. The cell is 37 sites (17.76 um) wide. The staged header takes the same width.
+     - the binding row ``header_drop`` of the wake testbench at every corner, and ``sizing.sh``.
+   * - H3
+     - The QA kit judged pins only on layers with tracks, so the VVPWR straps on met2 were never judged, and on a pin layer a supply pin had to be centred on a row edge, which a switched supply never is.
+     - medium
+     - A layer of the library description may be marked ``virtual_supply``. A supply pin on it must lie on a track of its direction and must not be centred on a row edge. aon33's met2 has its tracks and the mark.
+     - ``virtual_supply_strap_off_its_track_is_found``, ``virtual_supply_strap_a_whole_pitch_along_stays_on_track``, ``virtual_supply_strap_on_a_rail_is_found`` and ``virtual_supply_layer_without_tracks_fails``.
+   * - H4
+     - The LEF writer gave every power and ground pin ``SHAPE ABUTMENT``, which marks a rail, so VVPWR would have been taken for one. The GDS writer labelled only the first shape of a pin, so the QA kit's ``lef`` found nine of the ten VVPWR straps of the 19-finger draw outside labelled metal.
+     - low
+     - ``SHAPE ABUTMENT`` stands only on a power or ground pin whose every rectangle is centred on a row edge. Every pin shape carries its label.
+     - ``only_rails_abut_in_lef``, and ``aon33_cells_have_no_finding`` with the header drawn.
