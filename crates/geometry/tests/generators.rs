@@ -1,6 +1,6 @@
 mod common;
 
-use geometry::{generators, Layer, Rules, Technology, Template};
+use geometry::{generators, lef, Layer, Rules, Technology, Template, Use};
 use std::path::Path;
 
 fn technology_with(rules: &str, template: &str) -> Result<Technology, String> {
@@ -56,7 +56,7 @@ fn pins_cover_the_template_minimum_of_tracks() {
     let reach = values.via_reach();
     let mut fewest = i64::MAX;
     for cell in &cells {
-        for pin in cell.pins.iter().filter(|pin| pin.name != "VGND" && pin.name != "VPWR") {
+        for pin in cell.pins.iter().filter(|pin| pin.use_ == Use::Signal) {
             for (layer, bar) in &pin.shapes {
                 assert_eq!(*layer, Layer::Met1);
                 let covered = (0..template.horizontal_count).map(|index| template.track_y(index)).filter(|&y| y - reach >= bar.bottom && y + reach <= bar.top).count();
@@ -86,4 +86,22 @@ fn inverter_widths_must_split_into_whole_fingers() {
         let message = panic.downcast_ref::<String>().unwrap();
         assert!(message.contains("do not split into 4 fingers"), "{message}");
     }
+}
+
+/// SHAPE ABUTMENT marks a rail: a power or ground pin whose every rectangle is centred on a row edge.
+#[test]
+fn only_rails_abut_in_lef() {
+    let technology = common::technology();
+    let header = generators::library(&technology).unwrap().into_iter().find(|cell| cell.name == "aon33__header_single").unwrap();
+    let mut odd = header.clone();
+    odd.add_pin("EDGE", geometry::Direction::Input, Use::Signal, Layer::Met1, geometry::Rect::new(960, -240, 1440, 240));
+    let text = lef::library(&[odd], &technology.template).to_string().unwrap();
+    let pin = |name: &str| {
+        let start = text.find(&format!("PIN {name} ")).unwrap();
+        text[start..start + text[start..].find(&format!("END {name} ")).unwrap()].to_string()
+    };
+    assert!(pin("VPWR").contains("SHAPE ABUTMENT"));
+    assert!(pin("VGND").contains("SHAPE ABUTMENT"));
+    assert!(!pin("VVPWR").contains("SHAPE ABUTMENT"));
+    assert!(!pin("EDGE").contains("SHAPE ABUTMENT"));
 }
