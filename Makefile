@@ -14,7 +14,7 @@ ifeq ($(wildcard $(RUSTUP_HOME)/toolchains/* $(HOME)/.rustup/toolchains/*),)
 export RUSTUP_HOME := $(abspath $(dir $(realpath $(shell command -v rustup)))../../.rustup)
 endif
 
-.PHONY: all views library audit lef-update library-update toolchain test checks unit scripts signoff pending clean
+.PHONY: all views library audit lef-update library-update toolchain test checks unit scripts wake-study signoff pending clean
 
 all: views library audit
 
@@ -55,7 +55,7 @@ test:
 	@set -o pipefail; $(MAKE) --no-print-directory checks 2>&1 | tee build/test.log; status=$$?; \
 	bash tools/count_tests.sh build/test.log || status=1; exit $$status
 
-checks: unit scripts audit signoff
+checks: unit scripts audit wake-study signoff
 
 # the cross-checks of the characterisation read the extracted cells
 unit: library
@@ -63,6 +63,11 @@ unit: library
 
 scripts:
 	bash tests/scripts.sh
+
+# the header's wake bench at the kit's skewed sections, and its hand cross-checks, on the extracted cell
+wake-study: $(EXTRACTED)
+	python3 studies/header/wake_skewed.py build/wake_skewed
+	python3 studies/header/cross_check.py build/cross_check
 
 signoff: views library
 	signoff run signoff/aon33.toml

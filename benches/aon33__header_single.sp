@@ -14,7 +14,7 @@ xsteady vgnd vgnd vnb vsteady vsteady vvsteady aon33__header_single
 vsteady vsteady 0 {vdd}
 isteady vvsteady 0 0.25m
 
-.tran 5p 231n
+.tran 10p 231n
 
 .meas tran reached_first max v(vvpwr) from=1.5n to=40n
 .meas tran reached_second max v(vvpwr) from=191.5n to=231n

@@ -68,6 +68,92 @@ check study_missing_deck fail '^run.sh: cannot read tests/cases/scripts/absent.s
 check sizing_without_a_finger_count fail '^usage: sizing.sh FINGERS' bash studies/header/sizing.sh
 check sizing_garbled_finger_count fail '^sizing.sh: finger count 2x is not a whole number' bash studies/header/sizing.sh 2x
 
+# wake bench at the skewed sections, judged on planted logs
+wake=tests/cases/wake
+skewed=(python3 studies/header/wake_skewed.py)
+
+# plant NAME POINT [LOG]: the good logs of the four points, with POINT's log replaced by LOG or taken away
+plant() {
+    rm -rf "$work/$1"
+    cp -r $wake/skewed "$work/$1"
+    if [ $# -eq 3 ]; then cp "$wake/planted/$3" "$work/$1/$2/run.log"; else rm "$work/$1/$2/run.log"; fi
+}
+
+check wake_skewed_good pass '^wake_skewed: 4 points, 0 misses, 0 problems$' "${skewed[@]}" $wake/skewed --judge
+plant wake_drop_past sf_100C_3v00 drop_past.log
+check wake_drop_just_past_limit fail '^miss: sf_100C_3v00: drop_pct = 3\.01 % of VDD, at most 3 \(header_drop\)$' "${skewed[@]}" "$work/wake_drop_past" --judge
+plant wake_drop_inside sf_100C_3v00 drop_inside.log
+check wake_drop_just_inside_limit pass '^\| drop_pct \| % of VDD \| at most 3 \| 2\.99 \|' "${skewed[@]}" "$work/wake_drop_inside" --judge
+plant wake_drop_at_limit sf_100C_3v00 drop_at_limit.log
+check wake_drop_at_limit pass '^wake_skewed: 4 points, 0 misses, 0 problems$' "${skewed[@]}" "$work/wake_drop_at_limit" --judge
+plant wake_reached_first_past sf_n40C_3v60 reached_first_past.log
+check wake_reached_first_just_past_limit fail '^miss: sf_n40C_3v60: reached_first_pct = 94\.99 % of VDD, at least 95 \(header_reached_first\)$' "${skewed[@]}" "$work/wake_reached_first_past" --judge
+plant wake_reached_first_inside sf_n40C_3v60 reached_first_inside.log
+check wake_reached_first_just_inside_limit pass '^\| reached_first_pct \| % of VDD \| at least 95 \| [0-9.]+ \| 95\.01 \|' "${skewed[@]}" "$work/wake_reached_first_inside" --judge
+plant wake_reached_first_at_limit sf_n40C_3v60 reached_first_at_limit.log
+check wake_reached_first_at_limit pass '^wake_skewed: 4 points, 0 misses, 0 problems$' "${skewed[@]}" "$work/wake_reached_first_at_limit" --judge
+plant wake_reached_second_past fs_100C_3v00 reached_second_past.log
+check wake_reached_second_just_past_limit fail '^miss: fs_100C_3v00: reached_second_pct = 94\.99 % of VDD, at least 95 \(header_reached_second\)$' "${skewed[@]}" "$work/wake_reached_second_past" --judge
+plant wake_reached_second_inside fs_100C_3v00 reached_second_inside.log
+check wake_reached_second_just_inside_limit pass '^\| reached_second_pct \| % of VDD \| at least 95 \| [0-9.]+ \| [0-9.]+ \| 95\.01 \|' "${skewed[@]}" "$work/wake_reached_second_inside" --judge
+
+# the worse of the two wakes, whichever it is
+plant wake_second_worse sf_100C_3v00 second_wake_worse.log
+check wake_worst_time_in_second_wake pass '^\| wake_worst_ns \| ns \|  \| 2\.5 \|' "${skewed[@]}" "$work/wake_second_worse" --judge
+check wake_worst_peak_in_second_wake pass '^\| peak_worst_mA \| mA \|  \| 6\.5 \|' "${skewed[@]}" "$work/wake_second_worse" --judge
+plant wake_first_worse sf_100C_3v00 first_wake_worse.log
+check wake_worst_time_in_first_wake pass '^\| wake_worst_ns \| ns \|  \| 2\.5 \|' "${skewed[@]}" "$work/wake_first_worse" --judge
+check wake_worst_peak_in_first_wake pass '^\| peak_worst_mA \| mA \|  \| 6\.5 \|' "${skewed[@]}" "$work/wake_first_worse" --judge
+
+# logs that can't be judged
+plant wake_garbled fs_100C_3v00 garbled_value.log
+check wake_garbled_value fail '^wake_skewed: fs_100C_3v00: .*/fs_100C_3v00/run\.log:266: unreadable figure line: drop_pct += +2\.56l93e\+00$' "${skewed[@]}" "$work/wake_garbled" --judge
+plant wake_empty fs_100C_3v00 empty_value.log
+check wake_empty_value fail '^wake_skewed: fs_100C_3v00: .*run\.log:266: unreadable figure line: drop_pct +=$' "${skewed[@]}" "$work/wake_empty" --judge
+plant wake_missing_figure fs_n40C_3v60 missing_figure.log
+check wake_missing_figure fail '^wake_skewed: fs_n40C_3v60: no figure gate_charge_first_pc$' "${skewed[@]}" "$work/wake_missing_figure" --judge
+plant wake_printed_twice fs_n40C_3v60 printed_twice.log
+check wake_figure_printed_twice fail '^wake_skewed: fs_n40C_3v60: .*run\.log:267: drop_pct is printed a second time$' "${skewed[@]}" "$work/wake_printed_twice" --judge
+plant wake_error sf_n40C_3v60 error_line.log
+check wake_ngspice_error fail '^wake_skewed: sf_n40C_3v60: .*run\.log:272: ngspice reported: Error: measure  charged_second  when\(WHEN\) : out of interval$' "${skewed[@]}" "$work/wake_error" --judge
+plant wake_warning sf_n40C_3v60 warning_line.log
+check wake_ngspice_warning fail '^wake_skewed: sf_n40C_3v60: .*ngspice reported: Warning: vsleep: no DC value' "${skewed[@]}" "$work/wake_warning" --judge
+plant wake_missing_log fs_n40C_3v60
+check wake_missing_log fail '^wake_skewed: fs_n40C_3v60: cannot read .*/fs_n40C_3v60/run\.log' "${skewed[@]}" "$work/wake_missing_log" --judge
+
+# configurations, kits, tools and netlists that stop the study before it runs
+check wake_row_with_conditions fail '^wake_skewed: row header_drop has at, which the study does not apply$' "${skewed[@]}" $wake/skewed --judge --config $wake/config_with_at.toml
+check wake_no_binding_row fail '^wake_skewed: the configuration has no binding row of bench wake$' "${skewed[@]}" $wake/skewed --judge --config $wake/config_without_rows.toml
+check wake_pdk_root_unset fail '^wake_skewed: PDK_ROOT is not set$' env -u PDK_ROOT "${skewed[@]}" "$work/wake_run"
+check wake_kit_without_file fail "^wake_skewed: cannot read $work/nokit/sky130A/libs\.tech/combined/sky130\.lib\.spice" env PDK_ROOT="$work/nokit" "${skewed[@]}" "$work/wake_run"
+check wake_kit_without_section fail "^wake_skewed: $wake/nokit/sky130A/libs\.tech/combined/sky130\.lib\.spice has no section fs$" env PDK_ROOT=$wake/nokit "${skewed[@]}" "$work/wake_run"
+check wake_missing_netlist fail "^wake_skewed: no extracted netlist $work/absent\.spice$" "${skewed[@]}" "$work/wake_run" --netlist "$work/absent.spice"
+check wake_without_ngspice fail '^wake_skewed: ngspice is not on PATH$' env PATH="$work/no_tools" "$PYTHON_EXE" studies/header/wake_skewed.py "$work/wake_run" --netlist cells/aon33__header_single.spice
+check wake_netlist_ngspice_refuses fail '^wake_skewed: sf_100C_3v00: ngspice exited with status 1' "${skewed[@]}" "$work/wake_broken" --netlist $wake/broken.spice
+
+# hand cross-checks on planted logs, and their arithmetic
+cross=(python3 studies/header/cross_check.py)
+
+# cross_plant NAME RUN [LOG]: the good logs of the four runs, with RUN's log replaced by LOG or taken away
+cross_plant() {
+    rm -rf "$work/$1"
+    cp -r $wake/cross "$work/$1"
+    if [ $# -eq 3 ]; then cp "$wake/cross_planted/$3" "$work/$1/$2/run.log"; else rm "$work/$1/$2/run.log"; fi
+}
+
+check cross_check_good pass '^cross_check: 3 checks, 0 misses$' "${cross[@]}" $wake/cross --judge
+for planted in charge_halved:bench_ss:charge charge_doubled:bench_ss:charge resistance_halved:resistance_ss:drop \
+    resistance_doubled:resistance_ss:drop current_halved:finger_ff:peak current_doubled:finger_ff:peak; do
+    IFS=: read -r name run figure <<<"$planted"
+    cross_plant "cross_$name" $run $name.log
+    check cross_check_$name fail "^miss: $figure at [a-z]+_[0-9n]+C_3v[0-9]+: bench .* outside " "${cross[@]}" "$work/cross_$name" --judge
+done
+cross_plant cross_missing_figure bench_ss missing_figure.log
+check cross_check_missing_figure fail '^cross_check: bench_ss: no figure resistor_charge_first_pC$' "${cross[@]}" "$work/cross_missing_figure" --judge
+cross_plant cross_missing_log finger_ff
+check cross_check_missing_log fail '^cross_check: finger_ff: cannot read .*/finger_ff/run\.log' "${cross[@]}" "$work/cross_missing_log" --judge
+check cross_check_unit_tests pass '^OK$' python3 -m unittest discover -s studies/header -p 'test_*.py'
+
 # QA audit report and timing
 qa=$cases/qa
 check qa_report_missing_audit fail "audit_report: $qa/absent/aon33.json" python3 studies/qa/audit_report.py --build $qa/absent --out "$work/qa_audit.md"

@@ -1,0 +1,5 @@
+[[spec]]
+name = "header_drop_voltage"
+figure = "wake.drop_mV"
+unit = "mV"
+stretch = true

@@ -1,0 +1,3 @@
+* a kit file with the sf section alone
+.lib sf
+.endl sf
