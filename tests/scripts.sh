@@ -118,17 +118,28 @@ plant wake_error sf_n40C_3v60 error_line.log
 check wake_ngspice_error fail '^wake_skewed: sf_n40C_3v60: .*run\.log:272: ngspice reported: Error: measure  charged_second  when\(WHEN\) : out of interval$' "${skewed[@]}" "$work/wake_error" --judge
 plant wake_warning sf_n40C_3v60 warning_line.log
 check wake_ngspice_warning fail '^wake_skewed: sf_n40C_3v60: .*ngspice reported: Warning: vsleep: no DC value' "${skewed[@]}" "$work/wake_warning" --judge
+plant wake_measure_failed sf_n40C_3v60 measure_failed.log
+check wake_ngspice_failed_measure fail '^wake_skewed: sf_n40C_3v60: .*run\.log:272: ngspice reported: meas tran charged_second .* failed!$' "${skewed[@]}" "$work/wake_measure_failed" --judge
+plant wake_interrupted fs_100C_3v00 interrupted.log
+check wake_ngspice_interrupted fail '^wake_skewed: fs_100C_3v00: .*run\.log:14: ngspice reported: doAnalyses: TRAN:  Timestep too small' "${skewed[@]}" "$work/wake_interrupted" --judge
+plant wake_infinite fs_100C_3v00 infinite_value.log
+check wake_infinite_value fail '^wake_skewed: fs_100C_3v00: .*run\.log:263: unreadable figure line: reached_second_pct  =  1e999$' "${skewed[@]}" "$work/wake_infinite" --judge
 plant wake_missing_log fs_n40C_3v60
 check wake_missing_log fail '^wake_skewed: fs_n40C_3v60: cannot read .*/fs_n40C_3v60/run\.log' "${skewed[@]}" "$work/wake_missing_log" --judge
 
 # configurations, kits, tools and netlists that stop the study before it runs
 check wake_row_with_conditions fail '^wake_skewed: row header_drop has at, which the study does not apply$' "${skewed[@]}" $wake/skewed --judge --config $wake/config_with_at.toml
 check wake_no_binding_row fail '^wake_skewed: the configuration has no binding row of bench wake$' "${skewed[@]}" $wake/skewed --judge --config $wake/config_without_rows.toml
+check wake_stretch_row_not_judged pass '^wake_skewed: 4 points, 0 misses, 0 problems$' "${skewed[@]}" $wake/skewed --judge --config $wake/config_stretch_limit.toml
+check wake_row_of_the_including_file fail '^miss: fs_100C_3v00: reached_first_pct = 97\.7285 % of VDD, at least 98 \(header_reached_first\)$' "${skewed[@]}" $wake/skewed --judge --config $wake/config_included.toml
+check wake_row_of_the_included_file fail '^miss: sf_100C_3v00: drop_pct = 2\.82568 % of VDD, at most 2\.6 \(header_drop\)$' "${skewed[@]}" $wake/skewed --judge --config $wake/config_included.toml
+check wake_spice_include_not_carried fail '^wake_skewed: \[spice\] include is not carried into the study.s runs$' "${skewed[@]}" "$work/wake_run" --config $wake/config_with_spice_include.toml
 check wake_pdk_root_unset fail '^wake_skewed: PDK_ROOT is not set$' env -u PDK_ROOT "${skewed[@]}" "$work/wake_run"
 check wake_kit_without_file fail "^wake_skewed: cannot read $work/nokit/sky130A/libs\.tech/combined/sky130\.lib\.spice" env PDK_ROOT="$work/nokit" "${skewed[@]}" "$work/wake_run"
 check wake_kit_without_section fail "^wake_skewed: $wake/nokit/sky130A/libs\.tech/combined/sky130\.lib\.spice has no section fs$" env PDK_ROOT=$wake/nokit "${skewed[@]}" "$work/wake_run"
 check wake_missing_netlist fail "^wake_skewed: no extracted netlist $work/absent\.spice$" "${skewed[@]}" "$work/wake_run" --netlist "$work/absent.spice"
 check wake_without_ngspice fail '^wake_skewed: ngspice is not on PATH$' env PATH="$work/no_tools" "$PYTHON_EXE" studies/header/wake_skewed.py "$work/wake_run" --netlist cells/aon33__header_single.spice
+check wake_ngspice_exit_status fail '^wake_skewed: sf_100C_3v00: ngspice exited with status 1' env PATH="$PWD/$wake/ngspice_fails:$PATH" "${skewed[@]}" "$work/wake_exit_status" --netlist cells/aon33__header_single.spice
 check wake_netlist_ngspice_refuses fail '^wake_skewed: sf_100C_3v00: ngspice exited with status 1' "${skewed[@]}" "$work/wake_broken" --netlist $wake/broken.spice
 
 # hand cross-checks on planted logs, and their arithmetic
@@ -152,6 +163,8 @@ cross_plant cross_missing_figure bench_ss missing_figure.log
 check cross_check_missing_figure fail '^cross_check: bench_ss: no figure resistor_charge_first_pC$' "${cross[@]}" "$work/cross_missing_figure" --judge
 cross_plant cross_missing_log finger_ff
 check cross_check_missing_log fail '^cross_check: finger_ff: cannot read .*/finger_ff/run\.log' "${cross[@]}" "$work/cross_missing_log" --judge
+check cross_check_ngspice_exit_status fail '^cross_check: bench_ss: ngspice exited with status 1' env PATH="$PWD/$wake/ngspice_fails:$PATH" "${cross[@]}" "$work/cross_exit_status" --netlist cells/aon33__header_single.spice
+check cross_check_without_corners fail '^cross_check: the configuration has no corner ff_n40C_3v60, ss_100C_3v00$' "${cross[@]}" $wake/cross --judge --config $wake/config_with_at.toml
 check cross_check_unit_tests pass '^OK$' python3 -m unittest discover -s studies/header -p 'test_*.py'
 
 # QA audit report and timing
