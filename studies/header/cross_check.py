@@ -62,6 +62,9 @@ PEAK = Check("peak", 0.80, 1.03, "20% under and 3% over, for the gate ramp and t
 
 def hand_charge(vdd, resistor_pC, gate_pC):
     """pC into the load capacitance up to 95% of VDD, into the load resistor, and from the gate."""
+    # the gate's share is a few percent, inside the tolerance, so a wrong sign is caught here
+    if resistor_pC <= 0 or gate_pC <= 0:
+        raise StudyError(f"the resistor's {resistor_pC:g} pC and the gate's {gate_pC:g} pC must both be positive")
     return LOAD_PF * LEVEL * vdd + resistor_pC + gate_pC
 
 

@@ -11,7 +11,15 @@ class HandFigures(unittest.TestCase):
         self.assertAlmostEqual(hand_charge(3.0, 0.5, 0.125), 2.0 * 0.95 * 3.0 + 0.5 + 0.125)
 
     def test_charge_follows_vdd(self):
-        self.assertAlmostEqual(hand_charge(3.6, 0, 0) - hand_charge(3.0, 0, 0), 2.0 * 0.95 * 0.6)
+        self.assertAlmostEqual(hand_charge(3.6, 0.5, 0.125) - hand_charge(3.0, 0.5, 0.125), 2.0 * 0.95 * 0.6)
+
+    def test_charge_from_a_gate_of_the_wrong_sign(self):
+        with self.assertRaises(StudyError):
+            hand_charge(3.0, 0.5, -0.125)
+
+    def test_charge_without_the_resistor(self):
+        with self.assertRaises(StudyError):
+            hand_charge(3.0, 0, 0.125)
 
     def test_drop_in_mv_from_ohm(self):
         self.assertAlmostEqual(hand_drop(400), 100.0)

@@ -14,7 +14,7 @@ On a fresh machine of the project's kind, these two commands do all set-up:
 | command | what it does |
 |---|---|
 | `bash tools/setup.sh && make` | installs missing packages, builds the geometry core, writes every cell view to `build/`, characterises the cells into Liberty and Verilog, and audits aon33, hd and hdll with perimetercheck into `build/qa` |
-| `bash tools/setup.sh && make test` | builds the views and the library as `make` does, runs the Rust tests and the script tests, then the three audits and the whole `signoff run signoff/aon33.toml` |
+| `bash tools/setup.sh && make test` | builds the views and the library as `make` does, runs the Rust tests and the script tests, then the three audits, the header's wake study at the kit's `sf` and `fs` sections with its hand cross-checks (`make wake-study`), and the whole `signoff run signoff/aon33.toml` |
 
 Both work with an empty HOME, because the Makefile then takes the rustup toolchains that stand beside
 the installed cargo. `make lef-update` copies rebuilt abstracts into `lef/` after a change that moves
@@ -52,10 +52,10 @@ line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | `verilog/` | functional models with `specify` delays from the typical Liberty, generated |
 | `lef/` | committed abstracts, held to the rebuilt ones by `signoff` |
 | `lib/` | committed Liberty at the three corners, generated and held to the rebuilt ones by `signoff` |
-| `benches/` | ngspice benches that `signoff` runs, such as the tap cell's stand-in for logic |
+| `benches/` | ngspice benches that `signoff` runs, such as the tap cell's stand-in for logic and the header's wake bench |
 | `signoff/` | sign-off configuration, limits and the pending list |
 | `tests/` | script tests (`tests/scripts.sh`), the planted inputs of every test (`tests/cases/`) and the builds of the planted faults (`tests/faults/`) |
-| `studies/` | ngspice decks of the design studies and their runner, the header pre-study and switch leakage (`studies/header/`), the kit comparison and session trials of the characteriser (`studies/characterise/`), and the timing and report of the QA audit (`studies/qa/`) |
+| `studies/` | ngspice decks of the design studies and their runner, the header pre-study, switch leakage, sizing, and the wake study at the skewed sections with its hand cross-checks (`studies/header/`), the kit comparison and session trials of the characteriser (`studies/characterise/`), and the timing and report of the QA audit (`studies/qa/`) |
 | `reports/` | short reports written from study runs |
 | `tools/` | set-up script and the CI test count |
 | `.ci/` | the CI script |
