@@ -72,12 +72,15 @@ check sizing_garbled_finger_count fail '^sizing.sh: finger count 2x is not a who
 wake=tests/cases/wake
 skewed=(python3 studies/header/wake_skewed.py)
 
-# plant NAME POINT [LOG]: the good logs of the four points, with POINT's log replaced by LOG or taken away
-plant() {
+# plant_from GOOD PLANTED NAME RUN [LOG]: the good logs of every run, with RUN's log replaced by LOG or taken away
+plant_from() {
+    local good=$1 planted=$2
+    shift 2
     rm -rf "$work/$1"
-    cp -r $wake/skewed "$work/$1"
-    if [ $# -eq 3 ]; then cp "$wake/planted/$3" "$work/$1/$2/run.log"; else rm "$work/$1/$2/run.log"; fi
+    cp -r "$good" "$work/$1"
+    if [ $# -eq 3 ]; then cp "$planted/$3" "$work/$1/$2/run.log"; else rm "$work/$1/$2/run.log"; fi
 }
+plant() { plant_from $wake/skewed $wake/planted "$@"; }
 
 check wake_skewed_good pass '^wake_skewed: 4 points, 0 misses, 0 problems$' "${skewed[@]}" $wake/skewed --judge
 plant wake_drop_past sf_100C_3v00 drop_past.log
@@ -145,12 +148,7 @@ check wake_netlist_ngspice_refuses fail '^wake_skewed: sf_100C_3v00: ngspice exi
 # hand cross-checks on planted logs, and their arithmetic
 cross=(python3 studies/header/cross_check.py)
 
-# cross_plant NAME RUN [LOG]: the good logs of the four runs, with RUN's log replaced by LOG or taken away
-cross_plant() {
-    rm -rf "$work/$1"
-    cp -r $wake/cross "$work/$1"
-    if [ $# -eq 3 ]; then cp "$wake/cross_planted/$3" "$work/$1/$2/run.log"; else rm "$work/$1/$2/run.log"; fi
-}
+cross_plant() { plant_from $wake/cross $wake/cross_planted "$@"; }
 
 check cross_check_good pass '^cross_check: 3 checks, 0 misses$' "${cross[@]}" $wake/cross --judge
 for planted in charge_halved:bench_ss:charge charge_doubled:bench_ss:charge resistance_halved:resistance_ss:drop \

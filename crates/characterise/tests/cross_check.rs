@@ -980,6 +980,15 @@ fn off_device(device: &Device, corner: &Corner) -> Result<f64, String> {
 }
 
 /// This runs the session of the code under test, not the committed Liberty, so that a change of the deck is seen.
+fn leakage_of(result: &characterise::CellResult, condition: &str) -> Result<f64, String> {
+    result
+        .leakage
+        .iter()
+        .find(|(name, _)| name == condition)
+        .map(|(_, value)| *value)
+        .ok_or_else(|| format!("{} has no leakage state {condition}", result.cell))
+}
+
 fn characterised(name: &str) -> Result<characterise::CellResult, String> {
     let config = characterise::Config::load(&root().join("tech/characterise.toml"), &root())
         .map_err(|error| format!("{error} (run make library first)"))?;
@@ -1063,15 +1072,7 @@ fn leakage_of_a_state_matches_its_off_device_alone() -> Result<(), String> {
     let corner = corner()?;
     let layout = extracted(cell)?;
     let result = characterised(cell)?;
-    let state = |condition: &str| {
-        result
-            .leakage
-            .iter()
-            .find(|(name, _)| name == condition)
-            .map(|(_, value)| *value)
-            .ok_or_else(|| format!("{cell} has no leakage state {condition}"))
-    };
-    let (own, opposite) = (state(when)?, state(other)?);
+    let (own, opposite) = (leakage_of(&result, when)?, leakage_of(&result, other)?);
 
     // with A low the NMOS is off with VDD across it
     let found: Vec<&Device> = layout.devices.iter().filter(|device| device.gate == "A" && device.model.contains("nfet")).collect();
@@ -1331,15 +1332,7 @@ fn switch_leakage_asleep_matches_the_switch_alone() -> Result<(), String> {
     let corner = corner()?;
     let layout = extracted(HEADER)?;
     let result = characterised(HEADER)?;
-    let state = |condition: &str| {
-        result
-            .leakage
-            .iter()
-            .find(|(name, _)| name == condition)
-            .map(|(_, value)| *value)
-            .ok_or_else(|| format!("{HEADER} has no leakage state {condition}"))
-    };
-    let (asleep, awake) = (state(SWITCH_INPUT)?, state(&format!("!{SWITCH_INPUT}"))?);
+    let (asleep, awake) = (leakage_of(&result, SWITCH_INPUT)?, leakage_of(&result, &format!("!{SWITCH_INPUT}"))?);
     let alone = -switch_off_current(&layout, &corner)? * corner.vdd * 1e9;
     let ratio = asleep / alone;
     report(&format!("{HEADER} leakage when {SWITCH_INPUT}"), "nW", asleep, alone, LEAKAGE_TOLERANCE, "switch_leakage_asleep_matches_the_switch_alone");
