@@ -338,6 +338,13 @@ fn budget_one_step_past_each_relaxed_rule_fails() {
 }
 
 #[test]
+fn ntap_island_must_lie_in_the_psdm_band() {
+    let bottom = get("tap", "ntap_island_bottom");
+    assert_fails(&[("tap", "ntap_island_top", &um(bottom))], "the n-tap island must lie in the psdm band");
+    assert_fails(&[("tap", "ntap_island_top", &um(get("bands.psdm", "top")))], "the n-tap island must lie in the psdm band");
+}
+
+#[test]
 fn budget_error_names_both_files_and_lines() {
     let text = template_text();
     let (text, _) = set(&text, "bands.hvntm", "top", &um(get("devices", "nmos_top") + common::technology().rules.drawing("hvntm.3").unwrap() - get("", "grid")));

@@ -156,6 +156,11 @@ fn virtual_supply_layer_without_tracks_fails() {
 }
 
 #[test]
+fn virtual_supply_layer_with_horizontal_tracks_alone_loads() {
+    assert!(planted("virtual_supply_on_horizontal_tracks").is_ok());
+}
+
+#[test]
 fn missing_gds_fails() {
     assert!(error(planted("missing_gds")).contains("GDS tests/cases/perimetercheck/absent/*.gds matches no file"));
 }
