@@ -192,10 +192,7 @@ tt and 7% of the one at ff.
      - 0.000136291
 
 The asleep leakage at ss is 14.66 pA from VPWR. The header study gives 13.1 pA for 19 fingers of the
-schematic at ss (``studies/header/switch_leakage.sp``), which is 14.5 pA for 21 fingers. At tt the extracted
-fingers leak about half as much as the schematic ones, because with the drain and source areas and perimeters of
-the extraction the kit's model gives 9.45 fA for one finger cut off at 3.3 V and 25 C, against 19.5 fA without
-them.
+schematic at ss (``studies/header/switch_leakage.sp``), which is 14.5 pA for 21 fingers.
 
 Run time
 --------

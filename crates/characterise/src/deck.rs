@@ -23,6 +23,30 @@ pub fn cell_arcs(cell: &Cell) -> Result<Vec<Arc>, String> {
     Ok(arcs)
 }
 
+/// Control lines that set the ramp, the two input edges, the stop time and the time step of one transient.
+fn edge_times(config: &Config, ramp: &str, load_hold: &str, indent: &str) -> Vec<String> {
+    let measure = &config.measure;
+    let largest = measure.largest_step_ps * 1e-12;
+    [
+        format!("let ramp = {ramp}"),
+        format!("let hold = {} + 2 * ramp{load_hold}", measure.hold_ns * 1e-9),
+        "let first = 1e-9".into(),
+        "let second = first + ramp + hold".into(),
+        "let stop = second + ramp + hold".into(),
+        "let period = 4 * stop".into(),
+        format!("let step = ramp / {}", measure.steps_per_ramp),
+        format!("if step > {largest}"),
+        format!("  let step = {largest}"),
+        "end".into(),
+        "set time_first = $&first".into(),
+        "set time_second = $&second".into(),
+        "set time_stop = $&stop".into(),
+    ]
+    .into_iter()
+    .map(|text| format!("{indent}{text}"))
+    .collect()
+}
+
 pub fn session(config: &Config, cell: &Cell, corner: &Corner, netlist: &str) -> Result<String, String> {
     let measure = &config.measure;
     let vdd = corner.vdd;
@@ -80,19 +104,10 @@ pub fn session(config: &Config, cell: &Cell, corner: &Corner, netlist: &str) -> 
             }
             line(format!("foreach slew {}", slews.join(" ")));
             line(format!("  foreach load {}", loads.join(" ")));
-            line(format!("    let ramp = $slew / {ramp_share}"));
-            line(format!("    let hold = {} + 2 * ramp + $load * {}", measure.hold_ns * 1e-9, measure.hold_ns_per_pf * 1e-9 / 1e-12));
-            line("    let first = 1e-9".into());
-            line("    let second = first + ramp + hold".into());
-            line("    let stop = second + ramp + hold".into());
-            line("    let period = 4 * stop".into());
-            line(format!("    let step = ramp / {}", measure.steps_per_ramp));
-            line(format!("    if step > {}", measure.largest_step_ps * 1e-12));
-            line(format!("      let step = {}", measure.largest_step_ps * 1e-12));
-            line("    end".into());
-            line("    set time_first = $&first".into());
-            line("    set time_second = $&second".into());
-            line("    set time_stop = $&stop".into());
+            let load_hold = format!(" + $load * {}", measure.hold_ns_per_pf * 1e-9 / 1e-12);
+            for text in edge_times(config, &format!("$slew / {ramp_share}"), &load_hold, "    ") {
+                line(text);
+            }
             line(format!("    alter cload_{output} $load"));
             line(format!("    alter @vin_{input}[pulse] = [ 0 {vdd} $&first $&ramp $&ramp $&hold $&period ]"));
             line("    let run = stop + 10 * step".into());
@@ -128,19 +143,9 @@ $&delay_second $&slew_second $&supply_second $&input_second $&end_second $time_f
         for input in &cell.inputs {
             let name = input.to_lowercase();
             line(format!("* {input} charge"));
-            line(format!("let ramp = {slew}e-9 / {ramp_share}"));
-            line(format!("let hold = {} + 2 * ramp", measure.hold_ns * 1e-9));
-            line("let first = 1e-9".into());
-            line("let second = first + ramp + hold".into());
-            line("let stop = second + ramp + hold".into());
-            line("let period = 4 * stop".into());
-            line(format!("let step = ramp / {}", measure.steps_per_ramp));
-            line(format!("if step > {}", measure.largest_step_ps * 1e-12));
-            line(format!("  let step = {}", measure.largest_step_ps * 1e-12));
-            line("end".into());
-            line("set time_first = $&first".into());
-            line("set time_second = $&second".into());
-            line("set time_stop = $&stop".into());
+            for text in edge_times(config, &format!("{slew}e-9 / {ramp_share}"), "", "") {
+                line(text);
+            }
             line(format!("alter @vin_{name}[pulse] = [ 0 {vdd} $&first $&ramp $&ramp $&hold $&period ]"));
             line("let run = stop + 10 * step".into());
             line("tran $&step $&run 0 $&step".into());
