@@ -586,7 +586,7 @@ sign-off configuration showed the faults below.
      - Fix
      - Covered by
    * - H1
-     - With the header in the library, the abutment array of ``signoff`` placed two tap cells in mirrored rows one cell width apart and 0.48 um apart. The taps' psdm islands met at a point on the shared VGND edge (psdm.1, psdm.2, nsdm.1 and nsdm.2 in the kit's deck), and the hvntm gaps over the two p-taps, offset along the edge, left 0.43 um of hvntm spacing (hvntm.2) and a 0.53 um neck (hvntm.1). Any two taps in mirrored rows at an offset from 0.48 to 1.44 um failed, because the gap and the islands reached the shared edge. The array had not held that arrangement before.
+     - With the header in the library, the abutment array of ``signoff`` placed two tap cells in mirrored rows one cell width apart and 0.48 um apart. The taps' psdm islands met at a point on the shared VGND edge (psdm.1, psdm.2, nsdm.1 and nsdm.2 in the kit's deck), and the hvntm gaps over the two p-taps, offset along the edge, left 0.43 um of hvntm spacing (hvntm.2) and a 0.53 um neck (hvntm.1). Any two taps in mirrored rows at an offset from 0.48 to 1.44 um failed, because the gap and the islands reached the shared edge. The array had not held that arrangement before. These figures are from the ``signoff run`` of the first draw of the header, whose tap fix landed in ad92530.
      - high
      - The hvntm band reaches the nwell edge (1.85 um). The tap cell keeps its own strip of hvntm along VGND, 0.84 um high, under a p-tap raised to 1.065 um, which is one cut high and two wide and keeps difftap.20 (0.915 um) to the PMOS of its neighbours. Its psdm joins that of the PMOS band, and its n-tap island lies between 2.665 and 3.61 um, under a psdm strip along VPWR. The cell is four sites (1.92 um) wide. Only the hvntm notch over the p-tap (1.39 um wide, 1.01 um deep) remains, and it lies away from the edge.
      - ``signoff`` abutment, and the template budget (``budget_one_step_past_each_relaxed_rule_fails``: hvntm.1, difftap.20, difftap.19 and psdm.2, one grid step past each). The QA kit's ``abutment`` does not see shapes that meet at a corner across the shared edge: ``islands_meeting_at_a_corner_across_the_shared_edge`` and ``taps_meeting_at_a_corner_across_the_shared_edge`` are listed misses, and ``plan:qa:abutment_corners`` stands in ``signoff/pending``.

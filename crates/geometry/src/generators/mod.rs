@@ -66,7 +66,6 @@ pub struct Values {
     pub diff_to_tap: i64,
     pub nwell_tap_enclosure: i64,
     pub hvntm_enclosure: i64,
-    pub p_tap_to_pdiff: i64,
 }
 
 impl Values {
@@ -110,7 +109,6 @@ impl Values {
             diff_to_tap: rule("difftap.3")?,
             nwell_tap_enclosure: rule("difftap.19")?,
             hvntm_enclosure: rule("hvntm.3")?,
-            p_tap_to_pdiff: rule("difftap.20")?,
         })
     }
 

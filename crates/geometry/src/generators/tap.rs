@@ -16,7 +16,6 @@ pub fn tap(technology: &Technology, values: &Values, name: &str) -> Cell {
     // p-tap one cut high and two wide, over the hvntm strip
     let ptap_height = values.cut + 2 * values.diff_enclosure;
     let ptap = Rect::new(inset, template.ptap_bottom, width - inset, template.ptap_bottom + ptap_height);
-    assert!(ptap.top + values.p_tap_to_pdiff <= template.pmos_bottom, "{name}: p-tap reaches the PMOS band spacing");
     cell.add(Layer::Tap, ptap);
     let band = template.hvntm;
     cell.add(Layer::Hvntm, Rect::new(-band.overhang, band.bottom, width + band.overhang, ptap.bottom - values.hvntm_enclosure));
